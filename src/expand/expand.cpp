@@ -1,0 +1,345 @@
+// Stick expansion on the virtual grid
+#include "expand/expand.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <limits>
+#include <map>
+
+#include "geom/error.hpp"
+
+namespace avdyn {
+
+namespace {
+
+constexpr Coord kGrid = 5;  // manufacturing grid, nm
+
+Coord snapUp(Coord value) { return value >= 0 ? (value + kGrid - 1) / kGrid * kGrid : -((-value) / kGrid * kGrid); }
+Coord snapDown(Coord value) { return value >= 0 ? value / kGrid * kGrid : -((-value + kGrid - 1) / kGrid * kGrid); }
+Coord half(Coord value) { return value / 2; }
+
+// Rule values used by the expander, under the deck's own names
+struct Rules {
+    Coord Gat_a, Gat_b, Gat_c, Gat_d, Cnt_a, Cnt_b, Cnt_c, Cnt_d, Cnt_e, Cnt_f;
+    Coord M1_a, M1_b, M1_c1, Act_b, NW_c, NW_d, pSD_c, pSD_i, pSD_j;
+    double M1_d;
+
+    explicit Rules(const RuleTable& table)
+        : Gat_a(table.nm("Gat_a")), Gat_b(table.nm("Gat_b")), Gat_c(table.nm("Gat_c")), Gat_d(table.nm("Gat_d")),
+          Cnt_a(table.nm("Cnt_a")), Cnt_b(table.nm("Cnt_b")), Cnt_c(table.nm("Cnt_c")), Cnt_d(table.nm("Cnt_d")),
+          Cnt_e(table.nm("Cnt_e")), Cnt_f(table.nm("Cnt_f")), M1_a(table.nm("M1_a")), M1_b(table.nm("M1_b")),
+          M1_c1(table.nm("M1_c1")), Act_b(table.nm("Act_b")), NW_c(table.nm("NW_c")), NW_d(table.nm("NW_d")),
+          pSD_c(table.nm("pSD_c")), pSD_i(table.nm("pSD_i")), pSD_j(table.nm("pSD_j")), M1_d(table.um("M1_d")) {}
+};
+
+struct Placed {
+    const StickItem* item;
+    Coord x = 0;
+    Coord height = 0;   // diffusion height at this item
+};
+
+Coord nodeHeight(const std::vector<StickItem>& strip, std::size_t i, const Rules& r) {
+    Coord height = r.Cnt_a + 2 * r.Cnt_c;
+    if (i > 0) height = std::max(height, strip[i - 1].width);
+    if (i + 1 < strip.size()) height = std::max(height, strip[i + 1].width);
+    return height;
+}
+
+// Least centre distance between neighbouring items of a strip
+Coord pitch(const std::vector<StickItem>& strip, std::size_t left, const Rules& r, const std::string& file) {
+    const StickItem& a = strip[left];
+    const StickItem& b = strip[left + 1];
+    const StickItem& node = a.kind == StickItem::Kind::Node ? a : b;
+    const StickItem& gate = a.kind == StickItem::Kind::Gate ? a : b;
+    std::size_t nodeIndex = a.kind == StickItem::Kind::Node ? left : left + 1;
+    if (!node.contacted) {
+        const StickItem& other = strip[nodeIndex == left ? left - 1 : left + 2];
+        if (other.width != gate.width)
+            throw Error(file + ":" + std::to_string(node.line) + ": gates " + gate.net + " and " + other.net +
+                        " around uncontacted node " + node.net + " must have equal widths");
+        return half(r.Gat_a) + half(r.Gat_b);  // half of gate to gate, the node takes the other half
+    }
+    Coord distance = half(r.Cnt_a) + r.Cnt_f + half(r.Gat_a);
+    if (nodeHeight(strip, nodeIndex, r) > gate.width)
+        distance = std::max(distance, half(r.Cnt_a) + r.Cnt_c + r.Gat_d + half(r.Gat_a));
+    return distance;
+}
+
+std::vector<Placed> placeStrip(const std::vector<StickItem>& strip, const Rules& r) {
+    std::vector<Placed> placed;
+    for (std::size_t i = 0; i < strip.size(); ++i) {
+        Placed p{&strip[i]};
+        p.height = strip[i].kind == StickItem::Kind::Gate ? strip[i].width : nodeHeight(strip, i, r);
+        placed.push_back(p);
+    }
+    return placed;
+}
+
+// Contact centres along y inside [low, high] (the allowed span of contact edges)
+std::vector<Coord> contactRows(Coord low, Coord high, StickItem::Contacts which, bool outerIsLow, const Rules& r) {
+    std::vector<Coord> rows;
+    Coord span = high - low;
+    if (span < r.Cnt_a) return rows;
+    if (which != StickItem::Contacts::All) {
+        bool atLow = (which == StickItem::Contacts::Outer) == outerIsLow;
+        rows.push_back(atLow ? low + half(r.Cnt_a) : high - half(r.Cnt_a));
+        return rows;
+    }
+    Coord step = r.Cnt_a + r.Cnt_b;
+    int count = static_cast<int>((span + r.Cnt_b) / step);
+    Coord used = count * r.Cnt_a + (count - 1) * r.Cnt_b;
+    Coord first = snapDown(low + (span - used) / 2) + half(r.Cnt_a);
+    for (int k = 0; k < count; ++k) rows.push_back(first + k * step);
+    return rows;
+}
+
+Box box(Coord x0, Coord y0, Coord x1, Coord y1) { return Box{std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)}; }
+
+}  // namespace
+
+Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
+    const Rules r(table);
+    const std::string& file = cell.file;
+    Expansion out;
+    CellLayout& layout = out.layout;
+    layout.name = cell.name;
+    layout.site = tmpl.siteName;
+    layout.height = tmpl.siteHeight;
+    layout.width = cell.sites * tmpl.siteWidth;
+
+    std::string power, ground;
+    for (const auto& port : cell.ports) {
+        if (port.use == PinUse::Power) power = port.name;
+        if (port.use == PinUse::Ground) ground = port.name;
+    }
+
+    // Place columns along each strip
+    std::vector<Placed> pRow = placeStrip(cell.pdiff, r);
+    std::vector<Placed> nRow = placeStrip(cell.ndiff, r);
+
+    // Match gates between strips by net and order of occurrence
+    std::vector<std::pair<std::size_t, std::size_t>> matched;
+    {
+        std::map<std::string, std::vector<std::size_t>> pGates, nGates;
+        for (std::size_t i = 0; i < pRow.size(); ++i)
+            if (pRow[i].item->kind == StickItem::Kind::Gate) pGates[pRow[i].item->net].push_back(i);
+        for (std::size_t i = 0; i < nRow.size(); ++i)
+            if (nRow[i].item->kind == StickItem::Kind::Gate) nGates[nRow[i].item->net].push_back(i);
+        for (auto& [net, pList] : pGates) {
+            auto found = nGates.find(net);
+            if (found == nGates.end()) continue;
+            for (std::size_t k = 0; k < std::min(pList.size(), found->second.size()); ++k)
+                matched.emplace_back(pList[k], found->second[k]);
+        }
+    }
+
+    // Relax the difference constraints until every column is as far left as the rules allow
+    bool changed = true;
+    int rounds = 0;
+    while (changed) {
+        changed = false;
+        if (++rounds > 1000) throw Error(file + ": the gate order of pdiff and ndiff cannot be aligned");
+        for (auto* row : {&pRow, &nRow}) {
+            const auto& strip = row == &pRow ? cell.pdiff : cell.ndiff;
+            for (std::size_t i = 0; i + 1 < row->size(); ++i) {
+                Coord want = (*row)[i].x + pitch(strip, i, r, file);
+                if ((*row)[i + 1].x < want) { (*row)[i + 1].x = want; changed = true; }
+            }
+        }
+        for (auto [p, n] : matched) {
+            Coord x = std::max(pRow[p].x, nRow[n].x);
+            if (pRow[p].x != x || nRow[n].x != x) { pRow[p].x = nRow[n].x = x; changed = true; }
+        }
+    }
+
+    // Find the diffusion span
+    const Coord endExtension = half(r.Cnt_a) + r.Cnt_c;
+    Coord spanLeft = std::min(pRow.front().x, nRow.front().x) - endExtension;
+    Coord spanRight = std::max(pRow.back().x, nRow.back().x) + endExtension;
+    Coord span = spanRight - spanLeft;
+    // Keep diffusion far enough from the sides for Act.b between neighbours and pSD.c within the cell
+    Coord pImplantOverhang = tmpl.overhang.count("pSD") ? tmpl.overhang.at("pSD") : 0;
+    Coord margin = snapUp(std::max(half(r.Act_b + 1), r.pSD_c - pImplantOverhang));
+    if (span + 2 * margin > layout.width) {
+        Coord needed = (span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth;
+        throw Error(file + ": the devices need " + std::to_string(needed) + " sites, the source allows " +
+                    std::to_string(cell.sites));
+    }
+
+    // Collect gate columns
+    struct Column { std::string net; Coord x; bool inP, inN; Coord pWidth = 0, nWidth = 0; };
+    std::vector<Column> columns;
+    std::vector<bool> pDone(pRow.size(), false), nDone(nRow.size(), false);
+    for (auto [p, n] : matched) {
+        columns.push_back({pRow[p].item->net, pRow[p].x, true, true, pRow[p].item->width, nRow[n].item->width});
+        pDone[p] = nDone[n] = true;
+    }
+    for (std::size_t i = 0; i < pRow.size(); ++i)
+        if (pRow[i].item->kind == StickItem::Kind::Gate && !pDone[i])
+            columns.push_back({pRow[i].item->net, pRow[i].x, true, false, pRow[i].item->width, 0});
+    for (std::size_t i = 0; i < nRow.size(); ++i)
+        if (nRow[i].item->kind == StickItem::Kind::Gate && !nDone[i])
+            columns.push_back({nRow[i].item->net, nRow[i].x, false, true, 0, nRow[i].item->width});
+    std::sort(columns.begin(), columns.end(), [](const Column& a, const Column& b) { return a.x < b.x; });
+    for (std::size_t i = 1; i < columns.size(); ++i)
+        if (columns[i].x - columns[i - 1].x < r.Gat_a + r.Gat_b)
+            throw Error(file + ": gates " + columns[i - 1].net + " and " + columns[i].net +
+                        " fall closer than the poly spacing; put a contacted node between them");
+
+    // Size the pads
+    const Coord polyPadHalf = half(r.Cnt_a) + r.Cnt_d;
+    Coord metalPad = std::max(r.Cnt_a + 2 * r.M1_c1, static_cast<Coord>(std::ceil(std::sqrt(r.M1_d) * 1000.0 - 1e-6)));
+    metalPad = snapUp(metalPad);
+    if (metalPad % 10 != 0) metalPad += kGrid;
+    const Coord metalPadHalf = half(metalPad);
+
+    // Choose the offset that brings every pad onto a vertical track
+    auto padTracks = [&](Coord offset, std::vector<Coord>& pads) -> Coord {
+        pads.clear();
+        Coord cost = 0;
+        for (std::size_t i = 0; i < columns.size(); ++i) {
+            Coord gateX = columns[i].x - spanLeft + offset;
+            Coord best = gateX;
+            Coord bestCost = std::numeric_limits<Coord>::max();
+            Coord nearest = (gateX + tracks.pitchX / 2) / tracks.pitchX * tracks.pitchX;
+            for (Coord track : {nearest - tracks.pitchX, nearest, nearest + tracks.pitchX}) {
+                if (track - metalPadHalf < margin || track + metalPadHalf > layout.width - margin) continue;
+                if (std::llabs(track - gateX) > polyPadHalf + half(r.Gat_a)) continue;
+                bool clear = true;
+                for (std::size_t j = 0; j < columns.size() && clear; ++j) {
+                    if (j == i) continue;
+                    Coord otherX = columns[j].x - spanLeft + offset;
+                    if (std::llabs(otherX - track) < polyPadHalf + r.Gat_b + half(r.Gat_a)) clear = false;
+                }
+                if (!pads.empty() && track - pads.back() < 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b))
+                    clear = false;
+                if (clear && std::llabs(track - gateX) < bestCost) { best = track; bestCost = std::llabs(track - gateX); }
+            }
+            if (bestCost == std::numeric_limits<Coord>::max()) {
+                cost += 1000000;
+                if (!pads.empty() && best - pads.back() < 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b))
+                    cost += 100000000;
+            } else {
+                cost += bestCost;
+            }
+            pads.push_back(best);
+        }
+        return cost;
+    };
+    Coord bestOffset = margin;
+    Coord bestCost = std::numeric_limits<Coord>::max();
+    std::vector<Coord> pads;
+    for (Coord offset = margin; offset + span + margin <= layout.width; offset += kGrid) {
+        Coord cost = padTracks(offset, pads);
+        if (cost < bestCost) { bestCost = cost; bestOffset = offset; }
+    }
+    if (bestCost >= 100000000) throw Error(file + ": the poly contacts of the gates cannot be placed apart");
+    padTracks(bestOffset, pads);
+    const Coord shift = bestOffset - spanLeft;
+
+    // Find the pad row and the inner strip edges
+    Interval nwell = tmpl.edge.at("NWell").front();
+    Interval pImplant{0, 0};
+    for (const auto& interval : tmpl.edge.at("pSD"))
+        if (interval.hi > nwell.lo && interval.lo < nwell.hi) pImplant = interval;
+    if (pImplant.hi <= pImplant.lo) throw Error("template: no pSD interval over the NWell");
+    Coord nTopLimit = std::min(nwell.lo - r.NW_d, pImplant.lo - r.pSD_j);
+    Coord pBottomLimit = std::max(nwell.lo + r.NW_c, pImplant.lo + r.pSD_i);
+    Coord padLow = nTopLimit + r.Cnt_e + half(r.Cnt_a);
+    Coord padHigh = pBottomLimit - r.Cnt_e - half(r.Cnt_a);
+    Coord middle = (padLow + padHigh) / 2;
+    Coord padY = snapDown(middle);
+    Coord bestDistance = std::numeric_limits<Coord>::max();
+    for (Coord track = (padLow / tracks.pitchY) * tracks.pitchY; track <= padHigh + tracks.pitchY; track += tracks.pitchY)
+        if (track >= padLow && track <= padHigh && std::llabs(track - middle) < bestDistance) {
+            bestDistance = std::llabs(track - middle);
+            padY = track;
+        }
+    const Coord nTop = std::min({nTopLimit, padY - metalPadHalf - r.M1_b - r.M1_c1 + r.Cnt_c, padY - polyPadHalf - r.Gat_d});
+    const Coord pBottom = std::max({pBottomLimit, padY + metalPadHalf + r.M1_b + r.M1_c1 - r.Cnt_c, padY + polyPadHalf + r.Gat_d});
+    out.padY = padY;
+    out.nTop = nTop;
+    out.pBottom = pBottom;
+
+    auto add = [&](Layer layer, Box b, const std::string& net) { layout.shapes.push_back(Shape{layer, b, net}); };
+
+    // Draw the diffusion strips, contacts and their Metal1 straps
+    for (bool isP : {true, false}) {
+        const auto& row = isP ? pRow : nRow;
+        Coord maxHeight = 0;
+        for (const auto& item : row) maxHeight = std::max(maxHeight, item.height);
+        if (isP && pBottom + maxHeight > tmpl.tieVdd.activ.lo - r.Act_b)
+            throw Error(file + ": the pdiff strip is too wide for the cell height");
+        if (!isP && nTop - maxHeight < tmpl.tieVss.activ.hi + r.Act_b)
+            throw Error(file + ": the ndiff strip is too wide for the cell height");
+        auto span = [&](Coord height) {
+            return isP ? std::pair<Coord, Coord>{pBottom, pBottom + height} : std::pair<Coord, Coord>{nTop - height, nTop};
+        };
+        for (std::size_t i = 0; i < row.size(); ++i) {
+            const Placed& placed = row[i];
+            Coord x = placed.x + shift;
+            auto [low, high] = span(placed.height);
+            if (placed.item->kind == StickItem::Kind::Gate) {
+                Coord left = row[i - 1].x + shift, right = row[i + 1].x + shift;
+                add(Layer::Activ, box(left, low, right, high), "");
+                continue;
+            }
+            if (!placed.item->contacted) continue;
+            add(Layer::Activ, box(x - endExtension, low, x + endExtension, high), placed.item->net);
+            std::vector<Coord> rows = contactRows(low + r.Cnt_c, high - r.Cnt_c, placed.item->contacts, !isP, r);
+            if (rows.empty()) throw Error(file + ": no contact fits node " + placed.item->net);
+            for (Coord y : rows)
+                add(Layer::Cont, box(x - half(r.Cnt_a), y - half(r.Cnt_a), x + half(r.Cnt_a), y + half(r.Cnt_a)), placed.item->net);
+            Coord strapHalf = std::max(half(r.Cnt_a), half(r.M1_a));
+            add(Layer::Metal1, box(x - strapHalf, rows.front() - half(r.Cnt_a) - r.M1_c1, x + strapHalf,
+                                   rows.back() + half(r.Cnt_a) + r.M1_c1), placed.item->net);
+        }
+    }
+
+    // Draw gate poly and poly contacts
+    for (std::size_t i = 0; i < columns.size(); ++i) {
+        const Column& column = columns[i];
+        Coord x = column.x + shift;
+        Coord top = column.inP ? pBottom + column.pWidth + r.Gat_c : padY + polyPadHalf;
+        Coord bottom = column.inN ? nTop - column.nWidth - r.Gat_c : padY - polyPadHalf;
+        add(Layer::GatPoly, box(x - half(r.Gat_a), bottom, x + half(r.Gat_a), top), column.net);
+        Coord padX = pads[i];
+        add(Layer::GatPoly, box(std::min(padX - polyPadHalf, x - half(r.Gat_a)), padY - polyPadHalf,
+                                std::max(padX + polyPadHalf, x + half(r.Gat_a)), padY + polyPadHalf), column.net);
+        add(Layer::Cont, box(padX - half(r.Cnt_a), padY - half(r.Cnt_a), padX + half(r.Cnt_a), padY + half(r.Cnt_a)), column.net);
+        add(Layer::Metal1, box(padX - metalPadHalf, padY - metalPadHalf, padX + metalPadHalf, padY + metalPadHalf), column.net);
+        out.gates.push_back(GateColumn{column.net, x, padX, column.inP, column.inN});
+    }
+
+    // Draw the template: rails, ties, wells and implants
+    add(Layer::Metal1, box(0, tmpl.railVss.lo, layout.width, tmpl.railVss.hi), ground);
+    add(Layer::Metal1, box(0, tmpl.railVdd.lo, layout.width, tmpl.railVdd.hi), power);
+    for (const Tie* tie : {&tmpl.tieVss, &tmpl.tieVdd}) {
+        const std::string& net = tie == &tmpl.tieVss ? ground : power;
+        add(Layer::Activ, box(0, tie->activ.lo, layout.width, tie->activ.hi), net);
+        for (Coord x = tie->contFirstX; x + half(tie->contSize) <= layout.width; x += tie->pitch)
+            add(Layer::Cont, box(x - half(tie->contSize), tie->cont.lo, x + half(tie->contSize), tie->cont.hi), net);
+    }
+    for (const auto& [layerName, intervals] : tmpl.edge) {
+        Layer layer;
+        if (layerName == "NWell") layer = Layer::NWell;
+        else if (layerName == "pSD") layer = Layer::pSD;
+        else continue;
+        Coord overhang = tmpl.overhang.count(layerName) ? tmpl.overhang.at(layerName) : 0;
+        for (const auto& interval : intervals) add(layer, box(-overhang, interval.lo, layout.width + overhang, interval.hi), "");
+    }
+
+    // List the pins and the nets that must reach a track crossing
+    for (const auto& port : cell.ports) {
+        Pin pin;
+        pin.name = port.name;
+        pin.direction = port.direction;
+        pin.use = port.use;
+        layout.pins.push_back(pin);
+        if (port.use == PinUse::Signal) out.accessNets.push_back(port.name);
+    }
+    return out;
+}
+
+}  // namespace avdyn

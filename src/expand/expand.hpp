@@ -1,0 +1,37 @@
+// Stick expansion
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "geom/layout.hpp"
+#include "rules/rules.hpp"
+#include "stick/stick.hpp"
+#include "template/template.hpp"
+
+namespace avdyn {
+
+// Routing tracks that pins must reach: vertical lines x = k * pitchX, horizontal lines y = k * pitchY.
+struct TrackGrid {
+    Coord pitchX = 480;
+    Coord pitchY = 420;
+};
+
+struct GateColumn {
+    std::string net;
+    Coord x = 0;          // gate centre
+    Coord padX = 0;       // poly contact centre
+    bool inP = false, inN = false;
+};
+
+struct Expansion {
+    CellLayout layout;              // devices, pads, contact straps, rails, ties, wells
+    std::vector<GateColumn> gates;
+    Coord padY = 0;                 // poly contact row
+    Coord nTop = 0, pBottom = 0;    // inner edges of the diffusion strips
+    std::vector<std::string> accessNets;  // signal pins that must cover a track crossing
+};
+
+Expansion expand(const StickCell& cell, const RuleTable& rules, const Template& tmpl, const TrackGrid& tracks);
+
+}  // namespace avdyn

@@ -1,0 +1,23 @@
+// LEF writer
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "geom/layout.hpp"
+
+namespace avdyn {
+
+// A site that the library defines itself, such as the double-height AvdynDoubleSite
+struct SiteDefinition {
+    std::string name;
+    Coord width = 0, height = 0;
+};
+
+void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
+              const std::vector<SiteDefinition>& sites = {});
+
+// Micrometres with up to three decimals and no trailing zeros (2400 -> "2.4")
+std::string formatMicrons(Coord nanometres);
+
+}  // namespace avdyn

@@ -1,0 +1,46 @@
+// Stick source
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "geom/layout.hpp"
+
+namespace avdyn {
+
+// One entry of a diffusion strip: a diffusion node or a transistor gate.
+struct StickItem {
+    enum class Kind { Node, Gate };
+    Kind kind = Kind::Node;
+    std::string net;          // node net, or the gate's input net
+    bool contacted = true;    // nodes only
+    enum class Contacts { All, Outer, Inner };
+    Contacts contacts = Contacts::All;
+    Coord width = 0;          // gates only: transistor width
+    int line = 0;
+};
+
+struct StickPort {
+    std::string name;
+    PinDirection direction = PinDirection::Input;
+    PinUse use = PinUse::Signal;
+};
+
+struct StickCell {
+    std::string file;
+    std::string name;
+    int sites = 0;
+    std::vector<StickPort> ports;
+    std::string function;     // "Y = expression"
+    std::string legal;
+    std::string precharge;
+    std::vector<StickItem> pdiff;
+    std::vector<StickItem> ndiff;
+
+    const StickPort* port(const std::string& name) const;
+};
+
+StickCell parseStick(const std::string& path);
+StickCell parseStickText(const std::string& text, const std::string& file);
+
+}  // namespace avdyn

@@ -1,0 +1,292 @@
+// LEF writer tests
+#include <boost/polygon/polygon.hpp>
+
+#include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <unistd.h>
+#include <vector>
+
+#include "check.hpp"
+#include "geom/error.hpp"
+#include "lef/lef.hpp"
+
+namespace fs = std::filesystem;
+namespace gtl = boost::polygon;
+using namespace boost::polygon::operators;
+
+using avdyn::Box;
+using avdyn::CellLayout;
+using avdyn::Coord;
+using avdyn::Layer;
+using avdyn::Pin;
+using avdyn::PinDirection;
+using avdyn::PinUse;
+
+namespace {
+
+using Region = gtl::polygon_90_set_data<Coord>;
+using Rectangle = gtl::rectangle_data<Coord>;
+
+struct Scratch {
+    fs::path path = fs::temp_directory_path() / ("avdyn_test_lef_" + std::to_string(::getpid()));
+    Scratch() { fs::create_directories(path); }
+    ~Scratch() { fs::remove_all(path); }
+};
+
+std::string scratchFile(const std::string& name) {
+    static const Scratch scratch;
+    return (scratch.path / name).string();
+}
+
+std::string readText(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+avdyn::Shape shape(Layer layer, Coord x0, Coord y0, Coord x1, Coord y1, const std::string& net = "") {
+    return {layer, {x0, y0, x1, y1}, net};
+}
+
+Pin pin(const std::string& name, PinDirection direction, PinUse use, Layer layer = Layer::Metal1) {
+    Pin result;
+    result.name = name;
+    result.direction = direction;
+    result.use = use;
+    result.layer = layer;
+    return result;
+}
+
+CellLayout singleHeight() {
+    CellLayout cell;
+    cell.name = "avd_lef_single";
+    cell.site = "CoreSite";
+    cell.width = 1920;
+    cell.height = 3780;
+    cell.shapes = {
+        shape(Layer::Metal1, 0, -220, 1920, 220, "VSS"),
+        shape(Layer::Metal1, 400, -220, 660, 1210, "VSS"),
+        shape(Layer::Metal1, 0, 3560, 1920, 4000, "VDD"),
+        shape(Layer::Metal1, 350, 1520, 680, 1850, "A"),
+        shape(Layer::Metal1, 870, 605, 1170, 1210, "Y"),
+        shape(Layer::Metal1, 870, 605, 1040, 2435, "Y"),
+        shape(Layer::Metal1, 1300, 2200, 1600, 3000, "n1"),
+        shape(Layer::Metal1, 1700, 1000, 1800, 1500),
+        shape(Layer::Activ, 800, 400, 1200, 1300, "Y"),
+        shape(Layer::Cont, 900, 700, 1060, 860, "Y"),
+    };
+    cell.pins = {pin("Y", PinDirection::Output, PinUse::Signal), pin("A", PinDirection::Input, PinUse::Signal),
+                 pin("VDD", PinDirection::InOut, PinUse::Power), pin("VSS", PinDirection::InOut, PinUse::Ground)};
+    return cell;
+}
+
+CellLayout doubleHeight() {
+    CellLayout cell;
+    cell.name = "avd_lef_double";
+    cell.site = "AvdynDoubleSite";
+    cell.width = 960;
+    cell.height = 7560;
+    cell.shapes = {
+        shape(Layer::Metal1, 0, -220, 960, 220, "VSS"),
+        shape(Layer::Metal1, 0, 7340, 960, 7780, "VSS"),
+        shape(Layer::Metal1, 0, 3560, 960, 4000, "VDD"),
+        shape(Layer::Metal1, 105, 1000, 375, 1400, "Z"),
+        shape(Layer::Metal2, 105, 1000, 855, 1210, "Z"),
+        shape(Layer::Via1, 145, 1010, 335, 1200, "Z"),
+        shape(Layer::Metal2, 105, 5000, 855, 5210, "n2"),
+    };
+    cell.pins = {pin("Z", PinDirection::Output, PinUse::Signal, Layer::Metal2),
+                 pin("VDD", PinDirection::InOut, PinUse::Power), pin("VSS", PinDirection::InOut, PinUse::Ground)};
+    return cell;
+}
+
+// Rectangles of one LEF file, by cell, section (pin name or OBS) and layer
+using Sections = std::map<std::string, std::map<std::string, std::map<std::string, Region>>>;
+
+Sections readRectangles(const std::string& text) {
+    Sections sections;
+    std::istringstream lines(text);
+    std::string line, macro, section, layer;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string word, name;
+        words >> word >> name;
+        if (word == "MACRO") macro = name;
+        else if (word == "PIN") section = name;
+        else if (word == "OBS") section = "OBS";
+        else if (word == "LAYER") layer = name;
+        else if (word == "END" && (name == section || (name.empty() && section == "OBS"))) section.clear();
+        else if (word == "RECT") {
+            if (macro.empty() || section.empty() || layer.empty()) check::fail("RECT outside a PIN or OBS: " + line);
+            std::istringstream values(line);
+            std::string keyword;
+            double x0, y0, x1, y1;
+            values >> keyword >> x0 >> y0 >> x1 >> y1;
+            sections[macro][section][layer].insert(
+                Rectangle(avdyn::nm(x0), avdyn::nm(y0), avdyn::nm(x1), avdyn::nm(y1)));
+        }
+    }
+    return sections;
+}
+
+// Check that each metal shape sits under its own pin or under OBS, and nothing else does
+void checkOwnership(const CellLayout& cell, const Sections& sections) {
+    std::map<std::string, std::map<std::string, Region>> expected;
+    for (const avdyn::Shape& shape : cell.shapes) {
+        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Metal2) continue;
+        bool isPin = false;
+        for (const Pin& p : cell.pins) isPin = isPin || p.name == shape.net;
+        std::string section = isPin ? shape.net : "OBS";
+        Rectangle box(shape.box.x0, shape.box.y0, shape.box.x1, shape.box.y1);
+        expected[section][avdyn::layerName(shape.layer)].insert(box);
+
+        Region single;
+        single.insert(box);
+        Region written;
+        auto cellSections = sections.find(cell.name);
+        if (cellSections != sections.end()) {
+            auto found = cellSections->second.find(section);
+            if (found != cellSections->second.end() && found->second.count(avdyn::layerName(shape.layer)))
+                written = found->second.at(avdyn::layerName(shape.layer));
+        }
+        Region uncovered = single - written;
+        if (gtl::area(uncovered) != 0) check::fail(cell.name + ": a " + shape.net + " shape is not under " + section);
+    }
+
+    for (const auto& [section, layers] : sections.at(cell.name))
+        for (const auto& [layer, region] : layers) {
+            Region extra = region - expected[section][layer];
+            if (gtl::area(extra) != 0) check::fail(cell.name + ": " + section + " holds foreign metal on " + layer);
+        }
+}
+
+}  // namespace
+
+TEST_CASE("numbers have up to three decimals and no trailing zeros") {
+    EXPECT(avdyn::formatMicrons(480) == "0.48");
+    EXPECT(avdyn::formatMicrons(2400) == "2.4");
+    EXPECT(avdyn::formatMicrons(105) == "0.105");
+    EXPECT(avdyn::formatMicrons(0) == "0");
+    EXPECT(avdyn::formatMicrons(1000) == "1");
+    EXPECT(avdyn::formatMicrons(7560) == "7.56");
+    EXPECT(avdyn::formatMicrons(-220) == "-0.22");
+    EXPECT(avdyn::formatMicrons(-5) == "-0.005");
+    EXPECT(avdyn::formatMicrons(12345) == "12.345");
+}
+
+const std::vector<avdyn::SiteDefinition> kDoubleSite{{"AvdynDoubleSite", 480, 7560}};
+
+TEST_CASE("header, site and end of library") {
+    std::string path = scratchFile("both.lef");
+    avdyn::writeLef({singleHeight(), doubleHeight()}, path, true, kDoubleSite);
+    std::string text = readText(path);
+
+    EXPECT(text.rfind("# Generated by avdyn layout", 0) == 0);
+    EXPECT(contains(text, "\nVERSION 5.8 ;\n"));
+    EXPECT(contains(text, "BUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n"));
+    EXPECT(contains(text, "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n"));
+    EXPECT(contains(text, "SITE AvdynDoubleSite\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.48 BY 7.56 ;\nEND AvdynDoubleSite\n"));
+    EXPECT(text.size() > 12 && text.compare(text.size() - 12, 12, "END LIBRARY\n") == 0);
+}
+
+TEST_CASE("without header only macros are written") {
+    std::string path = scratchFile("bare.lef");
+    avdyn::writeLef({singleHeight()}, path, false);
+    std::string text = readText(path);
+    EXPECT(text.rfind("MACRO avd_lef_single\n", 0) == 0);
+    EXPECT(!contains(text, "VERSION"));
+    EXPECT(!contains(text, "SITE AvdynDoubleSite\n"));
+    EXPECT(!contains(text, "END LIBRARY"));
+}
+
+TEST_CASE("macro text of both cells") {
+    std::string path = scratchFile("both.lef");
+    avdyn::writeLef({singleHeight(), doubleHeight()}, path, true);
+    std::string text = readText(path);
+
+    EXPECT(contains(text, "MACRO avd_lef_single\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN avd_lef_single 0 0 ;\n"
+                          "  SIZE 1.92 BY 3.78 ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n"));
+    EXPECT(contains(text, "  SIZE 0.96 BY 7.56 ;\n  SYMMETRY X Y ;\n  SITE AvdynDoubleSite ;\n"));
+    EXPECT(text.find("MACRO avd_lef_single") < text.find("MACRO avd_lef_double"));
+
+    EXPECT(contains(text, "  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n"));
+    EXPECT(contains(text, "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n"));
+    EXPECT(contains(text, "  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;\n    PORT\n"));
+    EXPECT(contains(text, "  PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;\n    PORT\n"));
+    EXPECT(contains(text, "        RECT 0.35 1.52 0.68 1.85 ;\n    END\n  END A\n"));
+    EXPECT(contains(text, "        RECT 0 -0.22 1.92 0.22 ;\n"));
+    EXPECT(contains(text, "  OBS\n    LAYER Metal1 ;\n"));
+    EXPECT(contains(text, "END avd_lef_single\n"));
+
+    std::size_t single = text.find("MACRO avd_lef_single");
+    EXPECT(text.find("PIN Y", single) < text.find("PIN A", single));
+    EXPECT(text.find("PIN A", single) < text.find("PIN VDD", single));
+    EXPECT(text.find("PIN VDD", single) < text.find("PIN VSS", single));
+
+    std::size_t pinZ = text.find("  PIN Z\n");
+    EXPECT(pinZ != std::string::npos);
+    std::size_t endZ = text.find("  END Z\n", pinZ);
+    std::string portZ = text.substr(pinZ, endZ - pinZ);
+    EXPECT(contains(portZ, "LAYER Metal1 ;\n        RECT 0.105 1 0.375 1.4 ;\n"));
+    EXPECT(contains(portZ, "LAYER Metal2 ;\n        RECT 0.105 1 0.855 1.21 ;\n"));
+    EXPECT(!contains(portZ, "Via1"));
+}
+
+TEST_CASE("pin metal under its PIN and all other metal under OBS") {
+    std::string path = scratchFile("both.lef");
+    avdyn::writeLef({singleHeight(), doubleHeight()}, path, true);
+    Sections sections = readRectangles(readText(path));
+    EXPECT(sections.size() == 2);
+
+    checkOwnership(singleHeight(), sections);
+    checkOwnership(doubleHeight(), sections);
+    EXPECT(sections.at("avd_lef_single").count("OBS") == 1);
+    EXPECT(sections.at("avd_lef_double").at("OBS").count("Metal2") == 1);
+    EXPECT(sections.at("avd_lef_double").at("OBS").count("Metal1") == 0);
+}
+
+TEST_CASE("output is repeatable and independent of shape order") {
+    CellLayout cell = singleHeight();
+    avdyn::writeLef({cell}, scratchFile("first.lef"), true);
+    std::reverse(cell.shapes.begin(), cell.shapes.end());
+    avdyn::writeLef({cell}, scratchFile("reversed.lef"), true);
+    EXPECT(readText(scratchFile("first.lef")) == readText(scratchFile("reversed.lef")));
+}
+
+TEST_CASE("unwritable path fails naming it") {
+    std::string path = scratchFile("no_such_folder/cells.lef");
+    EXPECT_ERROR(avdyn::writeLef({singleHeight()}, path, true), path);
+}
+
+TEST_CASE("inconsistent cells fail naming the cell") {
+    CellLayout noMetal = singleHeight();
+    noMetal.pins.push_back(pin("B", PinDirection::Input, PinUse::Signal));
+    EXPECT_ERROR(avdyn::writeLef({noMetal}, scratchFile("bad.lef"), true), "avd_lef_single: pin B has no Metal1 or Metal2");
+
+    CellLayout twice = singleHeight();
+    twice.pins.push_back(pin("A", PinDirection::Input, PinUse::Signal));
+    EXPECT_ERROR(avdyn::writeLef({twice}, scratchFile("bad.lef"), true), "pin A is listed twice");
+
+    CellLayout noSite = singleHeight();
+    noSite.site.clear();
+    EXPECT_ERROR(avdyn::writeLef({noSite}, scratchFile("bad.lef"), true), "avd_lef_single has no site");
+
+    CellLayout shortDouble = doubleHeight();
+    shortDouble.height = 7555;
+    EXPECT_ERROR(avdyn::writeLef({shortDouble}, scratchFile("bad.lef"), true, kDoubleSite), "does not fit its site AvdynDoubleSite");
+    shortDouble.height = 7565;
+    EXPECT_ERROR(avdyn::writeLef({shortDouble}, scratchFile("bad.lef"), true, kDoubleSite), "does not fit its site AvdynDoubleSite");
+    CellLayout narrowDouble = doubleHeight();
+    narrowDouble.width = 955;
+    EXPECT_ERROR(avdyn::writeLef({narrowDouble}, scratchFile("bad.lef"), true, kDoubleSite), "does not fit its site");
+    EXPECT_ERROR(avdyn::writeLef({singleHeight()}, scratchFile("bad.lef"), true, {{"AvdynDoubleSite", 0, 7560}}), "positive size");
+}
+
+TEST_MAIN("lef")

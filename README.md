@@ -1,0 +1,40 @@
+# Avdyn
+
+Avdyn is a small standard-cell library of Dual Mode Logic (DML) gates for the IHP SG13G2 process. A DML gate is a static CMOS gate with one extra clocked transistor, so it works as an ordinary static gate while its clock is held and as a fast dynamic gate while the clock runs (see "Multimode Dual Mode Logic for run-time PVT compensation (brief)", Section II). The cells are generated from a symbolic stick source by the project's own C++ tool `avdyn` and checked against the PDK's DRC and LVS. The PDK is read from `$PDK_ROOT/ihp-sg13g2`. This release contains two cells: avd_nor2a_1 (Type-A unfooted NOR2) and avd_nand2b_1 (Type-B unheaded NAND2). Their pins, legal inputs and device sizes are given in the datasheet under doc/.
+
+## Requirements
+
+You need the following tools on your PATH or in the variables named here:
+
+- `signoff`, the project's sign-off tool
+- cmake 3.16 or later and g++ with C++17
+- Boost 1.74 or later with the Graph and Polygon headers
+- KLayout, with a Python interpreter that imports its `klayout` module given as `$PYTHON_EXE`
+- Magic and netgen, which `signoff` runs for extraction and LVS
+- ngspice
+- OpenROAD-flow-scripts in `$FLOW_HOME`, which only the routed block of a later release needs
+
+Set `PDK_ROOT` so that `$PDK_ROOT/ihp-sg13g2` is the PDK.
+
+## Building and testing
+
+Run `make` to build the generator, the GDS and LEF of every cell under build/, and the extracted netlists.
+
+Run `make test` to run the unit tests, the build, and a whole `signoff run signoff/avdyn.toml`. It prints the pending list at the end.
+
+Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
+
+To rebuild only the generator and the layouts, run `make layouts`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| src/ | the C++ generator `avdyn` |
+| cells/ | stick source and CDL schematic of each cell |
+| tech/ | the cell template measured from the PDK |
+| views/ | committed LEF, Liberty, Verilog and the SDC snippet for users |
+| scripts/ | KLayout Python and Tcl scripts |
+| signoff/ | the `signoff` configuration, the locked limits and the pending list |
+| tests/ | unit tests, test inputs (cases), files from elsewhere (fixtures) and fault patches (faults) |
+| doc/ | user guide, datasheet and design review record |

@@ -1,0 +1,63 @@
+# avd_nor2a_1 and avd_nand2b_1 (draft datasheet)
+
+avd_nor2a_1 is a Type-A unfooted DML NOR2, and avd_nand2b_1 is a Type-B unheaded DML NAND2. Each is a static CMOS gate with one clocked transistor across one of its networks. In avd_nor2a_1 a pre-charge pMOS is placed across the pull-up network, and in avd_nand2b_1 a pre-discharge nMOS is placed across the pull-down network. Both are single-height cells on the PDK's CoreSite and abut sg13g2_stdcell cells in every flip.
+
+## Function
+
+| cell | Y | legal inputs | pre-charge while | static mode |
+|---|---|---|---|---|
+| avd_nor2a_1 | `!((A\|B)&CLK)` | `CLK \| !(A\|B)` | `!CLK` | CLK high |
+| avd_nand2b_1 | `!((A&B)\|CLK)` | `!CLK \| (A&B)` | `CLK` | CLK low |
+
+In static mode CLK is held and the cell is a plain NOR2 or NAND2. In dynamic mode CLK toggles, and the cell alternates pre-charge and evaluation. avd_nor2a_1 pre-charges Y high while CLK is low and evaluates while CLK is high. avd_nand2b_1 pre-discharges Y low while CLK is high and evaluates while CLK is low. During evaluation the inputs must only move in one direction: rising for avd_nor2a_1 and falling for avd_nand2b_1. This is the case in a chain that alternates the two cells, because the input of each stage starts at the idle level of the stage before it and can only move to its evaluated level.
+
+A chain of alternating cells needs CLK on its avd_nor2a_1 stages and the complement of CLK on its avd_nand2b_1 stages. CLK is an ordinary input in every view. It is never a Liberty clock pin, and the clock-tree builder must never buffer it.
+
+## Fight state
+
+Because these cells have no foot or header transistor, the clocked device fights the opposite network during pre-charge when an input holds that network on. In avd_nor2a_1 this happens with CLK low and A or B high. In avd_nand2b_1 it happens with CLK high and A or B low. Y then sits between the rails and a static current flows from VDD to VSS.
+
+This state is outside the legal inputs in the table above, and you must never apply it. Liberty cannot express the restriction, so the Verilog model will drive Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use the footed or headed cell of a later release instead. Instantiate these cells by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| Y | output | gate output |
+| A | input | data input |
+| B | input | data input |
+| CLK | input | mode and phase control |
+| VDD | supply | power rail (top edge) |
+| VSS | ground | ground rail (bottom edge) |
+
+## Devices
+
+The sizes below are those of the schematics in cells/. All transistors are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um.
+
+| cell | device | type | gate | width (um) | role |
+|---|---|---|---|---|---|
+| avd_nor2a_1 | MN0 | nMOS | A | 0.74 | pull-down |
+| avd_nor2a_1 | MN1 | nMOS | B | 0.74 | pull-down |
+| avd_nor2a_1 | MP0 | pMOS | A | 0.30 | pull-up, in series with MP1 |
+| avd_nor2a_1 | MP1 | pMOS | B | 0.30 | pull-up, in series with MP0 |
+| avd_nor2a_1 | MP2 | pMOS | CLK | 0.74 | pre-charge |
+| avd_nand2b_1 | MP0 | pMOS | A | 1.12 | pull-up |
+| avd_nand2b_1 | MP1 | pMOS | B | 1.12 | pull-up |
+| avd_nand2b_1 | MN0 | nMOS | A | 0.30 | pull-down, in series with MN1 |
+| avd_nand2b_1 | MN1 | nMOS | B | 0.30 | pull-down, in series with MN0 |
+| avd_nand2b_1 | MN2 | nMOS | CLK | 0.74 | pre-discharge |
+
+The network that does not evaluate is kept at minimum width. This lowers the input capacitance and speeds up dynamic mode. Note that the static output edge driven by that network is slow: Y rising in avd_nor2a_1 and Y falling in avd_nand2b_1.
+
+## Footprint
+
+| cell | sites | width (um) | height (um) |
+|---|---|---|---|
+| avd_nor2a_1 | 5 | 2.40 | 3.78 |
+| avd_nand2b_1 | 5 | 2.40 | 3.78 |
+
+These are the target footprints, to be confirmed by the build. VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cells contain their own well and substrate ties. The pins are on Metal1.
+
+## Timing, power and capacitance
+
+This release has no timing, power or capacitance figures. The tables will come with the Liberty views of a later release, characterised at the tt and ss corners on the extracted netlists.
