@@ -106,7 +106,7 @@ The plan review worked concrete cases with the PDK's numbers and short ngspice, 
 Second review
 -------------
 
-A second review of the plan read only the plan and the specification and ran no simulation. Its cases are worked by hand with s_w = 5 s_f and R_rep = 10 s_f. The rules below are written into "The oscillator (avd_dco4)" in the user guide. None is built yet, and each stands on signoff/pending under the key given.
+A second review of the plan read only the plan and the specification and ran no simulation. Its cases take s_w = 5 s_f and R_rep = 10 s_f. The rules below are written into "The oscillator (avd_dco4)" in the user guide. None is built yet, and each stands on signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1

@@ -49,6 +49,27 @@ def read_site(lef_path):
     return float(size.group(1)), float(size.group(2))
 
 
+def read_tracks(lef_path):
+    try:
+        with open(lef_path, encoding="utf-8", errors="replace") as lef:
+            text = lef.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read LEF file {lef_path}: {error.strerror}")
+    pitches = {}
+    for layer in re.finditer(r"^\s*LAYER\s+(\S+)\s*$(.*?)^\s*END\s+\1\b", text, re.M | re.S):
+        body = layer.group(2)
+        if not re.search(r"\bTYPE\s+ROUTING\s*;", body):
+            continue
+        direction = re.search(r"\bDIRECTION\s+(HORIZONTAL|VERTICAL)\s*;", body)
+        pitch = re.search(r"\bPITCH\s+([0-9.]+)\s*;", body)
+        if not direction or not pitch:
+            raise MeasureError(f"routing layer {layer.group(1)} in {lef_path} has no DIRECTION or PITCH")
+        pitches.setdefault(direction.group(1).lower(), (layer.group(1), float(pitch.group(1))))
+    if set(pitches) != {"horizontal", "vertical"}:
+        raise MeasureError(f"LEF file {lef_path} lacks a horizontal or a vertical routing layer")
+    return pitches
+
+
 def read_layer_names(lyp_path):
     try:
         root = ElementTree.parse(lyp_path).getroot()
@@ -437,7 +458,7 @@ class Template:
 
     # Write the template
 
-    def write(self, out_path, library):
+    def write(self, out_path, library, tracks):
         site = {"name": SITE, "width": self.um(self.site_width), "height": self.um(self.site_height)}
         edge = {layer: self.ums(profile) for layer, profile in self.edge.items()}
         overhang = {layer: self.um(value) for layer, value in self.overhang.items()}
@@ -450,6 +471,7 @@ class Template:
             f' "library": {json.dumps(library)},',
             f' "cells_measured": {len(self.cells)},',
             f' "site": {json.dumps(site)},',
+            f' "tracks": {json.dumps(tracks)},',
             f' "edge": {json.dumps(edge)},',
             f' "overhang": {json.dumps(overhang)},',
             f' "rails": {json.dumps(rails)},',
@@ -478,6 +500,7 @@ def main(argv):
     parser.add_argument("--gds", help="cell library GDS (default: the kit's sg13g2_stdcell GDS)")
     parser.add_argument("--lef", help="LEF that defines CoreSite (default: the kit's sg13g2_stdcell LEF)")
     parser.add_argument("--lyp", help="KLayout layer properties (default: the kit's sg13g2.lyp)")
+    parser.add_argument("--tech-lef", help="technology LEF with the routing pitches (default: the kit's sg13g2_tech.lef)")
     project = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     parser.add_argument("--out", default=os.path.join(project, "tech", "sg13g2_template.json"),
                         help="output JSON (default: tech/sg13g2_template.json)")
@@ -487,10 +510,16 @@ def main(argv):
         gds = args.gds or kit_file("libs.ref", LIBRARY, "gds", LIBRARY + ".gds")
         lef = args.lef or kit_file("libs.ref", LIBRARY, "lef", LIBRARY + ".lef")
         lyp = args.lyp or kit_file("libs.tech", "klayout", "tech", "sg13g2.lyp")
+        tech_lef = args.tech_lef or kit_file("libs.ref", LIBRARY, "lef", "sg13g2_tech.lef")
 
         # Read the site, layer names and cells
         site = read_site(lef)
         print(f"site {SITE} {site[0]} x {site[1]} um from {lef}")
+        # Take the track pitches from the lowest routing layer of each direction
+        pitches = read_tracks(tech_lef)
+        tracks = {"vertical": pitches["vertical"][1], "horizontal": pitches["horizontal"][1]}
+        print(f"tracks: vertical every {tracks['vertical']} um ({pitches['vertical'][0]}), "
+              f"horizontal every {tracks['horizontal']} um ({pitches['horizontal'][0]})")
         names = read_layer_names(lyp)
         layout = read_gds(gds)
         template = Template(layout, names, site)
@@ -505,7 +534,7 @@ def main(argv):
 
         # Write the result
         library = os.path.splitext(os.path.basename(gds))[0]
-        template.write(args.out, library)
+        template.write(args.out, library, tracks)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -74,7 +74,7 @@ int layoutCommand(const std::vector<std::string>& args) {
     const avdyn::RuleTable rules = avdyn::RuleTable::load(rulesPath);
     const avdyn::Template tmpl = avdyn::Template::load(templatePath);
     if (tmpl.kit != kit) throw avdyn::Error(templatePath + ": template is for kit " + tmpl.kit + ", not " + kit);
-    const avdyn::TrackGrid tracks;
+    const avdyn::TrackGrid tracks{tmpl.trackPitchX, tmpl.trackPitchY};
 
     std::filesystem::create_directories(outDir + "/gds");
     std::filesystem::create_directories(outDir + "/lef");
@@ -84,7 +84,8 @@ int layoutCommand(const std::vector<std::string>& args) {
         std::cout << "avdyn: " << path << ": expanding" << std::endl;
         avdyn::StickCell stick = avdyn::parseStick(path);
         avdyn::Expansion expansion = avdyn::expand(stick, rules, tmpl, tracks);
-        std::cout << "avdyn: " << stick.name << ": " << stick.sites << " sites, routing" << std::endl;
+        std::cout << "avdyn: " << stick.name << ": " << expansion.layout.width / tmpl.siteWidth << " sites wide, routing"
+                  << std::endl;
         avdyn::RouteResult routed = avdyn::route(expansion, rules, tracks);
         finishPins(expansion.layout, routed);
         avdyn::writeGds(expansion.layout, outDir + "/gds/" + stick.name + ".gds");

@@ -101,12 +101,12 @@ Box box(Coord x0, Coord y0, Coord x1, Coord y1) { return Box{std::min(x0, x1), s
 Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
     const Rules r(table);
     const std::string& file = cell.file;
+    if (tracks.pitchX <= 0 || tracks.pitchY <= 0) throw Error(file + ": the routing track pitches are not set");
     Expansion out;
     CellLayout& layout = out.layout;
     layout.name = cell.name;
     layout.site = tmpl.siteName;
     layout.height = tmpl.siteHeight;
-    layout.width = cell.sites * tmpl.siteWidth;
 
     std::string power, ground;
     for (const auto& port : cell.ports) {
@@ -161,11 +161,12 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     // Keep diffusion far enough from the sides for Act.b between neighbours and pSD.c within the cell
     Coord pImplantOverhang = tmpl.overhang.count("pSD") ? tmpl.overhang.at("pSD") : 0;
     Coord margin = snapUp(std::max(half(r.Act_b + 1), r.pSD_c - pImplantOverhang));
-    if (span + 2 * margin > layout.width) {
-        Coord needed = (span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth;
+    // Round the width up to whole sites, unless the source fixes it
+    const Coord needed = (span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth;
+    if (cell.sites > 0 && needed > cell.sites)
         throw Error(file + ": the devices need " + std::to_string(needed) + " sites, the source allows " +
                     std::to_string(cell.sites));
-    }
+    layout.width = (cell.sites > 0 ? cell.sites : needed) * tmpl.siteWidth;
 
     // Collect gate columns
     struct Column { std::string net; Coord x; bool inP, inN; Coord pWidth = 0, nWidth = 0; };

@@ -13,8 +13,8 @@ namespace avdyn {
 
 // Routing tracks that pins must reach: vertical lines x = k * pitchX, horizontal lines y = k * pitchY.
 struct TrackGrid {
-    Coord pitchX = 480;
-    Coord pitchY = 420;
+    Coord pitchX = 0;
+    Coord pitchY = 0;
 };
 
 struct GateColumn {

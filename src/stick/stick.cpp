@@ -166,7 +166,6 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
 
     // Check completeness
     if (cell.name.empty()) fail(file, line, "no 'cell' statement");
-    if (cell.sites == 0) fail(file, line, "no 'sites' statement");
     if (cell.pdiff.empty() || cell.ndiff.empty()) fail(file, line, "both 'pdiff' and 'ndiff' strips are needed");
     bool hasPower = false, hasGround = false;
     for (const auto& p : cell.ports) {

@@ -29,7 +29,7 @@ struct StickPort {
 struct StickCell {
     std::string file;
     std::string name;
-    int sites = 0;
+    int sites = 0;            // fixed width in sites, or 0 to round up from the devices
     std::vector<StickPort> ports;
     std::string function;     // "Y = expression"
     std::string legal;

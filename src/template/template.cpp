@@ -124,6 +124,11 @@ Template Template::load(const std::string& path) {
     result.siteWidth = reader.positive(reader.member(site, "site", "width"), "site.width");
     result.siteHeight = reader.positive(reader.member(site, "site", "height"), "site.height");
 
+    // Read the routing track pitches
+    const json::object& tracks = reader.object(reader.member(top, "", "tracks"), "tracks");
+    result.trackPitchX = reader.positive(reader.member(tracks, "tracks", "vertical"), "tracks.vertical");
+    result.trackPitchY = reader.positive(reader.member(tracks, "tracks", "horizontal"), "tracks.horizontal");
+
     // Read the edge profiles
     const json::object& edge = reader.object(reader.member(top, "", "edge"), "edge");
     for (const auto& entry : edge) {

@@ -22,6 +22,7 @@ struct Tie {
 struct Template {
     std::string kit, library, siteName;
     Coord siteWidth = 0, siteHeight = 0;
+    Coord trackPitchX = 0, trackPitchY = 0;              // vertical and horizontal routing tracks
     std::map<std::string, std::vector<Interval>> edge;   // layer name -> intervals along each side edge
     std::map<std::string, Coord> overhang;               // layer name -> how far it runs past a side
     Interval railVss, railVdd;

@@ -34,6 +34,7 @@ PLAIN = {
 EXPECTED = {
     "kit": "ihp-sg13g2",
     "site": {"name": "CoreSite", "width": 0.48, "height": 3.78},
+    "tracks": {"vertical": 0.48, "horizontal": 0.42},
     "edge": {"Activ": [[-0.14, 0.14], [3.64, 3.92]], "Metal1": [[-0.21, 0.21], [3.57, 3.99]],
              "NWell": [[1.8, 4.1]], "pSD": [[-0.2, 0.2], [1.81, 3.55]]},
     "overhang": {"NWell": 0.2, "pSD": 0.1},
@@ -177,7 +178,7 @@ def case_agree(folder):
         first = stream.readline()
     if not first.startswith('{"generated_by": "scripts/measure_template.py from the agree GDS of ihp-sg13g2'):
         return f"first line is {first.strip()}"
-    if list(template) != ["generated_by", "kit", "library", "cells_measured", "site", "edge", "overhang",
+    if list(template) != ["generated_by", "kit", "library", "cells_measured", "site", "tracks", "edge", "overhang",
                           "rails", "ties", "notes"]:
         return f"keys are {list(template)}"
     return None
@@ -350,6 +351,20 @@ def case_lef_without_site(folder):
     return expect_fail(result, lef, "CoreSite")
 
 
+def case_tech_lef_without_vertical(folder):
+    gds = write_library(folder, "tracks", agreeing_cells())
+    lef = os.path.join(CASES, "measure_novertical.lef")
+    result, _, _ = run(folder, "--gds", gds, "--tech-lef", lef)
+    return expect_fail(result, lef, "vertical routing layer")
+
+
+def case_tech_lef_without_pitch(folder):
+    gds = write_library(folder, "pitch", agreeing_cells())
+    lef = os.path.join(CASES, "measure_nopitch.lef")
+    result, _, _ = run(folder, "--gds", gds, "--tech-lef", lef)
+    return expect_fail(result, lef, "Metal2", "no DIRECTION or PITCH")
+
+
 def case_wrong_kit_root(folder):
     nokit = os.path.join(folder, "nokit")
     os.makedirs(nokit)
@@ -418,6 +433,8 @@ CASES_RUN = [
     ("Metal2 crossing both edges is profiled", case_metal2_edge),
     ("interior pSD reaching higher passes with a note", case_interior_psd),
     ("LEF without CoreSite fails", case_lef_without_site),
+    ("tech LEF without a vertical routing layer fails", case_tech_lef_without_vertical),
+    ("routing layer without a pitch fails", case_tech_lef_without_pitch),
     ("PDK_ROOT without the kit fails", case_wrong_kit_root),
     ("kit GDS matches the committed template", case_kit),
 ]

@@ -24,7 +24,7 @@ const Template& tmpl() {
 const std::string kPins = "pin Y output\npin A input\npin B input\npin CLK input\npin VDD power\npin VSS ground\n";
 
 Expansion run(const std::string& body) {
-    return expand(parseStickText("cell t\n" + kPins + body, "case.stick"), rules(), tmpl(), TrackGrid{});
+    return expand(parseStickText("cell t\n" + kPins + body, "case.stick"), rules(), tmpl(), TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY});
 }
 
 std::vector<Box> boxes(const CellLayout& layout, Layer layer, const std::string& net = "*") {
@@ -77,7 +77,10 @@ TEST_CASE("unequal gates around an uncontacted node fail") {
 
 TEST_CASE("a cell that needs more sites fails with the count") {
     const std::string strips = "pdiff VDD A/0.30 ~m B/0.30 Y_in CLK/0.74 VDD_out\nndiff VSS_out A/0.74 Y B/0.74 VSS_out\n";
-    auto e = run("sites 5\n" + strips);
+    auto e = run(strips);
+    EXPECT(e.layout.width == 5 * tmpl().siteWidth);
+    EXPECT(run("sites 6\n" + strips).layout.width == 6 * tmpl().siteWidth);
+    EXPECT(run("sites 5\n" + strips).layout.width == 5 * tmpl().siteWidth);
     EXPECT_ERROR(run("sites 4\n" + strips), "need 5 sites, the source allows 4");
     Coord left = e.layout.width;
     for (const auto& b : boxes(e.layout, Layer::Activ))
@@ -100,7 +103,7 @@ TEST_CASE("a strip too wide for the cell fails") {
 }
 
 TEST_CASE("pads of avd_nor2a_1 land on the track crossings") {
-    auto e = expand(parseStick("cells/avd_nor2a_1.stick"), rules(), tmpl(), TrackGrid{});
+    auto e = expand(parseStick("cells/avd_nor2a_1.stick"), rules(), tmpl(), TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY});
     EXPECT(e.padY == 1680);
     std::vector<Coord> pads;
     for (const auto& g : e.gates) pads.push_back(g.padX);
@@ -109,7 +112,7 @@ TEST_CASE("pads of avd_nor2a_1 land on the track crossings") {
 }
 
 TEST_CASE("strips keep to the well and the pad row") {
-    auto e = expand(parseStick("cells/avd_nand2b_1.stick"), rules(), tmpl(), TrackGrid{});
+    auto e = expand(parseStick("cells/avd_nand2b_1.stick"), rules(), tmpl(), TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY});
     Coord well = tmpl().edge.at("NWell").front().lo;
     EXPECT(e.nTop <= well - rules().nm("NW_d"));
     EXPECT(e.pBottom >= well + rules().nm("NW_c"));

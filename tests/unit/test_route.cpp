@@ -16,6 +16,9 @@ const RuleTable& rules() {
     return table;
 }
 
+// The kit's routing pitches: Metal2 vertical every 0.48 um, Metal1 horizontal every 0.42 um
+const TrackGrid kTracks{480, 420};
+
 Expansion blank() {
     Expansion e;
     e.layout.name = "case";
@@ -67,13 +70,13 @@ TEST_CASE("box distance is Euclidean and symmetric") {
 
 TEST_CASE("a strap 0.19 um from a rail is refused") {
     Expansion e = corridor(190);
-    EXPECT_ERROR(route(e, rules(), TrackGrid{}), "net X cannot be routed");
+    EXPECT_ERROR(route(e, rules(), kTracks), "net X cannot be routed");
 }
 
 TEST_CASE("a strap 0.23 um from a rail is routed and keeps M1_e") {
     Expansion e = corridor(230);
     std::size_t before = e.layout.shapes.size();
-    route(e, rules(), TrackGrid{});
+    route(e, rules(), kTracks);
     EXPECT(e.layout.shapes.size() > before);
     Box rail{0, -220, 2400, 220};
     Box block = e.layout.shapes[2].box;
@@ -91,7 +94,7 @@ TEST_CASE("a walled-off net fails and names the net") {
     add(e, "W", {1100, 220, 1300, 3560});
     add(e, "X", {200, 1500, 500, 1800});
     add(e, "X", {1900, 1500, 2200, 1800});
-    EXPECT_ERROR(route(e, rules(), TrackGrid{}), "net X cannot be routed on Metal1 after 6 attempts");
+    EXPECT_ERROR(route(e, rules(), kTracks), "net X cannot be routed on Metal1 after 6 attempts");
 }
 
 TEST_CASE("shorter nets are routed first, in either order of the shapes") {
@@ -100,7 +103,7 @@ TEST_CASE("shorter nets are routed first, in either order of the shapes") {
         auto longNet = [&] { add(e, "L", {200, 2400, 500, 2700}); add(e, "L", {1900, 2400, 2200, 2700}); };
         auto shortNet = [&] { add(e, "S", {200, 1000, 500, 1300}); add(e, "S", {900, 1000, 1200, 1300}); };
         if (longFirst) { longNet(); shortNet(); } else { shortNet(); longNet(); }
-        RouteResult result = route(e, rules(), TrackGrid{});
+        RouteResult result = route(e, rules(), kTracks);
         EXPECT(result.order.size() == 4);
         auto s = std::find(result.order.begin(), result.order.end(), "S");
         auto l = std::find(result.order.begin(), result.order.end(), "L");
@@ -112,7 +115,7 @@ TEST_CASE("a signal pin off the tracks is brought onto a crossing") {
     Expansion e = blank();
     add(e, "A", {600, 1500, 900, 1800});
     e.accessNets.push_back("A");
-    RouteResult result = route(e, rules(), TrackGrid{});
+    RouteResult result = route(e, rules(), kTracks);
     EXPECT(result.access.size() == 1);
     const Box& crossing = result.access.front().second;
     Coord cx = (crossing.x0 + crossing.x1) / 2, cy = (crossing.y0 + crossing.y1) / 2;
@@ -128,7 +131,7 @@ TEST_CASE("a pin already on a crossing gets no extra wire") {
     add(e, "A", {810, 1530, 1110, 1830});
     e.accessNets.push_back("A");
     std::size_t before = e.layout.shapes.size();
-    RouteResult result = route(e, rules(), TrackGrid{});
+    RouteResult result = route(e, rules(), kTracks);
     EXPECT(e.layout.shapes.size() == before);
     EXPECT(result.access.size() == 1);
 }
@@ -137,8 +140,8 @@ TEST_CASE("the central cells route with every spacing kept") {
     const char* root = std::getenv("PDK_ROOT");
     Template tmpl = Template::load("tech/sg13g2_template.json");
     for (const char* path : {"cells/avd_nor2a_1.stick", "cells/avd_nand2b_1.stick"}) {
-        Expansion e = expand(parseStick(path), rules(), tmpl, TrackGrid{});
-        route(e, rules(), TrackGrid{});
+        Expansion e = expand(parseStick(path), rules(), tmpl, kTracks);
+        route(e, rules(), kTracks);
         const auto& shapes = e.layout.shapes;
         for (std::size_t i = 0; i < shapes.size(); ++i)
             for (std::size_t j = i + 1; j < shapes.size(); ++j) {

@@ -102,12 +102,13 @@ TEST_CASE("good case loads in nanometres") {
     EXPECT(cell.tieVss.implant == "pSD");
     EXPECT(cell.tieVdd.cont.lo == 3700 && cell.tieVdd.cont.hi == 3860);
     EXPECT(cell.tieVdd.implant.empty());
+    EXPECT(cell.trackPitchX == 480 && cell.trackPitchY == 420);
 }
 
 TEST_CASE("each missing key fails naming the key") {
     std::vector<std::string> keys;
     requiredKeys(readJson(goodCase).as_object(), "", keys);
-    EXPECT(keys.size() == 29);
+    EXPECT(keys.size() == 32);
 
     for (const std::string& key : keys) {
         json::value document = readJson(goodCase);

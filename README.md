@@ -24,7 +24,7 @@ Run `make test` to run the unit tests, the build, and a whole `signoff run signo
 
 Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
 
-To rebuild only the generator and the layouts, run `make layouts`.
+To rebuild only the generator and the layouts, run `make layouts`. After a change that moves the layouts, run `make views` to copy the rebuilt library LEF over views/avdyn.lef, because `signoff` compares the committed view with the one it has just built.
 
 ## Repository
 

@@ -56,7 +56,16 @@ The network that does not evaluate is kept at minimum width. This lowers the inp
 | avd_nor2a_1 | 5 | 2.40 | 3.78 |
 | avd_nand2b_1 | 5 | 2.40 | 3.78 |
 
-These are the target footprints, to be confirmed by the build. VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cells contain their own well and substrate ties. The pins are on Metal1.
+Both cells take 9.072 um2, the area that `signoff` reports from the LEF outline in the `make test` run of this release. That is the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. The straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.86 um, and with the side margins for Act.b and pSD.c a cell needs 2.08 um.
+
+VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cells contain their own well and substrate ties. The pins are on Metal1. Each signal pin covers a crossing of the vertical routing tracks (x = k * 0.48 um) and the horizontal ones (y = k * 0.42 um), with at least half a Metal1 width around it.
+
+| pin | avd_nor2a_1 crossing (um) | avd_nand2b_1 crossing (um) |
+|---|---|---|
+| A | (0.48, 1.68) | (0.48, 1.68) |
+| B | (0.96, 1.68) | (0.96, 1.68) |
+| CLK | (1.44, 1.68) | (1.44, 1.68) |
+| Y | (0.96, 1.26) | (1.44, 1.26) |
 
 ## Timing, power and capacitance
 

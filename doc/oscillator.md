@@ -32,7 +32,7 @@ Segment k runs dynamic when k >= 4 - M, so static segments always come before dy
 | 3 | S D D D | 75% |
 | 4 | D D D D | 100% |
 
-DML sizing makes each stage fast in one direction and slow in the other. The evaluating edge crosses each stage in s_f and the idle edge in s_w. A dynamic stage evaluates at its fast static speed, so dynamic mode gains nothing on the evaluating edge. The gain comes from the idle edge, which a dynamic segment never propagates because pre-charge returns all its nodes at once. Short simulations of an 8-stage chain gave s_w/s_f between 5 and 7.6 at tt and ss.
+DML sizing makes each stage fast in one direction and slow in the other. The evaluating edge crosses each stage in s_f and the idle edge in s_w. A dynamic stage evaluates at its fast static speed, so dynamic mode gains nothing on the evaluating edge. The gain comes from the idle edge, which a dynamic segment never propagates because pre-charge returns all its nodes at once. The plan review's short simulations of an 8-stage chain gave s_w/s_f between 5 and 7.6 at tt and ss.
 
 Leaving out the control delay, the period is about:
 
