@@ -283,16 +283,12 @@ private:
         // Bring a signal pin onto a track crossing
         if (std::find(expansion_.accessNets.begin(), expansion_.accessNets.end(), net) == expansion_.accessNets.end())
             return true;
+        Box crossing;
+        if (crossingInside(netBoxes(net), crossing)) {
+            result.access.emplace_back(net, crossing);
+            return true;
+        }
         std::vector<Box> boxes = netBoxes(net);
-        for (Coord x = 0; x <= layout_.width; x += tracks_.pitchX)
-            for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY) {
-                Box need = square(x, y);
-                for (const auto& b : boxes)
-                    if (need.x0 >= b.x0 && need.x1 <= b.x1 && need.y0 >= b.y0 && need.y1 <= b.y1) {
-                        result.access.emplace_back(net, need);
-                        return true;
-                    }
-            }
         std::vector<Obstacle> blocks = obstacles(net);
         std::vector<char> usable;
         Graph g = graph(blocks, usable);
@@ -311,24 +307,19 @@ private:
             }
         }
         if (sources.empty() || !search(g, sources, goals, goalBox, net)) return false;
-        const Shape& last = layout_.shapes.back();
+        if (!crossingInside(netBoxes(net), crossing)) return false;
+        result.access.emplace_back(net, crossing);
+        return true;
+    }
+
+    // Find a track crossing whose wire square lies wholly inside one of the boxes
+    bool crossingInside(const std::vector<Box>& boxes, Box& found) const {
         for (Coord x = 0; x <= layout_.width; x += tracks_.pitchX)
-            for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY) {
-                Box need = square(x, y);
-                if (need.x0 >= last.box.x0 && need.x1 <= last.box.x1 && need.y0 >= last.box.y0 && need.y1 <= last.box.y1) {
-                    result.access.emplace_back(net, need);
-                    return true;
-                }
-            }
-        for (const auto& shape : layout_.shapes)
-            if (shape.layer == Layer::Metal1 && shape.net == net)
-                for (Coord x = 0; x <= layout_.width; x += tracks_.pitchX)
-                    for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY) {
-                        Box need = square(x, y);
-                        if (need.x0 >= shape.box.x0 && need.x1 <= shape.box.x1 && need.y0 >= shape.box.y0 && need.y1 <= shape.box.y1) {
-                            result.access.emplace_back(net, need);
-                            return true;
-                        }
+            for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY)
+                for (const auto& b : boxes)
+                    if (contains(b, square(x, y))) {
+                        found = square(x, y);
+                        return true;
                     }
         return false;
     }
