@@ -1,6 +1,6 @@
 # CI time
 
-CI runs `bash .ci/run`, which installs the packages and then runs `make test`. The table gives the measured wall time of each step of `make test` in a fresh clone, on a machine with 8 cores, once with all 8 cores and once held to 2 cores with `taskset -c 0,1`. The 2-core figures therefore come from the same processors and memory; a machine that has only 2 cores may differ. The package step is left out because its time depends on what the machine already holds (about 10 s when every package is installed).
+CI runs `bash .ci/run`, which installs the packages and then runs `make test`. The table gives the measured wall time of each step of `make test` in a fresh clone, on a machine with 8 cores, once with all 8 cores and once held to 2 cores with `taskset -c 0,1`. The 2-core figures therefore come from the same processors and memory; a machine that has only 2 cores may differ. The package step is left out because its time depends on what the machine already holds (3.8 s in one run on this machine, where every package was already installed).
 
 ## Release R1, first issue (central cells)
 
