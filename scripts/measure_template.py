@@ -34,12 +34,16 @@ def kit_file(*parts):
 
 # Read inputs
 
-def read_site(lef_path):
+def read_lef(lef_path):
     try:
         with open(lef_path, encoding="utf-8", errors="replace") as lef:
-            text = lef.read()
+            return lef.read()
     except OSError as error:
         raise MeasureError(f"cannot read LEF file {lef_path}: {error.strerror}")
+
+
+def read_site(lef_path):
+    text = read_lef(lef_path)
     block = re.search(rf"^\s*SITE\s+{SITE}\s*$(.*?)^\s*END\s+{SITE}\b", text, re.M | re.S)
     if not block:
         raise MeasureError(f"LEF file {lef_path} defines no SITE {SITE}")
@@ -50,11 +54,7 @@ def read_site(lef_path):
 
 
 def read_tracks(lef_path):
-    try:
-        with open(lef_path, encoding="utf-8", errors="replace") as lef:
-            text = lef.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read LEF file {lef_path}: {error.strerror}")
+    text = read_lef(lef_path)
     pitches = {}
     for layer in re.finditer(r"^\s*LAYER\s+(\S+)\s*$(.*?)^\s*END\s+\1\b", text, re.M | re.S):
         body = layer.group(2)

@@ -13,6 +13,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "scratch.hpp"
 #include "gds/gds.hpp"
 #include "geom/error.hpp"
 
@@ -28,23 +29,12 @@ using avdyn::PinUse;
 
 namespace {
 
-struct Scratch {
-    fs::path path = fs::temp_directory_path() / ("avdyn_test_gds_" + std::to_string(::getpid()));
-    Scratch() { fs::create_directories(path); }
-    ~Scratch() { fs::remove_all(path); }
-};
-
 std::string scratchFile(const std::string& name) {
-    static const Scratch scratch;
-    return (scratch.path / name).string();
+    static const scratch::Folder folder("avdyn_test_gds_");
+    return scratch::file(folder, name);
 }
 
-std::string readBytes(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream bytes;
-    bytes << in.rdbuf();
-    return bytes.str();
-}
+std::string readBytes(const std::string& path) { return scratch::read(path); }
 
 // Minimal GDSII reader
 struct Element {

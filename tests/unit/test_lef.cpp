@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "scratch.hpp"
 #include "geom/error.hpp"
 #include "lef/lef.hpp"
 
@@ -31,23 +32,12 @@ namespace {
 using Region = gtl::polygon_90_set_data<Coord>;
 using Rectangle = gtl::rectangle_data<Coord>;
 
-struct Scratch {
-    fs::path path = fs::temp_directory_path() / ("avdyn_test_lef_" + std::to_string(::getpid()));
-    Scratch() { fs::create_directories(path); }
-    ~Scratch() { fs::remove_all(path); }
-};
-
 std::string scratchFile(const std::string& name) {
-    static const Scratch scratch;
-    return (scratch.path / name).string();
+    static const scratch::Folder folder("avdyn_test_lef_");
+    return scratch::file(folder, name);
 }
 
-std::string readText(const std::string& path) {
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+std::string readText(const std::string& path) { return scratch::read(path); }
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
