@@ -96,6 +96,8 @@ class Router {
 public:
     Router(Expansion& expansion, const RuleTable& rules, const TrackGrid& tracks, const RouteOptions& options)
         : expansion_(expansion), layout_(expansion.layout), rules_(rules), tracks_(tracks), options_(options) {
+        // Refuse a missing grid here, because the crossing search steps by the pitches
+        if (tracks.pitchX <= 0 || tracks.pitchY <= 0) throw Error(layout_.name + ": the routing track pitches are not set");
         wire_ = rules.nm("M1_a");
         edgeKeepOut_ = (rules.nm("M1_b") + 1) / 2;
         buildGrid();
@@ -283,12 +285,12 @@ private:
         // Bring a signal pin onto a track crossing
         if (std::find(expansion_.accessNets.begin(), expansion_.accessNets.end(), net) == expansion_.accessNets.end())
             return true;
+        std::vector<Box> boxes = netBoxes(net);
         Box crossing;
-        if (crossingInside(netBoxes(net), crossing)) {
+        if (crossingInside(boxes, crossing)) {
             result.access.emplace_back(net, crossing);
             return true;
         }
-        std::vector<Box> boxes = netBoxes(net);
         std::vector<Obstacle> blocks = obstacles(net);
         std::vector<char> usable;
         Graph g = graph(blocks, usable);

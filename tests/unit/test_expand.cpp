@@ -21,10 +21,12 @@ const Template& tmpl() {
     return t;
 }
 
+TrackGrid tracks() { return TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY}; }
+
 const std::string kPins = "pin Y output\npin A input\npin B input\npin CLK input\npin VDD power\npin VSS ground\n";
 
 Expansion run(const std::string& body) {
-    return expand(parseStickText("cell t\n" + kPins + body, "case.stick"), rules(), tmpl(), TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY});
+    return expand(parseStickText("cell t\n" + kPins + body, "case.stick"), rules(), tmpl(), tracks());
 }
 
 std::vector<Box> boxes(const CellLayout& layout, Layer layer, const std::string& net = "*") {
@@ -93,6 +95,11 @@ TEST_CASE("gates of both strips on one column fail") {
     EXPECT_ERROR(run("sites 5\npdiff VDD A/0.30 Y\nndiff VSS B/0.74 VSS\n"), "fall closer than the poly spacing");
 }
 
+TEST_CASE("a missing track grid fails") {
+    auto stick = parseStick("cells/avd_nor2a_1.stick");
+    EXPECT_ERROR(expand(stick, rules(), tmpl(), TrackGrid{}), "routing track pitches are not set");
+}
+
 TEST_CASE("gates in crossed order between strips fail") {
     EXPECT_ERROR(run("sites 8\npdiff VDD A/0.3 Y B/0.3 VDD\nndiff VSS B/0.3 Y A/0.3 VSS\n"), "cannot be aligned");
 }
@@ -103,7 +110,7 @@ TEST_CASE("a strip too wide for the cell fails") {
 }
 
 TEST_CASE("pads of avd_nor2a_1 land on the track crossings") {
-    auto e = expand(parseStick("cells/avd_nor2a_1.stick"), rules(), tmpl(), TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY});
+    auto e = expand(parseStick("cells/avd_nor2a_1.stick"), rules(), tmpl(), tracks());
     EXPECT(e.padY == 1680);
     std::vector<Coord> pads;
     for (const auto& g : e.gates) pads.push_back(g.padX);
@@ -112,7 +119,7 @@ TEST_CASE("pads of avd_nor2a_1 land on the track crossings") {
 }
 
 TEST_CASE("strips keep to the well and the pad row") {
-    auto e = expand(parseStick("cells/avd_nand2b_1.stick"), rules(), tmpl(), TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY});
+    auto e = expand(parseStick("cells/avd_nand2b_1.stick"), rules(), tmpl(), tracks());
     Coord well = tmpl().edge.at("NWell").front().lo;
     EXPECT(e.nTop <= well - rules().nm("NW_d"));
     EXPECT(e.pBottom >= well + rules().nm("NW_c"));

@@ -88,6 +88,15 @@ TEST_CASE("a strap 0.23 um from a rail is routed and keeps M1_e") {
     }
 }
 
+TEST_CASE("a missing track grid fails instead of hanging") {
+    Expansion e = blank();
+    add(e, "A", {600, 1500, 900, 1800});
+    e.accessNets.push_back("A");
+    EXPECT_ERROR(route(e, rules(), TrackGrid{}), "routing track pitches are not set");
+    EXPECT_ERROR(route(e, rules(), TrackGrid{480, 0}), "routing track pitches are not set");
+    EXPECT_ERROR(route(e, rules(), TrackGrid{0, 420}), "routing track pitches are not set");
+}
+
 TEST_CASE("a walled-off net fails and names the net") {
     Expansion e = blank();
     add(e, "W", {1100, 400, 1300, 3400});
@@ -137,7 +146,6 @@ TEST_CASE("a pin already on a crossing gets no extra wire") {
 }
 
 TEST_CASE("the central cells route with every spacing kept") {
-    const char* root = std::getenv("PDK_ROOT");
     Template tmpl = Template::load("tech/sg13g2_template.json");
     for (const char* path : {"cells/avd_nor2a_1.stick", "cells/avd_nand2b_1.stick"}) {
         Expansion e = expand(parseStick(path), rules(), tmpl, kTracks);
@@ -152,7 +160,6 @@ TEST_CASE("the central cells route with every spacing kept") {
                     check::fail(std::string(path) + ": " + shapes[i].net + " and " + shapes[j].net + " too close");
             }
     }
-    (void)root;
 }
 
 TEST_MAIN("route")
