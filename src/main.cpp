@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -16,9 +17,24 @@
 
 namespace {
 
+// Cells wider than this report each routed net as they go
+constexpr long kProgressSites = 20;
+
 const char* kUsage =
     "usage: avdyn layout [--kit NAME] [--rules FILE] [--template FILE] [--out DIR] [--library-lef FILE] STICK...\n"
-    "  writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for each stick source (DIR defaults to build)\n";
+    "  writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for each stick source (DIR defaults to build).\n"
+    "  The rule table defaults to the kit's under $PDK_ROOT, the template to the one installed with avdyn.\n";
+
+// The template is installed beside the tool, in ../share/avdyn, both in the build tree and after make install
+std::string installedTemplate() {
+    std::error_code code;
+    std::filesystem::path exe = std::filesystem::read_symlink("/proc/self/exe", code);
+    if (code) throw avdyn::Error("cannot find the avdyn executable to locate its template; give --template FILE");
+    std::filesystem::path path = exe.parent_path().parent_path() / "share" / "avdyn" / "sg13g2_template.json";
+    if (!std::filesystem::exists(path))
+        throw avdyn::Error("no template installed at " + path.string() + "; give --template FILE");
+    return path.string();
+}
 
 // Fill each pin with its metal and put its label on a track crossing or on the rail
 void finishPins(avdyn::CellLayout& layout, const avdyn::RouteResult& routed) {
@@ -49,7 +65,7 @@ void finishPins(avdyn::CellLayout& layout, const avdyn::RouteResult& routed) {
 }
 
 int layoutCommand(const std::vector<std::string>& args) {
-    std::string kit = "ihp-sg13g2", rulesPath, templatePath = "tech/sg13g2_template.json", outDir = "build", libraryLef;
+    std::string kit = "ihp-sg13g2", rulesPath, templatePath, outDir = "build", libraryLef;
     std::vector<std::string> sticks;
     for (std::size_t i = 0; i < args.size(); ++i) {
         auto value = [&](const std::string& option) {
@@ -71,27 +87,51 @@ int layoutCommand(const std::vector<std::string>& args) {
         const char* root = std::getenv("PDK_ROOT");
         rulesPath = avdyn::RuleTable::kitPath(root ? root : "", kit);
     }
+    if (templatePath.empty()) templatePath = installedTemplate();
     const avdyn::RuleTable rules = avdyn::RuleTable::load(rulesPath);
     const avdyn::Template tmpl = avdyn::Template::load(templatePath);
     if (tmpl.kit != kit) throw avdyn::Error(templatePath + ": template is for kit " + tmpl.kit + ", not " + kit);
     const avdyn::TrackGrid tracks{tmpl.trackPitchX, tmpl.trackPitchY};
 
+    // Read every source and refuse a cell name given twice
+    std::vector<avdyn::StickCell> sources;
+    std::map<std::string, const avdyn::StickCell*> byName;
+    for (const auto& path : sticks) sources.push_back(avdyn::parseStick(path));
+    for (const auto& source : sources) {
+        auto [found, added] = byName.emplace(source.name, &source);
+        if (!added)
+            throw avdyn::Error(source.file + ":" + std::to_string(source.cellLine) + ": cell " + source.name +
+                               " is also defined in " + found->second->file + ":" +
+                               std::to_string(found->second->cellLine));
+    }
+
+    // Expand and route every cell before anything is written, so that a failure leaves no output
+    std::vector<avdyn::CellLayout> cells;
+    for (const auto& stick : sources) {
+        std::cout << "avdyn: " << stick.file << ": expanding" << std::endl;
+        avdyn::Expansion expansion = avdyn::expand(stick, rules, tmpl, tracks);
+        const long sites = static_cast<long>(expansion.layout.width / tmpl.siteWidth);
+        std::cout << "avdyn: " << stick.name << ": " << sites << " sites wide, routing" << std::endl;
+        avdyn::RouteOptions options;
+        if (sites > kProgressSites)
+            options.progress = [&](const std::string& line) { std::cout << "avdyn: " << stick.name << ": " << line << std::endl; };
+        avdyn::RouteResult routed;
+        try {
+            routed = avdyn::route(expansion, rules, tracks, options);
+        } catch (const avdyn::Error& e) {
+            throw avdyn::Error(stick.file + ": " + e.what());
+        }
+        finishPins(expansion.layout, routed);
+        cells.push_back(expansion.layout);
+    }
+
+    // Write the views
     std::filesystem::create_directories(outDir + "/gds");
     std::filesystem::create_directories(outDir + "/lef");
-    std::vector<avdyn::CellLayout> cells;
-    for (const auto& path : sticks) {
-        // Expand, route and write one cell
-        std::cout << "avdyn: " << path << ": expanding" << std::endl;
-        avdyn::StickCell stick = avdyn::parseStick(path);
-        avdyn::Expansion expansion = avdyn::expand(stick, rules, tmpl, tracks);
-        std::cout << "avdyn: " << stick.name << ": " << expansion.layout.width / tmpl.siteWidth << " sites wide, routing"
-                  << std::endl;
-        avdyn::RouteResult routed = avdyn::route(expansion, rules, tracks);
-        finishPins(expansion.layout, routed);
-        avdyn::writeGds(expansion.layout, outDir + "/gds/" + stick.name + ".gds");
-        avdyn::writeLef({expansion.layout}, outDir + "/lef/" + stick.name + ".lef", true);
-        std::cout << "avdyn: " << stick.name << ": wrote " << outDir << "/gds/" << stick.name << ".gds and LEF" << std::endl;
-        cells.push_back(expansion.layout);
+    for (const auto& cell : cells) {
+        avdyn::writeGds(cell, outDir + "/gds/" + cell.name + ".gds");
+        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true);
+        std::cout << "avdyn: " << cell.name << ": wrote " << outDir << "/gds/" << cell.name << ".gds and LEF" << std::endl;
     }
     // The library LEF also defines the double-height site, two kit rows high
     if (!libraryLef.empty())

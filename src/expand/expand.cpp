@@ -22,15 +22,16 @@ Coord half(Coord value) { return value / 2; }
 // Rule values used by the expander, under the deck's own names
 struct Rules {
     Coord Gat_a, Gat_b, Gat_c, Gat_d, Cnt_a, Cnt_b, Cnt_c, Cnt_d, Cnt_e, Cnt_f;
-    Coord M1_a, M1_b, M1_c1, Act_b, NW_c, NW_d, pSD_c, pSD_i, pSD_j;
+    Coord M1_a, M1_b, M1_c1, Act_a, Act_b, NW_c, NW_d, pSD_c, pSD_d, pSD_i, pSD_j;
     double M1_d;
 
     explicit Rules(const RuleTable& table)
         : Gat_a(table.nm("Gat_a")), Gat_b(table.nm("Gat_b")), Gat_c(table.nm("Gat_c")), Gat_d(table.nm("Gat_d")),
           Cnt_a(table.nm("Cnt_a")), Cnt_b(table.nm("Cnt_b")), Cnt_c(table.nm("Cnt_c")), Cnt_d(table.nm("Cnt_d")),
           Cnt_e(table.nm("Cnt_e")), Cnt_f(table.nm("Cnt_f")), M1_a(table.nm("M1_a")), M1_b(table.nm("M1_b")),
-          M1_c1(table.nm("M1_c1")), Act_b(table.nm("Act_b")), NW_c(table.nm("NW_c")), NW_d(table.nm("NW_d")),
-          pSD_c(table.nm("pSD_c")), pSD_i(table.nm("pSD_i")), pSD_j(table.nm("pSD_j")), M1_d(table.um("M1_d")) {}
+          M1_c1(table.nm("M1_c1")), Act_a(table.nm("Act_a")), Act_b(table.nm("Act_b")), NW_c(table.nm("NW_c")),
+          NW_d(table.nm("NW_d")), pSD_c(table.nm("pSD_c")), pSD_d(table.nm("pSD_d")), pSD_i(table.nm("pSD_i")),
+          pSD_j(table.nm("pSD_j")), M1_d(table.um("M1_d")) {}
 };
 
 struct Placed {
@@ -101,7 +102,15 @@ Box box(Coord x0, Coord y0, Coord x1, Coord y1) { return Box{std::min(x0, x1), s
 Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
     const Rules r(table);
     const std::string& file = cell.file;
+    auto at = [&](int line) { return file + ":" + std::to_string(line) + ": "; };
     if (tracks.pitchX <= 0 || tracks.pitchY <= 0) throw Error(file + ": the routing track pitches are not set");
+
+    // Refuse devices narrower than the least Activ width
+    for (const auto* strip : {&cell.pdiff, &cell.ndiff})
+        for (const auto& item : *strip)
+            if (item.kind == StickItem::Kind::Gate && item.width < r.Act_a)
+                throw Error(at(item.line) + "device " + item.net + "/" + formatMicrons(item.width) +
+                            " is narrower than Act_a, the least Activ width (" + formatMicrons(r.Act_a) + " um)");
     Expansion out;
     CellLayout& layout = out.layout;
     layout.name = cell.name;
@@ -164,28 +173,28 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     // Round the width up to whole sites, unless the source fixes it
     const Coord needed = (span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth;
     if (cell.sites > 0 && needed > cell.sites)
-        throw Error(file + ": the devices need " + std::to_string(needed) + " sites, the source allows " +
+        throw Error(at(cell.sitesLine) + "the devices need " + std::to_string(needed) + " sites, the source allows " +
                     std::to_string(cell.sites));
     layout.width = (cell.sites > 0 ? cell.sites : needed) * tmpl.siteWidth;
 
     // Collect gate columns
-    struct Column { std::string net; Coord x; bool inP, inN; Coord pWidth = 0, nWidth = 0; };
+    struct Column { std::string net; Coord x; bool inP, inN; int line; };
     std::vector<Column> columns;
     std::vector<bool> pDone(pRow.size(), false), nDone(nRow.size(), false);
     for (auto [p, n] : matched) {
-        columns.push_back({pRow[p].item->net, pRow[p].x, true, true, pRow[p].item->width, nRow[n].item->width});
+        columns.push_back({pRow[p].item->net, pRow[p].x, true, true, pRow[p].item->line});
         pDone[p] = nDone[n] = true;
     }
     for (std::size_t i = 0; i < pRow.size(); ++i)
         if (pRow[i].item->kind == StickItem::Kind::Gate && !pDone[i])
-            columns.push_back({pRow[i].item->net, pRow[i].x, true, false, pRow[i].item->width, 0});
+            columns.push_back({pRow[i].item->net, pRow[i].x, true, false, pRow[i].item->line});
     for (std::size_t i = 0; i < nRow.size(); ++i)
         if (nRow[i].item->kind == StickItem::Kind::Gate && !nDone[i])
-            columns.push_back({nRow[i].item->net, nRow[i].x, false, true, 0, nRow[i].item->width});
+            columns.push_back({nRow[i].item->net, nRow[i].x, false, true, nRow[i].item->line});
     std::sort(columns.begin(), columns.end(), [](const Column& a, const Column& b) { return a.x < b.x; });
     for (std::size_t i = 1; i < columns.size(); ++i)
         if (columns[i].x - columns[i - 1].x < r.Gat_a + r.Gat_b)
-            throw Error(file + ": gates " + columns[i - 1].net + " and " + columns[i].net +
+            throw Error(at(columns[i].line) + "gates " + columns[i - 1].net + " and " + columns[i].net +
                         " fall closer than the poly spacing; put a contacted node between them");
 
     // Size the pads
@@ -195,32 +204,54 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     if (metalPad % 10 != 0) metalPad += kGrid;
     const Coord metalPadHalf = half(metalPad);
 
-    // Choose the offset that brings every pad onto a vertical track
-    auto padTracks = [&](Coord offset, std::vector<Coord>& pads) -> Coord {
+    // Give side-by-side gates of one net a shared poly bar and one pad, so that Metal1 can cross the pad row
+    struct Run { std::size_t first, last; };
+    std::vector<Run> runs;
+    for (std::size_t i = 0; i < columns.size(); ++i) {
+        if (!runs.empty() && columns[runs.back().last].net == columns[i].net) runs.back().last = i;
+        else runs.push_back({i, i});
+    }
+    const Coord reach = polyPadHalf + half(r.Gat_a);
+    const Coord padPitch = 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b);
+    const Coord keepOff = polyPadHalf + r.Gat_b + half(r.Gat_a);
+    constexpr Coord kOffTrack = 1000000, kCollision = 100000000;
+
+    // Place every run's pad for one offset of the devices, on a vertical track where it can be
+    std::size_t collided = 0;
+    auto placePads = [&](Coord offset, std::vector<Coord>& pads) -> Coord {
         pads.clear();
         Coord cost = 0;
-        for (std::size_t i = 0; i < columns.size(); ++i) {
-            Coord gateX = columns[i].x - spanLeft + offset;
-            Coord best = gateX;
-            Coord bestCost = std::numeric_limits<Coord>::max();
-            Coord nearest = (gateX + tracks.pitchX / 2) / tracks.pitchX * tracks.pitchX;
-            for (Coord track : {nearest - tracks.pitchX, nearest, nearest + tracks.pitchX}) {
-                if (track - metalPadHalf < margin || track + metalPadHalf > layout.width - margin) continue;
-                if (std::llabs(track - gateX) > polyPadHalf + half(r.Gat_a)) continue;
-                bool clear = true;
-                for (std::size_t j = 0; j < columns.size() && clear; ++j) {
-                    if (j == i) continue;
-                    Coord otherX = columns[j].x - spanLeft + offset;
-                    if (std::llabs(otherX - track) < polyPadHalf + r.Gat_b + half(r.Gat_a)) clear = false;
-                }
-                if (!pads.empty() && track - pads.back() < 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b))
-                    clear = false;
-                if (clear && std::llabs(track - gateX) < bestCost) { best = track; bestCost = std::llabs(track - gateX); }
+        collided = runs.size();
+        for (std::size_t k = 0; k < runs.size(); ++k) {
+            const Run& run = runs[k];
+            Coord low = columns[run.first].x - spanLeft + offset, high = columns[run.last].x - spanLeft + offset;
+            Coord centre = snapDown((low + high) / 2);
+            auto usable = [&](Coord x) {
+                if (x < low - reach || x > high + reach) return false;
+                if (x - metalPadHalf < margin || x + metalPadHalf > layout.width - margin) return false;
+                if (!pads.empty() && x - pads.back() < padPitch) return false;
+                std::size_t from = run.first >= 3 ? run.first - 3 : 0, to = std::min(columns.size(), run.last + 4);
+                for (std::size_t j = from; j < to; ++j)
+                    if ((j < run.first || j > run.last) && std::llabs(columns[j].x - spanLeft + offset - x) < keepOff) return false;
+                return true;
+            };
+            Coord best = centre, bestCost = std::numeric_limits<Coord>::max();
+            auto consider = [&](Coord x, Coord extra) {
+                if (!usable(x)) return;
+                Coord c = extra + std::llabs(x - centre);
+                if (c < bestCost) { best = x; bestCost = c; }
+            };
+            Coord firstTrack = (low - reach + tracks.pitchX - 1) / tracks.pitchX * tracks.pitchX;
+            for (Coord track = firstTrack; track <= high + reach; track += tracks.pitchX) consider(track, 0);
+            if (bestCost == std::numeric_limits<Coord>::max()) {
+                std::vector<Coord> offTrack{centre, snapUp(low - reach), snapDown(high + reach)};
+                for (std::size_t j = run.first; j <= run.last; ++j) offTrack.push_back(columns[j].x - spanLeft + offset);
+                if (!pads.empty()) offTrack.push_back(pads.back() + padPitch);
+                for (Coord x : offTrack) consider(x, kOffTrack);
             }
             if (bestCost == std::numeric_limits<Coord>::max()) {
-                cost += 1000000;
-                if (!pads.empty() && best - pads.back() < 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b))
-                    cost += 100000000;
+                cost += kCollision;
+                if (collided == runs.size()) collided = k;
             } else {
                 cost += bestCost;
             }
@@ -232,19 +263,25 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     Coord bestCost = std::numeric_limits<Coord>::max();
     std::vector<Coord> pads;
     for (Coord offset = margin; offset + span + margin <= layout.width; offset += kGrid) {
-        Coord cost = padTracks(offset, pads);
+        Coord cost = placePads(offset, pads);
         if (cost < bestCost) { bestCost = cost; bestOffset = offset; }
     }
-    if (bestCost >= 100000000) throw Error(file + ": the poly contacts of the gates cannot be placed apart");
-    padTracks(bestOffset, pads);
+    placePads(bestOffset, pads);
+    if (bestCost >= kCollision) {
+        const Column& column = columns[runs[collided].first];
+        std::string before = runs[collided].first > 0 ? " and the gate before it, " + columns[runs[collided].first - 1].net : "";
+        throw Error(at(column.line) + "no room for the poly contact of gate " + column.net + before +
+                    ", in the pad row: put a contacted node between them");
+    }
     const Coord shift = bestOffset - spanLeft;
 
-    // Find the pad row and the inner strip edges
+    // Find the pad row between the wells' limits
     Interval nwell = tmpl.edge.at("NWell").front();
-    Interval pImplant{0, 0};
+    Interval pImplant{0, 0}, tieImplant{0, 0};
     for (const auto& interval : tmpl.edge.at("pSD"))
-        if (interval.hi > nwell.lo && interval.lo < nwell.hi) pImplant = interval;
+        (interval.hi > nwell.lo && interval.lo < nwell.hi ? pImplant : tieImplant) = interval;
     if (pImplant.hi <= pImplant.lo) throw Error("template: no pSD interval over the NWell");
+    if (tieImplant.hi <= tieImplant.lo) throw Error("template: no pSD interval over the substrate tie");
     Coord nTopLimit = std::min(nwell.lo - r.NW_d, pImplant.lo - r.pSD_j);
     Coord pBottomLimit = std::max(nwell.lo + r.NW_c, pImplant.lo + r.pSD_i);
     Coord padLow = nTopLimit + r.Cnt_e + half(r.Cnt_a);
@@ -257,25 +294,45 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
             bestDistance = std::llabs(track - middle);
             padY = track;
         }
-    const Coord nTop = std::min({nTopLimit, padY - metalPadHalf - r.M1_b - r.M1_c1 + r.Cnt_c, padY - polyPadHalf - r.Gat_d});
-    const Coord pBottom = std::max({pBottomLimit, padY + metalPadHalf + r.M1_b + r.M1_c1 - r.Cnt_c, padY + polyPadHalf + r.Gat_d});
+
+    // Anchor each strip at its outer limit, so that narrow devices leave the middle free for wiring.
+    // Gates keep pSD_i or pSD_j from the implant edges and their end caps keep Gat_d from the ties.
+    const Coord pTop = std::min({pImplant.hi - r.pSD_i, tmpl.tieVdd.activ.lo - r.Gat_d - r.Gat_c,
+                                 tmpl.tieVdd.activ.lo - r.Act_b, pImplant.hi - r.pSD_c});
+    const Coord nBottom = std::max({tieImplant.hi + r.pSD_j, tmpl.tieVss.activ.hi + r.Gat_d + r.Gat_c,
+                                    tmpl.tieVss.activ.hi + r.Act_b, tieImplant.hi + r.pSD_d});
+    const Coord nTop = std::min(nTopLimit, padY - polyPadHalf - r.Gat_d);
+    const Coord pBottom = std::max(pBottomLimit, padY + polyPadHalf + r.Gat_d);
+    // Contact straps keep M1_b from the pad metal
+    const Coord nContactTop = padY - metalPadHalf - r.M1_b - r.M1_c1;
+    const Coord pContactBottom = padY + metalPadHalf + r.M1_b + r.M1_c1;
     out.padY = padY;
     out.nTop = nTop;
     out.pBottom = pBottom;
+    out.nBottom = nBottom;
+    out.pTop = pTop;
 
     auto add = [&](Layer layer, Box b, const std::string& net) { layout.shapes.push_back(Shape{layer, b, net}); };
 
     // Draw the diffusion strips, contacts and their Metal1 straps
     for (bool isP : {true, false}) {
         const auto& row = isP ? pRow : nRow;
-        Coord maxHeight = 0;
-        for (const auto& item : row) maxHeight = std::max(maxHeight, item.height);
-        if (isP && pBottom + maxHeight > tmpl.tieVdd.activ.lo - r.Act_b)
-            throw Error(file + ": the pdiff strip is too wide for the cell height");
-        if (!isP && nTop - maxHeight < tmpl.tieVss.activ.hi + r.Act_b)
-            throw Error(file + ": the ndiff strip is too wide for the cell height");
+        const Coord room = isP ? pTop - pBottom : nTop - nBottom;
+        std::vector<const Placed*> byKind;
+        for (const auto& placed : row) if (placed.item->kind == StickItem::Kind::Gate) byKind.push_back(&placed);
+        for (const auto& placed : row) if (placed.item->kind == StickItem::Kind::Node) byKind.push_back(&placed);
+        for (const Placed* entry : byKind)
+            if (entry->height > room) {
+                const Placed& placed = *entry;
+                const StickItem& item = *placed.item;
+                std::string what = item.kind == StickItem::Kind::Gate ? "device " + item.net + "/" + formatMicrons(item.width)
+                                                                      : "node " + item.net;
+                throw Error(at(item.line) + what + " is too wide for the " + (isP ? "pdiff" : "ndiff") + " strip: at most " +
+                            formatMicrons(room) + " um fits between the poly contact row and the " +
+                            (isP ? "VDD" : "VSS") + " tie");
+            }
         auto span = [&](Coord height) {
-            return isP ? std::pair<Coord, Coord>{pBottom, pBottom + height} : std::pair<Coord, Coord>{nTop - height, nTop};
+            return isP ? std::pair<Coord, Coord>{pTop - height, pTop} : std::pair<Coord, Coord>{nBottom, nBottom + height};
         };
         for (std::size_t i = 0; i < row.size(); ++i) {
             const Placed& placed = row[i];
@@ -288,8 +345,11 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
             }
             if (!placed.item->contacted) continue;
             add(Layer::Activ, box(x - endExtension, low, x + endExtension, high), placed.item->net);
-            std::vector<Coord> rows = contactRows(low + r.Cnt_c, high - r.Cnt_c, placed.item->contacts, !isP, r);
-            if (rows.empty()) throw Error(file + ": no contact fits node " + placed.item->net);
+            Coord contactLow = low + r.Cnt_c, contactHigh = high - r.Cnt_c;
+            if (isP) contactLow = std::max(contactLow, pContactBottom);
+            else contactHigh = std::min(contactHigh, nContactTop);
+            std::vector<Coord> rows = contactRows(contactLow, contactHigh, placed.item->contacts, !isP, r);
+            if (rows.empty()) throw Error(at(placed.item->line) + "no contact fits node " + placed.item->net);
             for (Coord y : rows)
                 add(Layer::Cont, box(x - half(r.Cnt_a), y - half(r.Cnt_a), x + half(r.Cnt_a), y + half(r.Cnt_a)), placed.item->net);
             Coord strapHalf = std::max(half(r.Cnt_a), half(r.M1_a));
@@ -298,19 +358,24 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         }
     }
 
-    // Draw gate poly and poly contacts
-    for (std::size_t i = 0; i < columns.size(); ++i) {
-        const Column& column = columns[i];
-        Coord x = column.x + shift;
-        Coord top = column.inP ? pBottom + column.pWidth + r.Gat_c : padY + polyPadHalf;
-        Coord bottom = column.inN ? nTop - column.nWidth - r.Gat_c : padY - polyPadHalf;
-        add(Layer::GatPoly, box(x - half(r.Gat_a), bottom, x + half(r.Gat_a), top), column.net);
-        Coord padX = pads[i];
-        add(Layer::GatPoly, box(std::min(padX - polyPadHalf, x - half(r.Gat_a)), padY - polyPadHalf,
-                                std::max(padX + polyPadHalf, x + half(r.Gat_a)), padY + polyPadHalf), column.net);
-        add(Layer::Cont, box(padX - half(r.Cnt_a), padY - half(r.Cnt_a), padX + half(r.Cnt_a), padY + half(r.Cnt_a)), column.net);
-        add(Layer::Metal1, box(padX - metalPadHalf, padY - metalPadHalf, padX + metalPadHalf, padY + metalPadHalf), column.net);
-        out.gates.push_back(GateColumn{column.net, x, padX, column.inP, column.inN});
+    // Draw gate poly, the pad row bars and the poly contacts
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const Run& run = runs[k];
+        const std::string& net = columns[run.first].net;
+        const Coord padX = pads[k];
+        for (std::size_t i = run.first; i <= run.last; ++i) {
+            const Column& column = columns[i];
+            Coord x = column.x + shift;
+            Coord top = column.inP ? pTop + r.Gat_c : padY + polyPadHalf;
+            Coord bottom = column.inN ? nBottom - r.Gat_c : padY - polyPadHalf;
+            add(Layer::GatPoly, box(x - half(r.Gat_a), bottom, x + half(r.Gat_a), top), net);
+            out.gates.push_back(GateColumn{net, x, padX, column.inP, column.inN});
+        }
+        Coord left = columns[run.first].x + shift - half(r.Gat_a), right = columns[run.last].x + shift + half(r.Gat_a);
+        add(Layer::GatPoly, box(std::min(padX - polyPadHalf, left), padY - polyPadHalf, std::max(padX + polyPadHalf, right),
+                                padY + polyPadHalf), net);
+        add(Layer::Cont, box(padX - half(r.Cnt_a), padY - half(r.Cnt_a), padX + half(r.Cnt_a), padY + half(r.Cnt_a)), net);
+        add(Layer::Metal1, box(padX - metalPadHalf, padY - metalPadHalf, padX + metalPadHalf, padY + metalPadHalf), net);
     }
 
     // Draw the template: rails, ties, wells and implants

@@ -28,7 +28,8 @@ struct Expansion {
     CellLayout layout;              // devices, pads, contact straps, rails, ties, wells
     std::vector<GateColumn> gates;
     Coord padY = 0;                 // poly contact row
-    Coord nTop = 0, pBottom = 0;    // inner edges of the diffusion strips
+    Coord nTop = 0, pBottom = 0;    // farthest the diffusion may reach towards the pad row
+    Coord nBottom = 0, pTop = 0;    // outer edges, at which every item of a strip is anchored
     std::vector<std::string> accessNets;  // signal pins that must cover a track crossing
 };
 

@@ -16,6 +16,9 @@ inline Coord nm(double micrometres) {
 
 inline double um(Coord nanometres) { return static_cast<double>(nanometres) / 1000.0; }
 
+// Micrometres with up to three decimals and no trailing zeros (2400 -> "2.4")
+std::string formatMicrons(Coord nanometres);
+
 struct Box {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;
 

@@ -152,18 +152,6 @@ void writeMacro(std::ostream& out, const CellLayout& cell) {
 
 }  // namespace
 
-std::string formatMicrons(Coord nanometres) {
-    std::string text = nanometres < 0 ? "-" : "";
-    Coord magnitude = nanometres < 0 ? -nanometres : nanometres;
-    text += std::to_string(magnitude / 1000);
-
-    std::string fraction = std::to_string(magnitude % 1000);
-    if (fraction == "0") return text;
-    fraction.insert(0, 3 - fraction.size(), '0');
-    while (fraction.back() == '0') fraction.pop_back();
-    return text + "." + fraction;
-}
-
 void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
               const std::vector<SiteDefinition>& sites) {
     std::ostringstream out;

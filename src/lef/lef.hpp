@@ -17,7 +17,4 @@ struct SiteDefinition {
 void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
               const std::vector<SiteDefinition>& sites = {});
 
-// Micrometres with up to three decimals and no trailing zeros (2400 -> "2.4")
-std::string formatMicrons(Coord nanometres);
-
 }  // namespace avdyn

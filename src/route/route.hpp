@@ -1,6 +1,7 @@
 // Metal1 router
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -14,6 +15,9 @@ struct RouteOptions {
     Coord step = 10;          // routing grid step, nm
     Coord bendCost = 100;     // extra cost of a bend, nm of wire
     int attempts = 6;         // rip-up rounds before a net is given up
+    long expansions = 1000000;  // nodes that one search may examine before it gives up
+    Coord margin = 960;       // first search window: the gap between the pieces grown by this much
+    std::function<void(const std::string&)> progress;  // one line for each net routed, if set
 };
 
 // Spacing that a new wire must keep from a shape of another net.
@@ -21,6 +25,9 @@ Coord requiredSpacing(const Box& obstacle, const RuleTable& rules);
 
 // Euclidean distance between two boxes, zero when they touch or overlap.
 double boxDistance(const Box& a, const Box& b);
+
+// The region between two boxes: their overlap on an axis where they overlap, else the gap.
+Box between(const Box& a, const Box& b);
 
 struct RouteResult {
     std::vector<std::string> order;                      // nets in the order they were routed

@@ -1,12 +1,15 @@
 // Stick source parser
 #include "stick/stick.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
 #include "geom/error.hpp"
+#include "logic/expression.hpp"
 
 namespace avdyn {
 
@@ -45,16 +48,26 @@ std::vector<std::string> words(const std::string& text, const std::string& file,
     return out;
 }
 
+// Read the width exactly, so that no value is rounded onto the grid
 Coord parseWidth(const std::string& text, const std::string& file, int line) {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        fail(file, line, "width '" + text + "' is not a number");
-    }
-    if (used != text.size() || !(value > 0) || value > 100) fail(file, line, "width '" + text + "' is not a width in um");
-    Coord width = nm(value);
+    std::size_t dot = text.find('.');
+    std::string whole = text.substr(0, dot);
+    std::string fraction = dot == std::string::npos ? "" : text.substr(dot + 1);
+    auto digits = [](const std::string& part) {
+        for (char c : part)
+            if (!std::isdigit(static_cast<unsigned char>(c))) return false;
+        return true;
+    };
+    bool anyDigit = false;
+    for (char c : text) anyDigit |= std::isdigit(static_cast<unsigned char>(c)) != 0;
+    if (!anyDigit) fail(file, line, "width '" + text + "' is not a number");
+    if (!digits(whole) || !digits(fraction) || whole.size() > 3) fail(file, line, "width '" + text + "' is not a width in um");
+
+    while (fraction.size() > 3 && fraction.back() == '0') fraction.pop_back();
+    if (fraction.size() > 3) fail(file, line, "width '" + text + "' is no whole number of nm, so it is off the 5 nm grid");
+    fraction.resize(3, '0');
+    Coord width = std::stoll(whole.empty() ? "0" : whole) * 1000 + std::stoll(fraction);
+    if (width <= 0 || width > 100000) fail(file, line, "width '" + text + "' is not a width in um");
     if (width % 5 != 0) fail(file, line, "width '" + text + "' is off the 5 nm grid");
     return width;
 }
@@ -99,6 +112,121 @@ std::vector<StickItem> parseStrip(const std::vector<std::string>& tokens, const 
     return items;
 }
 
+
+bool isInput(const StickCell& cell, const std::string& name) {
+    const StickPort* p = cell.port(name);
+    return p && p->use == PinUse::Signal && p->direction != PinDirection::Output;
+}
+
+// Every name of the function, legal and precharge expressions must be an input pin
+void checkExpressions(const StickCell& cell, int legalLine, int prechargeLine) {
+    const std::string& file = cell.file;
+    std::vector<std::string> outputs;
+    for (const auto& p : cell.ports)
+        if (p.use == PinUse::Signal && p.direction == PinDirection::Output) outputs.push_back(p.name);
+    if (cell.function.empty()) {
+        if (!outputs.empty()) throw Error(file + ": no 'function' statement for output pin " + outputs.front());
+    } else {
+        std::string output = cell.function.substr(0, cell.function.find(' '));
+        const StickPort* p = cell.port(output);
+        if (!p || p->use != PinUse::Signal || p->direction != PinDirection::Output)
+            fail(file, cell.functionLine, "function of " + output + ", which is not an output pin");
+        for (const auto& other : outputs)
+            if (other != output) fail(file, cell.functionLine, "output pin " + other + " has no function");
+    }
+
+    auto check = [&](const std::string& text, int line, const std::string& what) {
+        if (text.empty()) return;
+        std::set<std::string> names;
+        try {
+            names = Expression::parse(text).names();
+        } catch (const Error& e) {
+            fail(file, line, what + ": " + e.what());
+        }
+        for (const auto& name : names)
+            if (!isInput(cell, name)) fail(file, line, what + " names " + name + ", which is not an input pin");
+    };
+    if (!cell.function.empty())
+        check(cell.function.substr(cell.function.find('=') + 2), cell.functionLine, "function");
+    check(cell.legal, legalLine, "legal");
+    check(cell.precharge, prechargeLine, "precharge");
+}
+
+// A signal pin must be a gate or a diffusion node, or it would be metal that drives nothing
+void checkPinsReachDevices(const StickCell& cell) {
+    std::set<std::string> gates, nodes;
+    for (const auto* strip : {&cell.pdiff, &cell.ndiff})
+        for (const auto& item : *strip) (item.kind == StickItem::Kind::Gate ? gates : nodes).insert(item.net);
+    for (const auto& p : cell.ports) {
+        if (p.use != PinUse::Signal) continue;
+        bool reached = nodes.count(p.name) > 0 || (p.direction != PinDirection::Output && gates.count(p.name) > 0);
+        if (!reached)
+            fail(cell.file, p.line, "pin " + p.name + " reaches no device: it is no " +
+                                        (p.direction == PinDirection::Output ? "diffusion node" : "gate and no diffusion node"));
+    }
+}
+
+// Every node that is no pin must pass current between two different pins. A misspelt
+// output node otherwise leaves a network that leads only back to the rail it came from.
+void checkNodesCarryCurrent(const StickCell& cell) {
+    struct Device { std::string a, b; };
+    std::vector<Device> devices;
+    std::map<std::string, int> firstLine;
+    for (const auto* strip : {&cell.pdiff, &cell.ndiff})
+        for (std::size_t i = 0; i < strip->size(); ++i) {
+            const StickItem& item = (*strip)[i];
+            if (item.kind == StickItem::Kind::Gate) devices.push_back({(*strip)[i - 1].net, (*strip)[i + 1].net});
+            else firstLine.emplace(item.net, item.line);
+        }
+
+    // Pins reached from a net without passing the node or another pin
+    auto pinsFrom = [&](const std::string& start, const std::string& node) {
+        std::set<std::string> pins, seenNets{node, start};
+        std::vector<std::string> open{start};
+        while (!open.empty()) {
+            std::string net = open.back();
+            open.pop_back();
+            if (cell.port(net)) { pins.insert(net); continue; }
+            for (const auto& d : devices)
+                for (const auto& [from, to] : {std::pair{d.a, d.b}, std::pair{d.b, d.a}})
+                    if (from == net && seenNets.insert(to).second) open.push_back(to);
+        }
+        return pins;
+    };
+
+    std::vector<std::pair<int, std::string>> problems;
+    for (const auto& [net, line] : firstLine) {
+        if (cell.port(net)) continue;
+        std::vector<std::set<std::string>> sides;
+        for (const auto& d : devices) {
+            if (d.a == d.b) continue;
+            if (d.a == net) sides.push_back(pinsFrom(d.b, net));
+            if (d.b == net) sides.push_back(pinsFrom(d.a, net));
+        }
+        if (sides.size() < 2) {
+            problems.emplace_back(line, "node " + net + " is no pin and touches only one device terminal");
+            continue;
+        }
+        bool joins = false;
+        std::set<std::string> reached;
+        for (std::size_t i = 0; i < sides.size(); ++i) {
+            reached.insert(sides[i].begin(), sides[i].end());
+            for (std::size_t j = i + 1; j < sides.size() && !joins; ++j)
+                for (const auto& p : sides[i])
+                    for (const auto& q : sides[j]) joins |= p != q;
+        }
+        if (joins) continue;
+        std::string where = reached.empty() ? "to no pin" : "only to " + *reached.begin();
+        problems.emplace_back(line, "node " + net + " is no pin and leads " + where + ", so it joins no two pins");
+    }
+    if (problems.empty()) return;
+    std::sort(problems.begin(), problems.end());
+    std::string message;
+    for (const auto& [line, text] : problems)
+        message += (message.empty() ? "" : "\n") + cell.file + ":" + std::to_string(line) + ": " + text;
+    throw Error(message);
+}
+
 }  // namespace
 
 const StickPort* StickCell::port(const std::string& portName) const {
@@ -114,6 +242,7 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
     std::string raw;
     int line = 0;
     std::set<std::string> seen;
+    int legalLine = 0, prechargeLine = 0;
 
     while (std::getline(in, raw)) {
         ++line;
@@ -126,6 +255,7 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
         if (key == "cell") {
             if (tokens.size() != 2 || !isName(tokens[1])) fail(file, line, "usage: cell NAME");
             cell.name = tokens[1];
+            cell.cellLine = line;
         } else if (key == "sites") {
             if (tokens.size() != 2) fail(file, line, "usage: sites COUNT");
             try {
@@ -136,10 +266,12 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
                 fail(file, line, "site count '" + tokens[1] + "' is not a whole number");
             }
             if (cell.sites < 1 || cell.sites > 200) fail(file, line, "site count must lie between 1 and 200");
+            cell.sitesLine = line;
         } else if (key == "pin") {
             if (tokens.size() != 3 || !isName(tokens[1])) fail(file, line, "usage: pin NAME input|output|inout|power|ground");
             StickPort port;
             port.name = tokens[1];
+            port.line = line;
             const std::string& kind = tokens[2];
             if (kind == "input") port.direction = PinDirection::Input;
             else if (kind == "output") port.direction = PinDirection::Output;
@@ -152,27 +284,30 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
         } else if (key == "function") {
             if (tokens.size() != 4 || tokens[2] != "=" || !isName(tokens[1])) fail(file, line, "usage: function PIN = \"EXPRESSION\"");
             cell.function = tokens[1] + " = " + tokens[3];
+            cell.functionLine = line;
         } else if (key == "legal" || key == "precharge") {
             if (tokens.size() != 2) fail(file, line, "usage: " + key + " \"EXPRESSION\"");
             (key == "legal" ? cell.legal : cell.precharge) = tokens[1];
+            (key == "legal" ? legalLine : prechargeLine) = line;
         } else if (key == "pdiff" || key == "ndiff") {
             auto& strip = key == "pdiff" ? cell.pdiff : cell.ndiff;
             if (!strip.empty()) fail(file, line, "'" + key + "' given twice");
             strip = parseStrip(tokens, file, line);
+            (key == "pdiff" ? cell.pdiffLine : cell.ndiffLine) = line;
         } else {
             fail(file, line, "unknown statement '" + key + "'");
         }
     }
 
     // Check completeness
-    if (cell.name.empty()) fail(file, line, "no 'cell' statement");
-    if (cell.pdiff.empty() || cell.ndiff.empty()) fail(file, line, "both 'pdiff' and 'ndiff' strips are needed");
+    if (cell.name.empty()) throw Error(file + ": no 'cell' statement");
+    if (cell.pdiff.empty() || cell.ndiff.empty()) throw Error(file + ": both 'pdiff' and 'ndiff' strips are needed");
     bool hasPower = false, hasGround = false;
     for (const auto& p : cell.ports) {
         hasPower |= p.use == PinUse::Power;
         hasGround |= p.use == PinUse::Ground;
     }
-    if (!hasPower || !hasGround) fail(file, line, "the cell needs a power and a ground pin");
+    if (!hasPower || !hasGround) throw Error(file + ": the cell needs a power and a ground pin");
 
     // Check that every gate input is a pin
     for (const auto* strip : {&cell.pdiff, &cell.ndiff})
@@ -182,6 +317,10 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
                 if (!p || p->use != PinUse::Signal || p->direction == PinDirection::Output)
                     fail(file, item.line, "gate '" + item.net + "' is not an input pin");
             }
+
+    checkExpressions(cell, legalLine, prechargeLine);
+    checkPinsReachDevices(cell);
+    checkNodesCarryCurrent(cell);
     return cell;
 }
 

@@ -24,6 +24,7 @@ struct StickPort {
     std::string name;
     PinDirection direction = PinDirection::Input;
     PinUse use = PinUse::Signal;
+    int line = 0;
 };
 
 struct StickCell {
@@ -36,6 +37,7 @@ struct StickCell {
     std::string precharge;
     std::vector<StickItem> pdiff;
     std::vector<StickItem> ndiff;
+    int cellLine = 0, sitesLine = 0, functionLine = 0, pdiffLine = 0, ndiffLine = 0;
 
     const StickPort* port(const std::string& name) const;
 };

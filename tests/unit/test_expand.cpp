@@ -23,10 +23,16 @@ const Template& tmpl() {
 
 TrackGrid tracks() { return TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY}; }
 
-const std::string kPins = "pin Y output\npin A input\npin B input\npin CLK input\npin VDD power\npin VSS ground\n";
-
+// Declare the inputs that the strips use as gates, so that every pin reaches a device
 Expansion run(const std::string& body) {
-    return expand(parseStickText("cell t\n" + kPins + body, "case.stick"), rules(), tmpl(), tracks());
+    std::string pins = "pin Y output\npin VDD power\npin VSS ground\n", function;
+    for (const char* input : {"A", "B", "CLK"})
+        if (body.find(std::string(" ") + input + "/") != std::string::npos) {
+            pins += std::string("pin ") + input + " input\n";
+            function += (function.empty() ? "" : "&") + std::string(input);
+        }
+    std::string text = "cell t\n" + pins + "function Y = \"!(" + function + ")\"\n" + body;
+    return expand(parseStickText(text, "case.stick"), rules(), tmpl(), tracks());
 }
 
 std::vector<Box> boxes(const CellLayout& layout, Layer layer, const std::string& net = "*") {
@@ -105,8 +111,8 @@ TEST_CASE("gates in crossed order between strips fail") {
 }
 
 TEST_CASE("a strip too wide for the cell fails") {
-    EXPECT_ERROR(run("sites 5\npdiff VDD A/1.60 Y\nndiff VSS A/0.74 Y\n"), "pdiff strip is too wide");
-    EXPECT_ERROR(run("sites 5\npdiff VDD A/0.30 Y\nndiff VSS A/1.30 Y\n"), "ndiff strip is too wide");
+    EXPECT_ERROR(run("sites 5\npdiff VDD A/1.60 Y\nndiff VSS A/0.74 Y\n"), "case.stick:8: device A/1.6 is too wide for the pdiff strip");
+    EXPECT_ERROR(run("sites 5\npdiff VDD A/0.30 Y\nndiff VSS A/1.30 Y\n"), "case.stick:9: device A/1.3 is too wide for the ndiff strip");
 }
 
 TEST_CASE("pads of avd_nor2a_1 land on the track crossings") {
@@ -147,8 +153,78 @@ TEST_CASE("contact choices follow the node suffix") {
     Coord lowest = e.layout.height, highestY = 0;
     for (const auto& b : vss) if (b.y0 > tmpl().tieVss.cont.hi) lowest = std::min(lowest, b.y0);
     for (const auto& b : y) if (b.y1 < e.padY) highestY = std::max(highestY, b.y1);
-    EXPECT(lowest == e.nTop - 740 + rules().nm("Cnt_c"));
-    EXPECT(highestY == e.nTop - rules().nm("Cnt_c"));
+    EXPECT(lowest == e.nBottom + rules().nm("Cnt_c"));
+    EXPECT(highestY == e.nBottom + 740 - rules().nm("Cnt_c"));
+}
+
+TEST_CASE("a device narrower than Act_a fails with its line") {
+    EXPECT(run("sites 5\npdiff VDD A/0.15 Y\nndiff VSS A/0.15 Y\n").layout.width > 0);
+    EXPECT_ERROR(run("sites 6\npdiff VDD A/0.145 Y\nndiff VSS A/0.74 Y\n"),
+                 "case.stick:8: device A/0.145 is narrower than Act_a, the least Activ width (0.15 um)");
+    EXPECT_ERROR(run("pdiff VDD A/0.74 Y\nndiff VSS A/0.10 Y\n"), "case.stick:8: device A/0.1 is narrower than Act_a");
+}
+
+// pdiff: from NW_c above the NWell edge (1.75 + 0.31) to pSD_i inside the implant edge (3.60 - 0.30).
+// ndiff: from pSD_j above the tie implant (0.18 + 0.30) to NW_d below the NWell edge (1.75 - 0.31).
+TEST_CASE("each strip takes devices up to its room and no wider") {
+    auto e = run("pdiff VDD A/1.24 Y\nndiff VSS A/0.96 Y\n");
+    EXPECT(e.pTop - e.pBottom == 1240);
+    EXPECT(e.nTop - e.nBottom == 960);
+    EXPECT_ERROR(run("pdiff VDD A/1.245 Y\nndiff VSS A/0.96 Y\n"),
+                 "case.stick:7: device A/1.245 is too wide for the pdiff strip: at most 1.24 um fits");
+    EXPECT_ERROR(run("pdiff VDD A/1.24 Y\nndiff VSS A/0.965 Y\n"),
+                 "case.stick:8: device A/0.965 is too wide for the ndiff strip: at most 0.96 um fits");
+}
+
+TEST_CASE("the widest devices keep the implant and tie rules") {
+    auto e = run("pdiff VDD A/1.24 Y\nndiff VSS A/0.96 Y\n");
+    Interval nwell = tmpl().edge.at("NWell").front();
+    Coord pImplantTop = 0, tieImplantTop = 0;
+    for (const auto& interval : tmpl().edge.at("pSD")) {
+        if (interval.lo > nwell.lo) pImplantTop = interval.hi;
+        else tieImplantTop = interval.hi;
+    }
+    for (const auto& b : boxes(e.layout, Layer::Activ)) {
+        if (b.width() >= e.layout.width) continue;
+        if (b.y0 > nwell.lo) EXPECT(b.y1 <= pImplantTop - rules().nm("pSD_i"));
+        else EXPECT(b.y0 >= tieImplantTop + rules().nm("pSD_j"));
+    }
+    for (const auto& b : boxes(e.layout, Layer::GatPoly)) {
+        EXPECT(b.y1 <= tmpl().tieVdd.activ.lo - rules().nm("Gat_d"));
+        EXPECT(b.y0 >= tmpl().tieVss.activ.hi + rules().nm("Gat_d"));
+    }
+}
+
+TEST_CASE("every device of a strip is anchored at its outer edge") {
+    auto e = run("pdiff VDD A/0.30 ~m B/0.30 Y_in CLK/0.74 VDD_out\nndiff VSS_out A/0.40 Y B/0.74 VSS_out\n");
+    for (const auto& b : boxes(e.layout, Layer::Activ)) {
+        if (b.width() >= e.layout.width) continue;
+        if (b.y0 > e.padY) EXPECT(b.y1 == e.pTop);
+        else EXPECT(b.y0 == e.nBottom);
+    }
+}
+
+TEST_CASE("side-by-side gates of one net share one poly contact") {
+    auto e = run("pdiff VDD A/0.50 Y A/0.50 VDD\nndiff VSS A/0.50 Y A/0.50 VSS\n");
+    EXPECT(boxes(e.layout, Layer::Metal1, "A").size() == 1);
+    EXPECT(boxes(e.layout, Layer::Cont, "A").size() == 1);
+    Coord left = e.gates.front().x, right = e.gates.back().x;
+    bool bar = false;
+    for (const auto& b : boxes(e.layout, Layer::GatPoly, "A"))
+        bar |= b.y0 < e.padY && b.y1 > e.padY && b.x0 <= left - 65 && b.x1 >= right + 65;
+    EXPECT(bar);
+}
+
+TEST_CASE("gates of a series pair get their own contacts, split off the tracks if need be") {
+    auto e = run("pdiff VDD A/0.30 ~m B/0.30 Y\nndiff VSS A/0.74 Y B/0.74 VSS\n");
+    auto a = boxes(e.layout, Layer::Metal1, "A"), b = boxes(e.layout, Layer::Metal1, "B");
+    EXPECT(a.size() == 1 && b.size() == 1);
+    EXPECT(b.front().x0 - a.front().x1 >= rules().nm("M1_b"));
+}
+
+TEST_CASE("three gates on uncontacted nodes leave no room for the middle contact") {
+    EXPECT_ERROR(run("pdiff VDD A/0.30 ~m B/0.30 ~n CLK/0.30 Y\nndiff VSS A/0.74 Y\n"),
+                 "no room for the poly contact of gate B and the gate before it, A");
 }
 
 TEST_MAIN("expand")

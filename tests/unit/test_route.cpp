@@ -1,10 +1,12 @@
 // Router tests
 #include <algorithm>
 #include <cstdlib>
+#include <iostream>
 #include <string>
 
 #include "check.hpp"
 #include "geom/error.hpp"
+#include "metal_checks.hpp"
 #include "route/route.hpp"
 
 using namespace avdyn;
@@ -150,15 +152,106 @@ TEST_CASE("the central cells route with every spacing kept") {
     for (const char* path : {"cells/avd_nor2a_1.stick", "cells/avd_nand2b_1.stick"}) {
         Expansion e = expand(parseStick(path), rules(), tmpl, kTracks);
         route(e, rules(), kTracks);
-        const auto& shapes = e.layout.shapes;
-        for (std::size_t i = 0; i < shapes.size(); ++i)
-            for (std::size_t j = i + 1; j < shapes.size(); ++j) {
-                if (shapes[i].layer != Layer::Metal1 || shapes[j].layer != Layer::Metal1) continue;
-                if (shapes[i].net == shapes[j].net) continue;
-                Coord need = std::max(requiredSpacing(shapes[i].box, rules()), requiredSpacing(shapes[j].box, rules()));
-                if (boxDistance(shapes[i].box, shapes[j].box) < need)
-                    check::fail(std::string(path) + ": " + shapes[i].net + " and " + shapes[j].net + " too close");
-            }
+        std::string error = metal::firstSpacingError(e.layout, rules());
+        if (!error.empty()) check::fail(std::string(path) + ": " + error);
+    }
+}
+
+TEST_CASE("a search past its expansion count names the net and the count") {
+    Expansion e = corridor(230);
+    RouteOptions options;
+    options.expansions = 10;
+    EXPECT_ERROR(route(e, rules(), kTracks, options), "net X cannot be routed on Metal1 after 6 attempts");
+    EXPECT_ERROR(route(e, rules(), kTracks, options), "the search gave up after 10 expansions");
+    options.expansions = 1000000;
+    route(e, rules(), kTracks, options);
+}
+
+TEST_CASE("a blocked net names the places it could not join and the rules") {
+    Expansion e = blank();
+    add(e, "W", {1100, 220, 1300, 3560});
+    add(e, "X", {200, 1500, 500, 1800});
+    add(e, "X", {1900, 1500, 2200, 1800});
+    EXPECT_ERROR(route(e, rules(), kTracks),
+                 "no path joins its metal at (0.35, 1.65) to its metal at (2.05, 1.65) while keeping M1_b (0.18 um) and M1_e (0.22 um)");
+}
+
+TEST_CASE("a path around a far wall is found in a wider window") {
+    Expansion e = blank();
+    e.layout.width = 12000;
+    e.layout.shapes[0].box.x1 = e.layout.shapes[1].box.x1 = 12000;
+    add(e, "W", {5900, 440, 6100, 2800});
+    add(e, "X", {5000, 1500, 5300, 1800});
+    add(e, "X", {6700, 1500, 7000, 1800});
+    route(e, rules(), kTracks);
+    Coord highest = 0;
+    for (const auto& s : e.layout.shapes)
+        if (s.net == "X") highest = std::max(highest, s.box.y1);
+    EXPECT(highest > 2800 + rules().nm("M1_b"));
+    EXPECT(metal::firstSpacingError(e.layout, rules()).empty());
+}
+
+TEST_CASE("progress reports each net routed") {
+    Expansion e = corridor(230);
+    std::vector<std::string> lines;
+    RouteOptions options;
+    options.progress = [&](const std::string& line) { lines.push_back(line); };
+    route(e, rules(), kTracks, options);
+    EXPECT(!lines.empty());
+    EXPECT(lines.back().find("routed (") != std::string::npos);
+}
+
+TEST_CASE("a notch between facing boxes of one net is filled, in either order") {
+    for (bool lowFirst : {true, false}) {
+        Expansion e = blank();
+        Box low{600, 1200, 1000, 1400}, high{600, 1500, 1000, 1700};
+        add(e, "A", lowFirst ? low : high);
+        add(e, "A", lowFirst ? high : low);
+        add(e, "A", {600, 1400, 700, 1500});
+        route(e, rules(), kTracks);
+        bool filled = false;
+        for (const auto& s : e.layout.shapes)
+            filled |= s.net == "A" && s.box.y0 == 1400 && s.box.y1 == 1500 && s.box.x0 == 600 && s.box.x1 == 1000;
+        EXPECT(filled);
+        std::string error = metal::firstSpacingError(e.layout, rules());
+        if (!error.empty()) check::fail(error);
+    }
+}
+
+TEST_CASE("a notch is left open where the filler would come too close to another net") {
+    Expansion e = blank();
+    add(e, "A", {600, 1200, 1000, 1400});
+    add(e, "A", {600, 1500, 1000, 1700});
+    add(e, "A", {600, 1400, 700, 1500});
+    add(e, "B", {1100, 1300, 1400, 1600});
+    route(e, rules(), kTracks);
+    for (const auto& s : e.layout.shapes) EXPECT(!(s.net == "A" && s.box.y0 == 1400 && s.box.x1 == 1000));
+}
+
+// A many-finger inverter: each strip holds the given number of gates
+StickCell fingers(int count) {
+    std::string p = "VDD", n = "VSS";
+    for (int i = 0; i < count; ++i) {
+        std::string node = i % 2 == 0 ? "Y" : "";
+        p += " A/0.5 " + (node.empty() ? std::string("VDD") : node);
+        n += " A/0.5 " + (node.empty() ? std::string("VSS") : node);
+    }
+    std::string text = "cell fingers\npin Y output\npin A input\npin VDD power\npin VSS ground\nfunction Y = \"!A\"\n"
+                       "pdiff " + p + "\nndiff " + n + "\n";
+    return parseStickText(text, "fingers.stick");
+}
+
+TEST_CASE("160 and 200 gates in one strip route within the expansion count") {
+    Template tmpl = Template::load("tech/sg13g2_template.json");
+    for (int count : {160, 200}) {
+        Expansion e = expand(fingers(count), rules(), tmpl, kTracks);
+        std::size_t pads = 0;
+        for (const auto& s : e.layout.shapes) pads += s.layer == Layer::Metal1 && s.net == "A";
+        EXPECT(pads == 1);
+        std::cout << "route: " << count << " gates, " << e.layout.width / tmpl.siteWidth << " sites" << std::endl;
+        route(e, rules(), kTracks);
+        std::string error = metal::firstSpacingError(e.layout, rules());
+        if (!error.empty()) check::fail(std::to_string(count) + " gates: " + error);
     }
 }
 

@@ -12,7 +12,7 @@ using avdyn::StickItem;
 namespace {
 
 const std::string kHeader =
-    "cell t\nsites 5\npin Y output\npin A input\npin B input\npin VDD power\npin VSS ground\n";
+    "cell t\nsites 5\npin Y output\npin A input\npin B input\npin VDD power\npin VSS ground\nfunction Y = \"!(A|B)\"\n";
 const std::string kStrips = "pdiff VDD A/0.30 ~m B/0.30 Y\nndiff VSS A/0.74 Y B/0.74 VSS\n";
 
 avdyn::StickCell parse(const std::string& body) { return parseStickText(body, "case.stick"); }
@@ -47,11 +47,11 @@ TEST_CASE("a missing file names the file") {
 }
 
 TEST_CASE("an unknown statement names file and line") {
-    EXPECT_ERROR(parse(kHeader + "wire A B\n" + kStrips), "case.stick:8: unknown statement 'wire'");
+    EXPECT_ERROR(parse(kHeader + "wire A B\n" + kStrips), "case.stick:9: unknown statement 'wire'");
 }
 
 TEST_CASE("a gate where a node belongs fails") {
-    EXPECT_ERROR(parse(kHeader + "pdiff A/0.3 VDD B/0.3 Y\nndiff VSS A/0.74 Y\n"), "case.stick:8: expected a diffusion node");
+    EXPECT_ERROR(parse(kHeader + "pdiff A/0.3 VDD B/0.3 Y\nndiff VSS A/0.74 Y\n"), "case.stick:9: expected a diffusion node");
 }
 
 TEST_CASE("two nodes in a row fail") {
@@ -72,9 +72,9 @@ TEST_CASE("a garbled width fails") {
 }
 
 TEST_CASE("a width just off the 5 nm grid fails") {
-    auto cell = parse(kHeader + "pdiff VDD A/0.305 Y\nndiff VSS A/0.74 Y\n");
+    auto cell = parse(kHeader + "pdiff VDD A/0.305 Y\nndiff VSS A/0.74 Y B/0.74 VSS\n");
     EXPECT(cell.pdiff[1].width == 305);
-    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.304 Y\nndiff VSS A/0.74 Y\n"), "off the 5 nm grid");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.304 Y\nndiff VSS A/0.74 Y B/0.74 VSS\n"), "off the 5 nm grid");
 }
 
 TEST_CASE("the site count is bounded") {
@@ -103,7 +103,75 @@ TEST_CASE("a source without supplies fails") {
 }
 
 TEST_CASE("an unterminated string fails") {
-    EXPECT_ERROR(parse(kHeader + "legal \"A|B\n" + kStrips), "case.stick:8: unterminated string");
+    EXPECT_ERROR(parse(kHeader + "legal \"A|B\n" + kStrips), "case.stick:9: unterminated string");
+}
+
+TEST_CASE("widths are read exactly, never rounded onto the grid") {
+    const std::string n = "\nndiff VSS A/0.74 Y B/0.74 VSS\n";
+    EXPECT(parse(kHeader + "pdiff VDD A/0.74000 Y" + n).pdiff[1].width == 740);
+    EXPECT(parse(kHeader + "pdiff VDD A/.5 Y" + n).pdiff[1].width == 500);
+    EXPECT(parse(kHeader + "pdiff VDD A/1. Y" + n).pdiff[1].width == 1000);
+    EXPECT(parse(kHeader + "pdiff VDD A/0.745 Y" + n).pdiff[1].width == 745);
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.7402 Y" + n), "case.stick:9: width '0.7402' is no whole number of nm");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.7450001 Y" + n), "no whole number of nm");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.743 Y" + n), "case.stick:9: width '0.743' is off the 5 nm grid");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.74.0 Y" + n), "is not a width");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/-0.5 Y" + n), "is not a width");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0 Y" + n), "is not a width");
+}
+
+const std::string kPins = "cell t\npin Y output\npin A input\npin B input\npin VDD power\npin VSS ground\n";
+
+TEST_CASE("an output pin needs a function") {
+    EXPECT_ERROR(parse(kPins + kStrips), "case.stick: no 'function' statement for output pin Y");
+    EXPECT_ERROR(parse(kPins + "function A = \"!B\"\n" + kStrips), "case.stick:7: function of A, which is not an output pin");
+    EXPECT_ERROR(parse(kPins + "pin Z output\nfunction Y = \"!(A|B)\"\n" + kStrips), "case.stick:8: output pin Z has no function");
+}
+
+TEST_CASE("expressions name input pins only") {
+    EXPECT_ERROR(parse(kPins + "function Y = \"!(A|C)\"\n" + kStrips), "case.stick:7: function names C, which is not an input pin");
+    EXPECT_ERROR(parse(kPins + "function Y = \"!(A|Y)\"\n" + kStrips), "function names Y, which is not an input pin");
+    EXPECT_ERROR(parse(kPins + "function Y = \"!(A|B)\"\nlegal \"A|VDD\"\n" + kStrips),
+                 "case.stick:8: legal names VDD, which is not an input pin");
+    EXPECT_ERROR(parse(kPins + "function Y = \"!(A|B)\"\nprecharge \"!Q\"\n" + kStrips),
+                 "case.stick:8: precharge names Q, which is not an input pin");
+    EXPECT_ERROR(parse(kPins + "function Y = \"!(A|\"\n" + kStrips), "case.stick:7: function: expression \"!(A|\": an operand is missing");
+}
+
+TEST_CASE("a pin that reaches no device fails with its line") {
+    EXPECT_ERROR(parse(kPins + "pin CLK input\nfunction Y = \"!(A|B)\"\n" + kStrips),
+                 "case.stick:7: pin CLK reaches no device: it is no gate and no diffusion node");
+    EXPECT_ERROR(parse(kPins + "function Y = \"!(A|B)\"\npdiff VDD A/0.3 VDD\nndiff VSS B/0.3 VSS\n"),
+                 "case.stick:2: pin Y reaches no device: it is no diffusion node");
+}
+
+TEST_CASE("a node that leads back to one pin fails") {
+    const std::string head = kPins + "function Y = \"!(A|B)\"\n";
+    EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Y\nndiff VSS A/0.74 Z B/0.74 VSS\n"),
+                 "case.stick:9: node Z is no pin and leads only to VSS, so it joins no two pins");
+    EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Q VDD/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n"), "gate 'VDD'");
+    EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Q A/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n"),
+                 "case.stick:8: node Q is no pin and leads only to VDD");
+    EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Y\nndiff VSS A/0.74 Y B/0.74 W\n"),
+                 "case.stick:9: node W is no pin and touches only one device terminal");
+}
+
+TEST_CASE("a series node between two pins passes, in either order") {
+    const std::string head = kPins + "function Y = \"!(A|B)\"\n";
+    EXPECT(parse(head + "pdiff VDD A/0.30 n1 B/0.50 Y\nndiff VSS A/0.74 Y B/0.74 VSS\n").pdiff.size() == 5);
+    EXPECT(parse(head + "pdiff Y B/0.50 n1 A/0.30 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n").pdiff.size() == 5);
+}
+
+TEST_CASE("every node that fails is named") {
+    const std::string head = kPins + "function Y = \"!(A|B)\"\n";
+    try {
+        parse(head + "pdiff VDD A/0.30 ~m B/0.30 Q A/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n");
+        check::fail("no error");
+    } catch (const avdyn::Error& e) {
+        std::string text = e.what();
+        EXPECT(text.find("node Q is no pin") != std::string::npos);
+        EXPECT(text.find("node m is no pin") != std::string::npos);
+    }
 }
 
 TEST_MAIN("stick")
