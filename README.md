@@ -9,22 +9,26 @@ You need the following tools on your PATH or in the variables named here:
 - `signoff`, the project's sign-off tool
 - cmake 3.16 or later and g++ with C++17
 - Boost 1.74 or later with the Graph and Polygon headers
-- KLayout, with a Python interpreter that imports its `klayout` module given as `$PYTHON_EXE`
+- KLayout, and a Python interpreter that imports its `klayout` module, named by `PYTHON_EXE`
 - Magic and netgen, which `signoff` runs for extraction and LVS
 - ngspice
 - OpenROAD-flow-scripts in `$FLOW_HOME`, which only the routed block of a later release needs
 
-Set `PDK_ROOT` so that `$PDK_ROOT/ihp-sg13g2` is the PDK.
+Set `PDK_ROOT` so that `$PDK_ROOT/ihp-sg13g2` is the PDK. `PYTHON_EXE` has no default. Without it, `make unit`, `make test` and `make template` stop at once with "PYTHON_EXE is not set; set it to a Python that imports klayout".
+
+The specification's limits in signoff/avdyn.limits.toml are a locked copy of the project's shared lock folder, which lies beside the repository in ../shared/lock. `signoff run` compares the copy with it and fails its `lock` check if they differ, and `signoff lock` shows the difference. Copy a changed lock in with `rsync -rl --exclude pending ../shared/lock/ .` and never edit the copy.
 
 ## Building and testing
 
 Run `make` to build the generator, the GDS and LEF of every cell under build/, and the extracted netlists.
 
-Run `make test` to run the unit tests, the build, and a whole `signoff run signoff/avdyn.toml`. It prints the pending list at the end.
+Run `make test` to run the unit tests, the build and a whole `signoff run signoff/avdyn.toml`, followed by the pending list. The list is printed whether `signoff` passes or not. When `signoff` fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of `signoff`.
 
-Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
+Only a last line of `SIGNOFF PASS` from `signoff` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
 
-To rebuild only the generator and the layouts, run `make layouts`. After a change that moves the layouts, run `make views` to copy the rebuilt library LEF over views/avdyn.lef, because `signoff` compares the committed view with the one it has just built.
+To rebuild only the generator and the layouts, run `make layouts`. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts, run `make views` to copy the rebuilt library LEF over views/avdyn.lef, because `signoff` compares the committed view with the one it has just built.
+
+The stick source format and the checks that the generator makes on it are described in doc/stick.md.
 
 ## Repository
 

@@ -65,7 +65,7 @@ VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cel
 | A | (0.48, 1.68) | (0.48, 1.68) |
 | B | (0.96, 1.68) | (0.96, 1.68) |
 | CLK | (1.44, 1.68) | (1.44, 1.68) |
-| Y | (0.96, 1.26) | (1.44, 1.26) |
+| Y | (1.92, 1.68) | (1.92, 1.68) |
 
 ## Timing, power and capacitance
 

@@ -1,0 +1,148 @@
+# Stick source
+
+A stick source describes one cell as the order of its transistors along two diffusion strips, without coordinates. You name the cell and its pins, give its logic function and legal inputs, and list each strip from left to right as diffusion nodes and gates, with a width for every gate. `avdyn layout` places these items against the kit's rule table and the cell template, draws the rails, ties, wells and implants, routes the cell's Metal1 and writes its GDS and LEF. The pdiff strip lies in the NWell below the VDD rail, and the ndiff strip lies above the VSS rail. Each gate in a strip is one transistor, and the nodes on either side of it are its source and drain. The gate length is always Gat_a (0.13 um).
+
+The stick source is not the schematic. Each cell's schematic (cells/NAME.cdl) is written by hand and is never derived from the strips, and LVS compares the extracted layout with it. A wrong node or gate in a strip therefore fails LVS instead of being copied into both views. Name the source after its cell, because the Makefile builds cells/NAME.stick for every name in CELLS. Rule names in this guide are those of the kit's rule table, which are defined in "SG13G2 Process Design Rules".
+
+## Placement
+
+The items of each strip are placed from left to right, each as close to the one before as the rules allow. A contact centre lies Cnt_a/2 + Cnt_f + Gat_a/2 = 0.255 um from the next gate centre, and the two gates around an uncontacted node lie Gat_a + Gat_b = 0.31 um apart. A contacted node is as tall as the wider of the gates beside it, and at least Cnt_a + 2 Cnt_c (0.30 um). Where a node is taller than its gate, the gate keeps Gat_d from the wider diffusion of the node and the pitch grows to 0.285 um.
+
+Gates of one net are paired between the strips in the order in which they appear, the first A in pdiff with the first A in ndiff and so on. Each pair shares one straight poly column, and items are moved to the right until both gates of every pair line up. A gate without a partner runs from its own strip to the poly contact row. If the pairs cross (A before B in pdiff but B before A in ndiff), no placement can line them up and the source is refused.
+
+Each strip is anchored at its outer edge, pdiff at its top towards VDD and ndiff at its bottom towards VSS, so narrow devices leave the middle of the cell free for wiring. With the committed template the pdiff strip has 1.24 um of room and the ndiff strip 0.96 um. Every device width must lie between Act_a (0.15 um) and the room of its strip.
+
+The poly contacts sit in one row between the strips (y = 1.68 um with the committed template). Each is placed on a 0.48 um vertical track where it can be, and the devices are slid across the cell in 5 nm steps to put as many contacts on tracks as possible. Gates of one net that stand side by side share one poly bar and one contact, which leaves room in the row for Metal1 to cross.
+
+The cell width is the diffusion span plus 0.11 um on each side (for Act_b to the next cell and pSD_c within the cell), rounded up to whole 0.48 um sites. A `sites` statement fixes the width instead. The router (src/route) then joins each net's Metal1 and brings every signal pin onto a crossing of the 0.48 um and 0.42 um routing tracks. The power and ground pins are the rails.
+
+## Statements
+
+Each statement takes one line, and `#` starts a comment that runs to the end of the line. Text in double quotes is read as one word. A name starts with a letter or an underscore and contains only letters, digits and underscores. `pin` may be given once per pin, and every other statement at most once.
+
+| statement | form | needed | meaning |
+|---|---|---|---|
+| cell | `cell NAME` | always | cell name in the GDS and LEF |
+| sites | `sites COUNT` | no | fixed width in 0.48 um sites, from 1 to 200 |
+| pin | `pin NAME input\|output\|inout\|power\|ground` | one power and one ground pin | one pin of the cell |
+| function | `function PIN = "EXPRESSION"` | with an output pin | logic function of the output pin |
+| legal | `legal "EXPRESSION"` | no | inputs under which the cell may be used |
+| precharge | `precharge "EXPRESSION"` | no | inputs under which the clocked device sets the output to its idle level |
+| pdiff | `pdiff NODE GATE NODE ... NODE` | always | pMOS strip, left to right |
+| ndiff | `ndiff NODE GATE NODE ... NODE` | always | nMOS strip, left to right |
+
+Expressions are written in the Liberty style with names, 0, 1, `!`, `&`, `^`, `|` and parentheses, where `!` binds tightest and `|` loosest. They may name input pins only. The generator checks them but draws nothing from them. Because `signoff` reads its own `legal` and `precharge` keys from signoff/avdyn.toml, write the same expressions there.
+
+A cell has one output pin, because only one `function` is allowed and every output pin needs one. Every gate must be an input or inout pin, which means that a stick source describes a single stage whose gates are all driven from outside the cell.
+
+## Strip items
+
+A strip alternates nodes and gates. It starts and ends with a contacted node and holds at least one gate.
+
+| item | example | draws |
+|---|---|---|
+| `NET` | `Y` | contacted node with as many contacts as fit at a pitch of Cnt_a + Cnt_b (0.34 um), centred and joined by a Metal1 strap |
+| `NET_out` | `VDD_out` | contacted node with one contact at its outer edge, next to the rail tie |
+| `NET_in` | `Y_in` | contacted node with one contact at its inner edge, next to the poly contact row |
+| `~NET` | `~net1` | uncontacted node, diffusion shared by the two gates beside it, which must have equal widths |
+| `NET/WIDTH` | `A/0.74` | transistor with gate NET and width WIDTH in um, on the 5 nm grid |
+
+Contacts keep M1_b from the poly contact metal, and a node that reaches towards the contact row can get fewer contacts than its height suggests. Nodes of one net are joined by the router, within a strip or across both, and a node named after the power or ground pin is joined to its rail. Note that the `_in` and `_out` endings are read from every node name. An internal node named `data_in` becomes node `data` with one inner contact. Gate names are read as written.
+
+## Worked cell: avd_nor2a_1
+
+cells/avd_nor2a_1.stick is a Type-A unfooted NOR2:
+
+```
+# Type-A NOR2, unfooted
+cell avd_nor2a_1
+
+pin Y output
+pin A input
+pin B input
+pin CLK input
+pin VDD power
+pin VSS ground
+
+function Y = "!((A|B)&CLK)"
+legal "CLK|!(A|B)"
+precharge "!CLK"
+
+# Series pull-up at minimum width, pre-charge pMOS and pull-down carry the drive.
+# Y leaves pdiff on its channel side and ndiff on its top, so it can pass the rail straps.
+pdiff VDD A/0.30 ~net1 B/0.30 Y_in CLK/0.74 VDD_out
+ndiff VSS_out A/0.74 Y B/0.74 VSS_out
+```
+
+The `cell` line names the cell. The pins are listed in the order of the `.SUBCKT` line of cells/avd_nor2a_1.cdl, with CLK as an ordinary input. The function, legal inputs and pre-charge condition are those of the datasheet. Without a `sites` line the width is rounded up from the devices.
+
+Each gate in the strips, read with the nodes on either side of it, is one device of the schematic:
+
+| strip | items | device | drain, gate, source | width (um) | role |
+|---|---|---|---|---|---|
+| pdiff | `VDD A/0.30 ~net1` | MP0 | net1, A, VDD | 0.30 | pull-up, in series with MP1 |
+| pdiff | `~net1 B/0.30 Y_in` | MP1 | Y, B, net1 | 0.30 | pull-up, in series with MP0 |
+| pdiff | `Y_in CLK/0.74 VDD_out` | MP2 | Y, CLK, VDD | 0.74 | pre-charge |
+| ndiff | `VSS_out A/0.74 Y` | MN0 | Y, A, VSS | 0.74 | pull-down |
+| ndiff | `Y B/0.74 VSS_out` | MN1 | Y, B, VSS | 0.74 | pull-down |
+
+MP0 and MP1 share the uncontacted node net1, which needs no contact because nothing else connects to it, and their widths are equal as an uncontacted node requires. MN0 and MN1 share the contacted Y node between them. A and B appear once in each strip and in the same order, and each gets one straight poly column. The CLK gate is in pdiff only, and its poly runs down to the contact row.
+
+The ndiff items are placed at the contacted pitch of 0.255 um. In pdiff the B gate is moved right to the column of the ndiff B gate, which stretches net1 to 0.51 um between gate centres. The pdiff Y node is 0.74 um tall and taller than B/0.30, which puts its centre 0.285 um from B. The diffusion spans 1.86 um, the margins bring this to 2.08 um, and the cell is rounded up to 5 sites (2.40 um). The poly contacts of A, B and CLK land on the tracks at x = 0.48, 0.96 and 1.44 um.
+
+The Y wire has to join the Y node in the middle of ndiff to the Y node near the right end of pdiff. The router takes it from the top of the ndiff Y strap to the right, above the short VSS strap at the right end of ndiff, up the right side of the cell and in below the VDD strap at the right end of pdiff. `VSS_out` and `VDD_out` keep these rail straps to one contact each, next to their rails, and `Y_in` puts the pdiff Y contact at the lower edge of its node, where the wire arrives. If the right-hand VSS node is written as plain `VSS`, its strap closes the path and the run stops with `net Y cannot be routed on Metal1`. The VDD node at the left end is written plainly, because beside A/0.30 it is only 0.30 um tall and takes one contact anyway.
+
+## Checks
+
+`avdyn layout` reads every source of the run before it expands any cell, and it expands and routes every cell before it writes anything. A failed run writes no GDS or LEF at all, not even for the cells that passed, and exits with status 1. Each message is printed after `avdyn: error:`. The node checks report every node that fails, one line each.
+
+| check | message |
+|---|---|
+| width is a number | `FILE:LINE: width 'TEXT' is not a number` |
+| width is a plain decimal in um, at most 100 um | `FILE:LINE: width 'TEXT' is not a width in um` |
+| width is a whole number of nm | `FILE:LINE: width 'TEXT' is no whole number of nm, so it is off the 5 nm grid` |
+| width is on the 5 nm grid | `FILE:LINE: width 'TEXT' is off the 5 nm grid` |
+| width is at least Act_a | `FILE:LINE: device NET/W is narrower than Act_a, the least Activ width (0.15 um)` |
+| width fits its strip (for pdiff, 1.24 um and the VDD tie) | `FILE:LINE: device NET/W is too wide for the ndiff strip: at most 0.96 um fits between the poly contact row and the VSS tie` |
+| equal widths around `~NET` | `FILE:LINE: gates NET and NET around uncontacted node NET must have equal widths` |
+| strip holds a gate | `FILE:LINE: a strip needs at least one gate between two nodes` |
+| strip alternates nodes and gates | `FILE:LINE: expected a gate/width after 'NET', found 'TEXT'` or `FILE:LINE: expected a diffusion node, found gate 'TEXT'` |
+| strip ends properly | `FILE:LINE: a strip must end with a diffusion node` or `FILE:LINE: a strip must start and end with a contacted node` |
+| every gate is an input pin | `FILE:LINE: gate 'NET' is not an input pin` |
+| power and ground pins exist | `FILE: the cell needs a power and a ground pin` |
+| output pin has a function | `FILE: no 'function' statement for output pin PIN` |
+| function is of an output pin | `FILE:LINE: function of NAME, which is not an output pin` |
+| expression parses | `FILE:LINE: legal: expression "TEXT": PROBLEM at character N` |
+| expressions name input pins only | `FILE:LINE: function names NAME, which is not an input pin` (likewise `legal` and `precharge`) |
+| every signal pin reaches a device | `FILE:LINE: pin PIN reaches no device: it is no gate and no diffusion node` (for an output pin, `it is no diffusion node`) |
+| internal node joins two terminals | `FILE:LINE: node NET is no pin and touches only one device terminal` |
+| internal node joins two pins | `FILE:LINE: node NET is no pin and leads only to PIN, so it joins no two pins` (or `leads to no pin`) |
+| cell name is unique in the run | `FILE:LINE: cell NAME is also defined in FILE:LINE` |
+| devices fit a fixed width | `FILE:LINE: the devices need N sites, the source allows M` |
+| gate pairs do not cross | `FILE: the gate order of pdiff and ndiff cannot be aligned` |
+| gate columns keep Gat_b | `FILE:LINE: gates NET and NET fall closer than the poly spacing; put a contacted node between them` |
+| poly contacts fit the row | `FILE:LINE: no room for the poly contact of gate NET and the gate before it, NET, in the pad row: put a contacted node between them` |
+
+The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts`, followed by the two pieces of metal it could not connect.
+
+## Running avdyn
+
+```
+avdyn layout [--kit NAME] [--rules FILE] [--template FILE] [--out DIR] [--library-lef FILE] STICK...
+```
+
+| option | default | meaning |
+|---|---|---|
+| `--kit` | ihp-sg13g2 | the only kit supported, and the template must be measured from it |
+| `--rules` | the kit's rule table under `$PDK_ROOT` | DRC rule table (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json) |
+| `--template` | ../share/avdyn/sg13g2_template.json beside the tool | cell template, installed from tech/sg13g2_template.json |
+| `--out` | build | writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for every source |
+| `--library-lef` | none | also writes one LEF of all the run's cells, which defines the double-height site AvdynDoubleSite as well |
+
+To try a source, run the tool from the repository with an output directory of your own:
+
+```
+build/cmake/bin/avdyn layout --out build/try cells/avd_nor2a_1.stick
+```
+
+The tool reports each cell as it expands, routes and writes it. `make layouts` runs it on every cell in CELLS and writes the library LEF.
