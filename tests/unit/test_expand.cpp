@@ -4,6 +4,7 @@
 #include <string>
 
 #include "check.hpp"
+#include "kit.hpp"
 #include "expand/expand.hpp"
 #include "geom/error.hpp"
 
@@ -11,17 +12,9 @@ using namespace avdyn;
 
 namespace {
 
-const RuleTable& rules() {
-    static RuleTable table = RuleTable::load(RuleTable::kitPath(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "", "ihp-sg13g2"));
-    return table;
-}
-
-const Template& tmpl() {
-    static Template t = Template::load("tech/sg13g2_template.json");
-    return t;
-}
-
-TrackGrid tracks() { return TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY}; }
+using kit::rules;
+using kit::tmpl;
+using kit::tracks;
 
 // Declare the inputs that the strips use as gates, so that every pin reaches a device
 Expansion run(const std::string& body) {

@@ -5,6 +5,7 @@
 #include <string>
 
 #include "check.hpp"
+#include "kit.hpp"
 #include "geom/error.hpp"
 #include "metal_checks.hpp"
 #include "route/route.hpp"
@@ -13,10 +14,7 @@ using namespace avdyn;
 
 namespace {
 
-const RuleTable& rules() {
-    static RuleTable table = RuleTable::load(RuleTable::kitPath(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "", "ihp-sg13g2"));
-    return table;
-}
+using kit::rules;
 
 // The kit's routing pitches: Metal2 vertical every 0.48 um, Metal1 horizontal every 0.42 um
 const TrackGrid kTracks{480, 420};
@@ -44,6 +42,16 @@ Expansion corridor(Coord gap) {
     add(e, "Z", {1050, zLow, 1350, 3300});
     add(e, "X", {200, 440, 560, 700});
     add(e, "X", {1840, 440, 2200, 700});
+    return e;
+}
+
+// Two boxes of net A 0.10 um apart, joined at their left ends
+Expansion notched(bool lowFirst) {
+    Expansion e = blank();
+    Box low{600, 1200, 1000, 1400}, high{600, 1500, 1000, 1700};
+    add(e, "A", lowFirst ? low : high);
+    add(e, "A", lowFirst ? high : low);
+    add(e, "A", {600, 1400, 700, 1500});
     return e;
 }
 
@@ -203,11 +211,7 @@ TEST_CASE("progress reports each net routed") {
 
 TEST_CASE("a notch between facing boxes of one net is filled, in either order") {
     for (bool lowFirst : {true, false}) {
-        Expansion e = blank();
-        Box low{600, 1200, 1000, 1400}, high{600, 1500, 1000, 1700};
-        add(e, "A", lowFirst ? low : high);
-        add(e, "A", lowFirst ? high : low);
-        add(e, "A", {600, 1400, 700, 1500});
+        Expansion e = notched(lowFirst);
         route(e, rules(), kTracks);
         bool filled = false;
         for (const auto& s : e.layout.shapes)
@@ -219,10 +223,7 @@ TEST_CASE("a notch between facing boxes of one net is filled, in either order") 
 }
 
 TEST_CASE("a notch is left open where the filler would come too close to another net") {
-    Expansion e = blank();
-    add(e, "A", {600, 1200, 1000, 1400});
-    add(e, "A", {600, 1500, 1000, 1700});
-    add(e, "A", {600, 1400, 700, 1500});
+    Expansion e = notched(true);
     add(e, "B", {1100, 1300, 1400, 1600});
     route(e, rules(), kTracks);
     for (const auto& s : e.layout.shapes) EXPECT(!(s.net == "A" && s.box.y0 == 1400 && s.box.x1 == 1000));

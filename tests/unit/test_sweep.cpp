@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "kit.hpp"
 #include "geom/error.hpp"
 #include "metal_checks.hpp"
 #include "route/route.hpp"
@@ -19,17 +20,9 @@ using namespace avdyn;
 
 namespace {
 
-const RuleTable& rules() {
-    static RuleTable table = RuleTable::load(RuleTable::kitPath(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "", "ihp-sg13g2"));
-    return table;
-}
-
-const Template& tmpl() {
-    static Template t = Template::load("tech/sg13g2_template.json");
-    return t;
-}
-
-TrackGrid tracks() { return TrackGrid{tmpl().trackPitchX, tmpl().trackPitchY}; }
+using kit::rules;
+using kit::tmpl;
+using kit::tracks;
 
 // Devices of one strip drawn at one width in the source, such as the series pair of a NOR2
 struct DeviceClass {
