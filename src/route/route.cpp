@@ -173,7 +173,8 @@ private:
     }
 
     // Fill every gap between two boxes of one net that is narrower than the spacing rule, where the
-    // boxes face each other along an axis. The router keeps its spacing only from other nets.
+    // boxes face each other along an axis over at least a wire width. The router keeps its spacing
+    // only from other nets, and a narrower filler would break M1_a.
     void fillNotches() {
         for (int round = 0; round < 4; ++round) {
             std::vector<Shape> added;
@@ -190,9 +191,10 @@ private:
                     Box filler = between(a.box, b.box);
                     bool overlapX = a.box.x0 < b.box.x1 && b.box.x0 < a.box.x1;
                     bool overlapY = a.box.y0 < b.box.y1 && b.box.y0 < a.box.y1;
-                    bool facing = (overlapX && (a.box.y1 < b.box.y0 || b.box.y1 < a.box.y0)) ||
-                                  (overlapY && (a.box.x1 < b.box.x0 || b.box.x1 < a.box.x0));
-                    if (!facing || covered(filler, a.net)) continue;
+                    bool above = overlapX && (a.box.y1 < b.box.y0 || b.box.y1 < a.box.y0);
+                    bool beside = overlapY && (a.box.x1 < b.box.x0 || b.box.x1 < a.box.x0);
+                    Coord run = above ? filler.width() : filler.height();
+                    if (!(above || beside) || run < wire_ || covered(filler, a.net)) continue;
                     if (clear(filler, obstacles(a.net, filler))) added.push_back(Shape{Layer::Metal1, filler, a.net});
                 }
             }

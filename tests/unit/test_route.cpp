@@ -222,6 +222,16 @@ TEST_CASE("a notch between facing boxes of one net is filled, in either order") 
     }
 }
 
+TEST_CASE("boxes that face each other over less than a wire width get no sliver") {
+    Expansion e = blank();
+    add(e, "A", {600, 1200, 1000, 1400});
+    add(e, "A", {900, 1500, 1300, 1700});
+    add(e, "A", {600, 1400, 700, 1700});
+    add(e, "A", {700, 1600, 900, 1700});
+    route(e, rules(), kTracks);
+    for (const auto& s : e.layout.shapes) EXPECT(!(s.net == "A" && s.box.y0 == 1400 && s.box.y1 == 1500 && s.box.x0 == 900));
+}
+
 TEST_CASE("a notch is left open where the filler would come too close to another net") {
     Expansion e = notched(true);
     add(e, "B", {1100, 1300, 1400, 1600});
