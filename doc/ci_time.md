@@ -16,4 +16,18 @@ Most of the sign-off run is the two faults (65 s on 8 cores, 66 s on 2 cores). T
 
 A second `make test` in the same clone took 40.2 s on 8 cores, because the faults then took 22 s. The fresh-clone figures above are the ones that CI sees.
 
-The 60-minute limit leaves ample room at this stage. Characterisation, the routed block and the DCO testbench add the largest steps in later issues.
+## Release R1, generator repair
+
+This issue added the stick source checks and their cases, the width sweep (123 layouts of the two cells), two long-strip routes (160 and 200 gates) and the test of the `signoff` make target. `make unit` now builds the generator first and then the tests, and runs them with `ctest -j`.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 65.7 | 110.5 |
+| cells, GDS and LEF | `make layouts` | 0.7 | 0.8 |
+| extraction | `make extract` | 2.7 | 3.1 |
+| whole sign-off run with two faults | `signoff run signoff/avdyn.toml` | 108.8 | 165.0 |
+| total | | 177.9 | 279.4 |
+
+The longest unit tests are the router's (26.7 s, most of it the 160- and 200-gate strips), the template script (15.0 s) and the width sweep (13.6 s), all on 2 cores. The faults took 95 s on 8 cores and 118 s on 2 cores, and DRC with abutment 24 s and 79 s. The whole `bash .ci/run` on a fresh clone with 8 cores took 3 min 45 s, packages included.
+
+The 60-minute limit still leaves ample room. Characterisation, the routed block and the DCO testbench add the largest steps in later issues.
