@@ -2,7 +2,7 @@
 
 A stick source describes one cell as the order of its transistors along two diffusion strips, without coordinates. You name the cell and its pins, give its logic function and legal inputs, and list each strip from left to right as diffusion nodes and gates, with a width for every gate. `avdyn layout` places these items against the kit's rule table and the cell template, draws the rails, ties, wells and implants, routes the cell's Metal1 and writes its GDS and LEF. The pdiff strip lies in the NWell below the VDD rail, and the ndiff strip lies above the VSS rail. Each gate in a strip is one transistor, and the nodes on either side of it are its source and drain. The gate length is always Gat_a (0.13 um).
 
-The stick source is not the schematic. Each cell's schematic (cells/NAME.cdl) is written by hand and is never derived from the strips, and LVS compares the extracted layout with it. A wrong node or gate in a strip therefore fails LVS instead of being copied into both views. Name the source after its cell, because the Makefile builds cells/NAME.stick for every name in CELLS. Rule names in this guide are those of the kit's rule table, which are defined in "SG13G2 Process Design Rules".
+The stick source is not the schematic. Each cell's schematic (cells/NAME.cdl) is a CDL file of its own that is never derived from the strips, and LVS compares the extracted layout with it. A wrong node or gate in a strip therefore fails LVS instead of being copied into both views. Name the source after its cell, because the Makefile builds cells/NAME.stick for every name in CELLS. Rule names in this guide are those of the kit's rule table, which are defined in "SG13G2 Process Design Rules".
 
 ## Placement
 
