@@ -25,7 +25,7 @@ const char* kUsage =
     "  writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for each stick source (DIR defaults to build).\n"
     "  The rule table defaults to the kit's under $PDK_ROOT, the template to the one installed with avdyn.\n";
 
-// The template is installed beside the tool, in ../share/avdyn, both in the build tree and after make install
+// The template lies beside the tool in ../share/avdyn, in the build tree as after cmake --install
 std::string installedTemplate() {
     std::error_code code;
     std::filesystem::path exe = std::filesystem::read_symlink("/proc/self/exe", code);

@@ -112,7 +112,6 @@ std::vector<StickItem> parseStrip(const std::vector<std::string>& tokens, const 
     return items;
 }
 
-
 bool isInput(const StickCell& cell, const std::string& name) {
     const StickPort* p = cell.port(name);
     return p && p->use == PinUse::Signal && p->direction != PinDirection::Output;
