@@ -1,11 +1,13 @@
 // avdyn command line
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <string>
 #include <vector>
 
+#include "char/characterise.hpp"
 #include "expand/expand.hpp"
 #include "gds/gds.hpp"
 #include "geom/error.hpp"
@@ -14,6 +16,7 @@
 #include "rules/rules.hpp"
 #include "stick/stick.hpp"
 #include "template/template.hpp"
+#include "verilog/verilog.hpp"
 
 namespace {
 
@@ -23,7 +26,13 @@ constexpr long kProgressSites = 20;
 const char* kUsage =
     "usage: avdyn layout [--kit NAME] [--rules FILE] [--template FILE] [--out DIR] [--library-lef FILE] STICK...\n"
     "  writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for each stick source (DIR defaults to build).\n"
-    "  The rule table defaults to the kit's under $PDK_ROOT, the template to the one installed with avdyn.\n";
+    "  The rule table defaults to the kit's under $PDK_ROOT, the template to the one installed with avdyn.\n"
+    "usage: avdyn char --corner NAME,PROCESS,VDD,TEMP,KITLIB [--corner ...] [--netlists DIR] [--lef DIR]\n"
+    "                  [--work DIR] [--out DIR] [--jobs N] [--ngspice PATH] [--kit NAME] STICK...\n"
+    "  simulates build/extracted/CELL.spice in ngspice and writes OUT/avdyn_CORNER.lib (OUT defaults to build/views).\n"
+    "  KITLIB is the kit's Liberty of the same corner, by path or by name under the kit's sg13g2_stdcell.\n"
+    "usage: avdyn verilog --liberty FILE --out FILE STICK...\n"
+    "  writes behavioural models whose specify delays are the Liberty's middle table entries.\n";
 
 // The template lies beside the tool in ../share/avdyn, in the build tree as after cmake --install
 std::string installedTemplate() {
@@ -139,6 +148,91 @@ int layoutCommand(const std::vector<std::string>& args) {
     return 0;
 }
 
+std::vector<avdyn::StickCell> readSticks(const std::vector<std::string>& paths) {
+    if (paths.empty()) throw avdyn::Error(std::string("no stick source given\n") + kUsage);
+    std::vector<avdyn::StickCell> cells;
+    for (const auto& path : paths) cells.push_back(avdyn::parseStick(path));
+    return cells;
+}
+
+avdyn::characterise::Corner parseCorner(const std::string& text, const std::string& pdkRoot, const std::string& kit) {
+    std::vector<std::string> fields;
+    std::size_t start = 0;
+    while (true) {
+        std::size_t comma = text.find(',', start);
+        fields.push_back(text.substr(start, comma - start));
+        if (comma == std::string::npos) break;
+        start = comma + 1;
+    }
+    if (fields.size() != 5) throw avdyn::Error("--corner " + text + ": expected NAME,PROCESS,VDD,TEMP,KITLIB");
+    auto number = [&](const std::string& field, const char* what) {
+        char* end = nullptr;
+        double value = std::strtod(field.c_str(), &end);
+        if (field.empty() || *end != '\0') throw avdyn::Error("--corner " + text + ": " + what + " '" + field + "' is not a number");
+        return value;
+    };
+    avdyn::characterise::Corner corner{fields[0], fields[1], number(fields[2], "VDD"), number(fields[3], "TEMP"), fields[4]};
+    if (corner.kitLiberty.find('/') == std::string::npos)
+        corner.kitLiberty = pdkRoot + "/" + kit + "/libs.ref/sg13g2_stdcell/lib/" + corner.kitLiberty + ".lib";
+    return corner;
+}
+
+int charCommand(const std::vector<std::string>& args) {
+    avdyn::characterise::Options options;
+    const char* root = std::getenv("PDK_ROOT");
+    options.pdkRoot = root ? root : "";
+    std::vector<std::string> cornerTexts, sticks;
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        auto value = [&](const std::string& option) {
+            if (i + 1 >= args.size()) throw avdyn::Error(option + " needs a value");
+            return args[++i];
+        };
+        if (args[i] == "--corner") cornerTexts.push_back(value(args[i]));
+        else if (args[i] == "--netlists") options.netlists = value(args[i]);
+        else if (args[i] == "--lef") options.lefs = value(args[i]);
+        else if (args[i] == "--work") options.work = value(args[i]);
+        else if (args[i] == "--out") options.out = value(args[i]);
+        else if (args[i] == "--ngspice") options.ngspice = value(args[i]);
+        else if (args[i] == "--kit") options.kit = value(args[i]);
+        else if (args[i] == "--jobs") {
+            const std::string text = value(args[i]);
+            char* end = nullptr;
+            long jobs = std::strtol(text.c_str(), &end, 10);
+            if (text.empty() || *end != '\0' || jobs < 1) throw avdyn::Error("--jobs " + text + " is not a positive count");
+            options.jobs = static_cast<unsigned>(jobs);
+        } else if (!args[i].empty() && args[i][0] == '-') throw avdyn::Error("unknown option " + args[i] + "\n" + kUsage);
+        else sticks.push_back(args[i]);
+    }
+    if (options.pdkRoot.empty()) throw avdyn::Error("PDK_ROOT is not set");
+    for (const auto& text : cornerTexts) options.corners.push_back(parseCorner(text, options.pdkRoot, options.kit));
+    const auto cells = readSticks(sticks);
+    avdyn::characterise::run(cells, options, [](const std::string& line) { std::cout << "avdyn char: " << line << std::endl; });
+    return 0;
+}
+
+int verilogCommand(const std::vector<std::string>& args) {
+    std::string libertyPath, outPath;
+    std::vector<std::string> sticks;
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        auto value = [&](const std::string& option) {
+            if (i + 1 >= args.size()) throw avdyn::Error(option + " needs a value");
+            return args[++i];
+        };
+        if (args[i] == "--liberty") libertyPath = value(args[i]);
+        else if (args[i] == "--out") outPath = value(args[i]);
+        else if (!args[i].empty() && args[i][0] == '-') throw avdyn::Error("unknown option " + args[i] + "\n" + kUsage);
+        else sticks.push_back(args[i]);
+    }
+    if (libertyPath.empty() || outPath.empty()) throw avdyn::Error(std::string("--liberty and --out are needed\n") + kUsage);
+    const auto cells = readSticks(sticks);
+    const std::string text = avdyn::verilogModels(cells, avdyn::liberty::read(libertyPath));
+    std::ofstream out(outPath, std::ios::binary);
+    out << text;
+    if (!out) throw avdyn::Error("cannot write " + outPath);
+    std::cout << "avdyn verilog: wrote " << outPath << std::endl;
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -149,6 +243,8 @@ int main(int argc, char** argv) {
             return args.empty() ? 2 : 0;
         }
         if (args[0] == "layout") return layoutCommand({args.begin() + 1, args.end()});
+        if (args[0] == "char") return charCommand({args.begin() + 1, args.end()});
+        if (args[0] == "verilog") return verilogCommand({args.begin() + 1, args.end()});
         throw avdyn::Error("unknown command '" + args[0] + "'\n" + kUsage);
     } catch (const avdyn::Error& e) {
         std::cerr << "avdyn: error: " << e.what() << std::endl;

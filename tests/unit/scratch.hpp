@@ -28,4 +28,9 @@ inline std::string read(const std::string& path) {
     return content.str();
 }
 
+inline void write(const std::string& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary);
+    out << text;
+}
+
 }  // namespace scratch

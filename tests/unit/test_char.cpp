@@ -1,0 +1,244 @@
+// Characteriser tests
+#include <cstdlib>
+#include <string>
+#include <vector>
+
+#include "char/arcs.hpp"
+#include "char/characterise.hpp"
+#include "char/spice.hpp"
+#include "check.hpp"
+#include "geom/error.hpp"
+#include "liberty/liberty.hpp"
+#include "scratch.hpp"
+#include "stick/stick.hpp"
+
+using namespace avdyn::characterise;
+
+namespace {
+
+std::string kitLiberty(const std::string& name) {
+    const char* root = std::getenv("PDK_ROOT");
+    return std::string(root ? root : "") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/" + name + ".lib";
+}
+
+const Corner kTypical{"tt", "tt", 1.2, 25, kitLiberty("sg13g2_stdcell_typ_1p20V_25C")};
+
+CellLogic logicOf(const std::string& function, const std::string& legal) {
+    std::string text = "cell test_cell\npin Y output\npin A input\npin B input\npin CLK input\npin VDD power\npin VSS ground\n";
+    text += "function Y = \"" + function + "\"\n";
+    if (!legal.empty()) text += "legal \"" + legal + "\"\n";
+    text += "pdiff VDD A/0.30 ~n1 B/0.30 Y_in CLK/0.74 VDD_out\nndiff VSS_out A/0.74 Y B/0.74 VSS_out\n";
+    return CellLogic::fromStick(avdyn::parseStickText(text, "test.stick"));
+}
+
+const Arc* find(const std::vector<Arc>& arcs, const std::string& pin, Edge edge) {
+    for (const auto& arc : arcs)
+        if (arc.pin == pin && arc.inputEdge == edge) return &arc;
+    return nullptr;
+}
+
+Table uniform(double delay, double transition, double energy) {
+    return Table(2, std::vector<Timing>(2, Timing{delay, transition, energy}));
+}
+
+const KitLibrary& typicalKit() {
+    static KitLibrary kit = KitLibrary::read(avdyn::liberty::read(kTypical.kitLiberty), kTypical, kTypical.kitLiberty);
+    return kit;
+}
+
+Arc risingArc() {
+    Arc arc;
+    arc.pin = "A";
+    arc.inputEdge = Edge::Fall;
+    arc.outputEdge = Edge::Rise;
+    return arc;
+}
+
+}  // namespace
+
+TEST_CASE("the unfooted Type-A NOR has data arcs on both edges and no CLK arc") {
+    CellLogic logic = logicOf("!((A|B)&CLK)", "CLK|!(A|B)");
+    auto arcs = enumerateArcs(logic);
+    EXPECT(arcs.size() == 4);
+    const Arc* aRise = find(arcs, "A", Edge::Rise);
+    EXPECT(aRise && aRise->outputEdge == Edge::Fall && aRise->when == "!B&CLK");
+    const Arc* aFall = find(arcs, "A", Edge::Fall);
+    EXPECT(aFall && aFall->outputEdge == Edge::Rise && aFall->when == "!B&CLK");
+    EXPECT(find(arcs, "B", Edge::Rise) && find(arcs, "B", Edge::Rise)->when == "!A&CLK");
+    EXPECT(!find(arcs, "CLK", Edge::Rise));
+    EXPECT(!find(arcs, "CLK", Edge::Fall));
+    EXPECT(timingSense(arcs, "A") == "negative_unate");
+    EXPECT(legalStates(logic).size() == 5);
+}
+
+TEST_CASE("the unheaded Type-B NAND has data arcs only while CLK is low") {
+    auto arcs = enumerateArcs(logicOf("!((A&B)|CLK)", "!CLK|(A&B)"));
+    EXPECT(arcs.size() == 4);
+    EXPECT(find(arcs, "A", Edge::Rise)->when == "B&!CLK");
+    EXPECT(find(arcs, "B", Edge::Fall)->when == "A&!CLK");
+    EXPECT(!find(arcs, "CLK", Edge::Rise));
+    EXPECT(!find(arcs, "CLK", Edge::Fall));
+}
+
+TEST_CASE("a footed NOR with no legal restriction gets both CLK edges over three side states") {
+    auto arcs = enumerateArcs(logicOf("!((A|B)&CLK)", ""));
+    const Arc* clkRise = find(arcs, "CLK", Edge::Rise);
+    EXPECT(clkRise && clkRise->outputEdge == Edge::Fall);
+    EXPECT(clkRise->sideStates.size() == 3);
+    EXPECT(clkRise->when == "!A&B|A&!B|A&B");
+    const Arc* clkFall = find(arcs, "CLK", Edge::Fall);
+    EXPECT(clkFall && clkFall->outputEdge == Edge::Rise && clkFall->sideStates.size() == 3);
+}
+
+TEST_CASE("an XOR input is non-unate") {
+    auto arcs = enumerateArcs(logicOf("A^B", ""));
+    EXPECT(timingSense(arcs, "A") == "non_unate");
+    EXPECT(timingSense(arcs, "B") == "non_unate");
+    EXPECT_ERROR(timingSense(arcs, "CLK"), "has no arc");
+}
+
+TEST_CASE("the slowest side state is written, whichever comes first") {
+    Table slow = uniform(0.30, 0.20, 0.004), fast = uniform(0.10, 0.05, 0.002);
+    for (const auto& order : {std::vector<Table>{slow, fast}, std::vector<Table>{fast, slow}}) {
+        Table chosen = slowest(order);
+        EXPECT_NEAR(chosen[1][1].delay, 0.30, 1e-12);
+        EXPECT_NEAR(chosen[1][1].transition, 0.20, 1e-12);
+        EXPECT_NEAR(chosen[1][1].energy, 0.004, 1e-12);
+    }
+}
+
+TEST_CASE("the slowest side state is chosen point by point") {
+    Table first = uniform(0.30, 0.20, 0.004), second = uniform(0.10, 0.05, 0.002);
+    second[0][1] = Timing{0.50, 0.40, 0.006};
+    Table chosen = slowest({first, second});
+    EXPECT_NEAR(chosen[0][1].delay, 0.50, 1e-12);
+    EXPECT_NEAR(chosen[0][1].transition, 0.40, 1e-12);
+    EXPECT_NEAR(chosen[0][0].delay, 0.30, 1e-12);
+    EXPECT_ERROR(slowest({}), "no side state");
+}
+
+TEST_CASE("a look-up just past the slew index range fails") {
+    const KitLibrary& kit = typicalKit();
+    std::vector<std::vector<double>> values(kit.grid.slews.size(), std::vector<double>(kit.grid.loads.size(), 1.0));
+    values[6][6] = 2.0;
+    EXPECT_NEAR(lookup(kit.grid.slews, kit.grid.loads, values, 2.5074, 0.3, "t"), 2.0, 1e-12);
+    EXPECT_ERROR(lookup(kit.grid.slews, kit.grid.loads, values, 2.5075, 0.3, "t"), "slew 2.5075 is outside the index range");
+    EXPECT_ERROR(lookup(kit.grid.slews, kit.grid.loads, values, 0.0185, 0.3, "t"), "outside the index range");
+    EXPECT_ERROR(lookup(kit.grid.slews, kit.grid.loads, values, 1.0, 0.3001, "t"), "load 0.3001 is outside");
+}
+
+TEST_CASE("the kit's typical Liberty gives the 7 x 7 grid and its thresholds") {
+    const KitLibrary& kit = typicalKit();
+    EXPECT(kit.grid.slews.size() == 7 && kit.grid.loads.size() == 7);
+    EXPECT_NEAR(kit.grid.slews.front(), 0.0186, 1e-12);
+    EXPECT_NEAR(kit.grid.loads.back(), 0.3, 1e-12);
+    EXPECT_NEAR(kit.grid.rise.slewLower, 0.2, 1e-12);
+    EXPECT_NEAR(kit.grid.fall.slewUpper, 0.8, 1e-12);
+    EXPECT_NEAR(kit.maxTransition, 2.5074, 1e-12);
+    EXPECT_NEAR(rampTime(0.3294, kit.grid.rise), 0.549, 1e-9);
+}
+
+TEST_CASE("a kit Liberty of another corner is refused") {
+    Corner slow = kTypical;
+    slow.vdd = 1.08;
+    EXPECT_ERROR(KitLibrary::read(avdyn::liberty::read(kTypical.kitLiberty), slow, "typ"), "nom_voltage is 1.2 V, but corner tt is at 1.08 V");
+}
+
+TEST_CASE("a kit Liberty whose slew index runs just past its limit is refused") {
+    EXPECT_ERROR(KitLibrary::read(avdyn::liberty::read("tests/cases/char/slew_past_limit.lib"), kTypical, "case"),
+                 "slew index runs past default_max_transition");
+}
+
+TEST_CASE("a Liberty with a garbled group fails with its line") {
+    EXPECT_ERROR(avdyn::liberty::parse("library (x) {\n  a : 1;\n  cell (y) {\n    b : ;\n  }\n}\n", "case.lib"), "case.lib:4: expected a value");
+    EXPECT_ERROR(avdyn::liberty::parse("library (x) {\n  a : 1;\n", "case.lib"), "is not closed");
+    EXPECT_ERROR(avdyn::liberty::read("tests/cases/char/no_such.lib"), "cannot read Liberty file");
+}
+
+TEST_CASE("result lines are read by run index") {
+    Deck deck{"case", "", "avdyn_point", 2, 2};
+    auto results = readResults(deck, "noise\navdyn_point 1 3e-10 4\navdyn_point 0 1e-10 2\n", "case.log");
+    EXPECT_NEAR(results[0][0], 1e-10, 1e-20);
+    EXPECT_NEAR(results[1][1], 4, 1e-12);
+}
+
+TEST_CASE("a garbled, short, repeated or missing result line fails") {
+    Deck deck{"case", "", "avdyn_point", 2, 2};
+    EXPECT_ERROR(readResults(deck, "avdyn_point 0 1e-10 2\navdyn_point 1 3e-1O 4\n", "case.log"), "case.log:2: '3e-1O' is not a number");
+    EXPECT_ERROR(readResults(deck, "avdyn_point 0 1e-10 \navdyn_point 1 3e-10 4\n", "case.log"), "case.log:1: expected a run index and 2 numbers");
+    EXPECT_ERROR(readResults(deck, "avdyn_point 0 1e-10 2\navdyn_point 0 3e-10 4\n", "case.log"), "reported twice");
+    EXPECT_ERROR(readResults(deck, "avdyn_point 0 1e-10 2\n", "case.log"), "no result for run 1");
+    EXPECT_ERROR(readResults(deck, "avdyn_point 2 1e-10 2\n", "case.log"), "out of range");
+}
+
+TEST_CASE("a deck that does not converge fails") {
+    Deck deck{"case", "", "avdyn_point", 1, 2};
+    EXPECT_ERROR(readResults(deck, "doAnalyses: TRAN:  Timestep too small; time = 1e-10\navdyn_point 0 1 2\n", "case.log"),
+                 "did not converge");
+}
+
+TEST_CASE("a table point turns crossings into delay, slew and energy") {
+    const Grid& grid = typicalKit().grid;
+    Arc arc = risingArc();
+    // Input crosses 50% at 0.2 + 0.549 / 2 ns; output 50% 0.5 ns later, 20% to 80% in 0.3 ns
+    const double crossing = inputCrossing(arc, 0.3294, grid);
+    EXPECT_NEAR(crossing, 0.2 + 0.2745, 1e-9);
+    const double mid = (crossing + 0.5) * 1e-9;
+    Timing timing = tablePoint({mid, mid - 0.15e-9, mid + 0.15e-9, -1e-13, 1.2}, arc, 0.3294, 0.0648, grid, kTypical, 0.0, "case");
+    EXPECT_NEAR(timing.delay, 0.5, 1e-9);
+    EXPECT_NEAR(timing.transition, 0.3, 1e-9);
+    // 0.12 pJ from the supply, less C V^2 = 0.0648 pF * 1.44 V^2
+    EXPECT_NEAR(timing.energy, 0.12 - 0.0648 * 1.44, 1e-9);
+}
+
+TEST_CASE("an output that does not settle or crosses in the wrong order fails") {
+    const Grid& grid = typicalKit().grid;
+    Arc arc = risingArc();
+    EXPECT_ERROR(tablePoint({1e-9, 0.9e-9, 1.1e-9, -1e-13, 1.0}, arc, 0.3294, 0.0648, grid, kTypical, 0.0, "case"), "not within 1%");
+    EXPECT_ERROR(tablePoint({1e-9, 1.1e-9, 0.9e-9, -1e-13, 1.2}, arc, 0.3294, 0.0648, grid, kTypical, 0.0, "case"), "wrong order");
+}
+
+TEST_CASE("leakage counts every source and the output must sit at its rail") {
+    CellLogic logic = logicOf("!((A|B)&CLK)", "CLK|!(A|B)");
+    std::vector<State> states = {{{"A", false}, {"B", false}, {"CLK", true}}, {{"A", true}, {"B", false}, {"CLK", true}}};
+    // Output level, supply current, then the currents of A, B and CLK
+    auto result = leakageResults(states, {{1.2, -40e-12, 0, 0, -5e-12}, {0.0, -30e-12, -2e-12, 0, -5e-12}}, logic, 1.2, "case");
+    EXPECT_NEAR(result[0].power, 54.0, 1e-9);
+    EXPECT_NEAR(result[1].power, 44.4, 1e-9);
+    EXPECT_ERROR(leakageResults(states, {{0.5, -40e-12, 0, 0, 0}, {0.0, -30e-12, 0, 0, 0}}, logic, 1.2, "case"), "not within 10%");
+    EXPECT_ERROR(leakageResults(states, {{1.2, 40e-12, 0, 0, 0}, {0.0, -30e-12, 0, 0, 0}}, logic, 1.2, "case"), "takes current in");
+    EXPECT_ERROR(leakageResults(states, {{1.2, -40e-12}, {0.0, -30e-12, 0, 0, 0}}, logic, 1.2, "case"), "has 2 numbers");
+}
+
+TEST_CASE("a missing netlist or subcircuit fails") {
+    EXPECT_ERROR(Netlist::read("tests/cases/char/no_such.spice", "avd_nor2a_1"), "run signoff extract first");
+    scratch::Folder folder("avdyn_char_");
+    const std::string path = scratch::file(folder, "other.spice");
+    scratch::write(path, "* other\n.subckt other_cell Y A\n.ends\n");
+    EXPECT_ERROR(Netlist::read(path, "avd_nor2a_1"), "has no subcircuit avd_nor2a_1");
+    scratch::write(path, "* other\n.subckt avd_nor2a_1 Y A B VDD VSS\n.ends\n");
+    Netlist netlist = Netlist::read(path, "avd_nor2a_1");
+    EXPECT(netlist.ports.size() == 5);
+    CellLogic logic = logicOf("!((A|B)&CLK)", "CLK|!(A|B)");
+    EXPECT_ERROR(leakageDeck("leakage", Models{}, kTypical, netlist, logic, legalStates(logic)), "has no port CLK");
+}
+
+TEST_CASE("capacitance keeps the least and greatest side state, whichever comes first") {
+    for (const auto& rises : {std::vector<double>{0.0016, 0.0020}, std::vector<double>{0.0020, 0.0016}}) {
+        Capacitance c = summarise(rises, {0.0019, 0.0017}, "case");
+        EXPECT_NEAR(c.rise, 0.0018, 1e-12);
+        EXPECT_NEAR(c.riseMin, 0.0016, 1e-12);
+        EXPECT_NEAR(c.riseMax, 0.0020, 1e-12);
+        EXPECT_NEAR(c.fallMin, 0.0017, 1e-12);
+        EXPECT_NEAR(c.fallMax, 0.0019, 1e-12);
+    }
+    EXPECT_ERROR(summarise({0.0016, -0.0001}, {0.0019}, "pin A"), "pin A draws no charge as it rises");
+    EXPECT_ERROR(summarise({}, {0.0019}, "pin A"), "has no capacitance run");
+}
+
+TEST_CASE("library names carry the corner, supply and temperature") {
+    EXPECT(libraryName(kTypical) == "avdyn_tt_1p20V_25C");
+    EXPECT(libraryName(Corner{"ss", "ss", 1.08, 125, ""}) == "avdyn_ss_1p08V_125C");
+}
+
+TEST_MAIN("char")
