@@ -77,7 +77,7 @@ The plan review worked concrete cases with the PDK's numbers and short ngspice, 
      - high
      - Running 49 single-point ngspice processes for one table took about 23 s, and R1 needs 72 tables. The TDC's constraint searches were estimated at about 75 minutes on 2 cores.
      - One ngspice process per table, constraint searches with a fixed number of steps on a smaller grid, one transient for all taps of a slice, and a table of measured CI times for every release.
-     - Not built yet. The characterisation issue covers it with measured times in the CI time table under doc/. The views stand on signoff/pending (avdyn:liberty, avdyn:arcs, plan:view:liberty_tt, plan:view:liberty_ss).
+     - ``avdyn char`` runs one ngspice process per table, looping over its 49 points with ``alterparam`` and ``reset``, as many processes at once as there are cores. Its time on 8 cores and on 2 is in the CI time table under doc/. Constraint searches come with the TDC (R3).
    * - 11
      - Router fault rebuilds the original source
      - medium

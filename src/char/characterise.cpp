@@ -194,16 +194,16 @@ std::vector<Leakage> leakageResults(const std::vector<State>& states, const std:
 
         // Power from every source: the supply and each input held high
         const double output = raw[k][0];
-        double power = -raw[k][1] * vdd;
+        const double supply = -raw[k][1] * vdd * 1e12;
+        double power = supply;
         for (std::size_t i = 0; i < logic.inputs.size(); ++i)
-            if (states[k].at(logic.inputs[i])) power -= raw[k][2 + i] * vdd;
-        power *= 1e12;
+            if (states[k].at(logic.inputs[i])) power -= raw[k][2 + i] * vdd * 1e12;
         if (power < 0) throw Error(where + ": in state " + name + " the supply takes current in");
         const double rail = logic.outputAt(states[k]) ? vdd : 0.0;
         if (std::fabs(output - rail) > 0.1 * vdd)
             throw Error(where + ": in state " + name + " " + logic.output + " settles at " + format(output) +
                         " V, not within 10% of " + format(rail) + " V as the function gives");
-        result.push_back({states[k], power, output});
+        result.push_back({states[k], power, supply, output});
     }
     return result;
 }
@@ -481,9 +481,10 @@ void run(const std::vector<StickCell>& sticks, const Options& options, const std
             cell.area = plan.area;
             cell.logic = plan.logic;
             cell.leakage = leakageResults(plan.states, leakRaw.at({c, k}), plan.logic, corner.vdd, where + "/leakage");
+            // The energy integral counts VDD alone, so its leakage is VDD's alone
             auto leakageOf = [&](const State& state) {
                 for (const auto& leak : cell.leakage)
-                    if (leak.state == state) return leak.power * 1e-12;
+                    if (leak.state == state) return leak.supply * 1e-12;
                 throw Error(where + ": no leakage for state " + condition(state, plan.logic.inputs));
             };
 

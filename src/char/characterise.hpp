@@ -26,7 +26,8 @@ struct Capacitance {
 
 struct Leakage {
     State state;
-    double power = 0;    // pW
+    double power = 0;    // pW, every source
+    double supply = 0;   // pW, VDD alone
     double output = 0;   // V
 };
 

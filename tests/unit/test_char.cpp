@@ -204,7 +204,9 @@ TEST_CASE("leakage counts every source and the output must sit at its rail") {
     // Output level, supply current, then the currents of A, B and CLK
     auto result = leakageResults(states, {{1.2, -40e-12, 0, 0, -5e-12}, {0.0, -30e-12, -2e-12, 0, -5e-12}}, logic, 1.2, "case");
     EXPECT_NEAR(result[0].power, 54.0, 1e-9);
+    EXPECT_NEAR(result[0].supply, 48.0, 1e-9);
     EXPECT_NEAR(result[1].power, 44.4, 1e-9);
+    EXPECT_NEAR(result[1].supply, 36.0, 1e-9);
     EXPECT_ERROR(leakageResults(states, {{0.5, -40e-12, 0, 0, 0}, {0.0, -30e-12, 0, 0, 0}}, logic, 1.2, "case"), "not within 10%");
     EXPECT_ERROR(leakageResults(states, {{1.2, 40e-12, 0, 0, 0}, {0.0, -30e-12, 0, 0, 0}}, logic, 1.2, "case"), "takes current in");
     EXPECT_ERROR(leakageResults(states, {{1.2, -40e-12}, {0.0, -30e-12, 0, 0, 0}}, logic, 1.2, "case"), "has 2 numbers");

@@ -20,13 +20,13 @@ The specification's limits in signoff/avdyn.limits.toml are a locked copy of the
 
 ## Building and testing
 
-Run `make` to build the generator, the GDS and LEF of every cell under build/, and the extracted netlists.
+Run `make` to build the generator, the GDS and LEF of every cell under build/, the extracted netlists, the Liberty at the tt and ss corners and the Verilog models (build/views). Characterisation runs one ngspice process per table, as many at once as the machine has cores (`make JOBS=N` sets another count). It is described in doc/characterisation.md.
 
-Run `make test` to run the unit tests, the build and a whole `signoff run signoff/avdyn.toml`, followed by the pending list. The list is printed whether `signoff` passes or not. When `signoff` fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of `signoff`.
+Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`) and a whole `signoff run signoff/avdyn.toml`, followed by the pending list. The list is printed whether `signoff` passes or not. When `signoff` fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of `signoff`.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
 
-To rebuild only the generator and the layouts, run `make layouts`. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts, run `make views` to copy the rebuilt library LEF over views/avdyn.lef, because `signoff` compares the committed view with the one it has just built.
+To rebuild only the generator and the layouts, run `make layouts`. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib and views/avdyn.v, because `signoff` compares the committed views with the ones it has just built.
 
 The stick source format and the checks that the generator makes on it are described in doc/stick.md.
 

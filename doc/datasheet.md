@@ -17,7 +17,7 @@ A chain of alternating cells needs CLK on its avd_nor2a_1 stages and the complem
 
 Because these cells have no foot or header transistor, the clocked device fights the opposite network during pre-charge when an input holds that network on. In avd_nor2a_1 this happens with CLK low and A or B high. In avd_nand2b_1 it happens with CLK high and A or B low. Y then sits between the rails and a static current flows from VDD to VSS.
 
-This state is outside the legal inputs in the table above, and you must never apply it. Liberty cannot express the restriction, so the Verilog model will drive Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use the footed or headed cell of a later release instead. Instantiate these cells by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
+This state is outside the legal inputs in the table above, and you must never apply it. Liberty cannot express the restriction, so the Verilog model drives Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use the footed or headed cell of a later release instead. Instantiate these cells by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
 
 ## Pins
 
@@ -69,4 +69,19 @@ VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cel
 
 ## Timing, power and capacitance
 
-This release has no timing, power or capacitance figures. The tables will come with the Liberty views of a later release, characterised at the tt and ss corners on the extracted netlists.
+The figures below are read from views/avdyn_tt.lib and views/avdyn_ss.lib, which `avdyn char` wrote from ngspice runs on the extracted netlists at commit 27d3c61 (see doc/characterisation.md). The PDK's figures are read from its Liberty of the same corner. Delays and slews are taken at the middle of the table, an input slew of 0.3294 ns and a load of 64.8 fF.
+
+| corner | cell | A to Y, Y falls (ns) | A to Y, Y rises (ns) | fall slew (ns) | rise slew (ns) | A (fF) | CLK (fF) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | avd_nor2a_1 | 0.301 | 1.514 | 0.216 | 1.887 | 1.81 | 1.07 | 70.5 |
+| tt | sg13g2_nor2_1 | 0.344 | 0.529 | 0.261 | 0.550 | 3.04 | | 82.9 |
+| tt | avd_nand2b_1 | 0.835 | 0.333 | 0.932 | 0.282 | 2.01 | 1.30 | 83.4 |
+| tt | sg13g2_nand2_1 | 0.455 | 0.365 | 0.399 | 0.312 | 2.89 | | 81.2 |
+| ss | avd_nor2a_1 | 0.405 | 2.413 | 0.334 | 3.043 | 1.74 | 1.02 | 354.6 |
+| ss | sg13g2_nor2_1 | 0.469 | 0.774 | 0.375 | 0.839 | 2.84 | | 408.9 |
+| ss | avd_nand2b_1 | 1.357 | 0.448 | 1.591 | 0.420 | 1.94 | 1.24 | 475.1 |
+| ss | sg13g2_nand2_1 | 0.650 | 0.492 | 0.616 | 0.438 | 2.72 | | 316.2 |
+
+The evaluating edge (Y falling in avd_nor2a_1, Y rising in avd_nand2b_1) is 9 to 14 % faster than the same edge of the PDK cell at both corners, with 30 to 40 % less input capacitance on A. The other edge, driven by the minimum-width series network, is 1.8 to 3.1 times slower than the PDK cell's. B gives figures within 1 % of A's. Leakage is the mean over the legal states and counts the power of every source, inputs held high included.
+
+The Liberty has arcs from A and B only. CLK has a capacitance and no arc, because in these cells a CLK edge moves Y only into or out of the fight state. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.

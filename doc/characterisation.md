@@ -1,0 +1,54 @@
+# Characterisation
+
+The Liberty views views/avdyn_tt.lib and views/avdyn_ss.lib are written by `avdyn char` from the project's own ngspice runs on the netlists that `signoff extract` writes to build/extracted. The Verilog models in views/avdyn.v are written by `avdyn verilog` from the stick sources and the tt Liberty. `make` runs both, and `make views` copies the results over the committed files. `signoff` compares the committed views with the rebuilt ones.
+
+## Running it
+
+```
+avdyn char --corner tt,tt,1.2,25,sg13g2_stdcell_typ_1p20V_25C \
+           --corner ss,ss,1.08,125,sg13g2_stdcell_slow_1p08V_125C \
+           --out build/views cells/avd_nor2a_1.stick cells/avd_nand2b_1.stick
+avdyn verilog --liberty build/views/avdyn_tt.lib --out build/views/avdyn.v cells/avd_nor2a_1.stick cells/avd_nand2b_1.stick
+```
+
+Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss), the supply in volts, the temperature in degrees Celsius and the PDK's Liberty of the same corner. The corners are those of the specification. `avdyn char` stops if the PDK's Liberty was written for another supply or temperature.
+
+| option | default | meaning |
+|---|---|---|
+| `--netlists DIR` | build/extracted | extracted netlists, one CELL.spice each |
+| `--lef DIR` | build/lef | cell LEF, whose SIZE gives the Liberty area |
+| `--work DIR` | build/char | one folder for each deck |
+| `--out DIR` | build/views | written Liberty, avdyn_CORNER.lib |
+| `--jobs N` | number of cores | ngspice processes at once |
+| `--ngspice PATH` | ngspice | the simulator |
+
+Every deck is written to its own folder, build/char/CORNER/CELL/NAME/, with deck.sp, a .spiceinit that loads the PDK's OSDI modules, ngspice.log (standard output) and ngspice.err. Each deck runs as one ngspice process with one thread (`set num_threads=1`). A delay deck loops over the 49 points of its table with `alterparam` and `reset`. Nothing is written to the output folder unless every deck has run and every result has been read.
+
+## What is measured
+
+The slew and load indices and every threshold are those of the PDK's Liberty of the same corner: 7 slews from 18.6 ps to 2.5074 ns, 7 loads from 1 fF to 300 fF, delays from 50 % to 50 %, and slews from 20 % to 80 % with `slew_derate_from_library` at 1. The input is a straight ramp whose full swing takes the slew divided by 0.6.
+
+| figure | Liberty | how it is measured |
+|---|---|---|
+| delay and output slew | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | a transient from the input's first edge until the output has settled (2 ns plus 300 kOhm times the load); the output must end within 1 % of its rail |
+| internal energy | `rise_power`, `fall_power` in pJ | energy drawn from VDD over the same window, less the leakage of the two states over that window, less C V^2 of the load when the output rises |
+| input capacitance | `rise_capacitance`, `fall_capacitance` and their ranges, in pF | the charge that the input's source delivers on a rising edge (returns on a falling one) at the second slew of the grid into the least load, divided by VDD, over every legal side state; `capacitance` is the mean of the two |
+| leakage | `leakage_power` per state, `cell_leakage_power` as their mean, in pW | an operating point in each legal state, with the power of the supply and of each input held high |
+
+In each leakage state the output must settle within 10 % of the rail that the function gives. This is the characteriser's own check of the static logic in every legal state.
+
+## Arcs
+
+Arcs are enumerated from the cell's function and its legal expression. An input edge gives an arc where it moves the output and the states before and after the edge are both legal. Its `when` names the side inputs. Where several side states give the same arc, each is simulated, and at each table point the slowest one is written with its own slew and energy.
+
+The unfooted and unheaded gates therefore have arcs from A and B only. In avd_nor2a_1 a CLK edge can move Y only out of or into the fight state (CLK low with A or B high), which the legal expression excludes. In that state Y sits at 0.19 V at tt and 0.17 V at ss, so when CLK rises Y never crosses 50 % on its way down. The same holds for avd_nand2b_1, whose fight level is 0.36 V at both corners, above the 20 % slew threshold of a rising Y. Timing tools see CLK of these cells as an input with capacitance and no arc. The footed and headed cells, which have no fight state, will get their CLK arcs from the same rule.
+
+## Verilog models
+
+Each model assigns the function to the output where the legal expression holds and X elsewhere. Its specify block has one path for each Liberty timing group, with the group's `when` as its condition and the tt `cell_rise` and `cell_fall` entries at the middle slew and load index (0.3294 ns, 64.8 fF) as its delays, copied as the Liberty writes them.
+
+## Checks
+
+`signoff` reads both Liberty files with OpenSTA and Yosys, compares pins, area and senses with the other views, and simulates the falling-output arcs of avd_nor2a_1, the rising-output arcs of avd_nand2b_1, the input capacitances and the leakage again. It does not simulate the other edge of each data arc, because its `precharge` model lets the inputs only rise in avd_nor2a_1 and only fall in avd_nand2b_1 while the gate evaluates, and it does not simulate the internal energy. These are compared by tests/char/second_method.py, which simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and its own waveform reading (delay, slew and internal energy), and the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit 27d3c61, its three figures agreed with the Liberty within 0.6 %.
+
+The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.
