@@ -31,3 +31,20 @@ This issue added the stick source checks and their cases, the width sweep (123 l
 The longest unit tests are the router's (26.7 s, most of it the 160- and 200-gate strips), the template script (15.0 s) and the width sweep (13.6 s), all on 2 cores. The faults took 95 s on 8 cores and 118 s on 2 cores, and DRC with abutment 24 s and 79 s. The whole `bash .ci/run` on a fresh clone with 8 cores took 3 min 45 s, packages included.
 
 The 60-minute limit still leaves ample room. Characterisation, the routed block and the DCO testbench add the largest steps in later issues.
+
+## Release R1, characterisation of the central cells
+
+This issue added `avdyn char` and `avdyn verilog`, their unit tests, the characteriser's failure runs and the second-method test of the tt Liberty. The sign-off run now also reads the Liberty and simulates the logic and the arcs at tt and ss. The steps were timed one by one in a fresh clone of commit 27d3c61 with the commands of the Makefile.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 87.3 | 136.7 |
+| cells, GDS and LEF | `make layouts` | 0.7 | 0.8 |
+| extraction | `signoff extract` | 2.1 | 2.2 |
+| characterisation, 2 cells at 2 corners, 24 decks | `avdyn char` | 8.0 | 32.0 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 4.2 | 4.6 |
+| whole sign-off run with two faults | `signoff run signoff/avdyn.toml` | 145.2 | 190.1 |
+| total | | 247.5 | 366.4 |
+
+Characterisation runs 24 ngspice processes: 16 delay tables of 49 points each, and one capacitance and one leakage deck for each cell and corner. They take 61 s of processor time in all, so the step scales with the number of cores. The liberty, logic and arcs checks of the sign-off run take about 10 s, and the faults 127 s on 8 cores and 144 s on 2. During part of the 2-core sign-off run, other work ran on the remaining six cores of the machine.
