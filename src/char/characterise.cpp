@@ -387,6 +387,13 @@ void writeLiberty(const std::vector<CellResult>& cells, const Corner& corner, co
 
 void run(const std::vector<StickCell>& sticks, const Options& options, const std::function<void(const std::string&)>& progress) {
     if (options.corners.empty()) throw Error("no corner given");
+    for (std::size_t c = 0; c < options.corners.size(); ++c)
+        for (std::size_t d = 0; d < c; ++d)
+            if (options.corners[c].name == options.corners[d].name) throw Error("corner " + options.corners[c].name + " is given twice");
+    for (std::size_t k = 0; k < sticks.size(); ++k)
+        for (std::size_t j = 0; j < k; ++j)
+            if (sticks[k].name == sticks[j].name)
+                throw Error("cell " + sticks[k].name + " is defined in both " + sticks[j].file + " and " + sticks[k].file);
     const Models models = Models::fromKit(options.pdkRoot, options.kit);
 
     // Read every input before anything runs

@@ -36,8 +36,10 @@ expect_failure missing_netlist "no extracted netlist $work/none/avd_nor2a_1.spic
 expect_failure no_convergence "the simulation did not converge" --netlists "$cases/nonconverge"
 expect_failure garbled_output "'2.2E-1O' is not a number" --netlists "$cases/nonconverge" --ngspice "$(realpath $cases/garbled_ngspice.sh)"
 expect_failure missing_ngspice "cannot run $work/no_ngspice" --netlists "$cases/nonconverge" --ngspice "$work/no_ngspice"
-expect_failure wrong_kit_corner "nom_voltage is 1.2 V, but corner tt is at 1.08 V" --netlists "$cases/nonconverge" \
-    --corner tt,tt,1.08,25,sg13g2_stdcell_typ_1p20V_25C
+expect_failure wrong_kit_corner "nom_voltage is 1.2 V, but corner low is at 1.08 V" --netlists "$cases/nonconverge" \
+    --corner low,tt,1.08,25,sg13g2_stdcell_typ_1p20V_25C
+
+expect_failure twice_named_corner "corner tt is given twice" --netlists "$cases/nonconverge" --corner "$corner"
 
 echo "char: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
