@@ -62,7 +62,6 @@ std::string unitText(const liberty::Group& library, const std::string& name) {
 }
 
 struct CellPlan {
-    const StickCell* stick = nullptr;
     CellLogic logic;
     Netlist netlist;
     double area = 0;
@@ -400,7 +399,6 @@ void run(const std::vector<StickCell>& sticks, const Options& options, const std
     std::vector<CellPlan> plans;
     for (const auto& stick : sticks) {
         CellPlan plan;
-        plan.stick = &stick;
         plan.logic = CellLogic::fromStick(stick);
         plan.netlist = Netlist::read(options.netlists + "/" + stick.name + ".spice", stick.name);
         plan.area = lefArea(options.lefs + "/" + stick.name + ".lef", stick.name);
@@ -460,7 +458,14 @@ void run(const std::vector<StickCell>& sticks, const Options& options, const std
     // Run them, one thread each, as many at once as there are cores
     unsigned parallel = options.jobs ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
     progress("running " + std::to_string(jobs.size()) + " ngspice decks, " + std::to_string(parallel) + " at once");
-    runAll(jobs, options.ngspice, parallel, progress);
+    const auto failures = runAll(jobs, options.ngspice, parallel, progress);
+    if (!failures.empty()) {
+        const Job& job = jobs[failures.front().job];
+        const std::string log = job.folder + "/ngspice.log";
+        std::string why = failureReason(readFile(log));
+        if (why.empty()) why = failureReason(readFile(job.folder + "/ngspice.err"));
+        throw Error(job.label + ": " + failures.front().problem + (why.empty() ? "" : " (" + why + ")") + "; see " + log);
+    }
 
     // Read every result
     std::map<std::pair<std::size_t, std::size_t>, std::vector<std::vector<double>>> leakRaw, capRaw;

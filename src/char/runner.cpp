@@ -6,7 +6,6 @@
 #include <unistd.h>
 
 #include <cstring>
-#include <fstream>
 #include <map>
 
 #include "geom/error.hpp"
@@ -19,7 +18,7 @@ pid_t start(const Job& job, const std::string& ngspice) {
     pid_t pid = ::fork();
     if (pid < 0) throw Error(std::string("cannot start ngspice: ") + std::strerror(errno));
     if (pid == 0) {
-        // Child: run in the job's folder with the log as stdout and stderr
+        // Child: run in the job's folder with stdout and stderr in files
         if (::chdir(job.folder.c_str()) != 0) ::_exit(126);
         // Keep stderr apart, as its notes can land inside a buffered result line
         int log = ::open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
@@ -35,29 +34,13 @@ pid_t start(const Job& job, const std::string& ngspice) {
     return pid;
 }
 
-// The first line of a failed run's log that tells why
-std::string reason(const std::string& log) {
-    std::ifstream in(log);
-    std::string line;
-    while (std::getline(in, line)) {
-        if (line.find("Timestep too small") != std::string::npos) return "the simulation did not converge: " + line;
-        if (line.find("No convergence") != std::string::npos || line.find("no convergence") != std::string::npos)
-            return "the simulation did not converge: " + line;
-    }
-    in.clear();
-    in.seekg(0);
-    while (std::getline(in, line))
-        if (line.find("Error") != std::string::npos || line.find("error") != std::string::npos) return line;
-    return "";
-}
-
 }  // namespace
 
-void runAll(const std::vector<Job>& jobs, const std::string& ngspice, unsigned parallel,
-            const std::function<void(const std::string&)>& progress) {
+std::vector<Failure> runAll(const std::vector<Job>& jobs, const std::string& ngspice, unsigned parallel,
+                            const std::function<void(const std::string&)>& progress) {
     if (parallel == 0) parallel = 1;
     std::map<pid_t, std::size_t> running;
-    std::string firstFailure;
+    std::vector<Failure> failures;
     std::size_t next = 0, done = 0;
     while (next < jobs.size() || !running.empty()) {
         while (next < jobs.size() && running.size() < parallel) {
@@ -69,7 +52,8 @@ void runAll(const std::vector<Job>& jobs, const std::string& ngspice, unsigned p
         if (pid < 0) throw Error(std::string("waiting for ngspice failed: ") + std::strerror(errno));
         auto found = running.find(pid);
         if (found == running.end()) continue;
-        const Job& job = jobs[found->second];
+        const std::size_t index = found->second;
+        const Job& job = jobs[index];
         running.erase(found);
         ++done;
         std::string problem;
@@ -77,17 +61,12 @@ void runAll(const std::vector<Job>& jobs, const std::string& ngspice, unsigned p
         else if (WIFEXITED(status) && WEXITSTATUS(status) == 126) problem = "cannot enter " + job.folder;
         else if (WIFSIGNALED(status)) problem = "ngspice was killed by signal " + std::to_string(WTERMSIG(status));
         else if (WEXITSTATUS(status) != 0) problem = "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
-        if (!problem.empty() && firstFailure.empty()) {
-            const std::string log = job.folder + "/ngspice.log";
-            std::string why = reason(log);
-            if (why.empty()) why = reason(job.folder + "/ngspice.err");
-            firstFailure = job.label + ": " + problem + (why.empty() ? "" : " (" + why + ")") + "; see " + log;
-        }
+        if (!problem.empty()) failures.push_back({index, problem});
         if (progress)
             progress(job.label + (problem.empty() ? " done" : " FAILED") + " (" + std::to_string(done) + " of " +
                      std::to_string(jobs.size()) + ")");
     }
-    if (!firstFailure.empty()) throw Error(firstFailure);
+    return failures;
 }
 
 }  // namespace avdyn::characterise

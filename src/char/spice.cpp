@@ -265,6 +265,21 @@ Deck leakageDeck(const std::string& name, const Models& models, const Corner& co
     return {name, deck.str(), "avdyn_leak", run, 2 + logic.inputs.size()};
 }
 
+std::string failureReason(const std::string& log) {
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.find("Timestep too small") != std::string::npos) return "the simulation did not converge: " + line;
+        if (line.find("No convergence") != std::string::npos || line.find("no convergence") != std::string::npos)
+            return "the simulation did not converge: " + line;
+    }
+    lines.clear();
+    lines.str(log);
+    while (std::getline(lines, line))
+        if (line.find("Error") != std::string::npos || line.find("error") != std::string::npos) return line;
+    return "";
+}
+
 void checkConvergence(const std::string& log, const std::string& logPath) {
     std::istringstream lines(log);
     std::string line;

@@ -80,6 +80,9 @@ Deck capacitanceDeck(const std::string& name, const Models& models, const Corner
 Deck leakageDeck(const std::string& name, const Models& models, const Corner& corner, const Netlist& netlist,
                  const CellLogic& logic, const std::vector<State>& states);
 
+// Why a failed run failed, from its log: the line showing that it did not converge, else the first error line
+std::string failureReason(const std::string& log);
+
 // Fails where the log shows a transient that did not converge
 void checkConvergence(const std::string& log, const std::string& logPath);
 

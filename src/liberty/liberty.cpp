@@ -250,21 +250,28 @@ Group read(const std::string& path) {
     return parse(content.str(), path);
 }
 
-std::vector<double> numbers(const std::string& list, const std::string& where) {
-    std::vector<double> values;
+std::vector<std::string> items(const std::string& list, const std::string& where) {
+    std::vector<std::string> entries;
     std::string item;
     std::istringstream in(list);
     while (std::getline(in, item, ',')) {
         std::size_t first = item.find_first_not_of(" \t\r\n");
         std::size_t last = item.find_last_not_of(" \t\r\n");
         if (first == std::string::npos) throw Error(where + ": an empty entry in \"" + list + "\"");
-        item = item.substr(first, last - first + 1);
+        entries.push_back(item.substr(first, last - first + 1));
+    }
+    if (entries.empty()) throw Error(where + ": an empty list");
+    return entries;
+}
+
+std::vector<double> numbers(const std::string& list, const std::string& where) {
+    std::vector<double> values;
+    for (const auto& item : items(list, where)) {
         char* end = nullptr;
         double value = std::strtod(item.c_str(), &end);
         if (*end != '\0') throw Error(where + ": '" + item + "' is not a number");
         values.push_back(value);
     }
-    if (values.empty()) throw Error(where + ": an empty list");
     return values;
 }
 

@@ -33,6 +33,9 @@ struct Group {
 Group parse(const std::string& text, const std::string& source);
 Group read(const std::string& path);
 
+// The entries of a quoted list such as "0.1, 0.2", trimmed
+std::vector<std::string> items(const std::string& list, const std::string& where);
+
 // The numbers of a quoted list such as "0.1, 0.2"
 std::vector<double> numbers(const std::string& list, const std::string& where);
 

@@ -7,34 +7,15 @@
 
 namespace avdyn {
 
-namespace {
-
-std::string trim(const std::string& text) {
-    std::size_t first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos) return "";
-    std::size_t last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
-
-std::vector<std::string> split(const std::string& list) {
-    std::vector<std::string> items;
-    std::string item;
-    std::istringstream in(list);
-    while (std::getline(in, item, ',')) items.push_back(trim(item));
-    return items;
-}
-
-}  // namespace
-
 std::string middleEntry(const liberty::Group& table) {
     const liberty::Attribute* values = table.attribute("values");
     if (!values || values->values.empty())
         throw Error(table.title() + " at line " + std::to_string(table.line) + " has no values");
     const std::string& row = values->values[(values->values.size() - 1) / 2];
-    std::vector<std::string> entries = split(row);
+    std::vector<std::string> entries = liberty::items(row, table.title());
     // Every row must be as long as the middle one, or the table is garbled
     for (const auto& other : values->values)
-        if (split(other).size() != entries.size())
+        if (liberty::items(other, table.title()).size() != entries.size())
             throw Error(table.title() + " at line " + std::to_string(table.line) + " has rows of unequal length");
     const std::string entry = entries[(entries.size() - 1) / 2];
     liberty::numbers(entry, table.title());
