@@ -58,14 +58,14 @@ The plan review worked concrete cases with the PDK's numbers and short ngspice, 
      - Avdyn Liberty never reaches the block
      - high
      - The ihp-sg13g2 platform of OpenROAD-flow-scripts ignores ADDITIONAL_LIBS and builds its Liberty list from ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. Synthesis stops on every avd_* instance.
-     - The block passes the Avdyn Liberty through the three corner variables.
-     - Not built yet. The R1 block build in CI and ``signoff`` routed cover it. It stands on signoff/pending (avdyn:routed, plan:block:r1_routed).
+     - The block passes the Avdyn Liberty through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. There is no ff Liberty yet, so ADDITIONAL_FAST_LIBS waits for that corner (plan:view:liberty_ff).
+     - ``make block`` in CI synthesises, places and routes the R1 block with every row cell, and ``signoff`` routed passes DRC and LVS of its GDS. doc/integration.md gives the lines.
    * - 8
      - ABC maps logic onto DML gates
      - high
      - Given the Liberty, ABC mapped an 8-bit counter onto two avd_nor2a_1 used as OAI21, which puts CLK low with an input high (the fight state). Without CLK arcs on the unfooted gates it aborted instead.
-     - All avd_* cells are in DONT_USE_CELLS and are instantiated by name with dont_touch.
-     - Not built yet. The R1 block test checks that the synthesised netlist holds avd_* cells only where the RTL names them (plan:block:r1_routed).
+     - All avd_* cells are in DONT_USE_CELLS and are instantiated by name. dont_touch goes on the nets of their CLK pins (views/avdyn.sdc), not on the instances.
+     - ``make block-test`` checks that the synthesised and routed netlists hold avd_* cells only where the RTL names them, each of the same type, and that every CLK net keeps the driver of the RTL. tests/block/run_cases.sh feeds it a mapped extra gate, a missing and a retyped gate and a buffer on a CLK net. The fault clk_net_dont_touch_removed routes the block without the dont_touch line, and the block test catches the buffer that the resizer then inserts.
    * - 9
      - Generated clock on a leaf DCO leaves the counter untimed
      - medium

@@ -1,0 +1,75 @@
+// Avdyn R1 block
+
+module avdyn_block #(
+    parameter LANES = 4,
+    parameter STAGES = 8
+) (
+    input  wire             clk,
+    input  wire             rst_n,
+    input  wire             dynamic,
+    input  wire [LANES-1:0] din,
+    output reg  [LANES-1:0] dout,
+    output reg  [3:0]       count
+);
+
+    // Counter whose lowest bit runs the segment in dynamic mode
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            count <= 4'd0;
+        else
+            count <= count + 4'd1;
+
+    // Segment clock: evaluate while high, held high in static mode
+    wire seg_next = count[0] | ~dynamic;
+    wire seg;
+    wire seg_n;
+    sg13g2_buf_4 u_seg_drive (.A(seg_next), .X(seg));
+    sg13g2_inv_4 u_seg_n_drive (.A(seg), .Y(seg_n));
+
+    // Launch and capture on the edge that ends an evaluation
+    wire update = ~dynamic | count[0];
+    reg [LANES-1:0] din_q;
+    wire [LANES-1:0] chain_out;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            din_q <= {LANES{1'b0}};
+            dout <= {LANES{1'b0}};
+        end else if (update) begin
+            din_q <= din;
+            dout <= chain_out;
+        end
+
+    // Hold the first stage's inputs low during pre-charge
+    wire [LANES-1:0] chain_in = din_q & {LANES{seg}};
+
+    // Stages alternate Type-A and Type-B, and each lane takes its neighbour's output as B
+    genvar lane, stage;
+    generate
+        for (stage = 0; stage < STAGES; stage = stage + 1) begin : gen_stage
+            wire [LANES-1:0] y;
+            wire [LANES-1:0] a;
+
+            if (stage == 0) begin : gen_first
+                assign a = chain_in;
+            end else begin : gen_next
+                assign a = gen_stage[stage-1].y;
+            end
+
+            for (lane = 0; lane < LANES; lane = lane + 1) begin : gen_lane
+                if (stage % 2 == 0) begin : gen_a
+                    avd_nor2a_1 u_gate (
+                        .A(a[lane]), .B(a[(lane+1)%LANES]), .CLK(seg), .Y(y[lane])
+                    );
+                end else begin : gen_b
+                    avd_nand2b_1 u_gate (
+                        .A(a[lane]), .B(a[(lane+1)%LANES]), .CLK(seg_n), .Y(y[lane])
+                    );
+                end
+            end
+        end
+    endgenerate
+
+    assign chain_out = gen_stage[STAGES-1].y;
+
+endmodule

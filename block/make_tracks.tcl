@@ -1,0 +1,10 @@
+# Routing tracks of the Avdyn block
+
+# Vertical tracks on the 0.48 um site pitch and horizontal ones on the 0.42 um pitch, where every cell's pins lie
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+
+# Top metals as the platform sets them
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

@@ -1,0 +1,22 @@
+// Block check case: the flow put a buffer on a CLK net
+module top (a, b, enable, y, parity);
+ input a;
+ input b;
+ input enable;
+ output y;
+ output parity;
+
+ wire seg;
+ wire seg_n;
+ wire first;
+ wire net1;
+ wire net2;
+
+ sg13g2_buf_4 u_drive (.A(enable), .X(seg));
+ sg13g2_inv_1 u_drive_n (.A(seg), .Y(seg_n));
+ sg13g2_buf_2 rebuffer1 (.A(seg), .X(net2));
+ avd_nor2a_1 u_first (.A(a), .B(b), .CLK(net2), .Y(first));
+ avd_nand2b_1 u_second (.A(first), .B(first), .CLK(seg_n), .Y(net1));
+ sg13g2_buf_1 output1 (.A(net1), .X(y));
+ sg13g2_xor2_1 _1_ (.A(a), .B(b), .X(parity));
+endmodule

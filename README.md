@@ -12,7 +12,7 @@ You need the following tools on your PATH or in the variables named here:
 - KLayout, and a Python interpreter that imports its `klayout` module, named by `PYTHON_EXE`
 - Magic and netgen, which `signoff` runs for extraction and LVS
 - ngspice
-- OpenROAD-flow-scripts in `$FLOW_HOME`, which only the routed block of a later release needs
+- OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, and the Yosys and OpenROAD that it runs, for the routed block
 
 Set `PDK_ROOT` so that `$PDK_ROOT/ihp-sg13g2` is the PDK. `PYTHON_EXE` has no default. Without it, `make unit`, `make test` and `make template` stop at once with "PYTHON_EXE is not set; set it to a Python that imports klayout".
 
@@ -20,9 +20,11 @@ The specification's limits in signoff/avdyn.limits.toml are a locked copy of the
 
 ## Building and testing
 
-Run `make` to build the generator, the GDS and LEF of every cell under build/, the extracted netlists, the Liberty at the tt and ss corners and the Verilog models (build/views). Characterisation runs one ngspice process per table, as many at once as the machine has cores (`make JOBS=N` sets another count). It is described in doc/characterisation.md.
+Run `make` to build the generator, the GDS and LEF of every cell under build/, the extracted netlists, the Liberty at the tt and ss corners, the Verilog models (build/views) and the routed block (build/block). Characterisation runs one ngspice process per table, as many at once as the machine has cores (`make JOBS=N` sets another count). It is described in doc/characterisation.md.
 
-Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`) and a whole `signoff run signoff/avdyn.toml`, followed by the pending list. The list is printed whether `signoff` passes or not. When `signoff` fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of `signoff`.
+The block in block/ is placed and routed by OpenROAD-flow-scripts with `make block`, which writes build/block/6_final.odb and build/block/6_final.gds. `make block-test` checks that its synthesised and routed netlists hold the Avdyn instances that the RTL names, and that no buffer inserted by the flow drives a CLK pin. doc/integration.md gives the lines that you add to your own design to use Avdyn.
+
+Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`), the block test and a whole `signoff run signoff/avdyn.toml`, followed by the pending list. The list is printed whether `signoff` passes or not. When `signoff` fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of `signoff`.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
 
@@ -37,7 +39,8 @@ The stick source format and the checks that the generator makes on it are descri
 | src/ | the C++ generator `avdyn` |
 | cells/ | stick source and CDL schematic of each cell |
 | tech/ | the cell template measured from the PDK |
-| views/ | committed LEF, Liberty, Verilog and the SDC snippet for users |
+| views/ | committed LEF, Liberty, Verilog and the SDC lines for users |
+| block/ | RTL, SDC and flow configuration of the routed block |
 | scripts/ | KLayout Python and Tcl scripts |
 | signoff/ | the `signoff` configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases), files from elsewhere (fixtures) and fault patches (faults) |

@@ -11,7 +11,7 @@ avd_nor2a_1 is a Type-A unfooted DML NOR2, and avd_nand2b_1 is a Type-B unheaded
 
 In static mode CLK is held and the cell is a plain NOR2 or NAND2. In dynamic mode CLK toggles, and the cell alternates pre-charge and evaluation. avd_nor2a_1 pre-charges Y high while CLK is low and evaluates while CLK is high. avd_nand2b_1 pre-discharges Y low while CLK is high and evaluates while CLK is low. During evaluation the inputs must only move in one direction: rising for avd_nor2a_1 and falling for avd_nand2b_1. This is the case in a chain that alternates the two cells, because the input of each stage starts at the idle level of the stage before it and can only move to its evaluated level.
 
-A chain of alternating cells needs CLK on its avd_nor2a_1 stages and the complement of CLK on its avd_nand2b_1 stages. CLK is an ordinary input in every view. It is never a Liberty clock pin, and the clock-tree builder must never buffer it.
+A chain of alternating cells needs CLK on its avd_nor2a_1 stages and the complement of CLK on its avd_nand2b_1 stages. CLK is an ordinary input in every view. It is never a Liberty clock pin, and no tool may buffer it. views/avdyn.sdc puts dont_touch on every net that reaches a CLK pin, and doc/integration.md gives the lines that a design adds to use the cells with OpenROAD-flow-scripts.
 
 ## Fight state
 

@@ -1,0 +1,87 @@
+# Using Avdyn in an OpenROAD-flow-scripts design
+
+Avdyn cells go into a design next to sg13g2_stdcell cells, on the same CoreSite rows and rails. You instantiate each Avdyn cell by name in your RTL, drive its CLK pins from a named kit cell, and add a few lines to the design's config.mk and SDC so that OpenROAD-flow-scripts (ORFS) reads the Avdyn views and leaves the cells and their CLK nets alone. The block in block/ is built this way by `make block`, and `signoff` checks its GDS for DRC and LVS.
+
+## Views
+
+| file | contents |
+|---|---|
+| views/avdyn.lef | abstracts of every cell, with the double-height site of later releases |
+| views/avdyn_tt.lib | Liberty at tt, 1.20 V, 25 C |
+| views/avdyn_ss.lib | Liberty at ss, 1.08 V, 125 C |
+| views/avdyn.v | Verilog models for simulation |
+| views/avdyn.sdc | lines for your SDC |
+| build/gds/avd_*.gds | layouts, written by `make layouts` |
+
+The GDS is not committed, so run `make layouts` (or `make`) in an Avdyn checkout first.
+
+## config.mk
+
+Add these lines to the config.mk of your design, with `AVDYN` set to the Avdyn checkout:
+
+```make
+export ADDITIONAL_LEFS += $(AVDYN)/views/avdyn.lef
+export ADDITIONAL_GDS += $(wildcard $(AVDYN)/build/gds/avd_*.gds)
+export ADDITIONAL_TYP_LIBS += $(AVDYN)/views/avdyn_tt.lib
+export ADDITIONAL_SLOW_LIBS += $(AVDYN)/views/avdyn_ss.lib
+export DONT_USE_CELLS += $(shell sed -n 's/^MACRO //p' $(AVDYN)/views/avdyn.lef)
+export MAKE_TRACKS = $(AVDYN)/block/make_tracks.tcl
+```
+
+| line | reason |
+|---|---|
+| ADDITIONAL_LEFS | The flow places and routes against the abstracts. |
+| ADDITIONAL_GDS | The final merge takes the layout of each cell from these files. |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | The ihp-sg13g2 platform builds its Liberty list from these two and ADDITIONAL_FAST_LIBS. It ignores ADDITIONAL_LIBS, so synthesis would stop on every avd_* instance. |
+| DONT_USE_CELLS | Left to itself, ABC maps generic logic onto the DML gates. An avd_nor2a_1 used as an OAI21 puts CLK low with an input high, which is the fight state. The line lists every MACRO of the LEF, so new cells are covered. |
+| MAKE_TRACKS | Every kit and Avdyn pin lies on a crossing of 0.48 um columns and 0.42 um rows, which are also the pitches of the tech LEF. The platform's script makes Metal1 tracks at 0.48 um both ways and Metal2 tracks at 0.42 um both ways, so its Metal1 rows and Metal2 columns miss the pins. block/make_tracks.tcl makes 0.48 um by 0.42 um tracks on Metal1 to Metal5. |
+
+There is no ff Liberty yet, so leave ADDITIONAL_FAST_LIBS alone and run no analysis at the fast corner.
+
+The block also sets `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`, which leaves out the platform's decap cells, and a fixed `OR_SEED` so that the detailed router gives the same result on every run. Neither is needed for Avdyn. A trial run of the block with sg13g2_decap_4 and sg13g2_decap_8 added to FILL_CELLS passed `signoff`'s routed DRC and LVS as well, with 1502 devices against 794.
+
+## SDC
+
+Append views/avdyn.sdc to your SDC. `make block` does the same, so the block is built with exactly these lines.
+
+A segment clock is data to the Avdyn cells. It is never named in a create_clock, and CLK is a plain input with no timing check in the Liberty. Paths through the DML gates are timed from and to your flip-flops like any other logic.
+
+The set_dont_touch line keeps the resizer off every net that reaches a CLK pin. A buffer on part of such a net would skew the pre-charge edge between stages. In the block, with the line removed, the resizer put a sg13g2_buf_1 on part of the segment clock net to repair a fanout violation, and the block test caught it. The line must take effect before the floorplan step, because that step starts removing and inserting buffers. ORFS reads your SDC when it writes the synthesised database (1_synth.odb), and the nets' dont_touch flag is kept in the database from then on. The SDC that ORFS writes for later steps no longer holds the line. Put dont_touch on the nets, not on the instances. In the routability probe of the plan (Avdyn architecture, The block), set_dont_touch on 192 DML gates between kit flip-flops made placement stop with RSZ-3006, because the resizer could not buffer the nets that the gates drive.
+
+## RTL
+
+Instantiate every Avdyn cell by name, and drive every segment clock from a kit cell that you also instantiate by name, so that the block test can find the driver in both the RTL and the netlist. A chain of alternating cells needs the segment clock on its avd_nor2a_1 stages and its complement on its avd_nand2b_1 stages. The inputs of the first stage must hold the pre-charge level while the segment clock is low, which the block does with an AND of its launch flip-flops and the segment clock. See the datasheet for the legal inputs of each cell.
+
+## Block test
+
+scripts/block_check.py reads the RTL and one or more netlists with Yosys and compares them. It fails when an Avdyn instance that the RTL names is missing or has another type, when the netlist holds an Avdyn instance that the RTL does not name, and when the net on a CLK pin is driven by any instance other than the one that drives it in the RTL. A driver that the flow resized keeps its name and passes. `make block-test` runs it on the block's synthesised netlist (1_2_yosys.v) and routed netlist (6_final.v):
+
+```sh
+python3 scripts/block_check.py --top avdyn_block --rtl block/avdyn_block.v \
+    --liberty SG13G2_TYP_LIB --liberty build/views/avdyn_tt.lib NETLIST...
+```
+
+## The R1 block
+
+avdyn_block holds four lanes of eight stages, avd_nor2a_1 and avd_nand2b_1 alternating, 32 DML gates in all. Each stage takes A from its own lane and B from the next lane. Kit flip-flops launch the lanes and capture their outputs, and a 4-bit kit counter makes the segment clock from its lowest bit.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | flip-flop clock, 10 ns in the SDC |
+| rst_n | input | asynchronous reset, low active |
+| dynamic | input | high: the segment clock toggles each cycle; low: it is held high (static mode) |
+| din[3:0] | input | lane inputs |
+| dout[3:0] | output | lane outputs, captured at the end of each evaluation |
+| count[3:0] | output | counter |
+
+In static mode every cycle launches and captures. In dynamic mode the lanes pre-charge for one cycle and evaluate for the next, and the launch and capture flip-flops load only on the edge that ends an evaluation.
+
+The figures below come from `make block` at tt with 8 cores, on the commit that added the block.
+
+| figure | value |
+|---|---|
+| synthesised cell area | 1188 um2, of which 290 um2 are Avdyn cells |
+| core | 76.8 x 75.6 um at 20 % utilisation |
+| worst setup slack at tt | 5.83 ns, from a din input through all eight stages |
+| flow time | 81 s on 8 cores |
+| `signoff` routed | DRC clean, LVS 794 devices match |
