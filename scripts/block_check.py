@@ -25,8 +25,10 @@ class Netlist:
 
     def clock_driver(self, name):
         bits = self.cells[name]["connections"].get(CLOCK_PIN)
-        if not bits or len(bits) != 1 or isinstance(bits[0], str):
+        if not bits or len(bits) != 1:
             raise CheckError(f"{name}: {CLOCK_PIN} is not connected to a net")
+        if isinstance(bits[0], str):
+            raise CheckError(f"{name}: {CLOCK_PIN} is tied to a constant")
         driver = self.drivers.get(bits[0])
         if driver is None:
             raise CheckError(f"{name}: nothing drives the net on {CLOCK_PIN}")
@@ -41,7 +43,10 @@ def run_yosys(sources, liberties, top, work):
     script_path = os.path.join(work, "read.ys")
     with open(script_path, "w") as handle:
         handle.write("\n".join(script) + "\n")
-    result = subprocess.run(["yosys", "-q", "-s", script_path], capture_output=True, text=True)
+    try:
+        result = subprocess.run(["yosys", "-q", "-s", script_path], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CheckError("yosys is not on PATH")
     if result.returncode != 0:
         message = (result.stderr or result.stdout).strip().splitlines()
         raise CheckError(f"yosys could not read {' '.join(sources)}: {message[-1] if message else 'no message'}")
@@ -110,6 +115,12 @@ def compare(rtl, netlist, label):
             have = netlist.clock_driver(name)
         except CheckError as error:
             errors.append(f"{label}: {error}")
+            continue
+
+        # Yosys names the cells of inferred logic with a leading $, and synthesis renames them
+        if want[0].startswith("$"):
+            errors.append(f"{label}: the RTL drives {name}.{CLOCK_PIN} from inferred logic; "
+                          f"drive each CLK net from a kit cell instantiated by name")
             continue
         if have[0] != want[0]:
             errors.append(f"{label}: {name}.{CLOCK_PIN} is driven by {have[0]} ({have[1]}), "

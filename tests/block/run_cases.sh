@@ -3,6 +3,7 @@
 set -u
 cases=tests/cases/block
 kit_lib="${PDK_ROOT:?PDK_ROOT must be set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+python=$(python3 -c 'import sys; print(sys.executable)')
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 passed=0
@@ -11,7 +12,7 @@ failed=0
 # Run one case: name, expected exit status, expected text (empty for a pass), RTL, netlist
 check() {
     local name=$1 status=$2 text=$3 rtl=$4 netlist=$5
-    python3 scripts/block_check.py --top top --rtl "$rtl" --liberty "$kit_lib" --liberty views/avdyn_tt.lib \
+    env PATH="${check_path:-$PATH}" "$python" scripts/block_check.py --top top --rtl "$rtl" --liberty "$kit_lib" --liberty views/avdyn_tt.lib \
         "$netlist" > "$work/$name.out" 2>&1
     local got=$?
     if [ "$got" -ne "$status" ]; then
@@ -38,6 +39,12 @@ check clk_open 1 "u_second: CLK is not connected to a net" $cases/rtl.v $cases/c
 check garbled 1 "yosys could not read" $cases/rtl.v $cases/garbled.v
 check missing_netlist 1 "does not exist" $cases/rtl.v $cases/absent.v
 check no_avdyn_rtl 1 "the RTL names no Avdyn cell" $cases/rtl_no_avdyn.v $cases/good.v
+check inferred_driver 1 "the RTL drives u_first.CLK from inferred logic" $cases/rtl_inferred_driver.v $cases/good.v
+check clk_tied 1 "u_first: CLK is tied to a constant" $cases/rtl.v $cases/clk_tied.v
+
+# Run once more with an empty PATH, so that yosys is missing
+mkdir -p "$work/empty"
+check_path="$work/empty" check no_yosys 1 "yosys is not on PATH" $cases/rtl.v $cases/good.v
 
 echo "block: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
