@@ -48,3 +48,23 @@ This issue added `avdyn char` and `avdyn verilog`, their unit tests, the charact
 | total | | 247.5 | 366.4 |
 
 Characterisation runs 24 ngspice processes: 16 delay tables of 49 points each, and one capacitance and one leakage deck for each cell and corner. They take 61 s of processor time in all, so the step scales with the number of cores. The liberty, logic and arcs checks of the sign-off run take about 10 s, and the faults 127 s on 8 cores and 144 s on 2. During part of the 2-core sign-off run, other work ran on the remaining six cores of the machine.
+
+## Release R1, routed block
+
+This issue added the block, which OpenROAD-flow-scripts synthesises, places and routes with `make block`, the block test and its cases, the routed check of the sign-off run and a third fault. The fault routes the block again inside the copy that `signoff` makes. The steps were timed one by one in a fresh clone of commit bc3d673 with the commands of the Makefile.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 73.0 | 149.0 |
+| cells, GDS and LEF | `make layouts` | 0.7 | 0.7 |
+| extraction | `signoff extract` | 1.9 | 2.3 |
+| characterisation | `avdyn char` | 7.8 | 28.3 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 4.0 | 4.2 |
+| block flow | `make block-flow` | 120.6 | 186.5 |
+| block test | `make block-test` | 0.6 | 0.5 |
+| whole sign-off run with three faults | `signoff run signoff/avdyn.toml` | 312.6 | 357.9 |
+| total | | 521.2 | 729.4 |
+
+The detailed router takes most of the block flow. The routed check of the sign-off run, DRC and LVS of the block's GDS, took 23 s on 8 cores and 62 s on 2. The faults took 288 s and 295 s, most of it the block flow in the copy, and they run beside the other checks. The 2-core run was made after the 8-core one, with the other six cores idle. The limit of 60 minutes leaves room for the DCO testbench and the larger blocks of later releases.
+

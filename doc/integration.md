@@ -38,7 +38,7 @@ export MAKE_TRACKS = $(AVDYN)/block/make_tracks.tcl
 
 There is no ff Liberty yet, so leave ADDITIONAL_FAST_LIBS alone and run no analysis at the fast corner.
 
-The block also sets `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`, which leaves out the platform's decap cells, and a fixed `OR_SEED` so that the detailed router gives the same result on every run. Neither is needed for Avdyn. A trial run of the block with sg13g2_decap_4 and sg13g2_decap_8 added to FILL_CELLS passed `signoff`'s routed DRC and LVS as well, with 1502 devices against 794.
+The block also sets `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`, which leaves out the platform's decap cells, and a fixed `OR_SEED` for the detailed router. Two runs of the block in the same folder on 8 cores gave the same database at every step. Neither line is needed for Avdyn. A trial run of the block with sg13g2_decap_4 and sg13g2_decap_8 added to FILL_CELLS passed `signoff`'s routed DRC and LVS as well, with 1502 devices against 794.
 
 ## SDC
 
@@ -76,12 +76,12 @@ avdyn_block holds four lanes of eight stages, avd_nor2a_1 and avd_nand2b_1 alter
 
 In static mode every cycle launches and captures. In dynamic mode the lanes pre-charge for one cycle and evaluate for the next, and the launch and capture flip-flops load only on the edge that ends an evaluation.
 
-The figures below come from `make block` at tt with 8 cores, on the commit that added the block.
+The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit bc3d673 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
 
 | figure | value |
 |---|---|
 | synthesised cell area | 1188 um2, of which 290 um2 are Avdyn cells |
 | core | 76.8 x 75.6 um at 20 % utilisation |
 | worst setup slack at tt | 5.83 ns, from a din input through all eight stages |
-| flow time | 81 s on 8 cores |
-| `signoff` routed | DRC clean, LVS 794 devices match |
+| flow time | 121 s on 8 cores, 187 s on 2 |
+| `signoff` routed | DRC clean, LVS 794 devices match, 1332 instances with fill |
