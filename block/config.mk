@@ -16,7 +16,10 @@ export ADDITIONAL_TYP_LIBS = $(AVDYN_BUILD)/views/avdyn_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(AVDYN_BUILD)/views/avdyn_ss.lib
 
 # Keep synthesis and the resizer from using any Avdyn cell
-AVDYN_CELLS := $(shell sed -n 's/^MACRO //p' $(AVDYN_BUILD)/lef/avdyn.lef)
+AVDYN_CELLS := $(shell sed -n 's/^MACRO //p' $(AVDYN_BUILD)/lef/avdyn.lef 2> /dev/null)
+ifeq ($(AVDYN_CELLS),)
+  $(error $(AVDYN_BUILD)/lef/avdyn.lef names no cell; run make layouts in the Avdyn folder first)
+endif
 export DONT_USE_CELLS += $(AVDYN_CELLS)
 
 # Pins of every cell sit on 0.48 um columns and 0.42 um rows
