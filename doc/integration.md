@@ -46,7 +46,7 @@ Append views/avdyn.sdc to your SDC. `make block` does the same, so the block is 
 
 A segment clock is data to the Avdyn cells. It is never named in a create_clock, and CLK is a plain input with no timing check in the Liberty. Paths through the DML gates are timed from and to your flip-flops like any other logic.
 
-The set_dont_touch line keeps the resizer off every net that reaches a CLK pin. A buffer on part of such a net would skew the pre-charge edge between stages. In the block, with the line removed, the resizer put a sg13g2_buf_1 on part of the segment clock net to repair a fanout violation, and the block test caught it. The line must take effect before the floorplan step, because that step starts removing and inserting buffers. ORFS reads your SDC when it writes the synthesised database (1_synth.odb), and the nets' dont_touch flag is kept in the database from then on. The SDC that ORFS writes for later steps no longer holds the line. Put dont_touch on the nets, not on the instances. In the routability probe of the plan (Avdyn architecture, The block), set_dont_touch on 192 DML gates between kit flip-flops made placement stop with RSZ-3006, because the resizer could not buffer the nets that the gates drive.
+The set_dont_touch line keeps the resizer off every net that reaches a CLK pin. A buffer on part of such a net would skew the pre-charge edge between stages. In the block, with the line removed, the resizer put a sg13g2_buf_1 on part of the segment clock net to repair a fanout violation, and the block test caught it. The line must take effect before the floorplan step, because that step starts removing and inserting buffers. ORFS reads your SDC when it writes the synthesised database (1_synth.odb), and the nets' dont_touch flag is kept in the database from then on. The SDC that ORFS writes for later steps no longer holds the line. Put dont_touch on the nets, not on the instances. In the routability probe of the plan (Avdyn architecture, The block), set_dont_touch on 192 DML gates between kit flip-flops made placement stop with RSZ-3006, because the resizer could not buffer the nets that the gates drive. The smaller R1 block, 32 gates at 20 % utilisation, routed with dont_touch on its instances as well, and no buffer was inserted on a CLK net, so it does not show that failure.
 
 ## RTL
 
