@@ -23,7 +23,7 @@ endif
 export DONT_USE_CELLS += $(AVDYN_CELLS)
 
 # Pins of every cell sit on 0.48 um columns and 0.42 um rows
-export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
+export MAKE_TRACKS = $(BLOCK_DIR)/../views/avdyn_tracks.tcl
 
 # Plain fill cells, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,4 +1,4 @@
-# Routing tracks of the Avdyn block
+# Routing tracks for a design with Avdyn cells
 
 # Vertical tracks on the 0.48 um site pitch and horizontal ones on the 0.42 um pitch, where every cell's pins lie
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {

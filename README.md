@@ -39,7 +39,7 @@ The stick source format and the checks that the generator makes on it are descri
 | src/ | the C++ generator `avdyn` |
 | cells/ | stick source and CDL schematic of each cell |
 | tech/ | the cell template measured from the PDK |
-| views/ | committed LEF, Liberty, Verilog and the SDC lines for users |
+| views/ | committed LEF, Liberty, Verilog, and the SDC lines and track script for users |
 | block/ | RTL, SDC and flow configuration of the routed block |
 | scripts/ | KLayout Python and Tcl scripts |
 | signoff/ | the `signoff` configuration, the locked limits and the pending list |

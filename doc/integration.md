@@ -11,6 +11,7 @@ Avdyn cells go into a design next to sg13g2_stdcell cells, on the same CoreSite 
 | views/avdyn_ss.lib | Liberty at ss, 1.08 V, 125 C |
 | views/avdyn.v | Verilog models for simulation |
 | views/avdyn.sdc | lines for your SDC |
+| views/avdyn_tracks.tcl | routing tracks, named by MAKE_TRACKS |
 | build/gds/avd_*.gds | layouts, written by `make layouts` |
 
 The GDS is not committed, so run `make layouts` (or `make`) in an Avdyn checkout first.
@@ -25,7 +26,7 @@ export ADDITIONAL_GDS += $(wildcard $(AVDYN)/build/gds/avd_*.gds)
 export ADDITIONAL_TYP_LIBS += $(AVDYN)/views/avdyn_tt.lib
 export ADDITIONAL_SLOW_LIBS += $(AVDYN)/views/avdyn_ss.lib
 export DONT_USE_CELLS += $(shell sed -n 's/^MACRO //p' $(AVDYN)/views/avdyn.lef)
-export MAKE_TRACKS = $(AVDYN)/block/make_tracks.tcl
+export MAKE_TRACKS = $(AVDYN)/views/avdyn_tracks.tcl
 ```
 
 | line | reason |
@@ -34,7 +35,7 @@ export MAKE_TRACKS = $(AVDYN)/block/make_tracks.tcl
 | ADDITIONAL_GDS | The final merge takes the layout of each cell from these files. |
 | ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | The ihp-sg13g2 platform builds its Liberty list from these two and ADDITIONAL_FAST_LIBS. It ignores ADDITIONAL_LIBS, so synthesis would stop on every avd_* instance. |
 | DONT_USE_CELLS | Left to itself, ABC maps generic logic onto the DML gates. An avd_nor2a_1 used as an OAI21 puts CLK low with an input high, which is the fight state. The line lists every MACRO of the LEF, so new cells are covered. |
-| MAKE_TRACKS | Every kit and Avdyn pin lies on a crossing of 0.48 um columns and 0.42 um rows, which are also the pitches of the tech LEF. The platform's script makes Metal1 tracks at 0.48 um both ways and Metal2 tracks at 0.42 um both ways, so its Metal1 rows and Metal2 columns miss the pins. block/make_tracks.tcl makes 0.48 um by 0.42 um tracks on Metal1 to Metal5. |
+| MAKE_TRACKS | Every kit and Avdyn pin lies on a crossing of 0.48 um columns and 0.42 um rows, which are also the pitches of the tech LEF. The platform's script makes Metal1 tracks at 0.48 um both ways and Metal2 tracks at 0.42 um both ways, so its Metal1 rows and Metal2 columns miss the pins. views/avdyn_tracks.tcl makes 0.48 um by 0.42 um tracks on Metal1 to Metal5. |
 
 There is no ff Liberty yet, so leave ADDITIONAL_FAST_LIBS alone and run no analysis at the fast corner.
 
