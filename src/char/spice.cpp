@@ -144,6 +144,18 @@ Netlist Netlist::read(const std::string& path, const std::string& cell) {
     throw Error(path + " has no subcircuit " + cell);
 }
 
+std::string boundedTransient(const std::string& arguments, std::size_t run, std::size_t bound) {
+    const std::string count = std::to_string(bound);
+    std::ostringstream lines;
+    lines << "stop after " << count << "\n";
+    lines << "tran " << arguments << "\n";
+    lines << "if length(time) >= " << count << "\n";
+    lines << "echo \"avdyn_bound " << run << " " << count << "\"\n";
+    lines << "quit 3\n";
+    lines << "end\n";
+    return lines.str();
+}
+
 std::string spiceinit(const Models& models) {
     std::string text;
     for (const auto& path : models.osdi) text += "osdi '" + path + "'\n";
@@ -195,7 +207,7 @@ Deck tableDeck(const std::string& name, const Models& models, const Corner& corn
             deck << "alterparam load=" << number(grid.loads[j] * 1e-12) << "\n";
             deck << "alterparam t1=" << seconds(2 * stop) << "\n";
             deck << "reset\n";
-            deck << "tran 1e-12 " << seconds(stop) << " 0 " << seconds(kMaxStep) << "\n";
+            deck << boundedTransient("1e-12 " + seconds(stop) + " 0 " + seconds(kMaxStep), run);
             deck << "meas tran out_mid when " << y << "=" << number(output.outputThreshold * corner.vdd) << " " << edge << "=LAST\n";
             deck << "meas tran out_low when " << y << "=" << number(output.slewLower * corner.vdd) << " " << edge << "=LAST\n";
             deck << "meas tran out_high when " << y << "=" << number(output.slewUpper * corner.vdd) << " " << edge << "=LAST\n";
@@ -234,7 +246,7 @@ Deck capacitanceDeck(const std::string& name, const Models& models, const Corner
         setLevels(deck, logic, drive, corner.vdd);
         const std::string source = "i(v" + lower(pin) + ")";
         deck << "reset\n";
-        deck << "tran 1e-12 " << seconds(stop) << " 0 " << seconds(kMaxStep) << "\n";
+        deck << boundedTransient("1e-12 " + seconds(stop) + " 0 " + seconds(kMaxStep), run);
         deck << "meas tran charge_rise integ " << source << " from=0 to=" << seconds(t1) << "\n";
         deck << "meas tran charge_fall integ " << source << " from=" << seconds(t1) << " to=" << seconds(stop) << "\n";
         deck << "echo \"avdyn_cap " << run++ << " $&charge_rise $&charge_fall\"\n";
@@ -265,9 +277,33 @@ Deck leakageDeck(const std::string& name, const Models& models, const Corner& co
     return {name, deck.str(), "avdyn_leak", run, 2 + logic.inputs.size()};
 }
 
+namespace {
+
+// What a terminal shows of a log line, as ngspice ends each progress note with a carriage return
+std::string shown(const std::string& line) {
+    const std::size_t at = line.rfind('\r');
+    return at == std::string::npos ? line : line.substr(at + 1);
+}
+
+// The message of a line that says a transient reached the time point bound
+bool boundReached(const std::string& line, std::string& message) {
+    std::istringstream words(shown(line));
+    std::string tag, run, bound;
+    if (!(words >> tag) || tag != "avdyn_bound") return false;
+    if (words >> run >> bound) message = "run " + run + " reached the bound of " + bound + " time points";
+    else message = "a run reached the time point bound ('" + shown(line) + "')";
+    return true;
+}
+
+}  // namespace
+
 std::string failureReason(const std::string& log) {
     std::istringstream lines(log);
-    std::string line;
+    std::string line, message;
+    while (std::getline(lines, line))
+        if (boundReached(line, message)) return message;
+    lines.clear();
+    lines.str(log);
     while (std::getline(lines, line)) {
         if (line.find("Timestep too small") != std::string::npos) return "the simulation did not converge: " + line;
         if (line.find("No convergence") != std::string::npos || line.find("no convergence") != std::string::npos)
@@ -291,7 +327,18 @@ void checkConvergence(const std::string& log, const std::string& logPath) {
     }
 }
 
+void checkBound(const std::string& log, const std::string& logPath) {
+    std::istringstream lines(log);
+    std::string line, message;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (boundReached(line, message)) throw Error(logPath + ":" + std::to_string(number) + ": " + message);
+    }
+}
+
 std::vector<std::vector<double>> readResults(const Deck& deck, const std::string& log, const std::string& logPath) {
+    checkBound(log, logPath);
     checkConvergence(log, logPath);
     std::vector<std::vector<double>> results(deck.runs);
     std::vector<bool> seen(deck.runs, false);
@@ -301,20 +348,21 @@ std::vector<std::vector<double>> readResults(const Deck& deck, const std::string
     while (std::getline(lines, line)) {
         ++number;
         const std::string where = logPath + ":" + std::to_string(number);
-        std::istringstream words(line);
+        const std::string text = shown(line);
+        std::istringstream words(text);
         std::string tag;
         if (!(words >> tag) || tag != deck.tag) continue;
         std::vector<std::string> fields;
         std::string field;
         while (words >> field) fields.push_back(field);
         if (fields.size() != deck.fields + 1)
-            throw Error(where + ": expected a run index and " + std::to_string(deck.fields) + " numbers, read '" + line + "'");
+            throw Error(where + ": expected a run index and " + std::to_string(deck.fields) + " numbers, read '" + text + "'");
         std::vector<double> values;
-        for (const auto& text : fields) {
+        for (const auto& word : fields) {
             char* end = nullptr;
-            double value = std::strtod(text.c_str(), &end);
-            if (text.empty() || *end != '\0' || !std::isfinite(value))
-                throw Error(where + ": '" + text + "' is not a number in '" + line + "'");
+            double value = std::strtod(word.c_str(), &end);
+            if (word.empty() || *end != '\0' || !std::isfinite(value))
+                throw Error(where + ": '" + word + "' is not a number in '" + text + "'");
             values.push_back(value);
         }
         const double index = values.front();

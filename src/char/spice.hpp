@@ -54,6 +54,10 @@ struct Grid {
     Levels rise, fall;                  // thresholds by the output's (or input's) edge
 };
 
+// Accepted time points at which ngspice stops a transient. The longest transient of the library takes 558
+// (avd_nor2a_1, A rising in 18.6 ps into 300 fF at tt), and a crawling netlist reaches the bound in seconds.
+constexpr std::size_t kTimePointBound = 100000;
+
 // A deck's text and what its run prints, one result line per run
 struct Deck {
     std::string name;
@@ -64,6 +68,10 @@ struct Deck {
 };
 
 std::string spiceinit(const Models& models);
+
+// Control lines of one transient after a reset: ngspice stops it at the bound, and a run that reaches the bound
+// prints "avdyn_bound RUN BOUND" and quits with status 3
+std::string boundedTransient(const std::string& arguments, std::size_t run, std::size_t bound = kTimePointBound);
 
 // Full ramp time, in ns, of an input whose thresholds give the slew
 double rampTime(double slew, const Levels& levels);
@@ -85,6 +93,9 @@ std::string failureReason(const std::string& log);
 
 // Fails where the log shows a transient that did not converge
 void checkConvergence(const std::string& log, const std::string& logPath);
+
+// Fails where the log shows a transient that reached the time point bound
+void checkBound(const std::string& log, const std::string& logPath);
 
 // The numbers of every result line, by run index; fails on a missing, repeated or garbled line
 std::vector<std::vector<double>> readResults(const Deck& deck, const std::string& log, const std::string& logPath);

@@ -34,6 +34,7 @@ expect_failure() {
 
 expect_failure missing_netlist "no extracted netlist $work/none/avd_nor2a_1.spice" --netlists "$work/none"
 expect_failure no_convergence "the simulation did not converge" --netlists "$cases/nonconverge"
+expect_failure crawl "reached the bound of 100000 time points" --netlists "$cases/crawl"
 expect_failure garbled_output "'2.2E-1O' is not a number" --netlists "$cases/nonconverge" --ngspice "$(realpath $cases/garbled_ngspice.sh)"
 expect_failure missing_ngspice "cannot run $work/no_ngspice" --netlists "$cases/nonconverge" --ngspice "$work/no_ngspice"
 expect_failure wrong_kit_corner "nom_voltage is 1.2 V, but corner low is at 1.08 V" --netlists "$cases/nonconverge" \

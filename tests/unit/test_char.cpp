@@ -1,10 +1,12 @@
 // Characteriser tests
 #include <cstdlib>
+#include <filesystem>
 #include <string>
 #include <vector>
 
 #include "char/arcs.hpp"
 #include "char/characterise.hpp"
+#include "char/runner.hpp"
 #include "char/spice.hpp"
 #include "check.hpp"
 #include "geom/error.hpp"
@@ -175,6 +177,78 @@ TEST_CASE("a deck that does not converge fails") {
     Deck deck{"case", "", "avdyn_point", 1, 2};
     EXPECT_ERROR(readResults(deck, "doAnalyses: TRAN:  Timestep too small; time = 1e-10\navdyn_point 0 1 2\n", "case.log"),
                  "did not converge");
+}
+
+TEST_CASE("a run that reaches the time point bound fails with its run and the bound") {
+    Deck deck{"case", "", "avdyn_point", 1, 2};
+    EXPECT_ERROR(readResults(deck, "avdyn_point 0 1 2\navdyn_bound 0 100000\n", "case.log"),
+                 "case.log:2: run 0 reached the bound of 100000 time points");
+    EXPECT_ERROR(readResults(deck, " Reference value :  1.1e-10\ravdyn_bound 0 100000\n", "case.log"),
+                 "run 0 reached the bound of 100000 time points");
+    EXPECT_ERROR(readResults(deck, "avdyn_point 0 1 2\navdyn_bound\n", "case.log"), "reached the time point bound");
+    EXPECT(failureReason("tran simulation interrupted\n Reference value :  1e-10\ravdyn_bound 3 100000\n") ==
+           "run 3 reached the bound of 100000 time points");
+}
+
+TEST_CASE("a result line after ngspice's progress notes is read") {
+    Deck deck{"case", "", "avdyn_point", 1, 2};
+    auto results = readResults(deck, " Reference value :  1e-10\r Reference value :  2e-10\ravdyn_point 0 1e-10 2\n", "case.log");
+    EXPECT_NEAR(results[0][1], 2, 1e-12);
+}
+
+TEST_CASE("every transient of a delay and a capacitance deck is bounded") {
+    const char* root = std::getenv("PDK_ROOT");
+    const Models models = Models::fromKit(root ? root : "", "ihp-sg13g2");
+    const Netlist netlist = Netlist::read("tests/cases/char/nonconverge/avd_nor2a_1.spice", "avd_nor2a_1");
+    const CellLogic logic = logicOf("!((A|B)&CLK)", "CLK | !(A|B)");
+    const std::vector<Arc> arcs = enumerateArcs(logic);
+    const Arc* arc = find(arcs, "A", Edge::Rise);
+    EXPECT(arc != nullptr);
+    auto count = [](const std::string& text, const std::string& what) {
+        std::size_t n = 0;
+        for (std::size_t at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++n;
+        return n;
+    };
+    const Deck table = tableDeck("table", models, kTypical, netlist, logic, *arc, arc->sideStates.front(), typicalKit().grid);
+    EXPECT(table.runs == 49);
+    EXPECT(count(table.text, "\ntran ") == 49);
+    EXPECT(count(table.text, "\nreset\nstop after 100000\ntran ") == 49);
+    EXPECT(count(table.text, "\nif length(time) >= 100000\n") == 49);
+    State side;
+    side["B"] = false;
+    side["CLK"] = true;
+    const std::vector<std::pair<std::string, State>> runs = {{"A", side}};
+    const Deck capacitance = capacitanceDeck("capacitance", models, kTypical, netlist, logic, runs, typicalKit().grid);
+    EXPECT(count(capacitance.text, "\ntran ") == 1);
+    EXPECT(count(capacitance.text, "\nreset\nstop after 100000\ntran ") == 1);
+}
+
+TEST_CASE("ngspice finishes a transient just under the bound and stops one at the bound") {
+    scratch::Folder folder("avdyn_bound_");
+    const Deck counted{"rc", "", "avdyn_count", 1, 1};
+    auto simulate = [&](std::size_t bound) {
+        const std::string run = scratch::file(folder, std::to_string(bound));
+        std::filesystem::create_directories(run);
+        scratch::write(run + "/deck.sp", "* rc under a ramp\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\nreset\n" +
+                                             boundedTransient("1e-12 5e-9", 0, bound) +
+                                             "let points = length(time)\necho \"avdyn_count 0 $&points\"\n.endc\n.end\n");
+        const auto failures = runAll({{run, "rc"}}, "ngspice", 1, nullptr);
+        return std::make_pair(failures.size(), scratch::read(run + "/ngspice.log"));
+    };
+
+    // The points that the transient takes with no bound in reach
+    const auto [freeFailures, freeLog] = simulate(1000000);
+    EXPECT(freeFailures == 0);
+    const auto points = static_cast<std::size_t>(readResults(counted, freeLog, "free.log")[0][0]);
+    EXPECT(points > 10);
+
+    const auto [underFailures, underLog] = simulate(points + 1);
+    EXPECT(underFailures == 0);
+    EXPECT_NEAR(readResults(counted, underLog, "under.log")[0][0], static_cast<double>(points), 0.5);
+
+    const auto [atFailures, atLog] = simulate(points);
+    EXPECT(atFailures == 1);
+    EXPECT_ERROR(readResults(counted, atLog, "at.log"), "run 0 reached the bound of " + std::to_string(points) + " time points");
 }
 
 TEST_CASE("a table point turns crossings into delay, slew and energy") {

@@ -24,6 +24,8 @@ Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss
 
 Every deck is written to its own folder, build/char/CORNER/CELL/NAME/, with deck.sp, a .spiceinit that loads the PDK's OSDI modules, ngspice.log (standard output) and ngspice.err. Each deck runs as one ngspice process with one thread (`set num_threads=1`). A delay deck loops over the 49 points of its table with `alterparam` and `reset`. Nothing is written to the output folder unless every deck has run and every result has been read.
 
+Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 558 points (avd_nor2a_1, A rising in 18.6 ps into 300 fF at tt). The operating points of the leakage deck have no time points, so the bound does not reach them.
+
 ## What is measured
 
 The slew and load indices and every threshold are those of the PDK's Liberty of the same corner: 7 slews from 18.6 ps to 2.5074 ns, 7 loads from 1 fF to 300 fF, delays from 50 % to 50 %, and slews from 20 % to 80 % with `slew_derate_from_library` at 1. The input is a straight ramp whose full swing takes the slew divided by 0.6.
@@ -51,4 +53,4 @@ Each model assigns the function to the output where the legal expression holds a
 
 `signoff` reads both Liberty files with OpenSTA and Yosys, compares pins, area and senses with the other views, and simulates the falling-output arcs of avd_nor2a_1, the rising-output arcs of avd_nand2b_1, the input capacitances and the leakage again. It does not simulate the other edge of each data arc, because its `precharge` model lets the inputs only rise in avd_nor2a_1 and only fall in avd_nand2b_1 while the gate evaluates, and it does not simulate the internal energy. These are compared by tests/char/second_method.py, which simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and its own waveform reading (delay, slew and internal energy), and the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit 27d3c61, its three figures agreed with the Liberty within 0.6 %.
 
-The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.
+The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a netlist that crawls until it reaches the time point bound, a transient one point under the bound and one at it, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.
