@@ -3,6 +3,8 @@
 CELLS := avd_nor2a_1 avd_nand2b_1
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
+# The main configuration, then the DML gates in static mode alone
+SIGNOFF_CONFIGS := signoff/avdyn.toml signoff/avdyn_static.toml
 
 BUILD := build
 AVDYN := $(BUILD)/cmake/bin/avdyn
@@ -89,13 +91,16 @@ views: layouts verilog
 	cp $(BUILD)/lef/avdyn.lef views/avdyn.lef
 	cp $(VIEWS:%=$(BUILD)/views/%) views/
 
-# Unit tests, the build, the tests of built cells and of the block, a whole sign-off run and the open list
+# Unit tests, the build, the tests of built cells and of the block, whole sign-off runs and the open list
 test: unit all built-tests block-test
 	@$(MAKE) --no-print-directory signoff
 
-# Print the open list whatever the sign-off run says, then pass its status on
+# Run every configuration, print the open list whatever they say, then pass the first failure on
 signoff:
-	@status=0; $(SIGNOFF) run signoff/avdyn.toml || status=$$?; \
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    $(SIGNOFF) run $$config || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
+	done; \
 	echo "Open items (signoff/pending):"; \
 	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status

@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record holds the findings of the design review of the plan ("Design review of the plan") and of a second review of the oscillator. For each finding it gives the fix that the plan ("Avdyn architecture") now follows and the test or run that covers it. A finding whose part is not built yet is marked so, and its rule stands on signoff/pending until that part is built.
+This record holds the findings of the design review of the plan ("Design review of the plan"), of a second review of the oscillator, and finding 15 of the review of the changed oscillator control. For each finding it gives the fix that the plan ("Avdyn architecture") now follows and the test or run that covers it. A finding whose part is not built yet is marked so, and its rule stands on signoff/pending until that part is built.
 
 Plan review
 -----------
@@ -142,3 +142,25 @@ A second review of the plan read only the plan and the specification and ran no 
      - If CK is the chain output, one phase lasts only the control delay plus the pre-charge time (about 95 ps at tt and 144 ps at ss) in every dynamic mode. A plain create_clock assumes a 50% duty cycle, so the pulse-width checks see a phase many times longer than the real one, and a narrow pulse passes every row while the counter loses counts.
      - The source node of CK is named. Its shortest high and low times at a stated load are specified from the min_pulse_width of the PDK flip-flops and measured in every mode, and the measured waveform goes into create_clock.
      - Not built yet (plan:review2:ck_pulse_width)
+
+Review of the changed oscillator control
+----------------------------------------
+
+This review read the rewritten oscillator section and the corrected paragraph on CLK arcs. Its finding 15 concerns the sign-off of the R1 gates. Its other findings concern the control of avd_dco4 and are not in this record yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 7 28 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - A permanent 'tool:' row for what ``signoff`` only notes
+     - medium
+     - With ``precharge`` set, ``signoff`` lets the data inputs move only in the evaluating direction and notes that it does not simulate the other static-mode edge or the internal energy. A 'tool:' row under which nothing fails never comes off, so no release could be cut.
+     - ``signoff`` is configured to judge the gates in static mode alone. signoff/avdyn_static.toml declares every DML gate with CLK held at its static level by ``legal`` and no ``precharge``, and includes the locked static-mode specification (kit and corners). A 'tool:' row stands only where no configuration serves.
+     - ``make test`` runs signoff/avdyn_static.toml whole after signoff/avdyn.toml. Its arcs check simulates both edges of every data arc and the internal energy of each gate at tt and ss, so signoff/pending holds no 'tool:' row for them.

@@ -16,7 +16,7 @@ You need the following tools on your PATH or in the variables named here:
 
 Set `PDK_ROOT` so that `$PDK_ROOT/ihp-sg13g2` is the PDK. `PYTHON_EXE` has no default. Without it, `make unit`, `make test` and `make template` stop at once with "PYTHON_EXE is not set; set it to a Python that imports klayout".
 
-The specification's limits in signoff/avdyn.limits.toml are a locked copy of the project's shared lock folder, which lies beside the repository in ../shared/lock. `signoff run` compares the copy with it and fails its `lock` check if they differ, and `signoff lock` shows the difference. Copy a changed lock in with `rsync -rl --exclude pending ../shared/lock/ .` and never edit the copy.
+The specification's limits in signoff/avdyn.limits.toml and signoff/avdyn_static.limits.toml are locked copies of the project's shared lock folder, which lies beside the repository in ../shared/lock. `signoff run` compares the copies with it and fails its `lock` check if they differ, and `signoff lock` shows the difference. Copy a changed lock in with `rsync -rl --exclude pending ../shared/lock/ .` and never edit the copies.
 
 ## Building and testing
 
@@ -24,9 +24,9 @@ Run `make` to build the generator, the GDS and LEF of every cell under build/, t
 
 The block in block/ is placed and routed by OpenROAD-flow-scripts with `make block`, which writes build/block/6_final.odb and build/block/6_final.gds. `make block-test` checks that its synthesised and routed netlists hold the Avdyn instances that the RTL names, and that no buffer inserted by the flow drives a CLK pin. doc/integration.md gives the lines that you add to your own design to use Avdyn.
 
-Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`), the block test and a whole `signoff run signoff/avdyn.toml`, followed by the pending list. The list is printed whether `signoff` passes or not. When `signoff` fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of `signoff`.
+Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`), the block test and two whole `signoff` runs, followed by the pending list. The first run, `signoff run signoff/avdyn.toml`, judges the library as it is used, with the DML gates in dynamic mode. The second, `signoff run signoff/avdyn_static.toml`, judges the same gates in static mode alone, with CLK held at its static level, so that both edges of every data arc and the internal energy are simulated again (see doc/characterisation.md). The second runs even when the first fails. The list is printed whether `signoff` passes or not. When a run fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of the first run that failed.
 
-Only a last line of `SIGNOFF PASS` from `signoff` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
+Only a last line of `SIGNOFF PASS` from `signoff` means the library is signed off, in each of the two runs. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
 
 To rebuild only the generator and the layouts, run `make layouts`. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib and views/avdyn.v, because `signoff` compares the committed views with the ones it has just built.
 

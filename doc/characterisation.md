@@ -43,7 +43,7 @@ In each leakage state the output must settle within 10 % of the rail that the fu
 
 Arcs are enumerated from the cell's function and its legal expression. An input edge gives an arc where it moves the output and the states before and after the edge are both legal. Its `when` names the side inputs. Where several side states give the same arc, each is simulated, and at each table point the slowest one is written with its own slew and energy.
 
-The unfooted and unheaded gates therefore have arcs from A and B only. In avd_nor2a_1 a CLK edge can move Y only out of or into the fight state (CLK low with A or B high), which the legal expression excludes. In that state Y sits at 0.19 V at tt and 0.17 V at ss, so when CLK rises Y never crosses 50 % on its way down. The same holds for avd_nand2b_1, whose fight level is 0.36 V at both corners, above the 20 % slew threshold of a rising Y. Timing tools see CLK of these cells as an input with capacitance and no arc. The footed and headed cells, which have no fight state, will get their CLK arcs from the same rule.
+The unfooted and unheaded gates therefore have arcs from A and B only, and no CLK arc. Their legal states hold every data input at the idle level while the gate pre-charges, so no legal CLK edge moves Y, and every CLK edge that would move Y starts or ends in the fight state. In avd_nor2a_1, CLK rising with A high starts in it and CLK falling with A high ends in it. In that state Y sits at 0.19 V at tt and 0.17 V at ss, so when CLK rises Y never crosses 50 % on its way down. In avd_nand2b_1 the fight level is 0.36 V at both corners, above the 20 % slew threshold of a rising Y. Timing tools see CLK of these cells as an input with capacitance and no arc. Note that an alternating chain still passes through the fight state briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. The footed and headed cells have no fight state and get both CLK arcs from the same rule, with the data inputs that hold the evaluating network on as side states.
 
 ## Verilog models
 
@@ -51,6 +51,15 @@ Each model assigns the function to the output where the legal expression holds a
 
 ## Checks
 
-`signoff` reads both Liberty files with OpenSTA and Yosys, compares pins, area and senses with the other views, and simulates the falling-output arcs of avd_nor2a_1, the rising-output arcs of avd_nand2b_1, the input capacitances and the leakage again. It does not simulate the other edge of each data arc, because its `precharge` model lets the inputs only rise in avd_nor2a_1 and only fall in avd_nand2b_1 while the gate evaluates, and it does not simulate the internal energy. These are compared by tests/char/second_method.py, which simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and its own waveform reading (delay, slew and internal energy), and the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit 27d3c61, its three figures agreed with the Liberty within 0.6 %.
+`signoff` judges the views in two configurations, and `make test` runs both whole.
+
+| configuration | how the gates are declared | what the arcs check simulates |
+|---|---|---|
+| signoff/avdyn.toml | with their `legal` and `precharge` expressions, so that the logic check runs them in dynamic mode | the evaluating edge of each data arc (Y falling in avd_nor2a_1, Y rising in avd_nand2b_1), the input capacitances and the leakage |
+| signoff/avdyn_static.toml | in static mode alone, with CLK held at its static level by `legal` and no `precharge`, under the locked static-mode specification (kit and corners) | both edges of every data arc, the internal energy, the data input capacitances and the leakage |
+
+With `precharge` set, `signoff` lets the data inputs move only in the evaluating direction, so the main configuration neither applies the other static-mode edge nor measures the energy there, and its notes say so. The static configuration covers both at tt and ss. It does not toggle CLK, and its notes list the CLK capacitance as not simulated, which the main configuration covers.
+
+tests/char/second_method.py compares the characteriser with a second simulation of its own. It simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and reads the waveform itself (delay, slew and internal energy), and it takes the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit 27d3c61, its three figures agreed with the Liberty within 0.6 %.
 
 The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a netlist that crawls until it reaches the time point bound, a transient one point under the bound and one at it, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.

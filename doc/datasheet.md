@@ -17,7 +17,7 @@ A chain of alternating cells needs CLK on its avd_nor2a_1 stages and the complem
 
 Because these cells have no foot or header transistor, the clocked device fights the opposite network during pre-charge when an input holds that network on. In avd_nor2a_1 this happens with CLK low and A or B high. In avd_nand2b_1 it happens with CLK high and A or B low. Y then sits between the rails and a static current flows from VDD to VSS.
 
-This state is outside the legal inputs in the table above, and you must never apply it. Liberty cannot express the restriction, so the Verilog model drives Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use the footed or headed cell of a later release instead. Instantiate these cells by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
+This state is outside the legal inputs in the table above, and you must never hold it. Note that an alternating chain still passes through it briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. Its duration and energy are not measured yet. Liberty cannot express the restriction, so the Verilog model drives Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use the footed or headed cell of a later release instead. Instantiate these cells by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
 
 ## Pins
 
@@ -84,4 +84,4 @@ The figures below are read from views/avdyn_tt.lib and views/avdyn_ss.lib, which
 
 The evaluating edge (Y falling in avd_nor2a_1, Y rising in avd_nand2b_1) is 9 to 14 % faster than the same edge of the PDK cell at both corners, with 30 to 40 % less input capacitance on A. The other edge, driven by the minimum-width series network, is 1.8 to 3.1 times slower than the PDK cell's. B gives figures within 1 % of A's. Leakage is the mean over the legal states and counts the power of every source, inputs held high included.
 
-The Liberty has arcs from A and B only. CLK has a capacitance and no arc, because in these cells a CLK edge moves Y only into or out of the fight state. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.
+The Liberty has arcs from A and B only. CLK has a capacitance and no arc, because no legal CLK edge moves Y. Every CLK edge that would move Y starts or ends in the fight state: in avd_nor2a_1, CLK rising with A high starts in it, and CLK falling with A high ends in it. The footed and headed cells of a later release have no fight state and have both CLK arcs. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.
