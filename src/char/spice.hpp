@@ -69,8 +69,8 @@ struct Deck {
 
 std::string spiceinit(const Models& models);
 
-// Control lines of one transient after a reset: ngspice stops it at the bound, and a run that reaches the bound
-// prints "avdyn_bound RUN BOUND" and quits with status 3
+// Control lines of one transient: ngspice stops it at the bound, and a run that reaches the bound prints
+// "avdyn_bound RUN BOUND" and quits with status 3. A reset clears the bound, so these lines follow every reset.
 std::string boundedTransient(const std::string& arguments, std::size_t run, std::size_t bound = kTimePointBound);
 
 // Full ramp time, in ns, of an input whose thresholds give the slew
