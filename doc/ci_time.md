@@ -68,3 +68,23 @@ This issue added the block, which OpenROAD-flow-scripts synthesises, places and 
 
 The detailed router takes most of the block flow. The routed check of the sign-off run, DRC and LVS of the block's GDS, took 23 s on 8 cores and 62 s on 2. The faults took 288 s and 295 s, most of it the block flow in the copy, and they run beside the other checks. The 2-core run was made after the 8-core one, with the other six cores idle. The limit of 60 minutes leaves room for the DCO testbench and the larger blocks of later releases.
 
+
+## Release R1, characteriser bound and static-mode sign-off
+
+This issue bounded every characterisation transient by its count of time points, added a crawling netlist to the characteriser's failure runs and the bound's unit tests, and added a second whole sign-off run, `signoff run signoff/avdyn_static.toml`, which judges the DML gates in static mode alone. The steps were timed one by one in a fresh clone of commit 13d750b with the commands of the Makefile. The 2-core run was made after the 8-core one, with the other six cores idle.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 66.5 | 117.4 |
+| cells, GDS and LEF | `make layouts` | 0.6 | 0.5 |
+| extraction | `signoff extract` | 1.7 | 1.6 |
+| characterisation | `avdyn char` | 7.4 | 20.3 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 3.8 | 2.8 |
+| block flow | `make block-flow` | 111.8 | 159.8 |
+| block test | `make block-test` | 0.5 | 0.6 |
+| whole sign-off run with three faults | `signoff run signoff/avdyn.toml` | 275.7 | 288.3 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 25.5 | 44.6 |
+| total | | 493.5 | 635.9 |
+
+The crawling netlist reaches the bound of 100,000 time points in its first deck, and the characteriser's failure runs took 8.5 s on 8 cores and 8.4 s on 2. The bound leaves the characterisation time as it was, and both Liberty files were rebuilt byte for byte. The static-mode run repeats the drawn checks and the routed check of the block, because `signoff` needs the layouts, the LEF and a routed block in every configuration of a cell library. Its logic and arcs checks took 11 and 12 s on 8 cores and 34 and 41 s on 2, beside the other checks. It has no faults, so it adds far less than the main run. The limit of 60 minutes still leaves room for the DCO testbench and the larger blocks of later releases.
