@@ -87,4 +87,4 @@ This issue bounded every characterisation transient by its count of time points,
 | whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 25.5 | 44.6 |
 | total | | 493.5 | 635.9 |
 
-The crawling netlist reaches the bound of 100,000 time points in its first deck, and the characteriser's failure runs took 8.5 s on 8 cores and 8.4 s on 2. The bound leaves the characterisation time as it was, and both Liberty files were rebuilt byte for byte. The static-mode run repeats the drawn checks and the routed check of the block, because `signoff` needs the layouts, the LEF and a routed block in every configuration of a cell library. Its logic and arcs checks took 11 and 12 s on 8 cores and 34 and 41 s on 2, beside the other checks. It has no faults, so it adds far less than the main run. The limit of 60 minutes still leaves room for the DCO testbench and the larger blocks of later releases.
+The crawling netlist reaches the bound of 100,000 time points in its first deck, and the characteriser's failure runs took 8.5 s on 8 cores and 8.4 s on 2. Characterisation took 7.4 s on 8 cores against 7.8 s in the previous table, and both Liberty files were rebuilt byte for byte. The static-mode run repeats the drawn checks and the routed check of the block, because `signoff` needs the layouts, the LEF and a routed block in every configuration of a cell library. Its logic and arcs checks took 11 and 12 s on 8 cores and 34 and 41 s on 2, beside the other checks. It has no faults, so it adds far less than the main run. The limit of 60 minutes still leaves room for the DCO testbench and the larger blocks of later releases.
