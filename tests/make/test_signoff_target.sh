@@ -15,6 +15,12 @@ run_target() {
     status=$?
     echo "$output" | grep "^stand-in\|Error"
 }
+list_after_runs() {
+    local list last_run
+    list=$(echo "$output" | grep -n "^Open items (signoff/pending):" | cut -d: -f1)
+    last_run=$(echo "$output" | grep -n "^stand-in" | tail -1 | cut -d: -f1)
+    [ -n "$list" ] && [ -n "$last_run" ] && [ "$list" -gt "$last_run" ]
+}
 ran_both_in_order() {
     [ "$(echo "$output" | grep "^stand-in" | tr '\n' ' ')" = "stand-in signoff run signoff/avdyn.toml stand-in signoff run signoff/avdyn_static.toml " ]
 }
@@ -30,7 +36,7 @@ check "the open list holds its rows" '[ "$(echo "$output" | grep -c "^plan:")" -
 run_target "signoff/avdyn.toml=3"
 check "a failed main configuration is passed on" '[ "$status" -ne 0 ] && echo "$output" | grep -q "Error 3$"'
 check "the static configuration still runs after it" 'ran_both_in_order'
-check "the open list follows both runs" 'echo "$output" | tail -n +3 | grep -q "^Open items (signoff/pending):"'
+check "the open list follows both runs" 'list_after_runs'
 
 run_target "signoff/avdyn_static.toml=4"
 check "a failed static configuration is passed on" '[ "$status" -ne 0 ] && echo "$output" | grep -q "Error 4$"'
