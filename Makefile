@@ -62,11 +62,13 @@ block-flow:
 	    WORK_HOME=$(abspath $(BLOCK)/orfs) AVDYN_BUILD=$(abspath $(BUILD)) NUM_CORES=$(JOBS)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 
-# Avdyn instances of the synthesised and routed netlists against the RTL
+# Avdyn instances of the synthesised and routed netlists against the RTL, then the antenna figures that
+# OpenROAD holds for them against the library LEF
 block-test:
 	python3 scripts/block_check.py --top avdyn_block --rtl block/avdyn_block.v \
 	    --liberty $(KIT_TYP_LIB) --liberty $(BUILD)/views/avdyn_tt.lib \
 	    $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v
+	openroad -python -exit scripts/block_antenna.py $(BLOCK)/6_final.odb $(BUILD)/lef/avdyn.lef
 
 # Refuse to go on without the KLayout Python
 python:

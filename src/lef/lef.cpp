@@ -20,7 +20,9 @@ namespace {
 namespace gtl = boost::polygon;
 
 using PolygonSet = gtl::polygon_90_set_data<Coord>;
+using PolygonWithHoles = gtl::polygon_90_with_holes_data<Coord>;
 using Rectangle = gtl::rectangle_data<Coord>;
+using namespace gtl::operators;
 
 const Layer metalLayers[] = {Layer::Metal1, Layer::Metal2};
 
@@ -92,8 +94,28 @@ void checkCell(const CellLayout& cell) {
             throw Error("cell " + cell.name + ": empty shape on " + layerName(shape.layer) + " (net '" + shape.net + "')");
 }
 
+Rectangle rectangle(const Box& box) { return Rectangle(box.x0, box.y0, box.x1, box.y1); }
+
+// Write the antenna lines of one signal pin in the kit's order
+void writeAntenna(std::ostream& out, const CellLayout& cell, const Pin& pin, const AntennaAreas& areas) {
+    if (pin.direction == PinDirection::Input && areas.gate == 0)
+        throw Error("cell " + cell.name + ": input pin " + pin.name + " drives no gate, so it has no antenna gate area");
+    if (pin.direction == PinDirection::Output && areas.diffusion == 0)
+        throw Error("cell " + cell.name + ": output pin " + pin.name +
+                    " reaches no source or drain diffusion, so it has no antenna diffusion area");
+    if (areas.gate == 0 && areas.diffusion == 0)
+        throw Error("cell " + cell.name + ": pin " + pin.name + " reaches neither a gate nor a diffusion");
+
+    const std::string layer = layerName(pin.layer);
+    if (areas.diffusion > 0) out << "    ANTENNADIFFAREA " << formatSquareMicrons(areas.diffusion) << " LAYER " << layer << " ;\n";
+    if (areas.gate > 0)
+        out << "    ANTENNAMODEL OXIDE1 ;\n"
+            << "      ANTENNAGATEAREA " << formatSquareMicrons(areas.gate) << " LAYER " << layer << " ;\n";
+}
+
 void writeMacro(std::ostream& out, const CellLayout& cell) {
     checkCell(cell);
+    const std::map<std::string, AntennaAreas> antenna = antennaAreas(cell);
 
     // Sort metal by owner
     std::set<std::string> pinNames;
@@ -132,6 +154,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell) {
             << "    DIRECTION " << directionName(pin.direction) << " ;\n"
             << "    USE " << useName(pin.use) << " ;\n";
         if (pin.use != PinUse::Signal) out << "    SHAPE ABUTMENT ;\n";
+        else writeAntenna(out, cell, pin, antenna.at(pin.name));
         out << "    PORT\n";
         writeLayers(out, metal, "      ");
         out << "    END\n"
@@ -151,6 +174,64 @@ void writeMacro(std::ostream& out, const CellLayout& cell) {
 }
 
 }  // namespace
+
+std::string formatSquareMicrons(Coord squareNanometres) {
+    if (squareNanometres < 0) throw Error("an area cannot be negative");
+    std::string text = std::to_string(squareNanometres / 1000000);
+    std::string fraction = std::to_string(squareNanometres % 1000000);
+    if (fraction == "0") return text;
+    fraction.insert(0, 6 - fraction.size(), '0');
+    while (fraction.back() == '0') fraction.pop_back();
+    return text + "." + fraction;
+}
+
+std::map<std::string, AntennaAreas> antennaAreas(const CellLayout& cell) {
+    std::map<std::string, AntennaAreas> result;
+    for (const Pin& pin : cell.pins)
+        if (pin.use == PinUse::Signal) result[pin.name];
+
+    // Merge Activ, all poly, and each signal pin's poly
+    PolygonSet activ, poly;
+    std::map<std::string, PolygonSet> pinPoly;
+    for (const Shape& shape : cell.shapes) {
+        if (shape.layer == Layer::Activ) activ.insert(rectangle(shape.box));
+        if (shape.layer != Layer::GatPoly) continue;
+        poly.insert(rectangle(shape.box));
+        if (result.count(shape.net)) pinPoly[shape.net].insert(rectangle(shape.box));
+    }
+
+    // Take the gate area as the pin's poly over Activ
+    for (auto& [net, region] : pinPoly) {
+        PolygonSet gate = region & activ;
+        result[net].gate = static_cast<Coord>(gtl::area(gate));
+    }
+
+    // Split the diffusion at the gates and name each piece by the contacts on it
+    PolygonSet diffusion = activ - poly;
+    std::vector<PolygonWithHoles> pieces;
+    diffusion.get(pieces);
+    for (const PolygonWithHoles& piece : pieces) {
+        PolygonSet pieceSet;
+        pieceSet.insert(piece);
+        std::set<std::string> nets;
+        for (const Shape& shape : cell.shapes) {
+            if (shape.layer != Layer::Cont || shape.net.empty()) continue;
+            PolygonSet contact;
+            contact.insert(rectangle(shape.box));
+            if (gtl::area(contact & pieceSet) > 0) nets.insert(shape.net);
+        }
+        if (nets.size() > 1) {
+            Rectangle extent;
+            gtl::extents(extent, piece);
+            throw Error("cell " + cell.name + ": one diffusion piece at " + formatMicrons(gtl::xl(extent)) + " " +
+                        formatMicrons(gtl::yl(extent)) + " holds contacts of nets " + *nets.begin() + " and " +
+                        *std::next(nets.begin()));
+        }
+        if (nets.size() == 1 && result.count(*nets.begin()))
+            result[*nets.begin()].diffusion += static_cast<Coord>(gtl::area(piece));
+    }
+    return result;
+}
 
 void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
               const std::vector<SiteDefinition>& sites) {

@@ -1,6 +1,7 @@
 // LEF writer
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -13,6 +14,18 @@ struct SiteDefinition {
     std::string name;
     Coord width = 0, height = 0;
 };
+
+// Antenna figures of one signal pin, in square nanometres
+struct AntennaAreas {
+    Coord gate = 0;        // GatPoly over Activ on the pin's net
+    Coord diffusion = 0;   // source and drain diffusion contacted by the pin's net
+};
+
+// Figures of every signal pin, from the drawn Activ, GatPoly and Cont shapes
+std::map<std::string, AntennaAreas> antennaAreas(const CellLayout& cell);
+
+// Square micrometres with up to six decimals and no trailing zeros (241800 -> "0.2418")
+std::string formatSquareMicrons(Coord squareNanometres);
 
 void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
               const std::vector<SiteDefinition>& sites = {});

@@ -11,9 +11,13 @@
 #include <vector>
 
 #include "check.hpp"
+#include "kit.hpp"
 #include "scratch.hpp"
+#include "expand/expand.hpp"
 #include "geom/error.hpp"
 #include "lef/lef.hpp"
+#include "route/route.hpp"
+#include "stick/stick.hpp"
 
 namespace fs = std::filesystem;
 namespace gtl = boost::polygon;
@@ -69,8 +73,11 @@ CellLayout singleHeight() {
         shape(Layer::Metal1, 870, 605, 1040, 2435, "Y"),
         shape(Layer::Metal1, 1300, 2200, 1600, 3000, "n1"),
         shape(Layer::Metal1, 1700, 1000, 1800, 1500),
-        shape(Layer::Activ, 800, 400, 1200, 1300, "Y"),
+        shape(Layer::Activ, 300, 400, 1200, 1140, ""),
+        shape(Layer::GatPoly, 515, 300, 645, 1240, "A"),
+        shape(Layer::GatPoly, 450, 1500, 700, 1850, "A"),
         shape(Layer::Cont, 900, 700, 1060, 860, "Y"),
+        shape(Layer::Cont, 330, 700, 490, 860, "VSS"),
     };
     cell.pins = {pin("Y", PinDirection::Output, PinUse::Signal), pin("A", PinDirection::Input, PinUse::Signal),
                  pin("VDD", PinDirection::InOut, PinUse::Power), pin("VSS", PinDirection::InOut, PinUse::Ground)};
@@ -91,6 +98,8 @@ CellLayout doubleHeight() {
         shape(Layer::Metal2, 105, 1000, 855, 1210, "Z"),
         shape(Layer::Via1, 145, 1010, 335, 1200, "Z"),
         shape(Layer::Metal2, 105, 5000, 855, 5210, "n2"),
+        shape(Layer::Activ, 105, 500, 855, 800, "Z"),
+        shape(Layer::Cont, 400, 570, 560, 730, "Z"),
     };
     cell.pins = {pin("Z", PinDirection::Output, PinUse::Signal, Layer::Metal2),
                  pin("VDD", PinDirection::InOut, PinUse::Power), pin("VSS", PinDirection::InOut, PinUse::Ground)};
@@ -206,8 +215,10 @@ TEST_CASE("macro text of both cells") {
     EXPECT(contains(text, "  SIZE 0.96 BY 7.56 ;\n  SYMMETRY X Y ;\n  SITE AvdynDoubleSite ;\n"));
     EXPECT(text.find("MACRO avd_lef_single") < text.find("MACRO avd_lef_double"));
 
-    EXPECT(contains(text, "  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n"));
-    EXPECT(contains(text, "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n"));
+    EXPECT(contains(text, "  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 0.4107 LAYER Metal1 ;\n"
+                          "    PORT\n      LAYER Metal1 ;\n"));
+    EXPECT(contains(text, "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n"
+                          "      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;\n    PORT\n"));
     EXPECT(contains(text, "  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;\n    PORT\n"));
     EXPECT(contains(text, "  PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;\n    PORT\n"));
     EXPECT(contains(text, "        RECT 0.35 1.52 0.68 1.85 ;\n    END\n  END A\n"));
@@ -224,6 +235,7 @@ TEST_CASE("macro text of both cells") {
     EXPECT(pinZ != std::string::npos);
     std::size_t endZ = text.find("  END Z\n", pinZ);
     std::string portZ = text.substr(pinZ, endZ - pinZ);
+    EXPECT(contains(portZ, "    ANTENNADIFFAREA 0.225 LAYER Metal2 ;\n    PORT\n"));
     EXPECT(contains(portZ, "LAYER Metal1 ;\n        RECT 0.105 1 0.375 1.4 ;\n"));
     EXPECT(contains(portZ, "LAYER Metal2 ;\n        RECT 0.105 1 0.855 1.21 ;\n"));
     EXPECT(!contains(portZ, "Via1"));
@@ -277,6 +289,121 @@ TEST_CASE("inconsistent cells fail naming the cell") {
     narrowDouble.width = 955;
     EXPECT_ERROR(avdyn::writeLef({narrowDouble}, scratchFile("bad.lef"), true, kDoubleSite), "does not fit its site");
     EXPECT_ERROR(avdyn::writeLef({singleHeight()}, scratchFile("bad.lef"), true, {{"AvdynDoubleSite", 0, 7560}}), "positive size");
+}
+
+TEST_CASE("areas have up to six decimals and no trailing zeros") {
+    EXPECT(avdyn::formatSquareMicrons(241800) == "0.2418");
+    EXPECT(avdyn::formatSquareMicrons(96200) == "0.0962");
+    EXPECT(avdyn::formatSquareMicrons(25) == "0.000025");
+    EXPECT(avdyn::formatSquareMicrons(2015400) == "2.0154");
+    EXPECT(avdyn::formatSquareMicrons(3000000) == "3");
+    EXPECT(avdyn::formatSquareMicrons(0) == "0");
+    EXPECT_ERROR(avdyn::formatSquareMicrons(-25), "cannot be negative");
+}
+
+// Expand and route one committed cell as the layout command does
+CellLayout builtCell(const std::string& path) {
+    avdyn::Expansion expansion = avdyn::expand(avdyn::parseStick(path), kit::rules(), kit::tmpl(), kit::tracks());
+    avdyn::route(expansion, kit::rules(), kit::tracks());
+    return expansion.layout;
+}
+
+// Text of one PIN section of one macro
+std::string pinText(const std::string& text, const std::string& macro, const std::string& name) {
+    std::size_t start = text.find("MACRO " + macro + "\n");
+    if (start == std::string::npos) check::fail("no macro " + macro);
+    std::size_t pin = text.find("  PIN " + name + "\n", start);
+    std::size_t end = text.find("  END " + name + "\n", pin);
+    if (pin == std::string::npos || end == std::string::npos) check::fail(macro + " has no pin " + name);
+    return text.substr(pin, end - pin);
+}
+
+TEST_CASE("avd_nor2a_1 antenna figures match the hand calculation") {
+    std::string path = scratchFile("nor2a.lef");
+    avdyn::writeLef({builtCell("cells/avd_nor2a_1.stick")}, path, true);
+    std::string text = readText(path);
+
+    // A drives two gates of L 0.13: 0.13 x (0.30 pMOS + 0.74 nMOS) = 0.039 + 0.0962 = 0.1352
+    EXPECT(contains(pinText(text, "avd_nor2a_1", "A"), "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.1352 LAYER Metal1 ;\n"));
+    // CLK drives the pre-charge pMOS alone: 0.13 x 0.74 = 0.0962
+    EXPECT(contains(pinText(text, "avd_nor2a_1", "CLK"), "      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;\n"));
+    // Y, drawn diffusion between gate edges:
+    //   ndiff between A and B, x 0.58 to 0.96 by 0.74 high: 0.38 x 0.74 = 0.2812
+    //   pdiff between B and CLK, x 1.09 to 1.16 by 0.30 high and x 1.16 to 1.50 by 0.74 high:
+    //     0.07 x 0.30 + 0.34 x 0.74 = 0.021 + 0.2516 = 0.2726
+    //   sum 0.2812 + 0.2726 = 0.5538
+    EXPECT(contains(pinText(text, "avd_nor2a_1", "Y"), "    ANTENNADIFFAREA 0.5538 LAYER Metal1 ;\n"));
+    EXPECT(!contains(pinText(text, "avd_nor2a_1", "Y"), "ANTENNAGATEAREA"));
+    EXPECT(!contains(pinText(text, "avd_nor2a_1", "VDD"), "ANTENNA"));
+}
+
+TEST_CASE("gate area sums every gate of the net and follows the drawn Activ") {
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(shape(Layer::Activ, 300, 2500, 1200, 2800, ""));
+    cell.shapes.push_back(shape(Layer::GatPoly, 515, 1850, 645, 2900, "A"));
+    std::map<std::string, avdyn::AntennaAreas> areas = avdyn::antennaAreas(cell);
+    EXPECT(areas.at("A").gate == 130 * 740 + 130 * 300);
+    EXPECT(areas.at("Y").gate == 0);
+
+    // Widen the lower device by 0.1 um
+    for (avdyn::Shape& s : cell.shapes)
+        if (s.layer == Layer::Activ && s.box.y0 == 400) s.box.y1 += 100;
+    EXPECT(avdyn::antennaAreas(cell).at("A").gate == 130 * 840 + 130 * 300);
+    EXPECT(!avdyn::antennaAreas(cell).count("VDD"));
+}
+
+TEST_CASE("a pin with both figures gives the diffusion first, as the kit does") {
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(shape(Layer::Activ, 1300, 2500, 1800, 2800, ""));
+    cell.shapes.push_back(shape(Layer::GatPoly, 1500, 2400, 1630, 2900, "Y"));
+    cell.shapes.push_back(shape(Layer::Cont, 1320, 2570, 1480, 2730, "VDD"));
+    std::string path = scratchFile("both_figures.lef");
+    avdyn::writeLef({cell}, path, true);
+    EXPECT(contains(pinText(readText(path), "avd_lef_single", "Y"),
+                    "    ANTENNADIFFAREA 0.4107 LAYER Metal1 ;\n    ANTENNAMODEL OXIDE1 ;\n"
+                    "      ANTENNAGATEAREA 0.039 LAYER Metal1 ;\n    PORT\n"));
+}
+
+TEST_CASE("an uncontacted node counts for no pin") {
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(shape(Layer::GatPoly, 800, 300, 930, 1240, "A"));
+    std::map<std::string, avdyn::AntennaAreas> areas = avdyn::antennaAreas(cell);
+    // The piece between the two A gates has no contact; Y keeps the piece right of x 0.93
+    EXPECT(areas.at("Y").diffusion == (1200 - 930) * 740);
+    EXPECT(areas.at("A").gate == 2 * 130 * 740);
+}
+
+TEST_CASE("pins without antenna area fail the writer") {
+    // The gate belongs to another net, so A keeps only its pad
+    CellLayout noGate = singleHeight();
+    for (avdyn::Shape& s : noGate.shapes)
+        if (s.layer == Layer::GatPoly && s.box.y0 == 300) s.net = "n1";
+    EXPECT_ERROR(avdyn::writeLef({noGate}, scratchFile("bad.lef"), true), "input pin A drives no gate");
+
+    // Poly of A that ends short of the Activ, without the VSS contact that would then share Y's diffusion
+    CellLayout shortPoly = singleHeight();
+    for (avdyn::Shape& s : shortPoly.shapes)
+        if (s.layer == Layer::GatPoly && s.box.y0 == 300) s.box.y1 = 400;
+    shortPoly.shapes.erase(std::remove_if(shortPoly.shapes.begin(), shortPoly.shapes.end(),
+                                          [](const avdyn::Shape& s) { return s.layer == Layer::Cont && s.net == "VSS"; }),
+                           shortPoly.shapes.end());
+    EXPECT_ERROR(avdyn::writeLef({shortPoly}, scratchFile("bad.lef"), true), "input pin A drives no gate");
+
+    CellLayout noDiffusion = singleHeight();
+    noDiffusion.shapes.erase(std::remove_if(noDiffusion.shapes.begin(), noDiffusion.shapes.end(),
+                                            [](const avdyn::Shape& s) { return s.layer == Layer::Cont && s.net == "Y"; }),
+                             noDiffusion.shapes.end());
+    EXPECT_ERROR(avdyn::writeLef({noDiffusion}, scratchFile("bad.lef"), true), "output pin Y reaches no source or drain diffusion");
+
+    CellLayout inout = singleHeight();
+    inout.pins.push_back(pin("n1", PinDirection::InOut, PinUse::Signal));
+    EXPECT_ERROR(avdyn::writeLef({inout}, scratchFile("bad.lef"), true), "pin n1 reaches neither a gate nor a diffusion");
+}
+
+TEST_CASE("one diffusion piece with contacts of two nets fails") {
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(shape(Layer::Cont, 1000, 940, 1160, 1100, "n1"));
+    EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true), "one diffusion piece at 0.645 0.4 holds contacts of nets Y and n1");
 }
 
 TEST_MAIN("lef")

@@ -16,6 +16,12 @@ Avdyn cells go into a design next to sg13g2_stdcell cells, on the same CoreSite 
 
 The GDS is not committed, so run `make layouts` (or `make`) in an Avdyn checkout first.
 
+## Antenna figures
+
+Every signal pin in views/avdyn.lef carries antenna figures in the same form as the kit's LEF. An input pin has `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the sum of W x L over every transistor whose gate the pin drives. An output pin has `ANTENNADIFFAREA`, the source and drain diffusion that the pin's net contacts. `avdyn layout` takes both from the drawn geometry of each cell. The gate area is the pin's GatPoly over Activ, and the diffusion area is the Activ left between the gates in every piece that holds a contact of the pin's net. A change of layout therefore moves the figures. For example, A of avd_nor2a_1 drives a 0.30 um pMOS and a 0.74 um nMOS, so it has 0.1352 um2 of gate, and Y of avd_nor2a_1 has 0.5538 um2 of diffusion.
+
+OpenROAD's antenna check (check_antennas), the global router's antenna repair and the detailed router take the gate area of a net from these figures. Without them a net that ends on Avdyn inputs has no gate area and is never flagged. `make block-test` reads build/block/6_final.odb with `openroad -python` and checks that every signal pin of every Avdyn instance in the routed database holds the figure of build/lef/avdyn.lef. For the R1 block it reports 96 input pins and 32 output pins of 32 instances. The block's route log (build/block/orfs/logs/ihp-sg13g2/avdyn_block/base/5_2_route.log) reports `Found 0 net violations` from check_antennas, because the block's nets are short. No run here has yet shown a violation on an Avdyn input being flagged or repaired.
+
 ## config.mk
 
 Add these lines to the config.mk of your design, with `AVDYN` set to the Avdyn checkout:

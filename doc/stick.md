@@ -122,6 +122,9 @@ The Y wire has to join the Y node in the middle of ndiff to the Y node near the 
 | gate pairs do not cross | `FILE: the gate order of pdiff and ndiff cannot be aligned` |
 | gate columns keep Gat_b | `FILE:LINE: gates NET and NET fall closer than the poly spacing; put a contacted node between them` |
 | poly contacts fit the row | `FILE:LINE: no room for the poly contact of gate NET and the gate before it, NET, in the pad row: put a contacted node between them` |
+| every input pin has gate area in the drawn layout | `cell NAME: input pin PIN drives no gate, so it has no antenna gate area` |
+| every output pin contacts source or drain diffusion | `cell NAME: output pin PIN reaches no source or drain diffusion, so it has no antenna diffusion area` |
+| every diffusion piece between gates holds contacts of one net | `cell NAME: one diffusion piece at X Y holds contacts of nets NET and NET` |
 
 The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts`, followed by the two pieces of metal it could not connect.
 
