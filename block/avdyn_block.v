@@ -40,31 +40,36 @@ module avdyn_block #(
             dout <= chain_out;
         end
 
-    // Hold the first stage's inputs low during pre-charge
-    wire [LANES-1:0] chain_in = din_q & {LANES{seg}};
-
-    // Stages alternate Type-A and Type-B, and each lane takes its neighbour's output as B
+    // Stages alternate Type-A and Type-B. The footed first stage takes the launch flip-flops as they are,
+    // and the headed second stage takes a launch flip-flop as B, so neither holds its inputs through pre-charge.
+    // Every other stage takes A from its own lane and B from the next lane.
     genvar lane, stage;
     generate
         for (stage = 0; stage < STAGES; stage = stage + 1) begin : gen_stage
             wire [LANES-1:0] y;
             wire [LANES-1:0] a;
+            wire [LANES-1:0] b;
 
             if (stage == 0) begin : gen_first
-                assign a = chain_in;
+                assign a = din_q;
             end else begin : gen_next
                 assign a = gen_stage[stage-1].y;
             end
+            if (stage == 1) begin : gen_static_b
+                assign b = {din_q[0], din_q[LANES-1:1]};
+            end else begin : gen_lane_b
+                assign b = {a[0], a[LANES-1:1]};
+            end
 
             for (lane = 0; lane < LANES; lane = lane + 1) begin : gen_lane
-                if (stage % 2 == 0) begin : gen_a
-                    avd_nor2a_1 u_gate (
-                        .A(a[lane]), .B(a[(lane+1)%LANES]), .CLK(seg), .Y(y[lane])
-                    );
+                if (stage == 0) begin : gen_af
+                    avd_nor2af_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg), .Y(y[lane]));
+                end else if (stage == 1) begin : gen_bh
+                    avd_nand2bh_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg_n), .Y(y[lane]));
+                end else if (stage % 2 == 0) begin : gen_a
+                    avd_nor2a_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg), .Y(y[lane]));
                 end else begin : gen_b
-                    avd_nand2b_1 u_gate (
-                        .A(a[lane]), .B(a[(lane+1)%LANES]), .CLK(seg_n), .Y(y[lane])
-                    );
+                    avd_nand2b_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg_n), .Y(y[lane]));
                 end
             end
         end

@@ -34,3 +34,37 @@ module avd_nand2b_1 (Y, A, B, CLK);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module avd_nor2af_1 (Y, A, B, CLK);
+  output Y;
+  input A;
+  input B;
+  input CLK;
+
+  assign Y = !((A|B)&CLK);
+
+  specify
+    if (!B&CLK) (A => Y) = (1.51628, 0.379173);
+    if (!A&CLK) (B => Y) = (1.52414, 0.378413);
+    if (!A&B|A&!B|A&B) (CLK => Y) = (0.439129, 0.364178);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module avd_nand2bh_1 (Y, A, B, CLK);
+  output Y;
+  input A;
+  input B;
+  input CLK;
+
+  assign Y = !((A&B)|CLK);
+
+  specify
+    if (B&!CLK) (A => Y) = (0.497248, 0.83649);
+    if (A&!CLK) (B => Y) = (0.495509, 0.83828);
+    if (!A&!B|!A&B|A&!B) (CLK => Y) = (0.492243, 0.308133);
+  endspecify
+endmodule
+`endcelldefine

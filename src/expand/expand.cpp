@@ -54,7 +54,9 @@ Coord pitch(const std::vector<StickItem>& strip, std::size_t left, const Rules& 
     const StickItem& node = a.kind == StickItem::Kind::Node ? a : b;
     const StickItem& gate = a.kind == StickItem::Kind::Gate ? a : b;
     std::size_t nodeIndex = a.kind == StickItem::Kind::Node ? left : left + 1;
-    if (!node.contacted) {
+    // An uncontacted end node keeps the pitch of a contacted one, so only its contacts go
+    bool atEnd = nodeIndex == 0 || nodeIndex + 1 == strip.size();
+    if (!node.contacted && !atEnd) {
         const StickItem& other = strip[nodeIndex == left ? left - 1 : left + 2];
         if (other.width != gate.width)
             throw Error(file + ":" + std::to_string(node.line) + ": gates " + gate.net + " and " + other.net +
@@ -343,8 +345,10 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
                 add(Layer::Activ, box(left, low, right, high), "");
                 continue;
             }
-            if (!placed.item->contacted) continue;
+            bool atEnd = i == 0 || i + 1 == row.size();
+            if (!placed.item->contacted && !atEnd) continue;
             add(Layer::Activ, box(x - endExtension, low, x + endExtension, high), placed.item->net);
+            if (!placed.item->contacted) continue;
             Coord contactLow = low + r.Cnt_c, contactHigh = high - r.Cnt_c;
             if (isP) contactLow = std::max(contactLow, pContactBottom);
             else contactHigh = std::min(contactHigh, nContactTop);

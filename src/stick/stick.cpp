@@ -107,8 +107,6 @@ std::vector<StickItem> parseStrip(const std::vector<std::string>& tokens, const 
     }
     if (items.size() < 3) fail(file, line, "a strip needs at least one gate between two nodes");
     if (items.size() % 2 == 0) fail(file, line, "a strip must end with a diffusion node");
-    if (!items.front().contacted || !items.back().contacted)
-        fail(file, line, "a strip must start and end with a contacted node");
     return items;
 }
 

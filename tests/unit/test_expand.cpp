@@ -133,6 +133,16 @@ TEST_CASE("strips keep to the well and the pad row") {
     }
 }
 
+TEST_CASE("an uncontacted end node keeps its diffusion and pitch and loses its contacts") {
+    auto contacted = run("sites 5\npdiff VDD A/0.74 Y\nndiff VSS_out A/0.74 Y\n");
+    auto bare = run("sites 5\npdiff VDD A/0.74 Y\nndiff ~VSS A/0.74 Y\n");
+    EXPECT(gateX(bare, "A") == gateX(contacted, "A"));
+    EXPECT(boxes(bare.layout, Layer::Activ, "VSS").size() == boxes(contacted.layout, Layer::Activ, "VSS").size());
+    EXPECT(boxes(contacted.layout, Layer::Cont, "VSS").size() == boxes(bare.layout, Layer::Cont, "VSS").size() + 1);
+    EXPECT(boxes(contacted.layout, Layer::Metal1, "VSS").size() == boxes(bare.layout, Layer::Metal1, "VSS").size() + 1);
+    EXPECT(boxes(bare.layout, Layer::Activ, "*").size() == boxes(contacted.layout, Layer::Activ, "*").size());
+}
+
 TEST_CASE("contact choices follow the node suffix") {
     auto e = run("sites 5\npdiff VDD A/0.74 Y\nndiff VSS_out A/0.74 Y_in\n");
     auto vss = boxes(e.layout, Layer::Cont, "VSS");

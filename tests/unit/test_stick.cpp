@@ -62,8 +62,11 @@ TEST_CASE("a strip ending in a gate fails") {
     EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.3 Y B/0.3\nndiff VSS A/0.74 Y\n"), "must end with a diffusion node");
 }
 
-TEST_CASE("an uncontacted end node fails") {
-    EXPECT_ERROR(parse(kHeader + "pdiff ~VDD A/0.3 Y\nndiff VSS A/0.74 Y\n"), "start and end with a contacted node");
+TEST_CASE("an uncontacted end node is read as such") {
+    auto cell = parse(kHeader + "pdiff ~VDD A/0.3 Y B/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 ~VSS\n");
+    EXPECT(!cell.pdiff.front().contacted && cell.pdiff.front().net == "VDD");
+    EXPECT(!cell.ndiff.back().contacted && cell.ndiff.back().net == "VSS");
+    EXPECT(cell.pdiff.back().contacted);
 }
 
 TEST_CASE("a garbled width fails") {

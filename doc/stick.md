@@ -37,7 +37,7 @@ A cell has one output pin, because only one `function` is allowed and every outp
 
 ## Strip items
 
-A strip alternates nodes and gates. It starts and ends with a contacted node and holds at least one gate.
+A strip alternates nodes and gates. It starts and ends with a node and holds at least one gate.
 
 | item | example | draws |
 |---|---|---|
@@ -45,9 +45,12 @@ A strip alternates nodes and gates. It starts and ends with a contacted node and
 | `NET_out` | `VDD_out` | contacted node with one contact at its outer edge, next to the rail tie |
 | `NET_in` | `Y_in` | contacted node with one contact at its inner edge, next to the poly contact row |
 | `~NET` | `~net1` | uncontacted node, diffusion shared by the two gates beside it, which must have equal widths |
+| `~NET` at a strip end | `~VSS` | the diffusion of a contacted end node, with no contact and no strap, so the node floats |
 | `NET/WIDTH` | `A/0.74` | transistor with gate NET and width WIDTH in um, on the 5 nm grid |
 
 Contacts keep M1_b from the poly contact metal, and a node that reaches towards the contact row can get fewer contacts than its height suggests. Nodes of one net are joined by the router, within a strip or across both, and a node named after the power or ground pin is joined to its rail. Note that the `_in` and `_out` endings are read from every node name. An internal node named `data_in` becomes node `data` with one inner contact. Gate names are read as written.
+
+A floating end node is no part of a working cell, and LVS refuses it. It lets a planted fault remove the contacts of a strip end while every other shape of the cell stays where it was.
 
 ## Worked cell: avd_nor2a_1
 
@@ -107,7 +110,7 @@ The Y wire has to join the Y node in the middle of ndiff to the Y node near the 
 | equal widths around `~NET` | `FILE:LINE: gates NET and NET around uncontacted node NET must have equal widths` |
 | strip holds a gate | `FILE:LINE: a strip needs at least one gate between two nodes` |
 | strip alternates nodes and gates | `FILE:LINE: expected a gate/width after 'NET', found 'TEXT'` or `FILE:LINE: expected a diffusion node, found gate 'TEXT'` |
-| strip ends properly | `FILE:LINE: a strip must end with a diffusion node` or `FILE:LINE: a strip must start and end with a contacted node` |
+| strip ends properly | `FILE:LINE: a strip must end with a diffusion node` |
 | every gate is an input pin | `FILE:LINE: gate 'NET' is not an input pin` |
 | power and ground pins exist | `FILE: the cell needs a power and a ground pin` |
 | output pin has a function | `FILE: no 'function' statement for output pin PIN` |
