@@ -7,8 +7,10 @@ The Liberty views views/avdyn_tt.lib and views/avdyn_ss.lib are written by `avdy
 ```
 avdyn char --corner tt,tt,1.2,25,sg13g2_stdcell_typ_1p20V_25C \
            --corner ss,ss,1.08,125,sg13g2_stdcell_slow_1p08V_125C \
-           --out build/views cells/avd_nor2a_1.stick cells/avd_nand2b_1.stick
-avdyn verilog --liberty build/views/avdyn_tt.lib --out build/views/avdyn.v cells/avd_nor2a_1.stick cells/avd_nand2b_1.stick
+           --out build/views cells/avd_nor2a_1.stick cells/avd_nand2b_1.stick \
+           cells/avd_nor2af_1.stick cells/avd_nand2bh_1.stick
+avdyn verilog --liberty build/views/avdyn_tt.lib --out build/views/avdyn.v cells/avd_nor2a_1.stick \
+              cells/avd_nand2b_1.stick cells/avd_nor2af_1.stick cells/avd_nand2bh_1.stick
 ```
 
 Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss), the supply in volts, the temperature in degrees Celsius and the PDK's Liberty of the same corner. The corners are those of the specification. `avdyn char` stops if the PDK's Liberty was written for another supply or temperature.
@@ -24,7 +26,7 @@ Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss
 
 Every deck is written to its own folder, build/char/CORNER/CELL/NAME/, with deck.sp, a .spiceinit that loads the PDK's OSDI modules, ngspice.log (standard output) and ngspice.err. Each deck runs as one ngspice process with one thread (`set num_threads=1`). A delay deck loops over the 49 points of its table with `alterparam` and `reset`. Nothing is written to the output folder unless every deck has run and every result has been read.
 
-Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 558 points (avd_nor2a_1, A rising in 18.6 ps into 300 fF at tt). The operating points of the leakage deck have no time points, so the bound does not reach them.
+Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 586 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit 804d304 again with the length of `time` printed after each transient. The operating points of the leakage deck have no time points, so the bound does not reach them.
 
 ## What is measured
 
@@ -43,7 +45,7 @@ In each leakage state the output must settle within 10 % of the rail that the fu
 
 Arcs are enumerated from the cell's function and its legal expression. An input edge gives an arc where it moves the output and the states before and after the edge are both legal. Its `when` names the side inputs. Where several side states give the same arc, each is simulated, and at each table point the slowest one is written with its own slew and energy.
 
-The unfooted and unheaded gates therefore have arcs from A and B only, and no CLK arc. Their legal states hold every data input at the idle level while the gate pre-charges, so no legal CLK edge moves Y, and every CLK edge that would move Y starts or ends in the fight state. In avd_nor2a_1, CLK rising with A high starts in it and CLK falling with A high ends in it. In that state Y sits at 0.19 V at tt and 0.17 V at ss, so when CLK rises Y never crosses 50 % on its way down. In avd_nand2b_1 the fight level is 0.36 V at both corners, above the 20 % slew threshold of a rising Y. Timing tools see CLK of these cells as an input with capacitance and no arc. Note that an alternating chain still passes through the fight state briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. The footed and headed cells have no fight state and get both CLK arcs from the same rule, with the data inputs that hold the evaluating network on as side states.
+The unfooted and unheaded gates therefore have arcs from A and B only, and no CLK arc. Their legal states hold every data input at the idle level while the gate pre-charges, so no legal CLK edge moves Y, and every CLK edge that would move Y starts or ends in the fight state. In avd_nor2a_1, CLK rising with A high starts in it and CLK falling with A high ends in it. In that state Y sits at 0.19 V at tt and 0.17 V at ss, so when CLK rises Y never crosses 50 % on its way down. In avd_nand2b_1 the fight level is 0.36 V at both corners, above the 20 % slew threshold of a rising Y. Timing tools see CLK of these cells as an input with capacitance and no arc. Note that an alternating chain still passes through the fight state briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. avd_nor2af_1 and avd_nand2bh_1 have no fight state, so every state is legal and they get both CLK arcs from the same rule, with the data inputs that hold the evaluating network on as side states (`A|B` for the NOR, `!A|!B` for the NAND, written out state by state).
 
 ## Verilog models
 
@@ -55,7 +57,7 @@ Each model assigns the function to the output where the legal expression holds a
 
 | configuration | how the gates are declared | what the arcs check simulates |
 |---|---|---|
-| signoff/avdyn.toml | with their `legal` and `precharge` expressions, so that the logic check runs them in dynamic mode | the evaluating edge of each data arc (Y falling in avd_nor2a_1, Y rising in avd_nand2b_1), the input capacitances and the leakage |
+| signoff/avdyn.toml | with their `legal` and `precharge` expressions, so that the logic check runs them in dynamic mode | the evaluating edge of each data arc (Y falling in the Type-A cells, Y rising in the Type-B cells), both CLK arcs of avd_nor2af_1 and avd_nand2bh_1, the input capacitances and the leakage |
 | signoff/avdyn_static.toml | in static mode alone, with CLK held at its static level by `legal` and no `precharge`, under the locked static-mode specification (kit and corners) | both edges of every data arc, the internal energy, the data input capacitances and the leakage |
 
 With `precharge` set, `signoff` lets the data inputs move only in the evaluating direction, so the main configuration neither applies the other static-mode edge nor measures the energy there, and its notes say so. The static configuration covers both at tt and ss. It does not toggle CLK, and its notes list the CLK capacitance as not simulated, which the main configuration covers.

@@ -88,3 +88,23 @@ This issue bounded every characterisation transient by its count of time points,
 | total | | 493.5 | 635.9 |
 
 The crawling netlist reaches the bound of 100,000 time points in its first deck, and the characteriser's failure runs took 8.5 s on 8 cores and 8.4 s on 2. Characterisation took 7.4 s on 8 cores against 7.8 s in the previous table, and both Liberty files were rebuilt byte for byte. The static-mode run repeats the drawn checks and the routed check of the block, because `signoff` needs the layouts, the LEF and a routed block in every configuration of a cell library. Its logic and arcs checks took 11 and 12 s on 8 cores and 34 and 41 s on 2, beside the other checks. It has no faults, so it adds far less than the main run. The limit of 60 minutes still leaves room for the DCO testbench and the larger blocks of later releases.
+
+## Release R1, footed and headed gates
+
+This issue added avd_nor2af_1 and avd_nand2bh_1 to the library, to both `signoff` configurations and to the first two stages of the block, with the foot-contact fault. The LEF now carries antenna figures, and `make block-test` reads them back from the routed database. The steps were timed one by one in a fresh clone of commit 804d304 with the commands of the Makefile. The 2-core run was made after the 8-core one. Its characterisation step ran while another job used the other six cores, so it was timed again alone on the same two cores, which gave 70.3 s against 69.6 s. The table gives the first figure.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 55.2 | 115.1 |
+| cells, GDS and LEF | `make layouts` | 0.5 | 0.5 |
+| extraction | `signoff extract` | 1.7 | 1.7 |
+| characterisation | `avdyn char` | 21.6 | 69.6 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 2.3 | 4.1 |
+| block flow | `make block-flow` | 63.5 | 89.9 |
+| block test | `make block-test` | 1.0 | 1.2 |
+| whole sign-off run with four faults | `signoff run signoff/avdyn.toml` | 116.4 | 178.8 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 19.7 | 45.2 |
+| total | | 281.9 | 506.1 |
+
+Characterisation grew from 7.4 to 21.6 s on 8 cores and from 20.3 to 69.6 s on 2, because the library has twice the cells and the two new cells have CLK arcs with three side states each. The unit tests now include the antenna cases of the block test (about 13 s) and a width sweep of four cells. The main sign-off run and the block flow took less time than in the previous table, and the cause was not looked into. At 506 s on 2 cores, CI stays far below the limit of 60 minutes.

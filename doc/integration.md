@@ -57,7 +57,7 @@ The set_dont_touch line keeps the resizer off every net that reaches a CLK pin. 
 
 ## RTL
 
-Instantiate every Avdyn cell by name, and drive every segment clock from a kit cell that you also instantiate by name, so that the block test can find the driver in both the RTL and the netlist. A chain of alternating cells needs the segment clock on its avd_nor2a_1 stages and its complement on its avd_nand2b_1 stages. The inputs of the first stage must hold the pre-charge level while the segment clock is low, which the block does with an AND of its launch flip-flops and the segment clock. See the datasheet for the legal inputs of each cell.
+Instantiate every Avdyn cell by name, and drive every segment clock from a kit cell that you also instantiate by name, so that the block test can find the driver in both the RTL and the netlist. A chain of alternating cells needs the segment clock on its Type-A stages and its complement on its Type-B stages. A stage whose input comes from flip-flops, static logic or another segment must be a footed or headed cell (avd_nor2af_1 or avd_nand2bh_1), because such an input need not hold the pre-charge level. The unfooted and unheaded cells may follow only other DML stages of the same segment. See the datasheet for the legal inputs of each cell.
 
 ## Block test
 
@@ -70,7 +70,7 @@ python3 scripts/block_check.py --top avdyn_block --rtl block/avdyn_block.v \
 
 ## The R1 block
 
-avdyn_block holds four lanes of eight stages, avd_nor2a_1 and avd_nand2b_1 alternating, 32 DML gates in all. Each stage takes A from its own lane and B from the next lane. Kit flip-flops launch the lanes and capture their outputs, and a 4-bit kit counter makes the segment clock from its lowest bit.
+avdyn_block holds four lanes of eight stages, Type-A and Type-B alternating, 32 DML gates in all. The first stage is avd_nor2af_1 and takes A and B straight from the launch flip-flops. The second stage is avd_nand2bh_1 and takes B from the launch flip-flop of the next lane. The other six stages are avd_nor2a_1 and avd_nand2b_1, and each takes A from its own lane and B from the next lane. Kit flip-flops launch the lanes and capture their outputs, and a 4-bit kit counter makes the segment clock from its lowest bit.
 
 | port | direction | description |
 |---|---|---|
@@ -83,12 +83,12 @@ avdyn_block holds four lanes of eight stages, avd_nor2a_1 and avd_nand2b_1 alter
 
 In static mode every cycle launches and captures. In dynamic mode the lanes pre-charge for one cycle and evaluate for the next, and the launch and capture flip-flops load only on the edge that ends an evaluation.
 
-The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit bc3d673 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
+The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit 804d304 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
 
 | figure | value |
 |---|---|
-| synthesised cell area | 1188 um2, of which 290 um2 are Avdyn cells |
-| core | 76.8 x 75.6 um at 20 % utilisation |
-| worst setup slack at tt | 5.83 ns, from a din input through all eight stages |
-| flow time | 121 s on 8 cores, 187 s on 2 |
-| `signoff` routed | DRC clean, LVS 794 devices match, 1332 instances with fill |
+| synthesised cell area | 1152 um2, of which 290 um2 are Avdyn cells |
+| core | 75.4 x 71.8 um at 20 % utilisation |
+| worst setup slack at tt | 6.13 ns, from the dynamic input through the segment clock driver, CLK of an avd_nor2af_1 and the seven stages after it |
+| flow time | 64 s on 8 cores, 90 s on 2 |
+| `signoff` routed | DRC clean, LVS 778 devices match, 1235 instances with fill |
