@@ -43,5 +43,6 @@ The stick source format and the checks that the generator makes on it are descri
 | block/ | RTL, SDC and flow configuration of the routed block |
 | scripts/ | KLayout Python and Tcl scripts |
 | signoff/ | the `signoff` configuration, the locked limits and the pending list |
+| benches/ | the testbenches that `signoff` runs for the specification, and their scripts |
 | tests/ | unit tests, test inputs (cases), files from elsewhere (fixtures) and fault patches (faults) |
 | doc/ | user guide, datasheet and design review record |
