@@ -12,8 +12,8 @@ module avd_nor2a_1 (Y, A, B, CLK);
   assign Y = (CLK|!(A|B)) ? (!((A|B)&CLK)) : 1'bx;
 
   specify
-    if (!B&CLK) (A => Y) = (1.51367, 0.300502);
-    if (!A&CLK) (B => Y) = (1.5225, 0.299958);
+    if (!B&CLK) (A => Y) = (1.89751, 0.300318);
+    if (!A&CLK) (B => Y) = (1.90584, 0.299526);
   endspecify
 endmodule
 `endcelldefine
@@ -29,8 +29,8 @@ module avd_nand2b_1 (Y, A, B, CLK);
   assign Y = (!CLK|(A&B)) ? (!((A&B)|CLK)) : 1'bx;
 
   specify
-    if (B&!CLK) (A => Y) = (0.333168, 0.83477);
-    if (A&!CLK) (B => Y) = (0.33238, 0.83727);
+    if (B&!CLK) (A => Y) = (0.332747, 1.00856);
+    if (A&!CLK) (B => Y) = (0.331859, 1.00787);
   endspecify
 endmodule
 `endcelldefine
@@ -45,9 +45,9 @@ module avd_nor2af_1 (Y, A, B, CLK);
   assign Y = !((A|B)&CLK);
 
   specify
-    if (!B&CLK) (A => Y) = (1.51628, 0.379173);
-    if (!A&CLK) (B => Y) = (1.52414, 0.378413);
-    if (!A&B|A&!B|A&B) (CLK => Y) = (0.439129, 0.364178);
+    if (!B&CLK) (A => Y) = (1.90037, 0.378757);
+    if (!A&CLK) (B => Y) = (1.90865, 0.37759);
+    if (!A&B|A&!B|A&B) (CLK => Y) = (0.438152, 0.362456);
   endspecify
 endmodule
 `endcelldefine
@@ -62,9 +62,9 @@ module avd_nand2bh_1 (Y, A, B, CLK);
   assign Y = !((A&B)|CLK);
 
   specify
-    if (B&!CLK) (A => Y) = (0.497248, 0.83649);
-    if (A&!CLK) (B => Y) = (0.495509, 0.83828);
-    if (!A&!B|!A&B|A&!B) (CLK => Y) = (0.492243, 0.308133);
+    if (B&!CLK) (A => Y) = (0.49616, 1.00898);
+    if (A&!CLK) (B => Y) = (0.494211, 1.00892);
+    if (!A&!B|!A&B|A&!B) (CLK => Y) = (0.489495, 0.307582);
   endspecify
 endmodule
 `endcelldefine

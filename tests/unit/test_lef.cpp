@@ -323,16 +323,16 @@ TEST_CASE("avd_nor2a_1 antenna figures match the hand calculation") {
     avdyn::writeLef({builtCell("cells/avd_nor2a_1.stick")}, path, true);
     std::string text = readText(path);
 
-    // A drives two gates of L 0.13: 0.13 x (0.30 pMOS + 0.74 nMOS) = 0.039 + 0.0962 = 0.1352
-    EXPECT(contains(pinText(text, "avd_nor2a_1", "A"), "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.1352 LAYER Metal1 ;\n"));
+    // A drives two gates of L 0.13: 0.13 x (0.15 pMOS + 0.74 nMOS) = 0.0195 + 0.0962 = 0.1157
+    EXPECT(contains(pinText(text, "avd_nor2a_1", "A"), "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.1157 LAYER Metal1 ;\n"));
     // CLK drives the pre-charge pMOS alone: 0.13 x 0.74 = 0.0962
     EXPECT(contains(pinText(text, "avd_nor2a_1", "CLK"), "      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;\n"));
     // Y, drawn diffusion between gate edges:
-    //   ndiff between A and B, x 0.58 to 0.96 by 0.74 high: 0.38 x 0.74 = 0.2812
-    //   pdiff between B and CLK, x 1.09 to 1.16 by 0.30 high and x 1.16 to 1.50 by 0.74 high:
-    //     0.07 x 0.30 + 0.34 x 0.74 = 0.021 + 0.2516 = 0.2726
-    //   sum 0.2812 + 0.2726 = 0.5538
-    EXPECT(contains(pinText(text, "avd_nor2a_1", "Y"), "    ANTENNADIFFAREA 0.5538 LAYER Metal1 ;\n"));
+    //   ndiff between A and B, x 0.90 to 1.28 by 0.74 high: 0.38 x 0.74 = 0.2812
+    //   pdiff between B and CLK, x 1.41 to 1.48 by 0.15 high and x 1.48 to 1.82 by 0.74 high:
+    //     0.07 x 0.15 + 0.34 x 0.74 = 0.0105 + 0.2516 = 0.2621
+    //   sum 0.2812 + 0.2621 = 0.5433
+    EXPECT(contains(pinText(text, "avd_nor2a_1", "Y"), "    ANTENNADIFFAREA 0.5433 LAYER Metal1 ;\n"));
     EXPECT(!contains(pinText(text, "avd_nor2a_1", "Y"), "ANTENNAGATEAREA"));
     EXPECT(!contains(pinText(text, "avd_nor2a_1", "VDD"), "ANTENNA"));
 }

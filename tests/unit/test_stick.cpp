@@ -30,7 +30,7 @@ TEST_CASE("reads the avd_nor2a_1 source") {
     EXPECT(cell.legal == "CLK|!(A|B)");
     EXPECT(cell.precharge == "!CLK");
     EXPECT(cell.pdiff.size() == 7);
-    EXPECT(cell.pdiff[1].kind == StickItem::Kind::Gate && cell.pdiff[1].width == 300);
+    EXPECT(cell.pdiff[1].kind == StickItem::Kind::Gate && cell.pdiff[1].width == 150);
     EXPECT(!cell.pdiff[2].contacted && cell.pdiff[2].net == "net1");
     EXPECT(cell.pdiff[4].net == "Y" && cell.pdiff[4].contacts == StickItem::Contacts::Inner);
     EXPECT(cell.pdiff[6].contacts == StickItem::Contacts::Outer);

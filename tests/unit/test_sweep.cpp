@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "pending.hpp"
 #include "kit.hpp"
 #include "geom/error.hpp"
 #include "metal_checks.hpp"
@@ -50,18 +51,9 @@ std::vector<DeviceClass> classes(const StickCell& cell) {
 
 // Rows plan:sweep:CELL:CLASS:WIDTH of the pending list
 std::set<std::string> listedMisses() {
-    std::ifstream in("signoff/pending");
-    if (!in) check::fail("signoff/pending cannot be read");
-    std::set<std::string> keys;
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string key;
-        words >> key;
-        if (key.rfind("plan:sweep:", 0) != 0) continue;
-        if (std::count(key.begin(), key.end(), ':') != 4) check::fail("garbled sweep row in signoff/pending: " + line);
-        keys.insert(key.substr(std::string("plan:sweep:").size()));
-    }
+    std::set<std::string> keys = pending::keys("plan:sweep:");
+    for (const std::string& key : keys)
+        if (std::count(key.begin(), key.end(), ':') != 2) check::fail("garbled sweep row in signoff/pending: plan:sweep:" + key);
     return keys;
 }
 
