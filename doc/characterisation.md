@@ -26,7 +26,7 @@ Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss
 
 Every deck is written to its own folder, build/char/CORNER/CELL/NAME/, with deck.sp, a .spiceinit that loads the PDK's OSDI modules, ngspice.log (standard output) and ngspice.err. Each deck runs as one ngspice process with one thread (`set num_threads=1`). A delay deck loops over the 49 points of its table with `alterparam` and `reset`. Nothing is written to the output folder unless every deck has run and every result has been read.
 
-Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 586 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit 804d304 again with the length of `time` printed after each transient. The operating points of the leakage deck have no time points, so the bound does not reach them.
+Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 582 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit e069ad5 again with the length of `time` printed after each transient. The operating points of the leakage deck have no time points, so the bound does not reach them.
 
 ## What is measured
 
@@ -62,6 +62,6 @@ Each model assigns the function to the output where the legal expression holds a
 
 With `precharge` set, `signoff` lets the data inputs move only in the evaluating direction, so the main configuration neither applies the other static-mode edge nor measures the energy there, and its notes say so. The static configuration covers both at tt and ss. It does not toggle CLK, and its notes list the CLK capacitance as not simulated, which the main configuration covers.
 
-tests/char/second_method.py compares the characteriser with a second simulation of its own. It simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and reads the waveform itself (delay, slew and internal energy), and it takes the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit 27d3c61, its three figures agreed with the Liberty within 0.6 %.
+tests/char/second_method.py compares the characteriser with a second simulation of its own. It simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and reads the waveform itself (delay, slew and internal energy), and it takes the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit e069ad5, its figures agreed with the Liberty within 0.2 %.
 
 The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a netlist that crawls until it reaches the time point bound, a transient one point under the bound and one at it, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.

@@ -108,3 +108,23 @@ This issue added avd_nor2af_1 and avd_nand2bh_1 to the library, to both `signoff
 | total | | 281.9 | 506.1 |
 
 Characterisation grew from 7.4 to 21.6 s on 8 cores and from 20.3 to 69.6 s on 2, because the library has twice the cells and the two new cells have CLK arcs with three side states each. The unit tests now include the antenna cases of the block test (about 13 s) and a width sweep of four cells. The main sign-off run and the block flow took less time than in the previous table, and the cause was not looked into. At 506 s on 2 cores, CI stays far below the limit of 60 minutes.
+
+## Release R1, gates testbench and sizing study
+
+This issue added the gates testbench, which the main `signoff` run simulates at tt and ss, its second-method check in `make built-tests`, the sizing study's helper tests and the zero-delay chain test of the Verilog models. It also narrowed the series networks of every cell to 0.15 um. The steps were timed one by one in a fresh clone of commit e069ad5 with the commands of the Makefile. The 2-core run was made after the 8-core one, with the other six cores idle.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 64.0 | 112.4 |
+| cells, GDS and LEF | `make layouts` | 0.6 | 0.5 |
+| extraction | `signoff extract` | 1.4 | 1.6 |
+| characterisation | `avdyn char` | 22.4 | 65.9 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 28.8 | 25.5 |
+| block flow | `make block-flow` | 61.5 | 63.4 |
+| block test | `make block-test` | 1.1 | 1.0 |
+| whole sign-off run with four faults and the gates testbench | `signoff run signoff/avdyn.toml` | 129.6 | 162.1 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 18.2 | 42.6 |
+| total | | 327.6 | 475.0 |
+
+The gates testbench took 44 s of the main run on 2 cores (its spec check), and its second-method check 23 s of the built-cell tests, because it runs the bench once more with `signoff sim`. The sizing study itself is not part of CI. It takes about 3 minutes on 6 jobs and is run by hand (doc/sizing.md). At 475 s on 2 cores, CI stays far below the limit of 60 minutes.

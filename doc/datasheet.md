@@ -19,7 +19,7 @@ A chain of alternating cells needs CLK on its Type-A stages and the complement o
 
 Because avd_nor2a_1 and avd_nand2b_1 have no foot or header transistor, the clocked device fights the opposite network during pre-charge when an input holds that network on. In avd_nor2a_1 this happens with CLK low and A or B high. In avd_nand2b_1 it happens with CLK high and A or B low. Y then sits between the rails and a static current flows from VDD to VSS.
 
-This state is outside the legal inputs in the table above, and you must never hold it. Note that an alternating chain still passes through it briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. Its duration and energy are not measured yet. Liberty cannot express the restriction, so the Verilog model drives Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use avd_nor2af_1 or avd_nand2bh_1 instead. Instantiate every Avdyn cell by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
+This state is outside the legal inputs in the table above, and you must never hold it. Note that an alternating chain still passes through it briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. In the chains below it lasts up to 69 ps at tt and 108 ps at ss, and it costs about 3.6 fJ per stage and cycle at tt. Liberty cannot express the restriction, so the Verilog model drives Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use avd_nor2af_1 or avd_nand2bh_1 instead. Instantiate every Avdyn cell by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
 
 ## Footed and headed cells
 
@@ -27,9 +27,9 @@ In avd_nor2af_1 the foot nMOS is off while CLK is low, so the pull-down network 
 
 Use the footed or headed cell for the first stage of a chain, and for any stage with an input from static logic or from a segment with another clock. The R1 block does both. Its first stage is avd_nor2af_1, fed straight from the launch flip-flops, and its second stage is avd_nand2bh_1, whose B input comes from a launch flip-flop. Use the unfooted and unheaded cells everywhere else in a chain, because the foot and the header slow the evaluating edge (see the timing table below).
 
-The foot and the header carry the whole evaluating current, so each is as wide as a single device can be in its strip: 0.96 um for the foot, the ndiff room between the poly contact row and the VSS tie, and 1.24 um for the header, the pdiff room below the VDD tie. A foot with two fingers would halve its resistance, but two trial stick sources of that form expanded to 6 sites, above the 5-site area goal, and neither routed on Metal1. The evaluating network keeps the widths of the unfooted and unheaded cells (0.74 um nMOS and 1.12 um pMOS), and the network that does not evaluate stays at 0.30 um.
+The foot and the header carry the whole evaluating current, so each is as wide as a single device can be in its strip: 0.96 um for the foot, the ndiff room between the poly contact row and the VSS tie, and 1.24 um for the header, the pdiff room below the VDD tie. A foot with two fingers would halve its resistance, but two trial stick sources of that form expanded to 6 sites, above the 5-site area goal, and neither routed on Metal1. The evaluating network keeps the widths of the unfooted and unheaded cells (0.74 um nMOS and 1.12 um pMOS), and the network that does not evaluate stays at the 0.15 um minimum.
 
-Y crosses over the source of the foot and of the header on its way between the strips, so that node has one contact, next to the rail. The foot's other node appears twice in the ndiff strip, at its left end and between B and the foot, and the two are joined by a Metal1 strap that runs beside the rail, under the inner contact of Y. The header's other node is drawn the same way in the pdiff strip. The strap and that contact need a node at least 0.6 um high, so A and B of these cells cannot be narrowed below 0.6 um in this arrangement.
+The source of the foot and of the header has one contact, next to the rail. This leaves the Metal1 above that node free, and with contacts over its whole height Y could not be routed at 41 of the widths that the generator's width sweep tries. The foot's other node appears twice in the ndiff strip, at its left end and between B and the foot, and the two are joined by a Metal1 strap that runs beside the rail, under the inner contact of Y. The header's other node is drawn the same way in the pdiff strip. The strap and that contact need a node at least 0.6 um high, so A and B of these cells cannot be narrowed below 0.6 um in this arrangement.
 
 ## Pins
 
@@ -50,28 +50,28 @@ The sizes below are those of the schematics in cells/. All transistors are sg13_
 |---|---|---|---|---|---|
 | avd_nor2a_1 | MN0 | nMOS | A | 0.74 | pull-down |
 | avd_nor2a_1 | MN1 | nMOS | B | 0.74 | pull-down |
-| avd_nor2a_1 | MP0 | pMOS | A | 0.30 | pull-up, in series with MP1 |
-| avd_nor2a_1 | MP1 | pMOS | B | 0.30 | pull-up, in series with MP0 |
+| avd_nor2a_1 | MP0 | pMOS | A | 0.15 | pull-up, in series with MP1 |
+| avd_nor2a_1 | MP1 | pMOS | B | 0.15 | pull-up, in series with MP0 |
 | avd_nor2a_1 | MP2 | pMOS | CLK | 0.74 | pre-charge |
 | avd_nand2b_1 | MP0 | pMOS | A | 1.12 | pull-up |
 | avd_nand2b_1 | MP1 | pMOS | B | 1.12 | pull-up |
-| avd_nand2b_1 | MN0 | nMOS | A | 0.30 | pull-down, in series with MN1 |
-| avd_nand2b_1 | MN1 | nMOS | B | 0.30 | pull-down, in series with MN0 |
+| avd_nand2b_1 | MN0 | nMOS | A | 0.15 | pull-down, in series with MN1 |
+| avd_nand2b_1 | MN1 | nMOS | B | 0.15 | pull-down, in series with MN0 |
 | avd_nand2b_1 | MN2 | nMOS | CLK | 0.74 | pre-discharge |
 | avd_nor2af_1 | MN0 | nMOS | A | 0.74 | pull-down, in series with MN2 |
 | avd_nor2af_1 | MN1 | nMOS | B | 0.74 | pull-down, in series with MN2 |
 | avd_nor2af_1 | MN2 | nMOS | CLK | 0.96 | foot |
-| avd_nor2af_1 | MP0 | pMOS | A | 0.30 | pull-up, in series with MP1 |
-| avd_nor2af_1 | MP1 | pMOS | B | 0.30 | pull-up, in series with MP0 |
+| avd_nor2af_1 | MP0 | pMOS | A | 0.15 | pull-up, in series with MP1 |
+| avd_nor2af_1 | MP1 | pMOS | B | 0.15 | pull-up, in series with MP0 |
 | avd_nor2af_1 | MP2 | pMOS | CLK | 0.74 | pre-charge |
 | avd_nand2bh_1 | MP0 | pMOS | A | 1.12 | pull-up, in series with MP2 |
 | avd_nand2bh_1 | MP1 | pMOS | B | 1.12 | pull-up, in series with MP2 |
 | avd_nand2bh_1 | MP2 | pMOS | CLK | 1.24 | header |
-| avd_nand2bh_1 | MN0 | nMOS | A | 0.30 | pull-down, in series with MN1 |
-| avd_nand2bh_1 | MN1 | nMOS | B | 0.30 | pull-down, in series with MN0 |
+| avd_nand2bh_1 | MN0 | nMOS | A | 0.15 | pull-down, in series with MN1 |
+| avd_nand2bh_1 | MN1 | nMOS | B | 0.15 | pull-down, in series with MN0 |
 | avd_nand2bh_1 | MN2 | nMOS | CLK | 0.74 | pre-discharge |
 
-The network that does not evaluate is kept at minimum width. This lowers the input capacitance and speeds up dynamic mode. Note that the static output edge driven by that network is slow: Y rising in the Type-A cells and Y falling in the Type-B cells.
+The network that does not evaluate is kept at 0.15 um, the PDK's minimum device width, as chosen by the sizing study (doc/sizing.md). This lowers the input capacitance and speeds up dynamic mode. Note that the static output edge driven by that network is slow: Y rising in the Type-A cells and Y falling in the Type-B cells.
 
 ## Footprint
 
@@ -82,38 +82,71 @@ The network that does not evaluate is kept at minimum width. This lowers the inp
 | avd_nor2af_1 | 5 | 2.40 | 3.78 |
 | avd_nand2bh_1 | 5 | 2.40 | 3.78 |
 
-Every cell takes 9.072 um2, the area that `signoff` reports from the LEF outline in the `make test` run of this release. That is the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. In avd_nor2a_1 the straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.86 um, and with the side margins for Act.b and pSD.c the cell needs 2.08 um. The footed and headed cells have three gate columns in both strips and fit the same 5 sites.
+Every cell takes 9.072 um2, the area that `signoff` reports from the LEF outline in the `make test` run of this release. That is the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. In avd_nor2a_1 the straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.89 um, and with the side margins for Act.b and pSD.c the cell needs 2.11 um. The footed and headed cells have three gate columns in both strips and fit the same 5 sites.
 
 VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cells contain their own well and substrate ties. The pins are on Metal1. Each signal pin covers a crossing of the vertical routing tracks (x = k * 0.48 um) and the horizontal ones (y = k * 0.42 um), with at least half a Metal1 width around it.
 
 | pin | avd_nor2a_1 (um) | avd_nand2b_1 (um) | avd_nor2af_1 (um) | avd_nand2bh_1 (um) |
 |---|---|---|---|---|
-| A | (0.48, 1.68) | (0.48, 1.68) | (0.48, 1.68) | (0.48, 1.68) |
-| B | (0.96, 1.68) | (0.96, 1.68) | (0.96, 1.68) | (0.96, 1.68) |
-| CLK | (1.44, 1.68) | (1.44, 1.68) | (1.44, 1.68) | (1.44, 1.68) |
-| Y | (1.92, 1.68) | (1.92, 1.68) | (1.92, 1.26) | (1.92, 2.10) |
+| A | (0.96, 1.68) | (0.96, 1.68) | (0.96, 1.68) | (0.96, 1.68) |
+| B | (1.44, 1.68) | (1.44, 1.68) | (1.44, 1.68) | (1.44, 1.68) |
+| CLK | (1.92, 1.68) | (1.92, 1.68) | (1.92, 1.68) | (1.92, 1.68) |
+| Y | (0.48, 2.10) | (0.48, 2.10) | (0.48, 2.52) | (0.48, 1.26) |
 
 ## Timing, power and capacitance
 
-The figures below are read from views/avdyn_tt.lib and views/avdyn_ss.lib, which `avdyn char` wrote from ngspice runs on the extracted netlists at commit 804d304 (see doc/characterisation.md). The figures of avd_nor2a_1 and avd_nand2b_1 are the same as at commit 27d3c61. The PDK's figures are read from its Liberty of the same corner. Delays and slews are taken at the middle of the table, an input slew of 0.3294 ns and a load of 64.8 fF.
+The figures below are read from views/avdyn_tt.lib and views/avdyn_ss.lib, which `avdyn char` wrote from ngspice runs on the extracted netlists at commit e069ad5 (see doc/characterisation.md). The PDK's figures are read from its Liberty of the same corner. Delays and slews are taken at the middle of the table, an input slew of 0.3294 ns and a load of 64.8 fF.
 
 | corner | cell | A to Y, Y falls (ns) | A to Y, Y rises (ns) | fall slew (ns) | rise slew (ns) | A (fF) | CLK (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | avd_nor2a_1 | 0.301 | 1.514 | 0.216 | 1.887 | 1.81 | 1.07 | 70.5 |
+| tt | avd_nor2a_1 | 0.300 | 1.898 | 0.216 | 2.412 | 1.81 | 0.97 | 62.0 |
 | tt | sg13g2_nor2_1 | 0.344 | 0.529 | 0.261 | 0.550 | 3.04 | | 82.9 |
-| tt | avd_nand2b_1 | 0.835 | 0.333 | 0.932 | 0.282 | 2.01 | 1.30 | 83.4 |
+| tt | avd_nand2b_1 | 1.009 | 0.333 | 1.162 | 0.282 | 1.97 | 1.19 | 77.5 |
 | tt | sg13g2_nand2_1 | 0.455 | 0.365 | 0.399 | 0.312 | 2.89 | | 81.2 |
-| tt | avd_nor2af_1 | 0.379 | 1.516 | 0.326 | 1.891 | 1.55 | 2.88 | 70.8 |
-| tt | avd_nand2bh_1 | 0.836 | 0.497 | 0.931 | 0.517 | 1.73 | 3.08 | 80.5 |
-| ss | avd_nor2a_1 | 0.405 | 2.413 | 0.334 | 3.043 | 1.74 | 1.02 | 354.6 |
+| tt | avd_nor2af_1 | 0.379 | 1.900 | 0.324 | 2.410 | 1.53 | 2.68 | 64.9 |
+| tt | avd_nand2bh_1 | 1.009 | 0.496 | 1.160 | 0.516 | 1.67 | 2.85 | 75.5 |
+| ss | avd_nor2a_1 | 0.405 | 3.490 | 0.334 | 4.441 | 1.75 | 0.93 | 311.9 |
 | ss | sg13g2_nor2_1 | 0.469 | 0.774 | 0.375 | 0.839 | 2.84 | | 408.9 |
-| ss | avd_nand2b_1 | 1.357 | 0.448 | 1.591 | 0.420 | 1.94 | 1.24 | 475.1 |
+| ss | avd_nand2b_1 | 1.668 | 0.447 | 1.986 | 0.417 | 1.90 | 1.14 | 469.2 |
 | ss | sg13g2_nand2_1 | 0.650 | 0.492 | 0.616 | 0.438 | 2.72 | | 316.2 |
-| ss | avd_nor2af_1 | 0.542 | 2.417 | 0.527 | 3.043 | 1.50 | 2.77 | 261.1 |
-| ss | avd_nand2bh_1 | 1.358 | 0.718 | 1.591 | 0.802 | 1.68 | 2.94 | 566.9 |
+| ss | avd_nor2af_1 | 0.541 | 3.495 | 0.526 | 4.439 | 1.49 | 2.54 | 234.2 |
+| ss | avd_nand2bh_1 | 1.670 | 0.717 | 1.985 | 0.800 | 1.63 | 2.71 | 562.9 |
 
-The evaluating edge (Y falling in the Type-A cells, Y rising in the Type-B cells) of avd_nor2a_1 and avd_nand2b_1 is 9 to 14 % faster than the same edge of the PDK cell at both corners, with 30 to 40 % less input capacitance on A. The other edge, driven by the minimum-width series network, is 1.8 to 3.1 times slower than the PDK cell's. B gives figures within 1 % of A's. Leakage is the mean over the legal states and counts the power of every source, inputs held high included.
+The evaluating edge (Y falling in the Type-A cells, Y rising in the Type-B cells) of avd_nor2a_1 and avd_nand2b_1 is 9 to 14 % faster than the same edge of the PDK cell at both corners, with 30 to 40 % less input capacitance on A. The other edge, driven by the minimum-width series network, is 2.2 to 4.5 times slower than the PDK cell's. B gives figures within 1 % of A's. Leakage is the mean over the legal states and counts the power of every source, inputs held high included.
 
-The foot makes the evaluating edge of avd_nor2af_1 26 % slower than that of avd_nor2a_1 at tt and 34 % slower at ss. The header makes the evaluating edge of avd_nand2bh_1 49 % and 60 % slower than that of avd_nand2b_1. Against the PDK cells at tt, the footed NOR is 10 % slower and the headed NAND 36 % slower. The other edge is within 0.5 % of the unfooted or unheaded cell's. Input A of the footed and headed cells has 13 to 14 % less capacitance than in the cells without foot or header, and the cause of that difference was not studied. CLK drives two devices in these cells, so its capacitance is 2.4 to 2.7 times higher. Because every state is legal, their leakage is the mean over all eight states.
+The foot makes the evaluating edge of avd_nor2af_1 26 % slower than that of avd_nor2a_1 at tt and 34 % slower at ss. The header makes the evaluating edge of avd_nand2bh_1 49 % and 60 % slower than that of avd_nand2b_1. Against the PDK cells at tt, the footed NOR is 10 % slower and the headed NAND 36 % slower. The other edge is within 0.5 % of the unfooted or unheaded cell's. Input A of the footed and headed cells has 14 to 16 % less capacitance than in the cells without foot or header, and the cause of that difference was not studied. CLK drives two devices in these cells, so its capacitance is 2.4 to 2.8 times higher. Because every state is legal, their leakage is the mean over all eight states.
 
-The Liberty of avd_nor2a_1 and avd_nand2b_1 has arcs from A and B only. CLK has a capacitance and no arc, because no legal CLK edge moves Y. Every CLK edge that would move Y starts or ends in the fight state: in avd_nor2a_1, CLK rising with A high starts in it, and CLK falling with A high ends in it. avd_nor2af_1 and avd_nand2bh_1 have no fight state and have both CLK arcs, with every side state that lets CLK move Y in their `when`. At tt and the middle of the table, CLK to Y is 0.364 ns (Y falls, evaluation) and 0.439 ns (Y rises, pre-charge) in avd_nor2af_1, and 0.492 ns (Y rises, evaluation) and 0.308 ns (Y falls, pre-discharge) in avd_nand2bh_1. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.
+The Liberty of avd_nor2a_1 and avd_nand2b_1 has arcs from A and B only. CLK has a capacitance and no arc, because no legal CLK edge moves Y. Every CLK edge that would move Y starts or ends in the fight state: in avd_nor2a_1, CLK rising with A high starts in it, and CLK falling with A high ends in it. avd_nor2af_1 and avd_nand2bh_1 have no fight state and have both CLK arcs, with every side state that lets CLK move Y in their `when`. At tt and the middle of the table, CLK to Y is 0.362 ns (Y falls, evaluation) and 0.438 ns (Y rises, pre-charge) in avd_nor2af_1, and 0.489 ns (Y rises, evaluation) and 0.308 ns (Y falls, pre-discharge) in avd_nand2bh_1. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.
+
+## Chains
+
+The gates testbench compares the DML gates with the PDK's gates in chains, as they are used. benches/gates.sp builds a chain of avd_nand2b_1 and avd_nor2a_1 stages and a chain of sg13g2_nand2_1 and sg13g2_nor2_1 stages. Each chain starts with a NAND and has 16 stages, each loaded by the next, and a 17th stage as the last load. B of every stage is tied to its non-controlling level. An ideal source with a 50 ps edge drives both chains, and each chain and the two CLK drivers (sg13g2_inv_2) have their own supply. The DML chain runs in static mode first and then two dynamic cycles of 5 ns. `signoff run signoff/avdyn.toml` runs the bench at tt and ss on the extracted netlists of both libraries, and benches/gates.py prints its figures. Every figure is a mean or the worst over stages 5 to 12, and its exact definition is given in benches/gates.py. The figures below were printed by the `signoff run signoff/avdyn.toml` of commit e069ad5.
+
+| figure | tt | ss |
+|---|---|---|
+| DML stage delay, chain input falling, every stage on its evaluating network (ps) | 22.1 | 35.8 |
+| DML stage delay, chain input rising, on the minimum-width series networks (ps) | 139.8 | 264.7 |
+| DML stage delay in dynamic mode (ps) | 22.1 | 35.8 |
+| PDK stage delay, chain input rising (ps) | 51.2 | 82.2 |
+| PDK stage delay, chain input falling (ps) | 29.2 | 46.9 |
+| DML energy per stage and transition in static mode (fJ) | 3.54 | 2.86 |
+| DML energy per stage and dynamic cycle, CLK pin included (fJ) | 12.20 | 9.55 |
+| of which the CLK pin (fJ) | 1.96 | 1.53 |
+| PDK energy per stage and transition (fJ) | 4.88 | 3.91 |
+| DML leakage per stage, chain input low (pW) | 52.7 | 260 |
+| DML leakage per stage, chain input high (pW) | 75.9 | 598 |
+| PDK leakage per stage, chain input low (pW) | 65.4 | 381 |
+| PDK leakage per stage, chain input high (pW) | 116.0 | 607 |
+| fight duration, longest stage (ps) | 69.2 | 107.6 |
+| fight energy per stage and cycle (fJ) | 3.61 | 2.65 |
+| fight current, highest peak (uA) | 94.0 | 51.4 |
+
+In dynamic mode every stage switches on its evaluating network, which is the circuit of the fast static edge, so the two delays are equal. The dynamic chain is faster than the PDK chain because it never takes the slow edge, and its stage delay is 0.43 times the PDK chain's slower input edge at tt and 0.44 times at ss. The price is the slow static edge, 6.3 times the fast one at tt and 7.4 times at ss. The dynamic energy per cycle is 1.25 times the PDK chain's energy for one rising and one falling transition at tt and 1.22 times at ss. The fight accounts for 30 % of it at tt, and without the fight the ratio would be 0.88 at both corners. In static mode the DML chain takes 0.73 times the PDK chain's energy per transition at both corners. Its leakage is 0.71 times the PDK chain's at tt and 0.87 times at ss.
+
+The fight lasts from the stage's CLK edge at 50 % until its input is back within 10 % of its idle rail. Its energy is the charge that the stage draws from VDD during pre-charge, less the charge that it draws for the same output edge in static mode. Its current is the peak in the network that fights the clocked device, the pull-down of the NOR and the pull-up of the NAND. The CLK edges of the bench are sharp (18 ps from 80 % to 20 % at tt), and a slower CLK edge makes the fight longer.
+
+The CLK pin draws more than its Liberty capacitance gives (1.55 fJ at tt), because Y couples into CLK while the driver holds CLK high.
+
+tests/gates/second_method.py runs the bench again with `signoff sim` and checks every figure by a second method. It compares each delay with the Liberty tables at each stage's own input slew and load, each energy and fight figure with its own integration of the dumped waveforms, and each leakage with the Liberty leakage of each stage's state. Run on commit e069ad5, the delays agreed within 7 % and the energies and fight figures within 0.4 %. The DML leakage agreed within 0.5 %, and the PDK leakage within 9.5 % of the PDK's Liberty, which comes from the PDK's own characterisation.
+
+The Verilog models return to a known Y after every pre-charge in a zero-delay chain of 16 stages (tests/verilog/chain_tb.v), as long as the first stage's input holds its pre-charge level. If the first input keeps its evaluated level through pre-charge, the models give X on every stage until the next evaluation, which is the fight state that the models mark.

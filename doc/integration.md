@@ -18,7 +18,7 @@ The GDS is not committed, so run `make layouts` (or `make`) in an Avdyn checkout
 
 ## Antenna figures
 
-Every signal pin in views/avdyn.lef carries antenna figures in the same form as the kit's LEF. An input pin has `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the sum of W x L over every transistor whose gate the pin drives. An output pin has `ANTENNADIFFAREA`, the source and drain diffusion that the pin's net contacts. `avdyn layout` takes both from the drawn geometry of each cell. The gate area is the pin's GatPoly over Activ, and the diffusion area is the Activ left between the gates in every piece that holds a contact of the pin's net. A change of layout therefore moves the figures. For example, A of avd_nor2a_1 drives a 0.30 um pMOS and a 0.74 um nMOS, so it has 0.1352 um2 of gate, and Y of avd_nor2a_1 has 0.5538 um2 of diffusion.
+Every signal pin in views/avdyn.lef carries antenna figures in the same form as the kit's LEF. An input pin has `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`, the sum of W x L over every transistor whose gate the pin drives. An output pin has `ANTENNADIFFAREA`, the source and drain diffusion that the pin's net contacts. `avdyn layout` takes both from the drawn geometry of each cell. The gate area is the pin's GatPoly over Activ, and the diffusion area is the Activ left between the gates in every piece that holds a contact of the pin's net. A change of layout therefore moves the figures. For example, A of avd_nor2a_1 drives a 0.15 um pMOS and a 0.74 um nMOS, so it has 0.1157 um2 of gate, and Y of avd_nor2a_1 has 0.5433 um2 of diffusion.
 
 OpenROAD's antenna check (check_antennas), the global router's antenna repair and the detailed router take the gate area of a net from these figures. Without them a net that ends on Avdyn inputs has no gate area and is never flagged. `make block-test` reads build/block/6_final.odb with `openroad -python` and checks that every signal pin of every Avdyn instance in the routed database holds the figure of build/lef/avdyn.lef. For the R1 block it reports 96 input pins and 32 output pins of 32 instances. The block's route log (build/block/orfs/logs/ihp-sg13g2/avdyn_block/base/5_2_route.log) reports `Found 0 net violations` from check_antennas, because the block's nets are short. No run here has yet shown a violation on an Avdyn input being flagged or repaired.
 
@@ -83,12 +83,12 @@ avdyn_block holds four lanes of eight stages, Type-A and Type-B alternating, 32 
 
 In static mode every cycle launches and captures. In dynamic mode the lanes pre-charge for one cycle and evaluate for the next, and the launch and capture flip-flops load only on the edge that ends an evaluation.
 
-The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit 804d304 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
+The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit e069ad5 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
 
 | figure | value |
 |---|---|
 | synthesised cell area | 1152 um2, of which 290 um2 are Avdyn cells |
 | core | 75.4 x 71.8 um at 20 % utilisation |
-| worst setup slack at tt | 6.13 ns, from the dynamic input through the segment clock driver, CLK of an avd_nor2af_1 and the seven stages after it |
-| flow time | 64 s on 8 cores, 90 s on 2 |
-| `signoff` routed | DRC clean, LVS 778 devices match, 1235 instances with fill |
+| worst setup slack at tt | 5.73 ns, from the dynamic input through the segment clock driver, CLK of an avd_nor2af_1 and the seven stages after it |
+| flow time | 62 s on 8 cores, 63 s on 2 |
+| `signoff` routed | DRC clean, LVS 778 devices match, 1232 instances with fill |

@@ -1,6 +1,6 @@
 # Sizing study
 
-A DML gate is sized so that the network that evaluates carries the drive and the network that does not evaluate stays narrow. The narrow network adds little capacitance to Y and to the inputs, so the evaluating edge is fast and costs little energy, while the other edge is slow. The clocked device must restore Y within the pre-charge phase, and its width loads both Y and CLK. In avd_nor2a_1 the pull-down (MN0, MN1) is 0.74 um, the series pull-up (MP0, MP1) 0.30 um and the pre-charge pMOS (MP2) 0.74 um. In avd_nand2b_1 the pull-up (MP0, MP1) is 1.12 um, the series pull-down (MN0, MN1) 0.30 um and the pre-discharge nMOS (MN2) 0.74 um. The foot of avd_nor2af_1 is 0.96 um and the header of avd_nand2bh_1 1.24 um, the widest single device of the ndiff and the pdiff strip.
+A DML gate is sized so that the network that evaluates carries the drive and the network that does not evaluate stays narrow. The narrow network adds little capacitance to Y and to the inputs, so the evaluating edge is fast and costs little energy, while the other edge is slow. The clocked device must restore Y within the pre-charge phase, and its width loads both Y and CLK. When the study was run (commit 7cb136e), in avd_nor2a_1 the pull-down (MN0, MN1) is 0.74 um, the series pull-up (MP0, MP1) 0.30 um and the pre-charge pMOS (MP2) 0.74 um. In avd_nand2b_1 the pull-up (MP0, MP1) is 1.12 um, the series pull-down (MN0, MN1) 0.30 um and the pre-discharge nMOS (MN2) 0.74 um. The foot of avd_nor2af_1 is 0.96 um and the header of avd_nand2bh_1 1.24 um, the widest single device of the ndiff and the pdiff strip.
 
 The study asks whether these widths give the best trade-off between the dynamic stage delay, the pre-charge time and the energy at tt and ss. It sweeps one width at a time around the committed sizing on schematics and compares each chain with the same chain built from sg13g2_nand2_1 and sg13g2_nor2_1.
 
@@ -204,3 +204,16 @@ The cycle time of a chain that evaluates N stages per pre-charge is about N time
 **Header of avd_nand2bh_1 at 1.24 um.** The step from 1.12 to 1.24 um gives 3.8 % of s_f at both corners for 1.3 % more cycle energy, and the headed NAND still evaluates about 60 % slower than avd_nand2b_1. The header should stay the widest single device that the pdiff strip allows.
 
 The series networks of avd_nor2af_1 and avd_nand2bh_1 were not swept. They can take the same 0.15 um once the change has been confirmed on the unfooted and unheaded cells.
+
+## Adopted widths
+
+The recommended widths were carried into all four cells at commit e069ad5, with the series networks of avd_nor2af_1 and avd_nand2bh_1 at 0.15 um as well. Every cell stayed at 5 sites and passed both `signoff` runs. On the extracted netlists the gates testbench (see the datasheet) confirmed the gain. Against the same bench on the 0.30 um cells of commit 7cb136e, the table below gives the ratios to the kit chain.
+
+| figure | tt at 0.30 um | tt at 0.15 um | ss at 0.30 um | ss at 0.15 um |
+|---|---|---|---|---|
+| dynamic stage delay over the kit's | 0.444 | 0.432 | 0.446 | 0.436 |
+| static energy per transition over the kit's | 0.756 | 0.727 | 0.760 | 0.733 |
+| leakage over the kit's | 0.788 | 0.709 | 0.924 | 0.868 |
+| dynamic energy per cycle over two kit transitions | 1.300 | 1.251 | 1.268 | 1.223 |
+
+The slow static edge paid for it, as the study predicted. In the Liberty, A to Y rising of avd_nor2a_1 at the middle of the table went from 1.514 to 1.898 ns at tt and from 2.413 to 3.490 ns at ss.

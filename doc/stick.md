@@ -73,7 +73,7 @@ precharge "!CLK"
 
 # Series pull-up at minimum width, pre-charge pMOS and pull-down carry the drive.
 # Y leaves pdiff on its channel side and ndiff on its top, so it can pass the rail straps.
-pdiff VDD A/0.30 ~net1 B/0.30 Y_in CLK/0.74 VDD_out
+pdiff VDD A/0.15 ~net1 B/0.15 Y_in CLK/0.74 VDD_out
 ndiff VSS_out A/0.74 Y B/0.74 VSS_out
 ```
 
@@ -83,17 +83,17 @@ Each gate in the strips, read with the nodes on either side of it, is one device
 
 | strip | items | device | drain, gate, source | width (um) | role |
 |---|---|---|---|---|---|
-| pdiff | `VDD A/0.30 ~net1` | MP0 | net1, A, VDD | 0.30 | pull-up, in series with MP1 |
-| pdiff | `~net1 B/0.30 Y_in` | MP1 | Y, B, net1 | 0.30 | pull-up, in series with MP0 |
+| pdiff | `VDD A/0.15 ~net1` | MP0 | net1, A, VDD | 0.15 | pull-up, in series with MP1 |
+| pdiff | `~net1 B/0.15 Y_in` | MP1 | Y, B, net1 | 0.15 | pull-up, in series with MP0 |
 | pdiff | `Y_in CLK/0.74 VDD_out` | MP2 | Y, CLK, VDD | 0.74 | pre-charge |
 | ndiff | `VSS_out A/0.74 Y` | MN0 | Y, A, VSS | 0.74 | pull-down |
 | ndiff | `Y B/0.74 VSS_out` | MN1 | Y, B, VSS | 0.74 | pull-down |
 
 MP0 and MP1 share the uncontacted node net1, which needs no contact because nothing else connects to it, and their widths are equal as an uncontacted node requires. MN0 and MN1 share the contacted Y node between them. A and B appear once in each strip and in the same order, and each gets one straight poly column. The CLK gate is in pdiff only, and its poly runs down to the contact row.
 
-The ndiff items are placed at the contacted pitch of 0.255 um. In pdiff the B gate is moved right to the column of the ndiff B gate, which stretches net1 to 0.51 um between gate centres. The pdiff Y node is 0.74 um tall and taller than B/0.30, which puts its centre 0.285 um from B. The diffusion spans 1.86 um, the margins bring this to 2.08 um, and the cell is rounded up to 5 sites (2.40 um). The poly contacts of A, B and CLK land on the tracks at x = 0.48, 0.96 and 1.44 um.
+The ndiff items are placed at the contacted pitch of 0.255 um. In pdiff the B gate is moved right to the column of the ndiff B gate, which stretches net1 to 0.51 um between gate centres. The pdiff Y node is 0.74 um tall and taller than B/0.15, which puts its centre 0.285 um from B, and the VDD node at the left end is 0.30 um tall and stands 0.285 um from A for the same reason. The diffusion spans 1.89 um, the margins bring this to 2.11 um, and the cell is rounded up to 5 sites (2.40 um). The poly contacts of B and CLK land on the tracks at x = 1.44 and 1.92 um. The contact of A cannot sit on the 0.96 um track and keep Gat_b from the B gate, so it stands at 0.835 um and the router joins it to the crossing at 0.96 um. This is a listed miss in signoff/pending.
 
-The Y wire has to join the Y node in the middle of ndiff to the Y node near the right end of pdiff. The router takes it from the top of the ndiff Y strap to the right, above the short VSS strap at the right end of ndiff, up the right side of the cell and in below the VDD strap at the right end of pdiff. `VSS_out` and `VDD_out` keep these rail straps to one contact each, next to their rails, and `Y_in` puts the pdiff Y contact at the lower edge of its node, where the wire arrives. If the right-hand VSS node is written as plain `VSS`, its strap closes the path and the run stops with `net Y cannot be routed on Metal1`. The VDD node at the left end is written plainly, because beside A/0.30 it is only 0.30 um tall and takes one contact anyway.
+The Y wire has to join the Y node in the middle of ndiff to the Y node near the right end of pdiff. The router takes it from the top of the ndiff Y strap to the left, above the short VSS strap at the left end of ndiff, up the left side of the cell past the poly contact row, and right along the lower edge of pdiff, where `Y_in` puts the pdiff Y contact. `VSS_out` and `VDD_out` keep the rail straps to one contact each, next to their rails. If the left-hand VSS node is written as plain `VSS`, its strap closes the path and the run stops with `net Y cannot be routed on Metal1`. The VDD node at the left end of pdiff is written plainly, because it is only 0.30 um tall and takes one contact anyway.
 
 ## Checks
 
