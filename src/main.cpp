@@ -139,12 +139,12 @@ int layoutCommand(const std::vector<std::string>& args) {
     std::filesystem::create_directories(outDir + "/lef");
     for (const auto& cell : cells) {
         avdyn::writeGds(cell, outDir + "/gds/" + cell.name + ".gds");
-        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true);
+        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true, rules);
         std::cout << "avdyn: " << cell.name << ": wrote " << outDir << "/gds/" << cell.name << ".gds and LEF" << std::endl;
     }
     // The library LEF also defines the double-height site, two kit rows high
     if (!libraryLef.empty())
-        avdyn::writeLef(cells, libraryLef, true, {{"AvdynDoubleSite", tmpl.siteWidth, 2 * tmpl.siteHeight}});
+        avdyn::writeLef(cells, libraryLef, true, rules, {{"AvdynDoubleSite", tmpl.siteWidth, 2 * tmpl.siteHeight}});
     return 0;
 }
 

@@ -9,9 +9,9 @@
 #include <map>
 #include <set>
 #include <sstream>
-#include <tuple>
 
 #include "geom/error.hpp"
+#include "lef/cover.hpp"
 
 namespace avdyn {
 
@@ -25,6 +25,7 @@ using Rectangle = gtl::rectangle_data<Coord>;
 using namespace gtl::operators;
 
 const Layer metalLayers[] = {Layer::Metal1, Layer::Metal2};
+const char* const minimumWidthRules[] = {"M1_a", "Mn_a"};
 
 const char* directionName(PinDirection direction) {
     switch (direction) {
@@ -44,33 +45,20 @@ const char* useName(PinUse use) {
     return "SIGNAL";
 }
 
-// Merge shapes and cut them into rectangles in a fixed order
-std::vector<Box> mergedRectangles(const std::vector<Box>& boxes) {
-    PolygonSet merged;
-    for (const Box& box : boxes) merged.insert(Rectangle(box.x0, box.y0, box.x1, box.y1));
-
-    std::vector<Rectangle> pieces;
-    merged.get_rectangles(pieces);
-
-    std::vector<Box> result;
-    for (const Rectangle& piece : pieces) result.push_back({gtl::xl(piece), gtl::yl(piece), gtl::xh(piece), gtl::yh(piece)});
-    std::sort(result.begin(), result.end(), [](const Box& a, const Box& b) {
-        return std::tie(a.x0, a.y0, a.x1, a.y1) < std::tie(b.x0, b.y0, b.x1, b.y1);
-    });
-    return result;
-}
-
 std::string rect(const Box& box) {
     return "RECT " + formatMicrons(box.x0) + " " + formatMicrons(box.y0) + " " + formatMicrons(box.x1) + " " +
            formatMicrons(box.y1) + " ;";
 }
 
 // Write one LAYER group per metal that has shapes
-void writeLayers(std::ostream& out, const std::vector<std::vector<Box>>& perLayer, const std::string& indent) {
+void writeLayers(std::ostream& out, const std::vector<std::vector<Box>>& perLayer, const RuleTable& rules,
+                 const std::string& owner, const std::string& indent) {
     for (std::size_t i = 0; i < perLayer.size(); ++i) {
         if (perLayer[i].empty()) continue;
-        out << indent << "LAYER " << layerName(metalLayers[i]) << " ;\n";
-        for (const Box& box : mergedRectangles(perLayer[i])) out << indent << "  " << rect(box) << "\n";
+        const std::string layer = layerName(metalLayers[i]);
+        out << indent << "LAYER " << layer << " ;\n";
+        for (const Box& box : coverRectangles(perLayer[i], rules.nm(minimumWidthRules[i]), owner + ": " + layer))
+            out << indent << "  " << rect(box) << "\n";
     }
 }
 
@@ -113,7 +101,7 @@ void writeAntenna(std::ostream& out, const CellLayout& cell, const Pin& pin, con
             << "      ANTENNAGATEAREA " << formatSquareMicrons(areas.gate) << " LAYER " << layer << " ;\n";
 }
 
-void writeMacro(std::ostream& out, const CellLayout& cell) {
+void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rules) {
     checkCell(cell);
     const std::map<std::string, AntennaAreas> antenna = antennaAreas(cell);
 
@@ -156,7 +144,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell) {
         if (pin.use != PinUse::Signal) out << "    SHAPE ABUTMENT ;\n";
         else writeAntenna(out, cell, pin, antenna.at(pin.name));
         out << "    PORT\n";
-        writeLayers(out, metal, "      ");
+        writeLayers(out, metal, rules, "cell " + cell.name + ": pin " + pin.name, "      ");
         out << "    END\n"
             << "  END " << pin.name << "\n";
     }
@@ -166,7 +154,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell) {
         std::any_of(obstruction.begin(), obstruction.end(), [](const std::vector<Box>& boxes) { return !boxes.empty(); });
     if (hasObstruction) {
         out << "  OBS\n";
-        writeLayers(out, obstruction, "    ");
+        writeLayers(out, obstruction, rules, "cell " + cell.name + ": OBS", "    ");
         out << "  END\n";
     }
 
@@ -233,7 +221,7 @@ std::map<std::string, AntennaAreas> antennaAreas(const CellLayout& cell) {
     return result;
 }
 
-void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
+void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader, const RuleTable& rules,
               const std::vector<SiteDefinition>& sites) {
     std::ostringstream out;
 
@@ -261,7 +249,7 @@ void writeLef(const std::vector<CellLayout>& cells, const std::string& path, boo
             if (cell.site == site.name && (cell.width % site.width != 0 || cell.height != site.height))
                 throw Error("cell " + cell.name + " does not fit its site " + site.name);
 
-    for (const CellLayout& cell : cells) writeMacro(out, cell);
+    for (const CellLayout& cell : cells) writeMacro(out, cell, rules);
 
     if (withHeader) out << "END LIBRARY\n";
 

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "geom/layout.hpp"
+#include "rules/rules.hpp"
 
 namespace avdyn {
 
@@ -27,7 +28,9 @@ std::map<std::string, AntennaAreas> antennaAreas(const CellLayout& cell);
 // Square micrometres with up to six decimals and no trailing zeros (241800 -> "0.2418")
 std::string formatSquareMicrons(Coord squareNanometres);
 
-void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader,
+// Each PIN port and the OBS take the fewest rectangles that cover their metal, none narrower than the
+// layer's minimum width in the rule table (M1_a, Mn_a)
+void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader, const RuleTable& rules,
               const std::vector<SiteDefinition>& sites = {});
 
 }  // namespace avdyn
