@@ -1,0 +1,342 @@
+// Pin rectangle tests
+#include <boost/polygon/polygon.hpp>
+
+#include <algorithm>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "kit.hpp"
+#include "pending.hpp"
+#include "scratch.hpp"
+#include "expand/expand.hpp"
+#include "geom/error.hpp"
+#include "lef/cover.hpp"
+#include "lef/lef.hpp"
+#include "route/route.hpp"
+#include "stick/stick.hpp"
+
+namespace gtl = boost::polygon;
+using namespace boost::polygon::operators;
+
+using avdyn::Box;
+using avdyn::CellLayout;
+using avdyn::Coord;
+using avdyn::Layer;
+using avdyn::formatMicrons;
+
+namespace {
+
+using Region = gtl::polygon_90_set_data<Coord>;
+using Rectangle = gtl::rectangle_data<Coord>;
+
+std::string scratchFile(const std::string& name) {
+    static const scratch::Folder folder("avdyn_test_pins_");
+    return scratch::file(folder, name);
+}
+
+Coord metal1Width() { return kit::rules().nm("M1_a"); }
+
+Region region(const std::vector<Box>& boxes) {
+    Region result;
+    for (const Box& box : boxes) result.insert(Rectangle(box.x0, box.y0, box.x1, box.y1));
+    return result;
+}
+
+bool sameRegion(const Region& a, const Region& b) {
+    Region missing = a - b, extra = b - a;
+    return gtl::area(missing) == 0 && gtl::area(extra) == 0;
+}
+
+bool overlap(const Box& a, const Box& b) { return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1; }
+
+std::string text(const Box& box) {
+    return formatMicrons(box.x0) + " " + formatMicrons(box.y0) + " " + formatMicrons(box.x1) + " " + formatMicrons(box.y1);
+}
+
+std::string text(const std::vector<Box>& boxes) {
+    std::string result;
+    for (const Box& box : boxes) result += (result.empty() ? "" : ", ") + text(box);
+    return result;
+}
+
+bool same(const std::vector<Box>& a, const std::vector<Box>& b) {
+    return text(a) == text(b);
+}
+
+// Fail unless the rectangles cover exactly the metal and none is narrower than the minimum
+void checkCover(const std::vector<Box>& metal, const std::vector<Box>& rectangles, Coord minimum, const std::string& what) {
+    if (!sameRegion(region(metal), region(rectangles))) check::fail(what + ": rectangles " + text(rectangles) + " differ from the metal");
+    for (const Box& box : rectangles)
+        if (box.width() < minimum || box.height() < minimum)
+            check::fail(what + ": rectangle " + text(box) + " is narrower than " + formatMicrons(minimum) + " um");
+}
+
+// Rectangles of one LEF file, by cell, section (pin name or OBS) and layer
+using Sections = std::map<std::string, std::map<std::string, std::map<std::string, std::vector<Box>>>>;
+
+Sections readRectangles(const std::string& lef) {
+    Sections sections;
+    std::istringstream lines(lef);
+    std::string line, macro, section, layer;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string word, name;
+        words >> word >> name;
+        if (word == "MACRO") macro = name;
+        else if (word == "PIN") section = name;
+        else if (word == "OBS") section = "OBS";
+        else if (word == "LAYER") layer = name;
+        else if (word == "END" && (name == section || (name.empty() && section == "OBS"))) section.clear();
+        else if (word == "RECT") {
+            if (macro.empty() || section.empty() || layer.empty()) check::fail("RECT outside a PIN or OBS: " + line);
+            std::istringstream values(line);
+            std::string keyword, end;
+            double x0, y0, x1, y1;
+            if (!(values >> keyword >> x0 >> y0 >> x1 >> y1 >> end) || end != ";") check::fail("unparsed RECT line: " + line);
+            sections[macro][section][layer].push_back({avdyn::nm(x0), avdyn::nm(y0), avdyn::nm(x1), avdyn::nm(y1)});
+        }
+    }
+    return sections;
+}
+
+// A cell whose input A drives one gate and whose metal is the boxes given
+CellLayout singlePin(const std::vector<Box>& metal) {
+    CellLayout cell;
+    cell.name = "avd_pins_case";
+    cell.site = "CoreSite";
+    cell.width = 1920;
+    cell.height = 3780;
+    cell.shapes = {{Layer::Activ, {200, 400, 1200, 1140}, ""}, {Layer::GatPoly, {515, 300, 645, 1240}, "A"}};
+    for (const Box& box : metal) cell.shapes.push_back({Layer::Metal1, box, "A"});
+    avdyn::Pin pin;
+    pin.name = "A";
+    cell.pins = {pin};
+    return cell;
+}
+
+std::vector<Box> writtenPin(const CellLayout& cell, const std::string& file) {
+    std::string path = scratchFile(file);
+    avdyn::writeLef({cell}, path, true, kit::rules());
+    return readRectangles(scratch::read(path))[cell.name]["A"]["Metal1"];
+}
+
+// One committed cell, expanded and routed as the layout command does, with its labels
+struct Built {
+    CellLayout layout;
+    std::map<std::string, std::pair<Coord, Coord>> labels;
+};
+
+Built build(const std::string& path) {
+    avdyn::Expansion expansion = avdyn::expand(avdyn::parseStick(path), kit::rules(), kit::tmpl(), kit::tracks());
+    avdyn::RouteResult routed = avdyn::route(expansion, kit::rules(), kit::tracks());
+
+    // Label each signal pin at the centre of its crossing, the last one found as the layout command does
+    Built built{expansion.layout, {}};
+    for (const auto& [net, box] : routed.access) built.labels[net] = {(box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2};
+    return built;
+}
+
+std::vector<std::string> stickSources() {
+    std::vector<std::string> sources;
+    for (const auto& entry : std::filesystem::directory_iterator("cells"))
+        if (entry.path().extension() == ".stick") sources.push_back(entry.path().string());
+    std::sort(sources.begin(), sources.end());
+    if (sources.empty()) check::fail("no stick sources in cells/");
+    return sources;
+}
+
+// Metal of each section of the cell as the writer assigns it
+std::map<std::string, std::map<std::string, std::vector<Box>>> metalBySection(const CellLayout& cell) {
+    std::set<std::string> pins;
+    for (const avdyn::Pin& pin : cell.pins) pins.insert(pin.name);
+    std::map<std::string, std::map<std::string, std::vector<Box>>> result;
+    for (const avdyn::Shape& shape : cell.shapes) {
+        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Metal2) continue;
+        result[pins.count(shape.net) ? shape.net : "OBS"][avdyn::layerName(shape.layer)].push_back(shape.box);
+    }
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("an L-shaped pin takes two overlapping rectangles") {
+    const std::vector<Box> metal{{300, 1500, 1000, 1660}, {300, 1500, 460, 2400}};
+    const std::vector<Box> written = writtenPin(singlePin(metal), "l_shape.lef");
+    std::cout << "pins: L shape gives " << text(written) << std::endl;
+    EXPECT(written.size() == 2);
+    checkCover(metal, written, metal1Width(), "L shape");
+    EXPECT(overlap(written[0], written[1]));
+}
+
+TEST_CASE("a T shape takes two rectangles and a U shape three") {
+    const std::vector<Box> tee{{0, 440, 900, 600}, {370, 0, 530, 600}};
+    const std::vector<Box> teeCover = avdyn::coverRectangles(tee, metal1Width(), "T");
+    std::cout << "pins: T shape gives " << text(teeCover) << std::endl;
+    EXPECT(same(teeCover, {{0, 440, 900, 600}, {370, 0, 530, 600}}));
+    checkCover(tee, teeCover, metal1Width(), "T shape");
+
+    // Draw the U from pieces that cut it in other places than the cover will
+    const std::vector<Box> cup{{0, 0, 300, 160}, {0, 100, 160, 700}, {250, 0, 700, 160}, {540, 120, 700, 700}};
+    const std::vector<Box> cupCover = avdyn::coverRectangles(cup, metal1Width(), "U");
+    std::cout << "pins: U shape gives " << text(cupCover) << std::endl;
+    EXPECT(same(cupCover, {{0, 0, 160, 700}, {0, 0, 700, 160}, {540, 0, 700, 700}}));
+    checkCover(cup, cupCover, metal1Width(), "U shape");
+}
+
+TEST_CASE("a step of two minimum wires overlaps instead of leaving a sliver") {
+    // Boost.Polygon cuts this into a 0.16 x 0.1 piece between the wires
+    const std::vector<Box> step{{0, 0, 160, 600}, {100, 500, 260, 1100}};
+    const std::vector<Box> cover = avdyn::coverRectangles(step, metal1Width(), "step");
+    std::cout << "pins: step gives " << text(cover) << std::endl;
+    EXPECT(cover.size() == 2);
+    checkCover(step, cover, metal1Width(), "step");
+}
+
+TEST_CASE("unequal drawings of one metal give one output in either order") {
+    std::vector<Box> twoBoxes{{0, 0, 600, 160}, {0, 0, 160, 600}};
+    std::vector<Box> fourBoxes{{0, 0, 160, 300}, {0, 300, 160, 600}, {100, 0, 600, 160}, {0, 0, 300, 160}};
+    const std::vector<Box> reference = avdyn::coverRectangles(twoBoxes, metal1Width(), "L");
+    for (std::vector<Box>* drawing : {&twoBoxes, &fourBoxes})
+        for (int pass = 0; pass < 2; ++pass) {
+            const std::vector<Box> cover = avdyn::coverRectangles(*drawing, metal1Width(), "L");
+            std::cout << "pins: " << drawing->size() << " boxes, " << (pass ? "reversed" : "drawn order") << ": "
+                      << text(cover) << std::endl;
+            EXPECT(same(cover, reference));
+            std::reverse(drawing->begin(), drawing->end());
+        }
+
+    CellLayout forward = singlePin(fourBoxes), backward = singlePin(twoBoxes);
+    std::reverse(backward.shapes.begin(), backward.shapes.end());
+    avdyn::writeLef({forward}, scratchFile("forward.lef"), true, kit::rules());
+    avdyn::writeLef({backward}, scratchFile("backward.lef"), true, kit::rules());
+    EXPECT(scratch::read(scratchFile("forward.lef")) == scratch::read(scratchFile("backward.lef")));
+}
+
+TEST_CASE("metal narrower than the minimum fails naming the cell, pin and place") {
+    // A 0.3 um pad with a 0.1 um tab
+    const std::vector<Box> tab{{300, 1500, 600, 1800}, {600, 1600, 900, 1700}};
+    EXPECT_ERROR(avdyn::coverRectangles(tab, metal1Width(), "tab"),
+                 "tab is narrower than the 0.16 um minimum width within 0.6 1.6 0.9 1.7");
+    EXPECT_ERROR(avdyn::writeLef({singlePin(tab)}, scratchFile("tab.lef"), true, kit::rules()),
+                 "cell avd_pins_case: pin A: Metal1 is narrower than the 0.16 um minimum width within 0.6 1.6 0.9 1.7");
+
+    // A wire of 0.15 um throughout
+    const std::vector<Box> thin{{300, 1500, 450, 2400}};
+    EXPECT_ERROR(avdyn::writeLef({singlePin(thin)}, scratchFile("thin.lef"), true, kit::rules()),
+                 "pin A: Metal1 is narrower than the 0.16 um minimum width within 0.3 1.5 0.45 2.4");
+
+    // Obstruction metal is held to the same width
+    CellLayout obstruction = singlePin({{300, 1500, 600, 1800}});
+    obstruction.shapes.push_back({Layer::Metal1, {1400, 2000, 1500, 2600}, "n1"});
+    EXPECT_ERROR(avdyn::writeLef({obstruction}, scratchFile("obs.lef"), true, kit::rules()),
+                 "cell avd_pins_case: OBS: Metal1 is narrower than the 0.16 um minimum width within 1.4 2 1.5 2.6");
+}
+
+// Every section of every committed cell must cover its metal exactly with wide enough rectangles. A Via1_XX
+// pad at each signal pin's label must lie in the pin's metal and keep M1_b from all other Metal1.
+TEST_CASE("every committed cell: exact covers and a Via1 pad at each pin label") {
+    const avdyn::RuleTable& rules = kit::rules();
+    const std::map<std::string, Coord> minimum{{"Metal1", rules.nm("M1_a")}, {"Metal2", rules.nm("Mn_a")}};
+    const Coord padWidth = rules.nm("V1_a") + 2 * rules.nm("V1_c1"), padHeight = rules.nm("V1_a") + 2 * rules.nm("V1_c");
+    const Coord spacing = rules.nm("M1_b");
+    std::cout << "pins: Via1 pad " << formatMicrons(padWidth) << " x " << formatMicrons(padHeight) << " um, spacing "
+              << formatMicrons(spacing) << " um" << std::endl;
+
+    const std::set<std::string> listed = pending::keys("plan:pins:");
+    for (const std::string& key : listed)
+        if (std::count(key.begin(), key.end(), ':') != 1) check::fail("garbled pins row in signoff/pending: plan:pins:" + key);
+    std::set<std::string> tried;
+    std::vector<std::string> failures;
+    int misses = 0;
+    for (const std::string& source : stickSources()) {
+        const Built built = build(source);
+        const CellLayout& cell = built.layout;
+        const std::string path = scratchFile(cell.name + ".lef");
+        avdyn::writeLef({cell}, path, true, rules);
+        Sections sections = readRectangles(scratch::read(path));
+
+        // Compare each section with the metal it owns
+        const auto owned = metalBySection(cell);
+        for (const auto& [section, layers] : owned)
+            for (const auto& [layer, metal] : layers) {
+                const std::vector<Box>& written = sections[cell.name][section][layer];
+                std::cout << "pins: " << cell.name << " " << section << " " << layer << ": " << metal.size()
+                          << " drawn boxes, " << written.size() << " rectangles" << std::endl;
+                try {
+                    checkCover(metal, written, minimum.at(layer), cell.name + " " + section + " " + layer);
+                } catch (const check::Failure& failure) {
+                    failures.push_back(failure.message);
+                }
+            }
+        for (const auto& [section, layers] : sections[cell.name])
+            for (const auto& [layer, written] : layers)
+                if (!owned.count(section) || !owned.at(section).count(layer))
+                    failures.push_back(cell.name + " " + section + " " + layer + ": rectangles without drawn metal");
+
+        // Place a pad at each signal pin's label
+        for (const avdyn::Pin& pin : cell.pins) {
+            if (pin.use != avdyn::PinUse::Signal) continue;
+            const std::string key = cell.name + ":" + pin.name;
+            tried.insert(key);
+            auto label = built.labels.find(pin.name);
+            if (label == built.labels.end()) {
+                failures.push_back(key + ": no labelled crossing");
+                continue;
+            }
+            const auto [x, y] = label->second;
+            const Box pad{x - padWidth / 2, y - padHeight / 2, x + padWidth / 2, y + padHeight / 2};
+
+            std::vector<Box> own;
+            double nearest = 1e12;
+            std::string nearestNet;
+            for (const avdyn::Shape& shape : cell.shapes) {
+                if (shape.layer != Layer::Metal1) continue;
+                if (shape.net == pin.name) {
+                    own.push_back(shape.box);
+                    continue;
+                }
+                double gap = avdyn::boxDistance(pad, shape.box);
+                if (gap < nearest) {
+                    nearest = gap;
+                    nearestNet = shape.net.empty() ? "unnamed metal" : shape.net;
+                }
+            }
+            Region outside = region({pad}) - region(own);
+            const Coord uncovered = static_cast<Coord>(gtl::area(outside));
+            const bool covered = uncovered == 0;
+            const bool spaced = nearest >= static_cast<double>(spacing);
+
+            std::ostringstream line;
+            line << key << ": pad " << text(pad) << " at label " << formatMicrons(x) << " " << formatMicrons(y) << ", ";
+            if (covered) line << "inside " << pin.name;
+            else line << avdyn::formatSquareMicrons(uncovered) << " um2 of it outside " << pin.name;
+            line << ", " << formatMicrons(static_cast<Coord>(nearest + 0.5)) << " um from " << nearestNet;
+            const std::string result = line.str();
+            const bool passed = covered && spaced;
+            if (passed && listed.count(key))
+                failures.push_back(result + ", which passes now; remove its row from signoff/pending");
+            else if (passed)
+                std::cout << "pins: " << result << std::endl;
+            else if (listed.count(key)) {
+                std::cout << "pins: listed miss " << result << std::endl;
+                ++misses;
+            } else
+                failures.push_back(result + (spaced ? "" : ", short of M1_b " + formatMicrons(spacing) + " um"));
+        }
+    }
+    for (const std::string& key : listed)
+        if (!tried.count(key)) failures.push_back("signoff/pending lists plan:pins:" + key + ", which no cell has");
+
+    std::cout << "pins: " << tried.size() << " pads placed, " << misses << " listed misses, " << failures.size() << " failures"
+              << std::endl;
+    for (const std::string& failure : failures) std::cout << "pins: FAILED " << failure << std::endl;
+    EXPECT(failures.empty());
+}
+
+TEST_MAIN("pins")
