@@ -198,6 +198,15 @@ TEST_CASE("a step of two minimum wires overlaps instead of leaving a sliver") {
     checkCover(step, cover, metal1Width(), "step");
 }
 
+TEST_CASE("a comb of twelve teeth takes thirteen rectangles") {
+    std::vector<Box> comb{{0, 0, 12 * 400, 160}};
+    for (Coord tooth = 0; tooth < 12; ++tooth) comb.push_back({tooth * 400, 0, tooth * 400 + 200, 900 + 50 * tooth});
+    const std::vector<Box> cover = avdyn::coverRectangles(comb, metal1Width(), "comb");
+    std::cout << "pins: comb gives " << cover.size() << " rectangles" << std::endl;
+    EXPECT(cover.size() == 13);
+    checkCover(comb, cover, metal1Width(), "comb");
+}
+
 TEST_CASE("unequal drawings of one metal give one output in either order") {
     std::vector<Box> twoBoxes{{0, 0, 600, 160}, {0, 0, 160, 600}};
     std::vector<Box> fourBoxes{{0, 0, 160, 300}, {0, 300, 160, 600}, {100, 0, 600, 160}, {0, 0, 300, 160}};
