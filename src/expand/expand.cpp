@@ -8,6 +8,7 @@
 #include <map>
 
 #include "geom/error.hpp"
+#include "route/route.hpp"
 
 namespace avdyn {
 
@@ -97,6 +98,31 @@ std::vector<Coord> contactRows(Coord low, Coord high, StickItem::Contacts which,
     return rows;
 }
 
+// Gate column of one arrangement. A jogged pair gives one column in each strip, both with the pair's index.
+struct Column {
+    std::string net;
+    Coord x;
+    bool inP, inN;
+    int line;
+    int pair;
+};
+
+// Columns of one net side by side, which share a bar and a pad in the pad row
+struct Run {
+    std::size_t first, last;
+};
+
+// One placement of both strips with its gate columns and pad row
+struct Arrangement {
+    std::vector<Coord> pX, nX;
+    Coord spanLeft = 0, span = 0, sites = 0, width = 0;
+    std::vector<Column> columns;
+    std::vector<Run> runs;
+    std::vector<Coord> pads;
+    Coord offset = 0, cost = 0, jogLength = 0;
+    std::string problem;
+};
+
 Box box(Coord x0, Coord y0, Coord x1, Coord y1) { return Box{std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)}; }
 
 }  // namespace
@@ -145,59 +171,34 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         }
     }
 
-    // Relax the difference constraints until every column is as far left as the rules allow
-    bool changed = true;
-    int rounds = 0;
-    while (changed) {
-        changed = false;
-        if (++rounds > 1000) throw Error(file + ": the gate order of pdiff and ndiff cannot be aligned");
-        for (auto* row : {&pRow, &nRow}) {
-            const auto& strip = row == &pRow ? cell.pdiff : cell.ndiff;
-            for (std::size_t i = 0; i + 1 < row->size(); ++i) {
-                Coord want = (*row)[i].x + pitch(strip, i, r, file);
-                if ((*row)[i + 1].x < want) { (*row)[i + 1].x = want; changed = true; }
+    // Push items right until every pitch holds and, if asked, until the gates of each pair share a column
+    auto settle = [&](bool align, std::vector<Coord>& pX, std::vector<Coord>& nX) {
+        pX.assign(pRow.size(), 0);
+        nX.assign(nRow.size(), 0);
+        bool changed = true;
+        int rounds = 0;
+        while (changed) {
+            changed = false;
+            if (++rounds > 1000) throw Error(file + ": the gate order of pdiff and ndiff cannot be aligned");
+            for (auto* row : {&pX, &nX}) {
+                const auto& strip = row == &pX ? cell.pdiff : cell.ndiff;
+                for (std::size_t i = 0; i + 1 < row->size(); ++i) {
+                    Coord want = (*row)[i] + pitch(strip, i, r, file);
+                    if ((*row)[i + 1] < want) { (*row)[i + 1] = want; changed = true; }
+                }
+            }
+            if (!align) continue;
+            for (auto [p, n] : matched) {
+                Coord x = std::max(pX[p], nX[n]);
+                if (pX[p] != x || nX[n] != x) { pX[p] = nX[n] = x; changed = true; }
             }
         }
-        for (auto [p, n] : matched) {
-            Coord x = std::max(pRow[p].x, nRow[n].x);
-            if (pRow[p].x != x || nRow[n].x != x) { pRow[p].x = nRow[n].x = x; changed = true; }
-        }
-    }
+    };
 
-    // Find the diffusion span
-    const Coord endExtension = half(r.Cnt_a) + r.Cnt_c;
-    Coord spanLeft = std::min(pRow.front().x, nRow.front().x) - endExtension;
-    Coord spanRight = std::max(pRow.back().x, nRow.back().x) + endExtension;
-    Coord span = spanRight - spanLeft;
     // Keep diffusion far enough from the sides for Act.b between neighbours and pSD.c within the cell
-    Coord pImplantOverhang = tmpl.overhang.count("pSD") ? tmpl.overhang.at("pSD") : 0;
-    Coord margin = snapUp(std::max(half(r.Act_b + 1), r.pSD_c - pImplantOverhang));
-    // Round the width up to whole sites, unless the source fixes it
-    const Coord needed = (span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth;
-    if (cell.sites > 0 && needed > cell.sites)
-        throw Error(at(cell.sitesLine) + "the devices need " + std::to_string(needed) + " sites, the source allows " +
-                    std::to_string(cell.sites));
-    layout.width = (cell.sites > 0 ? cell.sites : needed) * tmpl.siteWidth;
-
-    // Collect gate columns
-    struct Column { std::string net; Coord x; bool inP, inN; int line; };
-    std::vector<Column> columns;
-    std::vector<bool> pDone(pRow.size(), false), nDone(nRow.size(), false);
-    for (auto [p, n] : matched) {
-        columns.push_back({pRow[p].item->net, pRow[p].x, true, true, pRow[p].item->line});
-        pDone[p] = nDone[n] = true;
-    }
-    for (std::size_t i = 0; i < pRow.size(); ++i)
-        if (pRow[i].item->kind == StickItem::Kind::Gate && !pDone[i])
-            columns.push_back({pRow[i].item->net, pRow[i].x, true, false, pRow[i].item->line});
-    for (std::size_t i = 0; i < nRow.size(); ++i)
-        if (nRow[i].item->kind == StickItem::Kind::Gate && !nDone[i])
-            columns.push_back({nRow[i].item->net, nRow[i].x, false, true, nRow[i].item->line});
-    std::sort(columns.begin(), columns.end(), [](const Column& a, const Column& b) { return a.x < b.x; });
-    for (std::size_t i = 1; i < columns.size(); ++i)
-        if (columns[i].x - columns[i - 1].x < r.Gat_a + r.Gat_b)
-            throw Error(at(columns[i].line) + "gates " + columns[i - 1].net + " and " + columns[i].net +
-                        " fall closer than the poly spacing; put a contacted node between them");
+    const Coord endExtension = half(r.Cnt_a) + r.Cnt_c;
+    const Coord pImplantOverhang = tmpl.overhang.count("pSD") ? tmpl.overhang.at("pSD") : 0;
+    const Coord margin = snapUp(std::max(half(r.Act_b + 1), r.pSD_c - pImplantOverhang));
 
     // Size the pads
     const Coord polyPadHalf = half(r.Cnt_a) + r.Cnt_d;
@@ -205,77 +206,212 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     metalPad = snapUp(metalPad);
     if (metalPad % 10 != 0) metalPad += kGrid;
     const Coord metalPadHalf = half(metalPad);
-
-    // Give side-by-side gates of one net a shared poly bar and one pad, so that Metal1 can cross the pad row
-    struct Run { std::size_t first, last; };
-    std::vector<Run> runs;
-    for (std::size_t i = 0; i < columns.size(); ++i) {
-        if (!runs.empty() && columns[runs.back().last].net == columns[i].net) runs.back().last = i;
-        else runs.push_back({i, i});
-    }
     const Coord reach = polyPadHalf + half(r.Gat_a);
     const Coord padPitch = 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b);
     const Coord keepOff = polyPadHalf + r.Gat_b + half(r.Gat_a);
+    const Coord edgeKeepOut = (r.M1_b + 1) / 2;
     constexpr Coord kOffTrack = 1000000, kCollision = 100000000;
+    const std::string gatB = "Gat_b (" + formatMicrons(r.Gat_b) + " um)";
 
-    // Place every run's pad for one offset of the devices, on a vertical track where it can be
-    std::size_t collided = 0;
-    auto placePads = [&](Coord offset, std::vector<Coord>& pads) -> Coord {
-        pads.clear();
-        Coord cost = 0;
-        collided = runs.size();
-        for (std::size_t k = 0; k < runs.size(); ++k) {
-            const Run& run = runs[k];
-            Coord low = columns[run.first].x - spanLeft + offset, high = columns[run.last].x - spanLeft + offset;
-            Coord centre = snapDown((low + high) / 2);
-            auto usable = [&](Coord x) {
-                if (x < low - reach || x > high + reach) return false;
-                if (x - metalPadHalf < margin || x + metalPadHalf > layout.width - margin) return false;
-                if (!pads.empty() && x - pads.back() < padPitch) return false;
-                std::size_t from = run.first >= 3 ? run.first - 3 : 0, to = std::min(columns.size(), run.last + 4);
-                for (std::size_t j = from; j < to; ++j)
-                    if ((j < run.first || j > run.last) && std::llabs(columns[j].x - spanLeft + offset - x) < keepOff) return false;
-                return true;
-            };
-            Coord best = centre, bestCost = std::numeric_limits<Coord>::max();
-            auto consider = [&](Coord x, Coord extra) {
-                if (!usable(x)) return;
-                Coord c = extra + std::llabs(x - centre);
-                if (c < bestCost) { best = x; bestCost = c; }
-            };
-            Coord firstTrack = (low - reach + tracks.pitchX - 1) / tracks.pitchX * tracks.pitchX;
-            for (Coord track = firstTrack; track <= high + reach; track += tracks.pitchX) consider(track, 0);
-            if (bestCost == std::numeric_limits<Coord>::max()) {
-                std::vector<Coord> offTrack{centre, snapUp(low - reach), snapDown(high + reach)};
-                for (std::size_t j = run.first; j <= run.last; ++j) offTrack.push_back(columns[j].x - spanLeft + offset);
-                if (!pads.empty()) offTrack.push_back(pads.back() + padPitch);
-                for (Coord x : offTrack) consider(x, kOffTrack);
-            }
-            if (bestCost == std::numeric_limits<Coord>::max()) {
-                cost += kCollision;
-                if (collided == runs.size()) collided = k;
-            } else {
-                cost += bestCost;
-            }
-            pads.push_back(best);
+    // Lay out the columns and the pad row of one arrangement, or say why it cannot be drawn
+    auto arrange = [&](Arrangement& a) {
+        a.spanLeft = std::min(a.pX.front(), a.nX.front()) - endExtension;
+        a.span = std::max(a.pX.back(), a.nX.back()) + endExtension - a.spanLeft;
+        a.sites = (a.span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth;
+        if (cell.sites > 0 && a.sites > cell.sites) {
+            a.problem = at(cell.sitesLine) + "the devices need " + std::to_string(a.sites) + " sites, the source allows " +
+                        std::to_string(cell.sites);
+            return;
         }
-        return cost;
+        a.width = (cell.sites > 0 ? cell.sites : a.sites) * tmpl.siteWidth;
+
+        // Collect gate columns, one in each strip where a pair jogs
+        std::vector<bool> pDone(pRow.size(), false), nDone(nRow.size(), false);
+        int pair = 0;
+        for (auto [p, n] : matched) {
+            const std::string& net = pRow[p].item->net;
+            if (a.pX[p] == a.nX[n]) {
+                a.columns.push_back({net, a.pX[p], true, true, pRow[p].item->line, -1});
+            } else {
+                a.columns.push_back({net, a.pX[p], true, false, pRow[p].item->line, pair});
+                a.columns.push_back({net, a.nX[n], false, true, pRow[p].item->line, pair});
+                a.jogLength += std::llabs(a.pX[p] - a.nX[n]);
+            }
+            pDone[p] = nDone[n] = true;
+            ++pair;
+        }
+        for (std::size_t i = 0; i < pRow.size(); ++i)
+            if (pRow[i].item->kind == StickItem::Kind::Gate && !pDone[i])
+                a.columns.push_back({pRow[i].item->net, a.pX[i], true, false, pRow[i].item->line, -1});
+        for (std::size_t i = 0; i < nRow.size(); ++i)
+            if (nRow[i].item->kind == StickItem::Kind::Gate && !nDone[i])
+                a.columns.push_back({nRow[i].item->net, a.nX[i], false, true, nRow[i].item->line, -1});
+        std::stable_sort(a.columns.begin(), a.columns.end(), [](const Column& x, const Column& y) { return x.x < y.x; });
+        auto& columns = a.columns;
+
+        // Refuse a jog that would cross the poly of another gate
+        for (std::size_t i = 0; i < columns.size(); ++i) {
+            if (columns[i].pair < 0 || !columns[i].inP) continue;
+            std::size_t j = 0;
+            while (columns[j].pair != columns[i].pair || columns[j].inP) ++j;
+            for (std::size_t k = std::min(i, j) + 1; k < std::max(i, j); ++k)
+                if (columns[k].net != columns[i].net) {
+                    a.problem = at(columns[i].line) + "the jog of gate " + columns[i].net + " would cross the poly of gate " +
+                                columns[k].net;
+                    return;
+                }
+        }
+
+        // Keep Gat_b between columns that face each other outside the pad row
+        for (std::size_t i = 1; i < columns.size(); ++i) {
+            const Column& left = columns[i - 1];
+            const Column& right = columns[i];
+            bool facing = (left.inP && right.inP) || (left.inN && right.inN) || left.net != right.net;
+            if (!facing || right.x - left.x >= r.Gat_a + r.Gat_b) continue;
+            a.problem = a.jogLength == 0
+                ? at(right.line) + "gates " + left.net + " and " + right.net +
+                      " fall closer than the poly spacing; put a contacted node between them"
+                : at(right.line) + "gates " + left.net + " and " + right.net + " fall closer than " + gatB + " after a jog";
+            return;
+        }
+
+        // Give side-by-side gates of one net a shared poly bar and one pad, so that Metal1 can cross the pad row.
+        // The bar also carries the jog of a gate whose columns differ between the strips.
+        for (std::size_t i = 0; i < columns.size(); ++i) {
+            if (!a.runs.empty() && columns[a.runs.back().last].net == columns[i].net) a.runs.back().last = i;
+            else a.runs.push_back({i, i});
+        }
+
+        // Place every run's pad for one offset of the devices, on a vertical track where it can be
+        std::size_t collided = 0;
+        auto placePads = [&](Coord offset, std::vector<Coord>& pads) -> Coord {
+            pads.clear();
+            Coord cost = 0;
+            collided = a.runs.size();
+            for (std::size_t k = 0; k < a.runs.size(); ++k) {
+                const Run& run = a.runs[k];
+                Coord low = columns[run.first].x - a.spanLeft + offset, high = columns[run.last].x - a.spanLeft + offset;
+                Coord centre = snapDown((low + high) / 2);
+                auto usable = [&](Coord x) {
+                    if (x < low - reach || x > high + reach) return false;
+                    if (x - metalPadHalf < margin || x + metalPadHalf > a.width - margin) return false;
+                    if (!pads.empty() && x - pads.back() < padPitch) return false;
+                    std::size_t from = run.first >= 3 ? run.first - 3 : 0, to = std::min(columns.size(), run.last + 4);
+                    for (std::size_t j = from; j < to; ++j)
+                        if ((j < run.first || j > run.last) && std::llabs(columns[j].x - a.spanLeft + offset - x) < keepOff)
+                            return false;
+                    return true;
+                };
+                Coord best = centre, bestCost = std::numeric_limits<Coord>::max();
+                auto consider = [&](Coord x, Coord extra) {
+                    if (!usable(x)) return;
+                    Coord c = extra + std::llabs(x - centre);
+                    if (c < bestCost) { best = x; bestCost = c; }
+                };
+                Coord firstTrack = (low - reach + tracks.pitchX - 1) / tracks.pitchX * tracks.pitchX;
+                for (Coord track = firstTrack; track <= high + reach; track += tracks.pitchX) consider(track, 0);
+                if (bestCost == std::numeric_limits<Coord>::max()) {
+                    std::vector<Coord> offTrack{centre, snapUp(low - reach), snapDown(high + reach)};
+                    for (std::size_t j = run.first; j <= run.last; ++j) offTrack.push_back(columns[j].x - a.spanLeft + offset);
+                    if (!pads.empty()) offTrack.push_back(pads.back() + padPitch);
+                    // Also try the pad just clear of the neighbouring columns, which a jog can leave close by
+                    if (run.first > 0) offTrack.push_back(snapUp(columns[run.first - 1].x - a.spanLeft + offset + keepOff));
+                    if (run.last + 1 < columns.size())
+                        offTrack.push_back(snapDown(columns[run.last + 1].x - a.spanLeft + offset - keepOff));
+                    for (Coord x : offTrack) consider(x, kOffTrack);
+                }
+                if (bestCost == std::numeric_limits<Coord>::max()) {
+                    cost += kCollision;
+                    if (collided == a.runs.size()) collided = k;
+                } else {
+                    cost += bestCost;
+                }
+                pads.push_back(best);
+            }
+            return cost;
+        };
+        // Leave Metal1 a way across the pad row wherever a jog has moved the pads
+        auto window = [&](const std::vector<Coord>& pads) {
+            Coord from = edgeKeepOut;
+            for (Coord x : pads) {
+                if (x - metalPadHalf - r.M1_b - from >= r.M1_a) return true;
+                from = x + metalPadHalf + r.M1_b;
+            }
+            return a.width - edgeKeepOut - from >= r.M1_a;
+        };
+        a.cost = std::numeric_limits<Coord>::max();
+        bool crossable = false;
+        for (Coord offset = margin; offset + a.span + margin <= a.width; offset += kGrid) {
+            Coord cost = placePads(offset, a.pads);
+            if (a.jogLength > 0 && cost < kCollision && !window(a.pads)) continue;
+            crossable = true;
+            if (cost < a.cost) { a.cost = cost; a.offset = offset; }
+        }
+        if (!crossable) {
+            a.problem = at(columns.front().line) + "the pads leave Metal1 no way across the pad row, which needs a gap of M1_a and twice M1_b (" +
+                        formatMicrons(r.M1_a + 2 * r.M1_b) + " um) between pads";
+            return;
+        }
+        placePads(a.offset, a.pads);
+        if (a.cost < kCollision) return;
+        const Run& run = a.runs[collided];
+        const Column& column = columns[run.first];
+        bool jogs = false;
+        for (std::size_t j = run.first; j <= run.last; ++j) jogs |= columns[j].pair >= 0;
+        std::string before = run.first > 0 ? " and the gate before it, " + columns[run.first - 1].net : "";
+        a.problem = jogs ? at(column.line) + "gate " + column.net + " cannot jog in the pad row and keep " + gatB +
+                               " from the poly of the gates beside it"
+                         : at(column.line) + "no room for the poly contact of gate " + column.net + before +
+                               ", in the pad row: put a contacted node between them";
     };
-    Coord bestOffset = margin;
-    Coord bestCost = std::numeric_limits<Coord>::max();
-    std::vector<Coord> pads;
-    for (Coord offset = margin; offset + span + margin <= layout.width; offset += kGrid) {
-        Coord cost = placePads(offset, pads);
-        if (cost < bestCost) { bestCost = cost; bestOffset = offset; }
+
+    // Line up the gates of every pair on straight poly columns
+    Arrangement straight;
+    try {
+        settle(true, straight.pX, straight.nX);
+        arrange(straight);
+    } catch (const Error& e) {
+        straight.problem = e.what();
     }
-    placePads(bestOffset, pads);
-    if (bestCost >= kCollision) {
-        const Column& column = columns[runs[collided].first];
-        std::string before = runs[collided].first > 0 ? " and the gate before it, " + columns[runs[collided].first - 1].net : "";
-        throw Error(at(column.line) + "no room for the poly contact of gate " + column.net + before +
-                    ", in the pad row: put a contacted node between them");
+
+    // Try jogs where they save a site: each strip packed on its own and slid against the other.
+    // A fixed width that straight columns fill leaves nothing to save.
+    Arrangement chosen = straight;
+    std::string jogProblem;
+    if (!matched.empty() && !(straight.problem.empty() && cell.sites > 0)) {
+        std::vector<Coord> pPacked, nPacked;
+        settle(false, pPacked, nPacked);
+        const Coord pEnd = pPacked.back(), nEnd = nPacked.back();
+        Coord fewest = straight.problem.empty() ? straight.sites - 1 : (cell.sites > 0 ? cell.sites : std::numeric_limits<Coord>::max());
+        Coord bestJog = std::numeric_limits<Coord>::max();
+        for (Coord slide = -nEnd; slide <= pEnd; slide += kGrid) {
+            Arrangement jogged;
+            jogged.pX = pPacked;
+            jogged.nX = nPacked;
+            for (Coord& x : jogged.nX) x += slide;
+            Coord span = std::max(pEnd, nEnd + slide) - std::min<Coord>(0, slide) + 2 * endExtension;
+            if ((span + 2 * margin + tmpl.siteWidth - 1) / tmpl.siteWidth > fewest) continue;
+            arrange(jogged);
+            if (!jogged.problem.empty()) {
+                if (jogged.jogLength < bestJog) { bestJog = jogged.jogLength; jogProblem = jogged.problem; }
+                continue;
+            }
+            bool better = !chosen.problem.empty() || jogged.sites < chosen.sites ||
+                          (jogged.sites == chosen.sites && jogged.jogLength > 0 &&
+                           std::pair(jogged.cost, jogged.jogLength) < std::pair(chosen.cost, chosen.jogLength));
+            if (better) chosen = jogged;
+        }
     }
-    const Coord shift = bestOffset - spanLeft;
+    if (!chosen.problem.empty())
+        throw Error(jogProblem.empty() ? chosen.problem : chosen.problem + "; with jogs, " + jogProblem);
+
+    for (std::size_t i = 0; i < pRow.size(); ++i) pRow[i].x = chosen.pX[i];
+    for (std::size_t i = 0; i < nRow.size(); ++i) nRow[i].x = chosen.nX[i];
+    layout.width = chosen.width;
+    const std::vector<Column>& columns = chosen.columns;
+    const std::vector<Run>& runs = chosen.runs;
+    const std::vector<Coord>& pads = chosen.pads;
+    const Coord shift = chosen.offset - chosen.spanLeft;
 
     // Find the pad row between the wells' limits
     Interval nwell = tmpl.edge.at("NWell").front();
@@ -400,6 +536,8 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         for (const auto& interval : intervals) add(layer, box(-overhang, interval.lo, layout.width + overhang, interval.hi), "");
     }
 
+    checkGatePoly(layout, table);
+
     // List the pins and the nets that must reach a track crossing
     for (const auto& port : cell.ports) {
         Pin pin;
@@ -410,6 +548,67 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         if (port.use == PinUse::Signal) out.accessNets.push_back(port.name);
     }
     return out;
+}
+
+void checkGatePoly(const CellLayout& layout, const RuleTable& table) {
+    const Coord gatA = table.nm("Gat_a"), gatB = table.nm("Gat_b"), gatC = table.nm("Gat_c"), gatD = table.nm("Gat_d");
+    std::vector<const Shape*> poly, activ;
+    for (const auto& shape : layout.shapes) {
+        if (shape.layer == Layer::GatPoly) poly.push_back(&shape);
+        if (shape.layer == Layer::Activ) activ.push_back(&shape);
+    }
+    auto fail = [&](const std::string& net, const Box& b, const std::string& what, const std::string& rule, Coord value) {
+        throw Error("cell " + layout.name + ": gate " + net + ": poly at (" + formatMicrons(b.x0) + ", " + formatMicrons(b.y0) +
+                    ") " + what + ", less than " + rule + " (" + formatMicrons(value) + " um)");
+    };
+    auto overlaps = [](const Box& a, const Box& b) { return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1; };
+    auto covered = [&](const std::string& net, const Box& region) {
+        for (const Shape* s : poly)
+            if (s->net == net && s->box.x0 <= region.x0 && s->box.x1 >= region.x1 && s->box.y0 <= region.y0 &&
+                s->box.y1 >= region.y1)
+                return true;
+        return false;
+    };
+
+    // Check width and end caps
+    for (const Shape* s : poly) {
+        if (std::min(s->box.width(), s->box.height()) < gatA)
+            fail(s->net, s->box, "is " + formatMicrons(std::min(s->box.width(), s->box.height())) + " um wide", "Gat_a", gatA);
+        for (const Shape* a : activ) {
+            if (!a->net.empty() || !overlaps(s->box, a->box)) continue;
+            Coord cap = std::min(a->box.y0 - s->box.y0, s->box.y1 - a->box.y1);
+            if (s->box.x0 > a->box.x0 && s->box.x1 < a->box.x1 && cap < gatC)
+                fail(s->net, s->box, "ends " + formatMicrons(cap) + " um past its diffusion", "Gat_c", gatC);
+        }
+    }
+
+    // Check poly off the diffusion against Activ
+    for (const Shape* s : poly) {
+        bool onActiv = false;
+        for (const Shape* a : activ) onActiv |= overlaps(s->box, a->box);
+        if (onActiv) continue;
+        for (const Shape* a : activ) {
+            double gap = boxDistance(s->box, a->box);
+            if (gap < static_cast<double>(gatD))
+                fail(s->net, s->box, "lies " + formatMicrons(static_cast<Coord>(std::lround(gap))) + " um from Activ", "Gat_d", gatD);
+        }
+    }
+
+    // Check spacing between gates and notches within one gate
+    for (std::size_t i = 0; i < poly.size(); ++i)
+        for (std::size_t j = i + 1; j < poly.size(); ++j) {
+            const Box& a = poly[i]->box;
+            const Box& b = poly[j]->box;
+            double gap = boxDistance(a, b);
+            if (gap >= static_cast<double>(gatB)) continue;
+            std::string distance = formatMicrons(static_cast<Coord>(std::lround(gap)));
+            if (poly[i]->net != poly[j]->net)
+                fail(poly[i]->net, a, "lies " + distance + " um from the poly of gate " + poly[j]->net, "Gat_b", gatB);
+            bool overlapX = a.x0 < b.x1 && b.x0 < a.x1, overlapY = a.y0 < b.y1 && b.y0 < a.y1;
+            bool facing = (overlapX && (a.y1 < b.y0 || b.y1 < a.y0)) || (overlapY && (a.x1 < b.x0 || b.x1 < a.x0));
+            if (gap > 0 && facing && !covered(poly[i]->net, between(a, b)))
+                fail(poly[i]->net, a, "leaves a notch of " + distance + " um", "Gat_b", gatB);
+        }
 }
 
 }  // namespace avdyn

@@ -35,4 +35,8 @@ struct Expansion {
 
 Expansion expand(const StickCell& cell, const RuleTable& rules, const Template& tmpl, const TrackGrid& tracks);
 
+// Check the gate poly of a layout against Gat_a, Gat_b (space and notch), Gat_c and Gat_d, and throw an
+// Error that names the gate and the rule at the first failure. expand() runs it on every cell it draws.
+void checkGatePoly(const CellLayout& layout, const RuleTable& rules);
+
 }  // namespace avdyn
