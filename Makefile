@@ -1,6 +1,6 @@
 # Avdyn build
 
-CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1
+CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 # The main configuration, then the DML gates in static mode alone

@@ -42,7 +42,8 @@ module avdyn_block #(
 
     // Stages alternate Type-A and Type-B. The footed first stage takes the launch flip-flops as they are,
     // and the headed second stage takes a launch flip-flop as B, so neither holds its inputs through pre-charge.
-    // Every other stage takes A from its own lane and B from the next lane.
+    // Every other stage takes A from its own lane and B from the next lane, and the last two stages
+    // are the double-drive cells.
     genvar lane, stage;
     generate
         for (stage = 0; stage < STAGES; stage = stage + 1) begin : gen_stage
@@ -66,6 +67,10 @@ module avdyn_block #(
                     avd_nor2af_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg), .Y(y[lane]));
                 end else if (stage == 1) begin : gen_bh
                     avd_nand2bh_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg_n), .Y(y[lane]));
+                end else if (stage == STAGES - 2) begin : gen_a2
+                    avd_nor2a_2 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg), .Y(y[lane]));
+                end else if (stage == STAGES - 1) begin : gen_b2
+                    avd_nand2b_2 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg_n), .Y(y[lane]));
                 end else if (stage % 2 == 0) begin : gen_a
                     avd_nor2a_1 u_gate (.A(a[lane]), .B(b[lane]), .CLK(seg), .Y(y[lane]));
                 end else begin : gen_b

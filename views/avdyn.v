@@ -68,3 +68,37 @@ module avd_nand2bh_1 (Y, A, B, CLK);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module avd_nor2a_2 (Y, A, B, CLK);
+  output Y;
+  input A;
+  input B;
+  input CLK;
+
+  // Outside the legal inputs the gate fights, so Y is unknown
+  assign Y = (CLK|!(A|B)) ? (!((A|B)&CLK)) : 1'bx;
+
+  specify
+    if (!B&CLK) (A => Y) = (1.57321, 0.22182);
+    if (!A&CLK) (B => Y) = (1.56823, 0.222529);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module avd_nand2b_2 (Y, A, B, CLK);
+  output Y;
+  input A;
+  input B;
+  input CLK;
+
+  // Outside the legal inputs the gate fights, so Y is unknown
+  assign Y = (!CLK|(A&B)) ? (!((A&B)|CLK)) : 1'bx;
+
+  specify
+    if (B&!CLK) (A => Y) = (0.238372, 0.86365);
+    if (A&!CLK) (B => Y) = (0.239213, 0.86437);
+  endspecify
+endmodule
+`endcelldefine

@@ -8,9 +8,10 @@ The Liberty views views/avdyn_tt.lib and views/avdyn_ss.lib are written by `avdy
 avdyn char --corner tt,tt,1.2,25,sg13g2_stdcell_typ_1p20V_25C \
            --corner ss,ss,1.08,125,sg13g2_stdcell_slow_1p08V_125C \
            --out build/views cells/avd_nor2a_1.stick cells/avd_nand2b_1.stick \
-           cells/avd_nor2af_1.stick cells/avd_nand2bh_1.stick
+           cells/avd_nor2af_1.stick cells/avd_nand2bh_1.stick cells/avd_nor2a_2.stick cells/avd_nand2b_2.stick
 avdyn verilog --liberty build/views/avdyn_tt.lib --out build/views/avdyn.v cells/avd_nor2a_1.stick \
-              cells/avd_nand2b_1.stick cells/avd_nor2af_1.stick cells/avd_nand2bh_1.stick
+              cells/avd_nand2b_1.stick cells/avd_nor2af_1.stick cells/avd_nand2bh_1.stick \
+              cells/avd_nor2a_2.stick cells/avd_nand2b_2.stick
 ```
 
 Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss), the supply in volts, the temperature in degrees Celsius and the PDK's Liberty of the same corner. The corners are those of the specification. `avdyn char` stops if the PDK's Liberty was written for another supply or temperature.

@@ -1,6 +1,6 @@
 # Avdyn R1 gates (draft datasheet)
 
-avd_nor2a_1 is a Type-A unfooted DML NOR2, and avd_nand2b_1 is a Type-B unheaded DML NAND2. Each is a static CMOS gate with one clocked transistor across one of its networks. In avd_nor2a_1 a pre-charge pMOS is placed across the pull-up network, and in avd_nand2b_1 a pre-discharge nMOS is placed across the pull-down network. avd_nor2af_1 and avd_nand2bh_1 add a second clocked transistor in series with the evaluating network: a foot nMOS under the pull-down network of the NOR, and a header pMOS over the pull-up network of the NAND. All four are single-height cells on the PDK's CoreSite and abut sg13g2_stdcell cells in every flip.
+avd_nor2a_1 is a Type-A unfooted DML NOR2, and avd_nand2b_1 is a Type-B unheaded DML NAND2. Each is a static CMOS gate with one clocked transistor across one of its networks. In avd_nor2a_1 a pre-charge pMOS is placed across the pull-up network, and in avd_nand2b_1 a pre-discharge nMOS is placed across the pull-down network. avd_nor2af_1 and avd_nand2bh_1 add a second clocked transistor in series with the evaluating network: a foot nMOS under the pull-down network of the NOR, and a header pMOS over the pull-up network of the NAND. avd_nor2a_2 and avd_nand2b_2 are avd_nor2a_1 and avd_nand2b_1 at twice the drive. All six are single-height cells on the PDK's CoreSite and abut sg13g2_stdcell cells in every flip.
 
 ## Function
 
@@ -10,6 +10,8 @@ avd_nor2a_1 is a Type-A unfooted DML NOR2, and avd_nand2b_1 is a Type-B unheaded
 | avd_nand2b_1 | `!((A&B)\|CLK)` | `!CLK \| (A&B)` | `CLK` | CLK low |
 | avd_nor2af_1 | `!((A\|B)&CLK)` | any | `!CLK` | CLK high |
 | avd_nand2bh_1 | `!((A&B)\|CLK)` | any | `CLK` | CLK low |
+| avd_nor2a_2 | `!((A\|B)&CLK)` | `CLK \| !(A\|B)` | `!CLK` | CLK high |
+| avd_nand2b_2 | `!((A&B)\|CLK)` | `!CLK \| (A&B)` | `CLK` | CLK low |
 
 In static mode CLK is held and the cell is a plain NOR2 or NAND2. In dynamic mode CLK toggles, and the cell alternates pre-charge and evaluation. The Type-A cells pre-charge Y high while CLK is low and evaluate while CLK is high. The Type-B cells pre-discharge Y low while CLK is high and evaluate while CLK is low. During evaluation the inputs must only move in one direction: rising for the Type-A cells and falling for the Type-B cells. This is the case in a chain that alternates Type-A and Type-B cells, because the input of each stage starts at the idle level of the stage before it and can only move to its evaluated level.
 
@@ -17,7 +19,7 @@ A chain of alternating cells needs CLK on its Type-A stages and the complement o
 
 ## Fight state
 
-Because avd_nor2a_1 and avd_nand2b_1 have no foot or header transistor, the clocked device fights the opposite network during pre-charge when an input holds that network on. In avd_nor2a_1 this happens with CLK low and A or B high. In avd_nand2b_1 it happens with CLK high and A or B low. Y then sits between the rails and a static current flows from VDD to VSS.
+Because avd_nor2a_1, avd_nand2b_1 and their _2 drives have no foot or header transistor, the clocked device fights the opposite network during pre-charge when an input holds that network on. In avd_nor2a_1 this happens with CLK low and A or B high. In avd_nand2b_1 it happens with CLK high and A or B low. Y then sits between the rails and a static current flows from VDD to VSS.
 
 This state is outside the legal inputs in the table above, and you must never hold it. Note that an alternating chain still passes through it briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. In the chains below it lasts up to 69 ps at tt and 108 ps at ss, and it costs about 3.6 fJ per stage and cycle at tt. Liberty cannot express the restriction, so the Verilog model drives Y to X in the fight state, and `signoff` is given the legal expression with its `legal` key. Where a gate takes its input from another clock segment or from static logic, use avd_nor2af_1 or avd_nand2bh_1 instead. Instantiate every Avdyn cell by name and keep them out of synthesis, because a synthesis tool that maps logic onto them can create the fight state.
 
@@ -70,8 +72,20 @@ The sizes below are those of the schematics in cells/. All transistors are sg13_
 | avd_nand2bh_1 | MN0 | nMOS | A | 0.15 | pull-down, in series with MN1 |
 | avd_nand2bh_1 | MN1 | nMOS | B | 0.15 | pull-down, in series with MN0 |
 | avd_nand2bh_1 | MN2 | nMOS | CLK | 0.74 | pre-discharge |
+| avd_nor2a_2 | MN0, MN1 | nMOS | A | 2 x 0.74 | pull-down, two fingers |
+| avd_nor2a_2 | MN2, MN3 | nMOS | B | 2 x 0.74 | pull-down, two fingers |
+| avd_nor2a_2 | MP0 | pMOS | A | 0.30 | pull-up, in series with MP1 |
+| avd_nor2a_2 | MP1 | pMOS | B | 0.30 | pull-up, in series with MP0 |
+| avd_nor2a_2 | MP2 | pMOS | CLK | 1.24 | pre-charge |
+| avd_nand2b_2 | MP0, MP1 | pMOS | A | 2 x 1.12 | pull-up, two fingers |
+| avd_nand2b_2 | MP2, MP3 | pMOS | B | 2 x 1.12 | pull-up, two fingers |
+| avd_nand2b_2 | MN0 | nMOS | A | 0.30 | pull-down, in series with MN1 |
+| avd_nand2b_2 | MN1 | nMOS | B | 0.30 | pull-down, in series with MN0 |
+| avd_nand2b_2 | MN2 | nMOS | CLK | 0.96 | pre-discharge |
 
 The network that does not evaluate is kept at 0.15 um, the PDK's minimum device width, as chosen by the sizing study (doc/sizing.md). This lowers the input capacitance and speeds up dynamic mode. Note that the static output edge driven by that network is slow: Y rising in the Type-A cells and Y falling in the Type-B cells.
+
+The _2 cells double every device of the _1 cells except the clocked one. The evaluating network is folded into two fingers of the _1 width, and the series network is one stack at twice the _1 width (0.30 um). The clocked device is a single device at the widest that its strip takes (1.24 um in pdiff, 0.96 um in ndiff), short of twice 0.74 um, because a second finger of it needs a poly column of its own and an eighth site. It sets only the pre-charge time, not the evaluating edge.
 
 ## Footprint
 
@@ -81,8 +95,10 @@ The network that does not evaluate is kept at 0.15 um, the PDK's minimum device 
 | avd_nand2b_1 | 5 | 2.40 | 3.78 |
 | avd_nor2af_1 | 5 | 2.40 | 3.78 |
 | avd_nand2bh_1 | 5 | 2.40 | 3.78 |
+| avd_nor2a_2 | 7 | 3.36 | 3.78 |
+| avd_nand2b_2 | 7 | 3.36 | 3.78 |
 
-Every cell takes 9.072 um2, the area that `signoff` reports from the LEF outline in the `make test` run of this release. That is the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. In avd_nor2a_1 the straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.89 um, and with the side margins for Act.b and pSD.c the cell needs 2.11 um. The footed and headed cells have three gate columns in both strips and fit the same 5 sites.
+The _1 cells take 9.072 um2 and the _2 cells 12.701 um2, the areas that `signoff` reports from the LEF outline in the `make test` run of this release. The _1 cells have the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. The _2 cells take 7 sites against 6 for sg13g2_nor2_2 and sg13g2_nand2_2, because their clocked device has no partner in the other strip and needs a poly column of its own. In avd_nor2a_1 the straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.89 um, and with the side margins for Act.b and pSD.c the cell needs 2.11 um. The footed and headed cells have three gate columns in both strips and fit the same 5 sites.
 
 VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cells contain their own well and substrate ties. The pins are on Metal1. Each signal pin covers a crossing of the vertical routing tracks (x = k * 0.48 um) and the horizontal ones (y = k * 0.42 um), with at least half a Metal1 width around it.
 
@@ -92,6 +108,13 @@ VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cel
 | B | (1.44, 1.68) | (1.44, 1.68) | (1.44, 1.68) | (1.44, 1.68) |
 | CLK | (1.92, 1.68) | (1.92, 1.68) | (1.92, 1.68) | (1.92, 1.68) |
 | Y | (0.48, 2.10) | (0.48, 2.10) | (0.48, 2.52) | (0.48, 1.26) |
+
+| pin | avd_nor2a_2 (um) | avd_nand2b_2 (um) |
+|---|---|---|
+| A | (1.44, 1.68) | (1.44, 1.68) |
+| B | (2.40, 1.68) | (2.40, 1.68) |
+| CLK | (0.48, 1.68) | (0.48, 1.68) |
+| Y | (2.40, 0.84) | (2.40, 2.52) |
 
 ## Timing, power and capacitance
 
@@ -105,18 +128,28 @@ The figures below are read from views/avdyn_tt.lib and views/avdyn_ss.lib, which
 | tt | sg13g2_nand2_1 | 0.455 | 0.365 | 0.399 | 0.312 | 2.89 | | 81.2 |
 | tt | avd_nor2af_1 | 0.379 | 1.900 | 0.324 | 2.410 | 1.53 | 2.68 | 64.9 |
 | tt | avd_nand2bh_1 | 1.009 | 0.496 | 1.160 | 0.516 | 1.67 | 2.85 | 75.5 |
+| tt | avd_nor2a_2 | 0.222 | 1.573 | 0.144 | 1.941 | 3.16 | 1.34 | 118.7 |
+| tt | sg13g2_nor2_2 | 0.246 | 0.338 | 0.175 | 0.304 | 5.80 | | 165.9 |
+| tt | avd_nand2b_2 | 0.864 | 0.238 | 0.957 | 0.176 | 3.45 | 1.42 | 148.3 |
+| tt | sg13g2_nand2_2 | 0.467 | 0.366 | 0.414 | 0.313 | 5.59 | | 160.6 |
 | ss | avd_nor2a_1 | 0.405 | 3.490 | 0.334 | 4.441 | 1.75 | 0.93 | 311.9 |
 | ss | sg13g2_nor2_1 | 0.469 | 0.774 | 0.375 | 0.839 | 2.84 | | 408.9 |
 | ss | avd_nand2b_1 | 1.668 | 0.447 | 1.986 | 0.417 | 1.90 | 1.14 | 469.2 |
 | ss | sg13g2_nand2_1 | 0.650 | 0.492 | 0.616 | 0.438 | 2.72 | | 316.2 |
 | ss | avd_nor2af_1 | 0.541 | 3.495 | 0.526 | 4.439 | 1.49 | 2.54 | 234.2 |
 | ss | avd_nand2bh_1 | 1.670 | 0.717 | 1.985 | 0.800 | 1.63 | 2.71 | 562.9 |
+| ss | avd_nor2a_2 | 0.285 | 2.500 | 0.190 | 3.126 | 3.04 | 1.31 | 585.1 |
+| ss | sg13g2_nor2_2 | 0.332 | 0.482 | 0.235 | 0.445 | 5.40 | | 817.9 |
+| ss | avd_nand2b_2 | 1.399 | 0.305 | 1.635 | 0.231 | 3.30 | 1.35 | 888.7 |
+| ss | sg13g2_nand2_2 | 0.668 | 0.491 | 0.639 | 0.438 | 5.27 | | 627.2 |
 
 The evaluating edge (Y falling in the Type-A cells, Y rising in the Type-B cells) of avd_nor2a_1 and avd_nand2b_1 is 9 to 14 % faster than the same edge of the PDK cell at both corners, with 30 to 40 % less input capacitance on A. The other edge, driven by the minimum-width series network, is 2.2 to 4.5 times slower than the PDK cell's. B gives figures within 1 % of A's. Leakage is the mean over the legal states and counts the power of every source, inputs held high included.
 
 The foot makes the evaluating edge of avd_nor2af_1 26 % slower than that of avd_nor2a_1 at tt and 34 % slower at ss. The header makes the evaluating edge of avd_nand2bh_1 49 % and 60 % slower than that of avd_nand2b_1. Against the PDK cells at tt, the footed NOR is 10 % slower and the headed NAND 36 % slower. The other edge is within 0.5 % of the unfooted or unheaded cell's. Input A of the footed and headed cells has 14 to 16 % less capacitance than in the cells without foot or header, and the cause of that difference was not studied. CLK drives two devices in these cells, so its capacitance is 2.4 to 2.8 times higher. Because every state is legal, their leakage is the mean over all eight states.
 
-The Liberty of avd_nor2a_1 and avd_nand2b_1 has arcs from A and B only. CLK has a capacitance and no arc, because no legal CLK edge moves Y. Every CLK edge that would move Y starts or ends in the fight state: in avd_nor2a_1, CLK rising with A high starts in it, and CLK falling with A high ends in it. avd_nor2af_1 and avd_nand2bh_1 have no fight state and have both CLK arcs, with every side state that lets CLK move Y in their `when`. At tt and the middle of the table, CLK to Y is 0.362 ns (Y falls, evaluation) and 0.438 ns (Y rises, pre-charge) in avd_nor2af_1, and 0.489 ns (Y rises, evaluation) and 0.308 ns (Y falls, pre-discharge) in avd_nand2bh_1. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.
+The evaluating edge of avd_nor2a_2 is 10 % faster than that of sg13g2_nor2_2 at tt and 14 % at ss, and that of avd_nand2b_2 35 % and 38 % faster than sg13g2_nand2_2's, with 37 to 46 % less capacitance on A. The other edge is 1.8 to 5.2 times slower than the PDK cell's. avd_nand2b_2 leaks more than sg13g2_nand2_2 at ss (889 against 627 pW), and this was not analysed.
+
+The Liberty of the unfooted and unheaded cells has arcs from A and B only. CLK has a capacitance and no arc, because no legal CLK edge moves Y. Every CLK edge that would move Y starts or ends in the fight state: in avd_nor2a_1, CLK rising with A high starts in it, and CLK falling with A high ends in it. avd_nor2af_1 and avd_nand2bh_1 have no fight state and have both CLK arcs, with every side state that lets CLK move Y in their `when`. At tt and the middle of the table, CLK to Y is 0.362 ns (Y falls, evaluation) and 0.438 ns (Y rises, pre-charge) in avd_nor2af_1, and 0.489 ns (Y rises, evaluation) and 0.308 ns (Y falls, pre-discharge) in avd_nand2bh_1. Each arc's `when` names the side inputs at which it moves Y: `!B&CLK` for A of avd_nor2a_1 and `B&!CLK` for A of avd_nand2b_1. The Verilog models give Y as X in the fight state.
 
 ## Chains
 

@@ -70,7 +70,7 @@ python3 scripts/block_check.py --top avdyn_block --rtl block/avdyn_block.v \
 
 ## The R1 block
 
-avdyn_block holds four lanes of eight stages, Type-A and Type-B alternating, 32 DML gates in all. The first stage is avd_nor2af_1 and takes A and B straight from the launch flip-flops. The second stage is avd_nand2bh_1 and takes B from the launch flip-flop of the next lane. The other six stages are avd_nor2a_1 and avd_nand2b_1, and each takes A from its own lane and B from the next lane. Kit flip-flops launch the lanes and capture their outputs, and a 4-bit kit counter makes the segment clock from its lowest bit.
+avdyn_block holds four lanes of eight stages, Type-A and Type-B alternating, 32 DML gates in all. The first stage is avd_nor2af_1 and takes A and B straight from the launch flip-flops. The second stage is avd_nand2bh_1 and takes B from the launch flip-flop of the next lane. The third to sixth stages are avd_nor2a_1 and avd_nand2b_1, and the last two are avd_nor2a_2 and avd_nand2b_2. Each of these takes A from its own lane and B from the next lane. Kit flip-flops launch the lanes and capture their outputs, and a 4-bit kit counter makes the segment clock from its lowest bit.
 
 | port | direction | description |
 |---|---|---|

@@ -125,9 +125,14 @@ The Y wire has to join the Y node in the middle of ndiff to the Y node near the 
 | gate pairs do not cross | `FILE: the gate order of pdiff and ndiff cannot be aligned` |
 | gate columns keep Gat_b | `FILE:LINE: gates NET and NET fall closer than the poly spacing; put a contacted node between them` |
 | poly contacts fit the row | `FILE:LINE: no room for the poly contact of gate NET and the gate before it, NET, in the pad row: put a contacted node between them` |
+| the gate poly keeps the Gat rules | `cell NAME: gate NET: poly at (X, Y) lies D um from the poly of gate NET, less than Gat_b (0.18 um)` (likewise Gat_a, Gat_c and Gat_d) |
+| a jog crosses no other gate | `FILE:LINE: the jog of gate NET would cross the poly of gate NET` |
+| jogged pads leave Metal1 a way across the pad row | `FILE:LINE: the pads leave Metal1 no way across the pad row, which needs a gap of M1_a and twice M1_b (0.52 um) between pads` |
 | every input pin has gate area in the drawn layout | `cell NAME: input pin PIN drives no gate, so it has no antenna gate area` |
 | every output pin contacts source or drain diffusion | `cell NAME: output pin PIN reaches no source or drain diffusion, so it has no antenna diffusion area` |
 | every diffusion piece between gates holds contacts of one net | `cell NAME: one diffusion piece at X Y holds contacts of nets NET and NET` |
+
+A gate that appears in both strips is normally one straight poly column, so its pdiff and ndiff devices share an x position. Where that costs a site, the expander tries a jog: each strip is packed on its own, and the gate's poly runs straight over each strip and is joined by its own bar in the pad row. The jogged layout is kept only if it is narrower, keeps Gat_b between every pair of poly shapes, and leaves Metal1 a gap of M1_a plus twice M1_b between the pads. None of the committed cells is narrower with a jog today. Every cell's drawn poly is checked against Gat_a, Gat_b, Gat_c and Gat_d before routing.
 
 The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts`, followed by the two pieces of metal it could not connect.
 
