@@ -27,7 +27,7 @@ Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss
 
 Every deck is written to its own folder, build/char/CORNER/CELL/NAME/, with deck.sp, a .spiceinit that loads the PDK's OSDI modules, ngspice.log (standard output) and ngspice.err. Each deck runs as one ngspice process with one thread (`set num_threads=1`). A delay deck loops over the 49 points of its table with `alterparam` and `reset`. Nothing is written to the output folder unless every deck has run and every result has been read.
 
-Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 582 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit e069ad5 again with the length of `time` printed after each transient. The operating points of the leakage deck have no time points, so the bound does not reach them.
+Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 582 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit 273ad25 again with the length of `time` printed after each transient. The operating points of the leakage deck have no time points, so the bound does not reach them.
 
 ## What is measured
 

@@ -128,3 +128,23 @@ This issue added the gates testbench, which the main `signoff` run simulates at 
 | total | | 327.6 | 475.0 |
 
 The gates testbench took 44 s of the main run on 2 cores (its spec check), and its second-method check 23 s of the built-cell tests, because it runs the bench once more with `signoff sim`. The sizing study itself is not part of CI. It takes about 3 minutes on 6 jobs and is run by hand (doc/sizing.md). At 475 s on 2 cores, CI stays far below the limit of 60 minutes.
+
+## Release R1, poly jogs, pin shapes and double drives
+
+This issue added poly jogs and a poly rule check to the expander, a pin cover to the LEF writer with its tests, and the cells avd_nor2a_2 and avd_nand2b_2, which also sit in the block. The steps were timed one by one in a fresh clone of commit 273ad25 with the commands of the Makefile. The 2-core run was made after the 8-core one, with the other six cores idle. During the 8-core characterisation step a unit test ran on one core beside it.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 60.3 | 118.8 |
+| cells, GDS and LEF | `make layouts` | 0.6 | 0.7 |
+| extraction | `signoff extract` | 1.3 | 2.5 |
+| characterisation | `avdyn char` | 27.9 | 92.0 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 26.5 | 30.2 |
+| block flow | `make block-flow` | 57.8 | 72.4 |
+| block test | `make block-test` | 1.0 | 1.0 |
+| whole sign-off run with four faults and the gates testbench | `signoff run signoff/avdyn.toml` | 120.7 | 188.6 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 17.6 | 50.8 |
+| total | | 313.7 | 557.0 |
+
+Characterisation grew from 65.9 to 92.0 s on 2 cores with the two _2 cells, and the sign-off runs grew with their drawn and model checks. At 557 s on 2 cores, CI stays far below the limit of 60 minutes.

@@ -89,16 +89,16 @@ The _2 cells double every device of the _1 cells except the clocked one. The eva
 
 ## Footprint
 
-| cell | sites | width (um) | height (um) |
-|---|---|---|---|
-| avd_nor2a_1 | 5 | 2.40 | 3.78 |
-| avd_nand2b_1 | 5 | 2.40 | 3.78 |
-| avd_nor2af_1 | 5 | 2.40 | 3.78 |
-| avd_nand2bh_1 | 5 | 2.40 | 3.78 |
-| avd_nor2a_2 | 7 | 3.36 | 3.78 |
-| avd_nand2b_2 | 7 | 3.36 | 3.78 |
+| cell | sites | width (um) | PDK counterpart | its sites | its width (um) |
+|---|---|---|---|---|---|
+| avd_nor2a_1 | 5 | 2.40 | sg13g2_nor2_1 | 4 | 1.92 |
+| avd_nand2b_1 | 5 | 2.40 | sg13g2_nand2_1 | 4 | 1.92 |
+| avd_nor2af_1 | 5 | 2.40 | sg13g2_o21ai_1 | 5 | 2.40 |
+| avd_nand2bh_1 | 5 | 2.40 | sg13g2_a21oi_1 | 5 | 2.40 |
+| avd_nor2a_2 | 7 | 3.36 | sg13g2_nor2_2 | 6 | 2.88 |
+| avd_nand2b_2 | 7 | 3.36 | sg13g2_nand2_2 | 6 | 2.88 |
 
-The _1 cells take 9.072 um2 and the _2 cells 12.701 um2, the areas that `signoff` reports from the LEF outline in the `make test` run of this release. The _1 cells have the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. The _2 cells take 7 sites against 6 for sg13g2_nor2_2 and sg13g2_nand2_2, because their clocked device has no partner in the other strip and needs a poly column of its own. In avd_nor2a_1 the straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.89 um, and with the side margins for Act.b and pSD.c the cell needs 2.11 um. The footed and headed cells have three gate columns in both strips and fit the same 5 sites.
+Every cell is 3.78 um high. The _1 cells take 9.072 um2 and the _2 cells 12.701 um2, the areas that `signoff` reports from the LEF outline in the `signoff run signoff/avdyn.toml` of commit 273ad25. The PDK counterpart is the PDK cell of the same function and drive, or of the same transistor topology for the footed and headed cells, and its width is read from the PDK's LEF. The _1 cells have the footprint of the PDK's three-input cells, and the 4-site footprint of sg13g2_nor2_1 and sg13g2_nand2_1 is not reached. The _2 cells take 7 sites against 6 for sg13g2_nor2_2 and sg13g2_nand2_2, because their clocked device has no partner in the other strip and needs a poly column of its own. In avd_nor2a_1 the straight gate poly puts the two series devices on the contacted pitch of the other strip, so the diffusion spans 1.89 um, and with the side margins for Act.b and pSD.c the cell needs 2.11 um. The footed and headed cells have three gate columns in both strips and fit the same 5 sites.
 
 VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cells contain their own well and substrate ties. The pins are on Metal1. Each signal pin covers a crossing of the vertical routing tracks (x = k * 0.48 um) and the horizontal ones (y = k * 0.42 um), with at least half a Metal1 width around it.
 

@@ -83,12 +83,12 @@ avdyn_block holds four lanes of eight stages, Type-A and Type-B alternating, 32 
 
 In static mode every cycle launches and captures. In dynamic mode the lanes pre-charge for one cycle and evaluate for the next, and the launch and capture flip-flops load only on the edge that ends an evaluation.
 
-The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit e069ad5 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
+The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit 273ad25 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
 
 | figure | value |
 |---|---|
-| synthesised cell area | 1152 um2, of which 290 um2 are Avdyn cells |
-| core | 75.4 x 71.8 um at 20 % utilisation |
-| worst setup slack at tt | 5.73 ns, from the dynamic input through the segment clock driver, CLK of an avd_nor2af_1 and the seven stages after it |
-| flow time | 62 s on 8 cores, 63 s on 2 |
-| `signoff` routed | DRC clean, LVS 778 devices match, 1232 instances with fill |
+| synthesised cell area | 1181 um2, of which 319 um2 are Avdyn cells |
+| core | 76.3 x 71.8 um at 20 % utilisation |
+| worst setup slack at tt | 5.57 ns, from the dynamic input through the segment clock driver, CLK of an avd_nor2af_1 and the seven stages after it |
+| flow time | 58 s on 8 cores, 72 s on 2 |
+| `signoff` routed | DRC clean, LVS 794 devices match, 1247 instances with fill |
