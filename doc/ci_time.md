@@ -127,7 +127,7 @@ This issue added the gates testbench, which the main `signoff` run simulates at 
 | whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 18.2 | 42.6 |
 | total | | 327.6 | 475.0 |
 
-The gates testbench took 44 s of the main run on 2 cores (its spec check), and its second-method check 23 s of the built-cell tests, because it runs the bench once more with `signoff sim`. The sizing study itself is not part of CI. It takes about 3 minutes on 6 jobs and is run by hand (doc/sizing.md). At 475 s on 2 cores, CI stays far below the limit of 60 minutes.
+The gates testbench took 44 s of the main run on 2 cores (its spec check), and its second-method check 23 s of the built-cell tests, because it runs the bench once more with `signoff sim`. The sizing study itself is not part of CI. It takes about 3 minutes on 6 jobs with the command in doc/sizing.md. At 475 s on 2 cores, CI stays far below the limit of 60 minutes.
 
 ## Release R1, poly jogs, pin shapes and double drives
 

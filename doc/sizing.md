@@ -7,7 +7,7 @@ The study asks whether these widths give the best trade-off between the dynamic 
 ## Running the study
 
 ```
-python3 scripts/sizing_study.py --jobs 6 --out /tmp/sizing
+python3 scripts/sizing_study.py --jobs 6 --out OUT
 ```
 
 You need `PDK_ROOT`, ngspice and a Python 3 with NumPy. The script prints one markdown table for each cell and corner and a table of whole chains, and writes the same figures to OUT/sizing.csv and OUT/chains.csv. The 74 runs take about 3 minutes on 6 jobs.
@@ -51,7 +51,7 @@ The models give sg13_lv_nmos and sg13_lv_pmos a `wmin` of 0.15 um, which is also
 
 ## Results
 
-The tables below were printed by `python3 scripts/sizing_study.py --jobs 6 --out /tmp/sizing_work/final` on commit 7cb136e, and the run took 183 s on an 8-core machine. A star marks the committed width. The kit row gives the same stage of the kit chain, which has no CLK.
+The tables below were printed by `python3 scripts/sizing_study.py --jobs 6 --out OUT` on commit 7cb136e, and the run took 183 s on an 8-core machine. A star marks the committed width. The kit row gives the same stage of the kit chain, which has no CLK.
 
 The dynamic delay equals s_f within 0.1 ps in every row, because after a full pre-charge the clocked device is off and the evaluating network sees the same load as in static mode. The NOR stage is the slower to pre-charge in every row. The leakage of the committed cells (72.5 pW for avd_nor2a_1 and 86.7 pW for avd_nand2b_1 at tt) is within 4 % of the Liberty figures, which come from the extracted netlists.
 
