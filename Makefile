@@ -74,10 +74,12 @@ block-test:
 python:
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set; set it to a Python that imports klayout (see README)" >&2; exit 1; }
 
-# Measure the kit's template again; the committed file must not change
+# Measure the kit's template again and mirror it into the double-height one; the committed files must not change
 template: python
 	$(PYTHON_EXE) scripts/measure_template.py --out $(BUILD)/sg13g2_template.json
 	cmp $(BUILD)/sg13g2_template.json tech/sg13g2_template.json
+	$(PYTHON_EXE) scripts/measure_template.py --double-from tech/sg13g2_template.json --out $(BUILD)/sg13g2_template_dh.json
+	cmp $(BUILD)/sg13g2_template_dh.json tech/sg13g2_template_dh.json
 
 # Build the tests with the generator and run those that need no built cell
 unit: tool python

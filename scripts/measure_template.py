@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -13,12 +14,14 @@ import klayout.db as db
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 SITE = "CoreSite"
+DOUBLE_SITE = "AvdynDoubleSite"
 EDGE_LAYERS = ("Activ", "GatPoly", "Metal1", "pSD", "NWell")
 OVERHANG_LAYERS = ("NWell", "pSD")
 INTERIOR_LAYERS = ("NWell", "pSD")
 SIDES = ("left", "right")
 RAILS = ("VSS", "VDD")
 GDS_HEADER = b"\x00\x06\x00\x02"
+PROJECT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class MeasureError(Exception):
@@ -485,14 +488,171 @@ class Template:
                 lines.append("           " + note + ("," if index < len(notes) else "]}"))
         else:
             lines.append(' "notes": []}')
-        text = "\n".join(lines) + "\n"
-        json.loads(text)
-        folder = os.path.dirname(out_path)
-        if folder:
-            os.makedirs(folder, exist_ok=True)
-        with open(out_path, "w", encoding="utf-8") as out:
-            out.write(text)
-        print(f"wrote {out_path}")
+        write_lines(out_path, lines)
+
+
+def write_lines(out_path, lines):
+    text = "\n".join(lines) + "\n"
+    json.loads(text)
+    folder = os.path.dirname(out_path)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    with open(out_path, "w", encoding="utf-8") as out:
+        out.write(text)
+    print(f"wrote {out_path}")
+
+
+# Derive the double-height template
+
+def um(value):
+    return round(value, 3) + 0.0
+
+
+def project_path(path):
+    relative = os.path.relpath(os.path.abspath(path), PROJECT)
+    if relative == os.pardir or relative.startswith(os.pardir + os.sep):
+        return path
+    return relative.replace(os.sep, "/")
+
+
+def mirror(interval, axis):
+    low, high = interval
+    return [um(2 * axis - high), um(2 * axis - low)]
+
+
+def with_mirror(intervals, axis):
+    bands = [tuple(interval) for interval in intervals] + [tuple(mirror(interval, axis)) for interval in intervals]
+    return [list(band) for band in merge_intervals(bands)]
+
+
+class SingleHeight:
+    def __init__(self, path):
+        self.path = path
+        try:
+            with open(path, encoding="utf-8") as stream:
+                text = stream.read()
+        except OSError as error:
+            raise MeasureError(f"cannot read template {path}: {error.strerror}")
+        except UnicodeDecodeError:
+            raise MeasureError(f"template {path} is not UTF-8 text")
+        try:
+            self.data = json.loads(text)
+        except ValueError as error:
+            raise MeasureError(f"template {path} is not valid JSON ({error})")
+        if not isinstance(self.data, dict):
+            raise MeasureError(f"template {path} is not a JSON object")
+
+    def fail(self, key, problem):
+        raise MeasureError(f"template {self.path}: key '{key}' {problem}")
+
+    def value(self, key):
+        value = self.data
+        for part in key.split("."):
+            if not isinstance(value, dict) or part not in value:
+                raise MeasureError(f"template {self.path} has no key '{key}'")
+            value = value[part]
+        return value
+
+    def text(self, key):
+        value = self.value(key)
+        if not isinstance(value, str):
+            self.fail(key, "is not a string")
+        return value
+
+    def table(self, key):
+        value = self.value(key)
+        if not isinstance(value, dict):
+            self.fail(key, "is not an object")
+        return value
+
+    def number(self, key, value=None):
+        value = self.value(key) if value is None else value
+        # Refuse true and false too, which Python counts as integers
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(key, "is not a number")
+        return um(value)
+
+    def interval(self, key, value=None):
+        value = self.value(key) if value is None else value
+        if not isinstance(value, list) or len(value) != 2:
+            self.fail(key, "is not a [lo, hi] pair")
+        low, high = (self.number(key, bound) for bound in value)
+        if low >= high:
+            self.fail(key, f"has lo >= hi ({value})")
+        return [low, high]
+
+    def intervals(self, key, value=None):
+        value = self.value(key) if value is None else value
+        if not isinstance(value, list):
+            self.fail(key, "is not a list of [lo, hi] pairs")
+        return [self.interval(key, interval) for interval in value]
+
+    def tie(self, rail):
+        key = f"ties.{rail}"
+        return {"activ": self.interval(key + ".activ"),
+                "cont": self.interval(key + ".cont"),
+                "cont_size": self.number(key + ".cont_size"),
+                "cont_first_x": self.number(key + ".cont_first_x"),
+                "pitch": self.number(key + ".pitch"),
+                "implant": self.text(key + ".implant")}
+
+
+def mirrored_ties(single, rail, axis):
+    tie = single.tie(rail)
+    image = dict(tie, activ=mirror(tie["activ"], axis), cont=mirror(tie["cont"], axis))
+    if image == tie:
+        print(f"{rail} tie strip is its own mirror, kept once")
+        return [tie]
+
+    # Refuse a strip that overlaps its mirror, because the two Cont rows would collide
+    if image["activ"][0] < tie["activ"][1] and tie["activ"][0] < image["activ"][1]:
+        raise MeasureError(f"template {single.path}: the {rail} tie strip {tie['activ']} overlaps its mirror "
+                           f"{image['activ']} about y = {axis:g} um without matching it")
+    return sorted([tie, image], key=lambda strip: (strip["activ"], strip["cont"]))
+
+
+def write_double(source_path, out_path):
+    single = SingleHeight(source_path)
+
+    # Check the header
+    kit = single.text("kit")
+    if kit != KIT:
+        single.fail("kit", f"names kit '{kit}', not {KIT}")
+    library = single.text("library")
+    width = single.number("site.width")
+    axis = single.number("site.height")
+    if width <= 0 or axis <= 0:
+        single.fail("site", "has no positive width and height")
+    print(f"read the {width:g} x {axis:g} um template from {source_path}, mirroring it about y = {axis:g} um")
+
+    # Mirror bands, rails and ties
+    edge = {}
+    for layer, intervals in single.table("edge").items():
+        edge[layer] = with_mirror(single.intervals(f"edge.{layer}", intervals), axis)
+    rails = {rail: with_mirror([single.interval(f"rails.{rail}")], axis) for rail in RAILS}
+    ties = {rail: mirrored_ties(single, rail, axis) for rail in RAILS}
+    print("rails " + ", ".join(f"{rail} {bands}" for rail, bands in rails.items()))
+
+    # Copy the rest
+    site = {"name": DOUBLE_SITE, "width": width, "height": um(2 * axis)}
+    tracks = {direction: single.number(f"tracks.{direction}") for direction in ("vertical", "horizontal")}
+    overhang = {layer: single.number(f"overhang.{layer}", value) for layer, value in single.table("overhang").items()}
+
+    generated = (f"scripts/measure_template.py from {project_path(source_path)}, the lower half as measured "
+                 f"and the upper half mirrored about the VDD rail; regenerate, do not edit")
+    write_lines(out_path, [
+        "{" + f'"generated_by": {json.dumps(generated)},',
+        f' "kit": {json.dumps(kit)},',
+        f' "library": {json.dumps(library)},',
+        f' "site": {json.dumps(site)},',
+        f' "tracks": {json.dumps(tracks)},',
+        f' "edge": {json.dumps(edge)},',
+        f' "overhang": {json.dumps(overhang)},',
+        f' "rails": {json.dumps(rails)},',
+        f' "ties": {{"VSS": {json.dumps(ties["VSS"])},',
+        f'          "VDD": {json.dumps(ties["VDD"])}}}',
+        "}",
+    ])
 
 
 def main(argv):
@@ -501,10 +661,22 @@ def main(argv):
     parser.add_argument("--lef", help="LEF that defines CoreSite (default: the kit's sg13g2_stdcell LEF)")
     parser.add_argument("--lyp", help="KLayout layer properties (default: the kit's sg13g2.lyp)")
     parser.add_argument("--tech-lef", help="technology LEF with the routing pitches (default: the kit's sg13g2_tech.lef)")
-    project = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    parser.add_argument("--out", default=os.path.join(project, "tech", "sg13g2_template.json"),
-                        help="output JSON (default: tech/sg13g2_template.json)")
+    parser.add_argument("--double-from", metavar="TEMPLATE",
+                        help="derive the double-height template from this single-height one; reads no GDS")
+    parser.add_argument("--out", help="output JSON (default: tech/sg13g2_template.json, "
+                                      "or tech/sg13g2_template_dh.json with --double-from)")
     args = parser.parse_args(argv)
+    if args.double_from and (args.gds or args.lef or args.lyp or args.tech_lef):
+        parser.error("--double-from reads no GDS, LEF or layer properties")
+
+    # Mirror the single-height template
+    if args.double_from:
+        try:
+            write_double(args.double_from, args.out or os.path.join(PROJECT, "tech", "sg13g2_template_dh.json"))
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         gds = args.gds or kit_file("libs.ref", LIBRARY, "gds", LIBRARY + ".gds")
@@ -534,7 +706,7 @@ def main(argv):
 
         # Write the result
         library = os.path.splitext(os.path.basename(gds))[0]
-        template.write(args.out, library, tracks)
+        template.write(args.out or os.path.join(PROJECT, "tech", "sg13g2_template.json"), library, tracks)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

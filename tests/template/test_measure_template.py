@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 SCRIPT = os.path.join(ROOT, "scripts", "measure_template.py")
 CASES = os.path.join(ROOT, "tests", "cases", "template")
 COMMITTED = os.path.join(ROOT, "tech", "sg13g2_template.json")
+COMMITTED_DOUBLE = os.path.join(ROOT, "tech", "sg13g2_template_dh.json")
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, NWELL, BOUNDARY = (
@@ -44,6 +45,26 @@ EXPECTED = {
              "VDD": {"activ": [3.64, 3.92], "cont": [3.7, 3.86], "cont_size": 0.16, "cont_first_x": 0.24,
                      "pitch": 0.48, "implant": ""}},
 }
+
+# Mirror the synthetic template about y = 3.78 um by hand
+DOUBLE_EXPECTED = {
+    "kit": "ihp-sg13g2",
+    "library": "sg13g2_stdcell",
+    "site": {"name": "AvdynDoubleSite", "width": 0.48, "height": 7.56},
+    "tracks": {"vertical": 0.48, "horizontal": 0.42},
+    "edge": {"Activ": [[-0.14, 0.14], [3.64, 3.92], [7.42, 7.7]], "GatPoly": [],
+             "Metal1": [[-0.21, 0.21], [3.57, 3.99], [7.35, 7.77]], "NWell": [[1.8, 5.76]],
+             "pSD": [[-0.2, 0.2], [1.81, 3.55], [4.01, 5.75], [7.36, 7.76]]},
+    "overhang": {"NWell": 0.2, "pSD": 0.1},
+    "rails": {"VSS": [[-0.21, 0.21], [7.35, 7.77]], "VDD": [[3.57, 3.99]]},
+    "ties": {"VSS": [{"activ": [-0.14, 0.14], "cont": [-0.08, 0.08], "cont_size": 0.16, "cont_first_x": 0.24,
+                      "pitch": 0.48, "implant": "pSD"},
+                     {"activ": [7.42, 7.7], "cont": [7.48, 7.64], "cont_size": 0.16, "cont_first_x": 0.24,
+                      "pitch": 0.48, "implant": "pSD"}],
+             "VDD": [{"activ": [3.64, 3.92], "cont": [3.7, 3.86], "cont_size": 0.16, "cont_first_x": 0.24,
+                      "pitch": 0.48, "implant": ""}]},
+}
+DOUBLE_KEYS = ["generated_by", "kit", "library", "site", "tracks", "edge", "overhang", "rails", "ties"]
 
 
 # Build synthetic libraries
@@ -404,6 +425,110 @@ def case_kit(folder):
     return None
 
 
+# Derive double-height templates
+
+def case_path(name):
+    return os.path.join(CASES, name)
+
+
+def derive(folder, source):
+    result, template, out = run(folder, "--double-from", source)
+    text = None
+    if template is not None:
+        with open(out, encoding="utf-8") as stream:
+            text = stream.read()
+    return result, template, text
+
+
+def case_double_committed(folder):
+    result, template, text = derive(folder, COMMITTED)
+    problem = expect_pass(result)
+    if problem:
+        return problem
+    try:
+        with open(COMMITTED_DOUBLE, encoding="utf-8") as stream:
+            committed = stream.read()
+    except OSError as error:
+        return f"cannot read {COMMITTED_DOUBLE}: {error.strerror}"
+    if text != committed:
+        return f"{COMMITTED_DOUBLE} differs from the file derived from {COMMITTED}"
+
+    # Check the rails, wells and ties that double-height abutment relies on
+    anchors = {
+        "site": {"name": "AvdynDoubleSite", "width": 0.48, "height": 7.56},
+        "rails": {"VSS": [[-0.22, 0.22], [7.34, 7.78]], "VDD": [[3.56, 4.0]]},
+        "overhang": {"NWell": 0.24, "pSD": 0.07},
+    }
+    problem = compare(template, anchors)
+    if problem:
+        return problem
+    edge = {"Activ": [[-0.15, 0.15], [3.63, 3.93], [7.41, 7.71]], "Metal1": [[-0.22, 0.22], [3.56, 4.0], [7.34, 7.78]],
+            "NWell": [[1.75, 5.81]], "pSD": [[-0.18, 0.18], [1.76, 3.6], [3.96, 5.8], [7.38, 7.74]]}
+    if template["edge"] != edge:
+        return f"edge is {template['edge']}"
+    strips = {rail: [(tie["activ"], tie["cont"]) for tie in ties] for rail, ties in template["ties"].items()}
+    wanted = {"VSS": [([-0.15, 0.15], [-0.08, 0.08]), ([7.41, 7.71], [7.48, 7.64])],
+              "VDD": [([3.63, 3.93], [3.7, 3.86])]}
+    return None if strips == wanted else f"tie strips are {strips}"
+
+
+def case_double_base(folder):
+    source = case_path("double_base.json")
+    result, template, text = derive(folder, source)
+    problem = expect_pass(result) or compare(template, DOUBLE_EXPECTED)
+    if problem:
+        return problem
+    if list(template) != DOUBLE_KEYS:
+        return f"keys are {list(template)}"
+    lines = text.splitlines()
+    starts = ['{"generated_by": ', ' "kit": ', ' "library": ', ' "site": ', ' "tracks": ', ' "edge": ',
+              ' "overhang": ', ' "rails": ', ' "ties": {"VSS": ', '          "VDD": ', "}"]
+    if len(lines) != len(starts) or any(not line.startswith(start) for line, start in zip(lines, starts)):
+        return f"layout is not one line a key: {lines}"
+    wanted = ("scripts/measure_template.py from tests/cases/template/double_base.json, the lower half as measured "
+              "and the upper half mirrored about the VDD rail; regenerate, do not edit")
+    if template["generated_by"] != wanted:
+        return f"generated_by is {template['generated_by']}"
+    return None
+
+
+def double_changed_case(name, changes):
+    def case(folder):
+        result, template, _ = derive(folder, case_path(name))
+        problem = expect_pass(result)
+        if problem:
+            return problem
+        expected = json.loads(json.dumps(DOUBLE_EXPECTED))
+        for key, value in changes.items():
+            expected[key].update(value)
+        for key in DOUBLE_KEYS[1:]:
+            if template[key] != expected[key]:
+                return f"{key} is {template[key]}, the mirror gives {expected[key]}"
+        return None
+    return case
+
+
+def double_fail_case(name, *words):
+    def case(folder):
+        source = case_path(name)
+        result, _, _ = derive(folder, source)
+        return expect_fail(result, source, *words)
+    return case
+
+
+def case_double_missing(folder):
+    source = os.path.join(folder, "absent.json")
+    result, _, _ = derive(folder, source)
+    return expect_fail(result, source, "cannot read")
+
+
+def case_double_with_gds(folder):
+    result, _, _ = run(folder, "--double-from", case_path("double_base.json"), "--gds", "x.gds")
+    if result.returncode == 0 or "reads no GDS" not in result.stderr:
+        return f"exit {result.returncode}: {result.stderr.strip()}"
+    return None
+
+
 CASES_RUN = [
     ("three agreeing cells give the synthetic template", case_agree),
     ("two runs write identical files", case_deterministic),
@@ -437,6 +562,26 @@ CASES_RUN = [
     ("routing layer without a pitch fails", case_tech_lef_without_pitch),
     ("PDK_ROOT without the kit fails", case_wrong_kit_root),
     ("kit GDS matches the committed template", case_kit),
+    ("committed template derives the committed double-height file", case_double_committed),
+    ("synthetic template mirrors as computed by hand", case_double_base),
+    ("VDD rail 0.01 um higher moves both mirrored halves",
+     double_changed_case("double_vdd_up.json", {
+         "edge": {"Metal1": [[-0.21, 0.21], [3.56, 4.0], [7.35, 7.77]]},
+         "rails": {"VDD": [[3.56, 4.0]]}})),
+    ("NWell band 0.1 um lower moves the merged band",
+     double_changed_case("double_nwell_low.json", {"edge": {"NWell": [[1.7, 5.86]]}})),
+    ("mirrored bands that overlap or touch merge, 1 nm apart stay apart",
+     double_changed_case("double_overlap.json", {"edge": {
+         "GatPoly": [[3.0, 3.779], [3.781, 4.56]], "Metal2": [[3.3, 4.26]], "pSD": [[-0.2, 0.2], [1.81, 5.75], [7.36, 7.76]]}})),
+    ("garbled single-height template fails", double_fail_case("double_garbled.json", "not valid JSON")),
+    ("missing single-height template fails", case_double_missing),
+    ("single-height template without a VDD rail fails", double_fail_case("double_no_vdd.json", "rails.VDD")),
+    ("edge band given top first fails", double_fail_case("double_lo_hi.json", "edge.NWell", "lo >= hi")),
+    ("rail given top first fails", double_fail_case("reader_lo_hi.json", "rails.VDD", "lo >= hi")),
+    ("rail with no height fails", double_fail_case("double_flat_rail.json", "rails.VSS", "lo >= hi")),
+    ("template of another kit fails", double_fail_case("reader_nokit.json", "nokit")),
+    ("VDD tie strip overlapping its mirror fails", double_fail_case("double_tie_off.json", "VDD tie strip", "overlaps")),
+    ("double-height mode refuses a GDS", case_double_with_gds),
 ]
 
 
