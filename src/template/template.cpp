@@ -4,9 +4,11 @@
 // Declarations only: the library itself is compiled in rules.cpp.
 #include <boost/json.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <sstream>
+#include <tuple>
 
 #include "geom/error.hpp"
 
@@ -78,9 +80,8 @@ private:
     std::string file_;
 };
 
-Tie readTie(const Reader& reader, const json::object& ties, const std::string& net) {
-    const std::string key = "ties." + net;
-    const json::object& tie = reader.object(reader.member(ties, "ties", net), key);
+Tie readTie(const Reader& reader, const json::value& value, const std::string& key) {
+    const json::object& tie = reader.object(value, key);
 
     Tie result;
     result.activ = reader.interval(reader.member(tie, key, "activ"), key + ".activ");
@@ -89,6 +90,40 @@ Tie readTie(const Reader& reader, const json::object& ties, const std::string& n
     result.contFirstX = reader.length(reader.member(tie, key, "cont_first_x"), key + ".cont_first_x");
     result.pitch = reader.positive(reader.member(tie, key, "pitch"), key + ".pitch");
     result.implant = reader.text(reader.member(tie, key, "implant"), key + ".implant");
+    return result;
+}
+
+// A list of pairs is the stacked form, which a double-height template uses
+bool isIntervalList(const json::value& value) {
+    return value.is_array() && !value.get_array().empty() && value.get_array().front().is_array();
+}
+
+std::vector<Interval> readRails(const Reader& reader, const json::object& rails, const std::string& net) {
+    const std::string key = "rails." + net;
+    const json::value& value = reader.member(rails, "rails", net);
+    if (!isIntervalList(value)) return {reader.interval(value, key)};
+
+    std::vector<Interval> result;
+    const json::array& list = value.get_array();
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        const std::string item = key + "[" + std::to_string(i) + "]";
+        result.push_back(reader.interval(list[i], item));
+        if (i > 0 && result[i].lo < result[i - 1].hi)
+            reader.fail(item, "does not lie above " + key + "[" + std::to_string(i - 1) + "]");
+    }
+    return result;
+}
+
+std::vector<Tie> readTies(const Reader& reader, const json::object& ties, const std::string& net) {
+    const std::string key = "ties." + net;
+    const json::value& value = reader.member(ties, "ties", net);
+    if (value.is_object()) return {readTie(reader, value, key)};
+    if (!value.is_array()) reader.fail(key, "is neither an object nor a list of objects");
+
+    const json::array& list = value.get_array();
+    if (list.empty()) reader.fail(key, "is an empty list");
+    std::vector<Tie> result;
+    for (std::size_t i = 0; i < list.size(); ++i) result.push_back(readTie(reader, list[i], key + "[" + std::to_string(i) + "]"));
     return result;
 }
 
@@ -115,8 +150,14 @@ Template Template::load(const std::string& path) {
     result.kit = reader.text(reader.member(top, "", "kit"), "kit");
     if (result.kit != supportedKit) reader.fail("kit", "names kit '" + result.kit + "', which is not supported");
     result.library = reader.text(reader.member(top, "", "library"), "library");
-    double measured = reader.number(reader.member(top, "", "cells_measured"), "cells_measured");
-    if (measured < 1 || measured != std::floor(measured)) reader.fail("cells_measured", "is not a positive count");
+
+    // A stacked template is derived from the measured one, so it may leave out the count and the notes
+    const json::object& rails = reader.object(reader.member(top, "", "rails"), "rails");
+    const bool derived = std::any_of(rails.begin(), rails.end(), [](const auto& rail) { return isIntervalList(rail.value()); });
+    if (!derived || top.contains("cells_measured")) {
+        double measured = reader.number(reader.member(top, "", "cells_measured"), "cells_measured");
+        if (measured < 1 || measured != std::floor(measured)) reader.fail("cells_measured", "is not a positive count");
+    }
 
     // Read the site
     const json::object& site = reader.object(reader.member(top, "", "site"), "site");
@@ -147,17 +188,29 @@ Template Template::load(const std::string& path) {
     }
 
     // Read the rails and ties
-    const json::object& rails = reader.object(reader.member(top, "", "rails"), "rails");
-    result.railVss = reader.interval(reader.member(rails, "rails", "VSS"), "rails.VSS");
-    result.railVdd = reader.interval(reader.member(rails, "rails", "VDD"), "rails.VDD");
-
+    result.railsVss = readRails(reader, rails, "VSS");
+    result.railsVdd = readRails(reader, rails, "VDD");
     const json::object& ties = reader.object(reader.member(top, "", "ties"), "ties");
-    result.tieVss = readTie(reader, ties, "VSS");
-    result.tieVdd = readTie(reader, ties, "VDD");
+    result.tiesVss = readTies(reader, ties, "VSS");
+    result.tiesVdd = readTies(reader, ties, "VDD");
+
+    // Pair every tie with a rail of its own net
+    for (const auto& [net, railCount, tieCount] :
+         {std::tuple{"VSS", result.railsVss.size(), result.tiesVss.size()},
+          std::tuple{"VDD", result.railsVdd.size(), result.tiesVdd.size()}})
+        if (railCount != tieCount)
+            reader.fail(std::string("ties.") + net, "lists " + std::to_string(tieCount) + " ties for " +
+                                                        std::to_string(railCount) + " rails");
+    result.railVss = result.railsVss.front();
+    result.railVdd = result.railsVdd.front();
+    result.tieVss = result.tiesVss.front();
+    result.tieVdd = result.tiesVdd.front();
 
     // Check the notes
-    const json::array& notes = reader.array(reader.member(top, "", "notes"), "notes");
-    for (std::size_t i = 0; i < notes.size(); ++i) reader.text(notes[i], "notes[" + std::to_string(i) + "]");
+    if (!derived || top.contains("notes")) {
+        const json::array& notes = reader.array(reader.member(top, "", "notes"), "notes");
+        for (std::size_t i = 0; i < notes.size(); ++i) reader.text(notes[i], "notes[" + std::to_string(i) + "]");
+    }
 
     return result;
 }

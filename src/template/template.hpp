@@ -25,6 +25,10 @@ struct Template {
     Coord trackPitchX = 0, trackPitchY = 0;              // vertical and horizontal routing tracks
     std::map<std::string, std::vector<Interval>> edge;   // layer name -> intervals along each side edge
     std::map<std::string, Coord> overhang;               // layer name -> how far it runs past a side
+    // Rails and ties of each supply from the bottom up. A double-height template has two VSS rails,
+    // and railVss and tieVss are then the lower ones.
+    std::vector<Interval> railsVss, railsVdd;
+    std::vector<Tie> tiesVss, tiesVdd;
     Interval railVss, railVdd;
     Tie tieVss, tieVdd;
 

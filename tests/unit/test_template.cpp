@@ -21,6 +21,7 @@ using avdyn::Template;
 namespace {
 
 const std::string goodCase = "tests/cases/template/reader_good.json";
+const std::string stackedCase = "tests/cases/template/reader_dh_good.json";
 
 struct Scratch {
     fs::path path = fs::temp_directory_path() / ("avdyn_test_template_" + std::to_string(::getpid()));
@@ -69,11 +70,16 @@ json::object& parentOf(json::value& document, const std::string& key, std::strin
     return *object;
 }
 
-std::string caseWith(const std::string& name, const std::string& key, const json::value& replacement) {
-    json::value document = readJson(goodCase);
+std::string caseWith(const std::string& name, const std::string& key, const json::value& replacement,
+                     const std::string& base = goodCase) {
+    json::value document = readJson(base);
     std::string leaf;
     parentOf(document, key, leaf)[leaf] = replacement;
     return writeCase(name, document);
+}
+
+std::string stackedWith(const std::string& name, const std::string& key, const json::value& replacement) {
+    return caseWith(name, key, replacement, stackedCase);
 }
 
 }  // namespace
@@ -167,6 +173,103 @@ TEST_CASE("the committed measured template loads") {
     Template cell = Template::load(measured);
     EXPECT(cell.kit == "ihp-sg13g2");
     EXPECT(cell.siteWidth > 0 && cell.siteHeight > 0);
+}
+
+TEST_CASE("a single-height template gives one rail and one tie of each supply") {
+    Template cell = Template::load(goodCase);
+    EXPECT(cell.railsVss.size() == 1 && cell.railsVdd.size() == 1);
+    EXPECT(cell.tiesVss.size() == 1 && cell.tiesVdd.size() == 1);
+    EXPECT(cell.railsVss[0].lo == cell.railVss.lo && cell.tiesVdd[0].cont.lo == cell.tieVdd.cont.lo);
+}
+
+TEST_CASE("the stacked form loads rails and ties as lists") {
+    Template cell = Template::load(stackedCase);
+    EXPECT(cell.siteName == "AvdynDoubleSite");
+    EXPECT(cell.siteHeight == 7560);
+
+    EXPECT(cell.railsVss.size() == 2 && cell.railsVdd.size() == 1);
+    EXPECT(cell.railsVss[0].lo == -220 && cell.railsVss[0].hi == 220);
+    EXPECT(cell.railsVss[1].lo == 7340 && cell.railsVss[1].hi == 7780);
+    EXPECT(cell.railsVdd[0].lo == 3560 && cell.railsVdd[0].hi == 4000);
+
+    EXPECT(cell.tiesVss.size() == 2 && cell.tiesVdd.size() == 1);
+    EXPECT(cell.tiesVss[1].activ.lo == 7410 && cell.tiesVss[1].activ.hi == 7710);
+    EXPECT(cell.tiesVss[1].cont.lo == 7480 && cell.tiesVss[1].cont.hi == 7640);
+    EXPECT(cell.tiesVss[1].implant == "pSD");
+    EXPECT(cell.tiesVdd[0].implant.empty());
+
+    // The first entries stand for the lower half
+    EXPECT(cell.railVss.hi == 220 && cell.tieVss.cont.lo == -80);
+    EXPECT(cell.edge.at("pSD").size() == 4 && cell.edge.at("NWell")[0].hi == 5810);
+}
+
+TEST_CASE("the stacked form needs no cell count or notes, but checks them if given") {
+    EXPECT(Template::load(stackedCase).railsVss.size() == 2);
+    EXPECT_ERROR(Template::load(stackedWith("counted.json", "cells_measured", 0)), "key 'cells_measured' is not a positive count");
+    EXPECT_ERROR(Template::load(stackedWith("noted.json", "notes", json::array{"text", 2})), "key 'notes[1]'");
+    EXPECT(Template::load(stackedWith("noted.json", "notes", json::array{"derived"})).railsVss.size() == 2);
+}
+
+TEST_CASE("each missing key of the stacked form fails naming the key") {
+    std::vector<std::string> keys;
+    requiredKeys(readJson(stackedCase).as_object(), "", keys);
+    for (const std::string& key : keys) {
+        json::value document = readJson(stackedCase);
+        std::string leaf;
+        parentOf(document, key, leaf).erase(leaf);
+        EXPECT_ERROR(Template::load(writeCase("missing.json", document)), "key '" + key + "' is missing");
+    }
+
+    // Keys of a tie in the list carry its index
+    const std::vector<std::string> tieKeys{"activ", "cont", "cont_size", "cont_first_x", "pitch", "implant"};
+    for (const std::string& key : tieKeys) {
+        json::value document = readJson(stackedCase);
+        document.at("ties").at("VSS").as_array().at(1).as_object().erase(key);
+        EXPECT_ERROR(Template::load(writeCase("missing.json", document)), "key 'ties.VSS[1]." + key + "' is missing");
+    }
+    std::cout << "(" << keys.size() + tieKeys.size() << " keys) " << std::flush;
+}
+
+TEST_CASE("a garbled list fails naming the entry") {
+    json::array lower{-0.22, 0.22}, upper{7.34, 7.78};
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "rails.VSS", json::array{lower, json::array{7.34}})),
+                 "key 'rails.VSS[1]' is not a [lo, hi] pair");
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "rails.VSS", json::array{lower, "7.34"})),
+                 "key 'rails.VSS[1]' is not a list");
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "rails.VSS", json::array{upper, lower})),
+                 "key 'rails.VSS[1]' does not lie above rails.VSS[0]");
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "rails.VSS", json::array{lower, json::array{7.78, 7.34}})),
+                 "key 'rails.VSS[1]' has lo >= hi");
+
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "ties.VSS", json::array{})), "key 'ties.VSS' is an empty list");
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "ties.VDD", json::array{1})), "key 'ties.VDD[0]' is not an object");
+    EXPECT_ERROR(Template::load(stackedWith("garbled.json", "ties.VDD", "pSD")), "key 'ties.VDD' is neither an object nor a list");
+
+    json::value document = readJson(stackedCase);
+    document.at("ties").at("VSS").as_array().pop_back();
+    EXPECT_ERROR(Template::load(writeCase("garbled.json", document)), "key 'ties.VSS' lists 1 ties for 2 rails");
+
+    document = readJson(stackedCase);
+    document.at("ties").at("VSS").as_array().at(1).as_object()["pitch"] = 0;
+    EXPECT_ERROR(Template::load(writeCase("garbled.json", document)), "key 'ties.VSS[1].pitch' must be positive");
+}
+
+TEST_CASE("a missing or broken stacked file fails naming it") {
+    EXPECT_ERROR(Template::load("tests/cases/template/reader_dh_missing.json"), "reader_dh_missing.json");
+
+    std::ifstream in(stackedCase);
+    std::ostringstream text;
+    text << in.rdbuf();
+    fs::path cut = scratchFolder() / "cut.json";
+    std::ofstream(cut) << text.str().substr(0, text.str().find("\"ties\""));
+    EXPECT_ERROR(Template::load(cut.string()), "is not valid JSON");
+}
+
+TEST_CASE("the committed double-height template loads") {
+    Template cell = Template::load("tech/sg13g2_template_dh.json");
+    EXPECT(cell.siteName == "AvdynDoubleSite");
+    EXPECT(cell.siteHeight == 2 * Template::load("tech/sg13g2_template.json").siteHeight);
+    EXPECT(cell.railsVss.size() == 2 && cell.railsVdd.size() == 1 && cell.tiesVss.size() == 2 && cell.tiesVdd.size() == 1);
 }
 
 TEST_MAIN("template")
