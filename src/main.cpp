@@ -26,7 +26,8 @@ constexpr long kProgressSites = 20;
 const char* kUsage =
     "usage: avdyn layout [--kit NAME] [--rules FILE] [--template FILE] [--out DIR] [--library-lef FILE] STICK...\n"
     "  writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for each stick source (DIR defaults to build).\n"
-    "  The rule table defaults to the kit's under $PDK_ROOT, the template to the one installed with avdyn.\n"
+    "  The rule table defaults to the kit's under $PDK_ROOT, the templates to those installed with avdyn.\n"
+    "  Give --template once for each site; a source without a site statement takes the first.\n"
     "usage: avdyn char --corner NAME,PROCESS,VDD,TEMP,KITLIB [--corner ...] [--netlists DIR] [--lef DIR]\n"
     "                  [--work DIR] [--out DIR] [--jobs N] [--ngspice PATH] [--kit NAME] STICK...\n"
     "  simulates build/extracted/CELL.spice in ngspice and writes OUT/avdyn_CORNER.lib (OUT defaults to build/views).\n"
@@ -34,48 +35,20 @@ const char* kUsage =
     "usage: avdyn verilog --liberty FILE --out FILE STICK...\n"
     "  writes behavioural models whose specify delays are the Liberty's middle table entries.\n";
 
-// The template lies beside the tool in ../share/avdyn, in the build tree as after cmake --install
-std::string installedTemplate() {
+// Templates lie beside the tool in ../share/avdyn, in the build tree as after cmake --install
+std::string installedTemplate(const std::string& name) {
     std::error_code code;
     std::filesystem::path exe = std::filesystem::read_symlink("/proc/self/exe", code);
     if (code) throw avdyn::Error("cannot find the avdyn executable to locate its template; give --template FILE");
-    std::filesystem::path path = exe.parent_path().parent_path() / "share" / "avdyn" / "sg13g2_template.json";
+    std::filesystem::path path = exe.parent_path().parent_path() / "share" / "avdyn" / name;
     if (!std::filesystem::exists(path))
         throw avdyn::Error("no template installed at " + path.string() + "; give --template FILE");
     return path.string();
 }
 
-// Fill each pin with its metal and put its label on a track crossing or on the rail
-void finishPins(avdyn::CellLayout& layout, const avdyn::RouteResult& routed) {
-    for (auto& pin : layout.pins) {
-        pin.shapes.clear();
-        for (const auto& shape : layout.shapes)
-            if (shape.layer == avdyn::Layer::Metal1 && shape.net == pin.name) pin.shapes.push_back(shape.box);
-        if (pin.use != avdyn::PinUse::Signal) {
-            // Power pins are the rails alone, as in the kit's cells
-            std::vector<avdyn::Box> rails;
-            for (const auto& b : pin.shapes)
-                if (b.x0 == 0 && b.x1 == layout.width) rails.push_back(b);
-            pin.shapes = rails;
-            if (rails.empty()) throw avdyn::Error(layout.name + ": pin " + pin.name + " has no rail");
-            pin.labelX = layout.width / 2;
-            pin.labelY = (rails.front().y0 + rails.front().y1) / 2;
-            continue;
-        }
-        bool labelled = false;
-        for (const auto& [net, box] : routed.access)
-            if (net == pin.name) {
-                pin.labelX = (box.x0 + box.x1) / 2;
-                pin.labelY = (box.y0 + box.y1) / 2;
-                labelled = true;
-            }
-        if (!labelled) throw avdyn::Error(layout.name + ": pin " + pin.name + " reaches no track crossing");
-    }
-}
-
 int layoutCommand(const std::vector<std::string>& args) {
-    std::string kit = "ihp-sg13g2", rulesPath, templatePath, outDir = "build", libraryLef;
-    std::vector<std::string> sticks;
+    std::string kit = "ihp-sg13g2", rulesPath, outDir = "build", libraryLef;
+    std::vector<std::string> sticks, templatePaths;
     for (std::size_t i = 0; i < args.size(); ++i) {
         auto value = [&](const std::string& option) {
             if (i + 1 >= args.size()) throw avdyn::Error(option + " needs a value");
@@ -83,7 +56,7 @@ int layoutCommand(const std::vector<std::string>& args) {
         };
         if (args[i] == "--kit") kit = value(args[i]);
         else if (args[i] == "--rules") rulesPath = value(args[i]);
-        else if (args[i] == "--template") templatePath = value(args[i]);
+        else if (args[i] == "--template") templatePaths.push_back(value(args[i]));
         else if (args[i] == "--out") outDir = value(args[i]);
         else if (args[i] == "--library-lef") libraryLef = value(args[i]);
         else if (!args[i].empty() && args[i][0] == '-') throw avdyn::Error("unknown option " + args[i] + "\n" + kUsage);
@@ -91,16 +64,12 @@ int layoutCommand(const std::vector<std::string>& args) {
     }
     if (sticks.empty()) throw avdyn::Error(std::string("no stick source given\n") + kUsage);
 
-    // Read the kit's rule table and the measured template
+    // Read the kit's rule table
     if (rulesPath.empty()) {
         const char* root = std::getenv("PDK_ROOT");
         rulesPath = avdyn::RuleTable::kitPath(root ? root : "", kit);
     }
-    if (templatePath.empty()) templatePath = installedTemplate();
     const avdyn::RuleTable rules = avdyn::RuleTable::load(rulesPath);
-    const avdyn::Template tmpl = avdyn::Template::load(templatePath);
-    if (tmpl.kit != kit) throw avdyn::Error(templatePath + ": template is for kit " + tmpl.kit + ", not " + kit);
-    const avdyn::TrackGrid tracks{tmpl.trackPitchX, tmpl.trackPitchY};
 
     // Read every source and refuse a cell name given twice
     std::vector<avdyn::StickCell> sources;
@@ -114,12 +83,52 @@ int layoutCommand(const std::vector<std::string>& args) {
                                std::to_string(found->second->cellLine));
     }
 
+    // Read the templates, by default the installed single-height one and, if a source names a site, the double-height one.
+    // A source without a site statement takes the first.
+    if (templatePaths.empty()) {
+        templatePaths.push_back(installedTemplate("sg13g2_template.json"));
+        for (const auto& source : sources)
+            if (!source.site.empty()) {
+                templatePaths.push_back(installedTemplate("sg13g2_template_dh.json"));
+                break;
+            }
+    }
+    std::vector<avdyn::Template> templates;
+    for (const auto& path : templatePaths) {
+        templates.push_back(avdyn::Template::load(path));
+        const avdyn::Template& loaded = templates.back();
+        if (loaded.kit != kit) throw avdyn::Error(path + ": template is for kit " + loaded.kit + ", not " + kit);
+        for (std::size_t i = 0; i + 1 < templates.size(); ++i)
+            if (templates[i].siteName == loaded.siteName)
+                throw avdyn::Error(path + ": a template of site " + loaded.siteName + " is already given in " + templatePaths[i]);
+    }
+    const avdyn::Template& tmpl = templates.front();
+    auto templateOf = [&](const avdyn::StickCell& source) -> const avdyn::Template& {
+        if (source.site.empty()) return tmpl;
+        for (const auto& candidate : templates)
+            if (candidate.siteName == source.site) return candidate;
+        throw avdyn::Error(source.file + ":" + std::to_string(source.siteLine) + ": no template of site " + source.site +
+                           " is given; give --template FILE for it");
+    };
+    for (const auto& source : sources) templateOf(source);
+
     // Expand and route every cell before anything is written, so that a failure leaves no output
     std::vector<avdyn::CellLayout> cells;
     for (const auto& stick : sources) {
+        const avdyn::Template& cellTemplate = templateOf(stick);
+        const avdyn::TrackGrid tracks{cellTemplate.trackPitchX, cellTemplate.trackPitchY};
         std::cout << "avdyn: " << stick.file << ": expanding" << std::endl;
-        avdyn::Expansion expansion = avdyn::expand(stick, rules, tmpl, tracks);
-        const long sites = static_cast<long>(expansion.layout.width / tmpl.siteWidth);
+        avdyn::Expansion expansion = avdyn::expand(stick, rules, cellTemplate, tracks);
+        const long sites = static_cast<long>(expansion.layout.width / cellTemplate.siteWidth);
+
+        // A cell without strips has nothing to route, and its rails of one net stay apart
+        if (!stick.hasStrips()) {
+            std::cout << "avdyn: " << stick.name << ": " << sites << " sites wide in " << cellTemplate.siteName
+                      << ", drawn from the template alone" << std::endl;
+            avdyn::finishPins(expansion.layout, {});
+            cells.push_back(expansion.layout);
+            continue;
+        }
         std::cout << "avdyn: " << stick.name << ": " << sites << " sites wide, routing" << std::endl;
         avdyn::RouteOptions options;
         if (sites > kProgressSites)
@@ -130,21 +139,25 @@ int layoutCommand(const std::vector<std::string>& args) {
         } catch (const avdyn::Error& e) {
             throw avdyn::Error(stick.file + ": " + e.what());
         }
-        finishPins(expansion.layout, routed);
+        avdyn::finishPins(expansion.layout, routed);
         cells.push_back(expansion.layout);
     }
 
-    // Write the views
+    // Write the views. The library LEF defines the double-height site, two kit rows high, and so does the LEF of each
+    // cell on that site, which the kit does not define.
+    avdyn::SiteDefinition doubleSite{"AvdynDoubleSite", tmpl.siteWidth, 2 * tmpl.siteHeight};
+    for (const auto& loaded : templates)
+        if (loaded.siteName == doubleSite.name) doubleSite = {loaded.siteName, loaded.siteWidth, loaded.siteHeight};
     std::filesystem::create_directories(outDir + "/gds");
     std::filesystem::create_directories(outDir + "/lef");
     for (const auto& cell : cells) {
+        std::vector<avdyn::SiteDefinition> ownSites;
+        if (cell.site == doubleSite.name) ownSites.push_back(doubleSite);
         avdyn::writeGds(cell, outDir + "/gds/" + cell.name + ".gds");
-        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true, rules);
+        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true, rules, ownSites);
         std::cout << "avdyn: " << cell.name << ": wrote " << outDir << "/gds/" << cell.name << ".gds and LEF" << std::endl;
     }
-    // The library LEF also defines the double-height site, two kit rows high
-    if (!libraryLef.empty())
-        avdyn::writeLef(cells, libraryLef, true, rules, {{"AvdynDoubleSite", tmpl.siteWidth, 2 * tmpl.siteHeight}});
+    if (!libraryLef.empty()) avdyn::writeLef(cells, libraryLef, true, rules, {doubleSite});
     return 0;
 }
 

@@ -125,6 +125,45 @@ struct Arrangement {
 
 Box box(Coord x0, Coord y0, Coord x1, Coord y1) { return Box{std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)}; }
 
+// Draw the template across the cell: every rail, the ties if asked, the wells and the implants
+void drawTemplate(CellLayout& layout, const Template& tmpl, const std::string& power, const std::string& ground, bool ties) {
+    auto add = [&](Layer layer, Box b, const std::string& net) { layout.shapes.push_back(Shape{layer, b, net}); };
+
+    for (const Interval& rail : tmpl.railsVss) add(Layer::Metal1, box(0, rail.lo, layout.width, rail.hi), ground);
+    for (const Interval& rail : tmpl.railsVdd) add(Layer::Metal1, box(0, rail.lo, layout.width, rail.hi), power);
+
+    if (ties)
+        for (const auto* list : {&tmpl.tiesVss, &tmpl.tiesVdd}) {
+            const std::string& net = list == &tmpl.tiesVss ? ground : power;
+            for (const Tie& tie : *list) {
+                add(Layer::Activ, box(0, tie.activ.lo, layout.width, tie.activ.hi), net);
+                for (Coord x = tie.contFirstX; x + half(tie.contSize) <= layout.width; x += tie.pitch)
+                    add(Layer::Cont, box(x - half(tie.contSize), tie.cont.lo, x + half(tie.contSize), tie.cont.hi), net);
+            }
+        }
+
+    for (const auto& [layerName, intervals] : tmpl.edge) {
+        Layer layer;
+        if (layerName == "NWell") layer = Layer::NWell;
+        else if (layerName == "pSD") layer = Layer::pSD;
+        else continue;
+        Coord overhang = tmpl.overhang.count(layerName) ? tmpl.overhang.at(layerName) : 0;
+        for (const auto& interval : intervals) add(layer, box(-overhang, interval.lo, layout.width + overhang, interval.hi), "");
+    }
+}
+
+// List the pins, and the signal pins that must reach a track crossing
+void listPins(const StickCell& cell, Expansion& out) {
+    for (const auto& port : cell.ports) {
+        Pin pin;
+        pin.name = port.name;
+        pin.direction = port.direction;
+        pin.use = port.use;
+        out.layout.pins.push_back(pin);
+        if (port.use == PinUse::Signal) out.accessNets.push_back(port.name);
+    }
+}
+
 }  // namespace
 
 Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
@@ -132,6 +171,8 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     const std::string& file = cell.file;
     auto at = [&](int line) { return file + ":" + std::to_string(line) + ": "; };
     if (tracks.pitchX <= 0 || tracks.pitchY <= 0) throw Error(file + ": the routing track pitches are not set");
+    if (!cell.site.empty() && cell.site != tmpl.siteName)
+        throw Error(at(cell.siteLine) + "the source asks for site " + cell.site + ", but the template is of site " + tmpl.siteName);
 
     // Refuse devices narrower than the least Activ width
     for (const auto* strip : {&cell.pdiff, &cell.ndiff})
@@ -150,6 +191,21 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         if (port.use == PinUse::Power) power = port.name;
         if (port.use == PinUse::Ground) ground = port.name;
     }
+
+    // Draw a cell without strips from the template alone, as a tap with ties or as a fill
+    if (!cell.hasStrips()) {
+        layout.width = cell.sites * tmpl.siteWidth;
+        layout.macroClass = cell.ties ? "CORE WELLTAP" : "CORE SPACER";
+        drawTemplate(layout, tmpl, power, ground, cell.ties);
+        listPins(cell, out);
+        return out;
+    }
+
+    // The strips are placed against one VSS and one VDD rail only
+    if (tmpl.railsVss.size() != 1 || tmpl.railsVdd.size() != 1)
+        throw Error(file + ": the template of site " + tmpl.siteName + " has " + std::to_string(tmpl.railsVss.size()) +
+                    " VSS and " + std::to_string(tmpl.railsVdd.size()) +
+                    " VDD rails, and diffusion strips are drawn between one of each only");
 
     // Place columns along each strip
     std::vector<Placed> pRow = placeStrip(cell.pdiff, r);
@@ -518,35 +574,9 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         add(Layer::Metal1, box(padX - metalPadHalf, padY - metalPadHalf, padX + metalPadHalf, padY + metalPadHalf), net);
     }
 
-    // Draw the template: rails, ties, wells and implants
-    add(Layer::Metal1, box(0, tmpl.railVss.lo, layout.width, tmpl.railVss.hi), ground);
-    add(Layer::Metal1, box(0, tmpl.railVdd.lo, layout.width, tmpl.railVdd.hi), power);
-    for (const Tie* tie : {&tmpl.tieVss, &tmpl.tieVdd}) {
-        const std::string& net = tie == &tmpl.tieVss ? ground : power;
-        add(Layer::Activ, box(0, tie->activ.lo, layout.width, tie->activ.hi), net);
-        for (Coord x = tie->contFirstX; x + half(tie->contSize) <= layout.width; x += tie->pitch)
-            add(Layer::Cont, box(x - half(tie->contSize), tie->cont.lo, x + half(tie->contSize), tie->cont.hi), net);
-    }
-    for (const auto& [layerName, intervals] : tmpl.edge) {
-        Layer layer;
-        if (layerName == "NWell") layer = Layer::NWell;
-        else if (layerName == "pSD") layer = Layer::pSD;
-        else continue;
-        Coord overhang = tmpl.overhang.count(layerName) ? tmpl.overhang.at(layerName) : 0;
-        for (const auto& interval : intervals) add(layer, box(-overhang, interval.lo, layout.width + overhang, interval.hi), "");
-    }
-
+    drawTemplate(layout, tmpl, power, ground, true);
     checkGatePoly(layout, table);
-
-    // List the pins and the nets that must reach a track crossing
-    for (const auto& port : cell.ports) {
-        Pin pin;
-        pin.name = port.name;
-        pin.direction = port.direction;
-        pin.use = port.use;
-        layout.pins.push_back(pin);
-        if (port.use == PinUse::Signal) out.accessNets.push_back(port.name);
-    }
+    listPins(cell, out);
     return out;
 }
 

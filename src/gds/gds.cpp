@@ -217,12 +217,16 @@ void checkPin(const CellLayout& cell, const Pin& pin) {
     for (const Box& box : pin.shapes)
         if (box.empty()) throw Error("cell " + cell.name + ": pin " + pin.name + " has an empty shape");
 
-    bool labelInside = std::any_of(pin.shapes.begin(), pin.shapes.end(), [&](const Box& box) {
-        return pin.labelX >= box.x0 && pin.labelX <= box.x1 && pin.labelY >= box.y0 && pin.labelY <= box.y1;
-    });
-    if (!labelInside)
-        throw Error("cell " + cell.name + ": label of pin " + pin.name + " at (" + std::to_string(pin.labelX) + ", " +
-                    std::to_string(pin.labelY) + ") nm lies outside the pin's shapes");
+    std::vector<std::pair<Coord, Coord>> labels{{pin.labelX, pin.labelY}};
+    labels.insert(labels.end(), pin.moreLabels.begin(), pin.moreLabels.end());
+    for (const auto& [x, y] : labels) {
+        bool labelInside = std::any_of(pin.shapes.begin(), pin.shapes.end(), [&, x = x, y = y](const Box& box) {
+            return x >= box.x0 && x <= box.x1 && y >= box.y0 && y <= box.y1;
+        });
+        if (!labelInside)
+            throw Error("cell " + cell.name + ": label of pin " + pin.name + " at (" + std::to_string(x) + ", " +
+                        std::to_string(y) + ") nm lies outside the pin's shapes");
+    }
 }
 
 }  // namespace
@@ -261,10 +265,14 @@ void writeGds(const CellLayout& cell, const std::string& path) {
         for (const Box& box : pin.shapes)
             stream.polygon(pinNumber(cell, pin, pinDatatype), rectangleOutline(box.x0, box.y0, box.x1, box.y1));
 
-        stream.element(record::text, pinNumber(cell, pin, textDatatype), record::textType);
-        stream.put(record::xy, std::vector<Coord>{pin.labelX, pin.labelY});
-        stream.put(record::string, pin.name);
-        stream.put(record::endElement);
+        std::vector<std::pair<Coord, Coord>> labels{{pin.labelX, pin.labelY}};
+        labels.insert(labels.end(), pin.moreLabels.begin(), pin.moreLabels.end());
+        for (const auto& [x, y] : labels) {
+            stream.element(record::text, pinNumber(cell, pin, textDatatype), record::textType);
+            stream.put(record::xy, std::vector<Coord>{x, y});
+            stream.put(record::string, pin.name);
+            stream.put(record::endElement);
+        }
     }
 
     // Close with the cell boundary

@@ -3,6 +3,7 @@
 
 #include <cstdint>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace avdyn {
@@ -49,11 +50,13 @@ struct Pin {
     Layer layer = Layer::Metal1;
     std::vector<Box> shapes;   // the pin's own metal, written to the pin datatype
     Coord labelX = 0, labelY = 0;  // a point inside one of the shapes
+    std::vector<std::pair<Coord, Coord>> moreLabels;  // one in each further piece, such as a second rail
 };
 
 struct CellLayout {
     std::string name;
     std::string site;          // CoreSite or AvdynDoubleSite
+    std::string macroClass = "CORE";  // LEF class, CORE WELLTAP or CORE SPACER for tap and fill cells
     Coord width = 0;
     Coord height = 0;
     std::vector<Shape> shapes;

@@ -125,7 +125,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rule
 
     // Write the macro header
     out << "MACRO " << cell.name << "\n"
-        << "  CLASS CORE ;\n"
+        << "  CLASS " << cell.macroClass << " ;\n"
         << "  ORIGIN 0 0 ;\n"
         << "  FOREIGN " << cell.name << " 0 0 ;\n"
         << "  SIZE " << formatMicrons(cell.width) << " BY " << formatMicrons(cell.height) << " ;\n"

@@ -515,4 +515,34 @@ RouteResult route(Expansion& expansion, const RuleTable& rules, const TrackGrid&
     return router.run();
 }
 
+void finishPins(CellLayout& layout, const RouteResult& routed) {
+    for (auto& pin : layout.pins) {
+        pin.shapes.clear();
+        for (const auto& shape : layout.shapes)
+            if (shape.layer == Layer::Metal1 && shape.net == pin.name) pin.shapes.push_back(shape.box);
+        if (pin.use != PinUse::Signal) {
+            // Power pins are the rails alone, as in the kit's cells, and each rail takes a label
+            std::vector<Box> rails;
+            for (const auto& b : pin.shapes)
+                if (b.x0 == 0 && b.x1 == layout.width) rails.push_back(b);
+            pin.shapes = rails;
+            if (rails.empty()) throw Error(layout.name + ": pin " + pin.name + " has no rail");
+            pin.labelX = layout.width / 2;
+            pin.labelY = (rails.front().y0 + rails.front().y1) / 2;
+            pin.moreLabels.clear();
+            for (std::size_t i = 1; i < rails.size(); ++i)
+                pin.moreLabels.emplace_back(layout.width / 2, (rails[i].y0 + rails[i].y1) / 2);
+            continue;
+        }
+        bool labelled = false;
+        for (const auto& [net, box] : routed.access)
+            if (net == pin.name) {
+                pin.labelX = (box.x0 + box.x1) / 2;
+                pin.labelY = (box.y0 + box.y1) / 2;
+                labelled = true;
+            }
+        if (!labelled) throw Error(layout.name + ": pin " + pin.name + " reaches no track crossing");
+    }
+}
+
 }  // namespace avdyn

@@ -37,4 +37,8 @@ struct RouteResult {
 // Join every net's Metal1 pieces and bring each signal pin onto a track crossing.
 RouteResult route(Expansion& expansion, const RuleTable& rules, const TrackGrid& tracks, const RouteOptions& options = {});
 
+// Fill each pin with its metal. A signal pin is labelled on the track crossing that it reaches, a supply pin on
+// each of its rails, which are its only shapes as in the kit's cells.
+void finishPins(CellLayout& layout, const RouteResult& routed);
+
 }  // namespace avdyn

@@ -264,6 +264,14 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
             }
             if (cell.sites < 1 || cell.sites > 200) fail(file, line, "site count must lie between 1 and 200");
             cell.sitesLine = line;
+        } else if (key == "site") {
+            if (tokens.size() != 2 || !isName(tokens[1])) fail(file, line, "usage: site NAME");
+            cell.site = tokens[1];
+            cell.siteLine = line;
+        } else if (key == "ties") {
+            if (tokens.size() != 1) fail(file, line, "usage: ties");
+            cell.ties = true;
+            cell.tiesLine = line;
         } else if (key == "pin") {
             if (tokens.size() != 3 || !isName(tokens[1])) fail(file, line, "usage: pin NAME input|output|inout|power|ground");
             StickPort port;
@@ -298,7 +306,11 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
 
     // Check completeness
     if (cell.name.empty()) throw Error(file + ": no 'cell' statement");
-    if (cell.pdiff.empty() || cell.ndiff.empty()) throw Error(file + ": both 'pdiff' and 'ndiff' strips are needed");
+    if (cell.pdiff.empty() != cell.ndiff.empty()) throw Error(file + ": both 'pdiff' and 'ndiff' strips are needed");
+    if (!cell.hasStrips() && cell.sites == 0)
+        throw Error(file + ": a cell without diffusion strips needs a 'sites' statement");
+    if (cell.hasStrips() && cell.ties)
+        fail(file, cell.tiesLine, "'ties' is for a cell without diffusion strips; a cell with strips always has its ties");
     bool hasPower = false, hasGround = false;
     for (const auto& p : cell.ports) {
         hasPower |= p.use == PinUse::Power;

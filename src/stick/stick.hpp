@@ -31,15 +31,18 @@ struct StickCell {
     std::string file;
     std::string name;
     int sites = 0;            // fixed width in sites, or 0 to round up from the devices
+    std::string site;         // site of a template other than the default, such as AvdynDoubleSite
+    bool ties = false;        // a cell without strips asks for the rail ties
     std::vector<StickPort> ports;
     std::string function;     // "Y = expression"
     std::string legal;
     std::string precharge;
     std::vector<StickItem> pdiff;
     std::vector<StickItem> ndiff;
-    int cellLine = 0, sitesLine = 0, functionLine = 0, pdiffLine = 0, ndiffLine = 0;
+    int cellLine = 0, sitesLine = 0, siteLine = 0, tiesLine = 0, functionLine = 0, pdiffLine = 0, ndiffLine = 0;
 
     const StickPort* port(const std::string& name) const;
+    bool hasStrips() const { return !pdiff.empty(); }
 };
 
 StickCell parseStick(const std::string& path);

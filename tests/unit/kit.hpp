@@ -1,4 +1,4 @@
-// The kit's rule table and the committed template for tests
+// The kit's rule table and the committed templates for tests
 #pragma once
 
 #include <cstdlib>
@@ -17,6 +17,11 @@ inline const avdyn::RuleTable& rules() {
 
 inline const avdyn::Template& tmpl() {
     static avdyn::Template t = avdyn::Template::load("tech/sg13g2_template.json");
+    return t;
+}
+
+inline const avdyn::Template& doubleTmpl() {
+    static avdyn::Template t = avdyn::Template::load("tech/sg13g2_template_dh.json");
     return t;
 }
 

@@ -315,4 +315,21 @@ TEST_CASE("bad pins and shapes fail naming the cell") {
     EXPECT_ERROR(avdyn::writeGds(empty, scratchFile("bad.gds")), "avd_gds_sample: empty shape on Metal1");
 }
 
+TEST_CASE("a pin in two pieces takes a label in each") {
+    CellLayout cell = sampleCell();
+    cell.pins[0].shapes.push_back({100, 3000, 500, 3200});
+    cell.pins[0].moreLabels = {{300, 3100}};
+    Library library = writeAndRead(cell, "two_pieces.gds");
+
+    std::vector<Element> textA = on(library, 0x0C00, 8, 25);
+    EXPECT(textA.size() == 2);
+    EXPECT(textA[0].text == "A" && textA[1].text == "A");
+    EXPECT(textA[0].points == (std::vector<std::pair<Coord, Coord>>{{300, 600}}));
+    EXPECT(textA[1].points == (std::vector<std::pair<Coord, Coord>>{{300, 3100}}));
+    EXPECT(on(library, 0x0800, 8, 2).size() == 2);
+
+    cell.pins[0].moreLabels = {{300, 2000}};
+    EXPECT_ERROR(avdyn::writeGds(cell, scratchFile("bad.gds")), "label of pin A at (300, 2000) nm");
+}
+
 TEST_MAIN("gds")

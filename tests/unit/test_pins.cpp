@@ -133,7 +133,10 @@ struct Built {
 };
 
 Built build(const std::string& path) {
-    avdyn::Expansion expansion = avdyn::expand(avdyn::parseStick(path), kit::rules(), kit::tmpl(), kit::tracks());
+    const avdyn::StickCell source = avdyn::parseStick(path);
+    const avdyn::Template& tmpl = source.site == kit::doubleTmpl().siteName ? kit::doubleTmpl() : kit::tmpl();
+    avdyn::Expansion expansion = avdyn::expand(source, kit::rules(), tmpl, kit::tracks());
+    if (!source.hasStrips()) return Built{expansion.layout, {}};
     avdyn::RouteResult routed = avdyn::route(expansion, kit::rules(), kit::tracks());
 
     // Label each signal pin at the centre of its crossing, the last one found as the layout command does

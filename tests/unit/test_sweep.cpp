@@ -89,6 +89,12 @@ TEST_CASE("every device class builds at every width that its strip allows") {
     std::vector<std::string> failures;
     for (const auto& path : sources) {
         const StickCell nominal = parseStick(path);
+
+        // Skip tap and fill cells, which have no device to sweep
+        if (!nominal.hasStrips()) {
+            std::cout << "sweep: " << nominal.name << ": no devices" << std::endl;
+            continue;
+        }
         const Expansion reference = expand(nominal, rules(), tmpl(), tracks());
         for (const auto& c : classes(nominal)) {
             const Coord room = c.inP ? reference.pTop - reference.pBottom : reference.nTop - reference.nBottom;

@@ -2,6 +2,8 @@
 
 A stick source describes one cell as the order of its transistors along two diffusion strips, without coordinates. You name the cell and its pins, give its logic function and legal inputs, and list each strip from left to right as diffusion nodes and gates, with a width for every gate. `avdyn layout` places these items against the kit's rule table and the cell template, draws the rails, ties, wells and implants, routes the cell's Metal1 and writes its GDS and LEF. The pdiff strip lies in the NWell below the VDD rail, and the ndiff strip lies above the VSS rail. Each gate in a strip is one transistor, and the nodes on either side of it are its source and drain. The gate length is always Gat_a (0.13 um).
 
+A tap or fill cell has no strips. Its source names the site, the width and the supply pins, and the cell is drawn from the template alone (see "Tap and fill cells" below).
+
 The stick source is not the schematic. Each cell's schematic (cells/NAME.cdl) is a CDL file of its own that is never derived from the strips, and LVS compares the extracted layout with it. A wrong node or gate in a strip therefore fails LVS instead of being copied into both views. Name the source after its cell, because the Makefile builds cells/NAME.stick for every name in CELLS. Rule names in this guide are those of the kit's rule table, which are defined in "SG13G2 Process Design Rules".
 
 ## Placement
@@ -23,13 +25,15 @@ Each statement takes one line, and `#` starts a comment that runs to the end of 
 | statement | form | needed | meaning |
 |---|---|---|---|
 | cell | `cell NAME` | always | cell name in the GDS and LEF |
-| sites | `sites COUNT` | no | fixed width in 0.48 um sites, from 1 to 200 |
+| sites | `sites COUNT` | in a cell without strips | fixed width in 0.48 um sites, from 1 to 200 |
+| site | `site NAME` | no | site of the cell's template, CoreSite by default (AvdynDoubleSite for a double-height cell) |
+| ties | `ties` | no | in a cell without strips, draw the ties under every rail |
 | pin | `pin NAME input\|output\|inout\|power\|ground` | one power and one ground pin | one pin of the cell |
 | function | `function PIN = "EXPRESSION"` | with an output pin | logic function of the output pin |
 | legal | `legal "EXPRESSION"` | no | inputs under which the cell may be used |
 | precharge | `precharge "EXPRESSION"` | no | inputs under which the clocked device sets the output to its idle level |
-| pdiff | `pdiff NODE GATE NODE ... NODE` | always | pMOS strip, left to right |
-| ndiff | `ndiff NODE GATE NODE ... NODE` | always | nMOS strip, left to right |
+| pdiff | `pdiff NODE GATE NODE ... NODE` | with ndiff | pMOS strip, left to right |
+| ndiff | `ndiff NODE GATE NODE ... NODE` | with pdiff | nMOS strip, left to right |
 
 Expressions are written in the Liberty style with names, 0, 1, `!`, `&`, `^`, `|` and parentheses, where `!` binds tightest and `|` loosest. They may name input pins only. The generator checks them but draws nothing from them. Because `signoff` reads its own `legal` and `precharge` keys from signoff/avdyn.toml, write the same expressions there.
 
@@ -95,6 +99,39 @@ The ndiff items are placed at the contacted pitch of 0.255 um. In pdiff the B ga
 
 The Y wire has to join the Y node in the middle of ndiff to the Y node near the right end of pdiff. The router takes it from the top of the ndiff Y strap to the left, above the short VSS strap at the left end of ndiff, up the left side of the cell past the poly contact row, and right along the lower edge of pdiff, where `Y_in` puts the pdiff Y contact. `VSS_out` and `VDD_out` keep the rail straps to one contact each, next to their rails. If the left-hand VSS node is written as plain `VSS`, its strap closes the path and the run stops with `net Y cannot be routed on Metal1`. The VDD node at the left end of pdiff is written plainly, because it is only 0.30 um tall and takes one contact anyway.
 
+## Tap and fill cells
+
+A double-height row is two kit rows, the upper one mirrored about the VDD rail. Its cells stand on the site AvdynDoubleSite (0.48 x 7.56 um), which the library LEF defines, and they are drawn from the double-height template, tech/sg13g2_template_dh.json. That template is derived from the measured one by `make template`, and it has these rails:
+
+| rail | net | y span (um) |
+|---|---|---|
+| bottom edge | VSS | -0.22 to 0.22 |
+| middle | VDD | 3.56 to 4.00 |
+| top edge | VSS | 7.34 to 7.78 |
+
+One NWell band (1.75 to 5.81 um) spans both pMOS halves around the VDD rail, and the pSD bands of the lower half are repeated, mirrored, in the upper half.
+
+A source without `pdiff` and `ndiff` describes a tap or fill cell. It needs a `sites` statement and its power and ground pins, and it may have no signal pin. The cell is drawn across its width with every rail of the template on Metal1, every NWell and pSD band, and, if the source says `ties`, a tie strip with its contacts under each rail (substrate ties under VSS, an NWell tie under VDD). Nothing is routed. Each supply pin consists of its rails, and each rail carries its own label, so in a fill cell VSS is one pin of two unconnected shapes, which the abutting cells and the supply grid of the block join. The LEF class is CORE WELLTAP for a cell with ties and CORE SPACER for one without. The LEF of a cell on AvdynDoubleSite defines that site as well, because the kit does not.
+
+cells/avd_tapdh_1.stick is the tap of the double-height rows:
+
+```
+# Double-height tap
+cell avd_tapdh_1
+site AvdynDoubleSite
+sites 1
+
+pin VDD power
+pin VSS ground
+
+# Ties the substrate under both VSS rails and the shared NWell under the VDD rail
+ties
+```
+
+One site holds one contact in each tie strip, at x = 0.24 um. The fill cells avd_filldh_1, avd_filldh_2 and avd_filldh_4 have the same form without `ties`, in 1, 2 and 4 sites. Their schematics are subcircuits with the ports `VDD VSS` and no device.
+
+Diffusion strips are placed against one VSS and one VDD rail only, so a double-height source with strips is refused. The same form works in the single-height template, where a source without `site` gives a one-row fill or tap.
+
 ## Checks
 
 `avdyn layout` reads every source of the run before it expands any cell, and it expands and routes every cell before it writes anything. A failed run writes no GDS or LEF at all, not even for the cells that passed, and exits with status 1. Each message is printed after `avdyn: error:`. The node checks report every node that fails, one line each.
@@ -108,6 +145,11 @@ The Y wire has to join the Y node in the middle of ndiff to the Y node near the 
 | width is at least Act_a | `FILE:LINE: device NET/W is narrower than Act_a, the least Activ width (0.15 um)` |
 | width fits its strip (for pdiff, 1.24 um and the VDD tie) | `FILE:LINE: device NET/W is too wide for the ndiff strip: at most 0.96 um fits between the poly contact row and the VSS tie` |
 | equal widths around `~NET` | `FILE:LINE: gates NET and NET around uncontacted node NET must have equal widths` |
+| both strips, or neither | `FILE: both 'pdiff' and 'ndiff' strips are needed` |
+| a cell without strips has a width | `FILE: a cell without diffusion strips needs a 'sites' statement` |
+| `ties` only without strips | `FILE:LINE: 'ties' is for a cell without diffusion strips; a cell with strips always has its ties` |
+| the site has a template | `FILE:LINE: no template of site NAME is given; give --template FILE for it` |
+| strips only in a single-height template | `FILE: the template of site AvdynDoubleSite has 2 VSS and 1 VDD rails, and diffusion strips are drawn between one of each only` |
 | strip holds a gate | `FILE:LINE: a strip needs at least one gate between two nodes` |
 | strip alternates nodes and gates | `FILE:LINE: expected a gate/width after 'NET', found 'TEXT'` or `FILE:LINE: expected a diffusion node, found gate 'TEXT'` |
 | strip ends properly | `FILE:LINE: a strip must end with a diffusion node` |
@@ -146,7 +188,7 @@ avdyn layout [--kit NAME] [--rules FILE] [--template FILE] [--out DIR] [--librar
 |---|---|---|
 | `--kit` | ihp-sg13g2 | the only kit supported, and the template must be measured from it |
 | `--rules` | the kit's rule table under `$PDK_ROOT` | DRC rule table (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json) |
-| `--template` | ../share/avdyn/sg13g2_template.json beside the tool | cell template, installed from tech/sg13g2_template.json |
+| `--template` | ../share/avdyn/sg13g2_template.json beside the tool, and sg13g2_template_dh.json if a source has a `site` statement | cell template, once for each site; a source without `site` takes the first |
 | `--out` | build | writes DIR/gds/CELL.gds and DIR/lef/CELL.lef for every source |
 | `--library-lef` | none | also writes one LEF of all the run's cells, which defines the double-height site AvdynDoubleSite as well |
 
