@@ -1,6 +1,9 @@
 # Avdyn build
 
-CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2
+# Tap and fill cells have no logic, so they are laid out but neither extracted nor characterised
+SUPPLY_CELLS := avd_tapdh_1 avd_filldh_1 avd_filldh_2 avd_filldh_4
+CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2 $(SUPPLY_CELLS)
+GATES := $(filter-out $(SUPPLY_CELLS),$(CELLS))
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 # The main configuration, then the DML gates in static mode alone
@@ -9,8 +12,9 @@ SIGNOFF_CONFIGS := signoff/avdyn.toml signoff/avdyn_static.toml
 BUILD := build
 AVDYN := $(BUILD)/cmake/bin/avdyn
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+EXTRACTED := $(GATES:%=$(BUILD)/extracted/%.spice)
 STICKS := $(CELLS:%=cells/%.stick)
+GATE_STICKS := $(GATES:%=cells/%.stick)
 
 # Corners of the specification: name, process, supply, temperature and the kit's Liberty of the same corner
 CORNERS := tt,tt,1.2,25,sg13g2_stdcell_typ_1p20V_25C ss,ss,1.08,125,sg13g2_stdcell_slow_1p08V_125C
@@ -36,16 +40,16 @@ layouts: tool
 
 # Extract the netlists that characterisation simulates
 extract: layouts
-	$(SIGNOFF) extract signoff/avdyn.toml $(CELLS)
+	$(SIGNOFF) extract signoff/avdyn.toml $(GATES)
 
 # Characterise the extracted netlists at every corner, one ngspice process per table
 char: extract
 	rm -rf $(BUILD)/char
-	$(AVDYN) char --jobs $(JOBS) $(CORNERS:%=--corner %) --out $(BUILD)/views $(STICKS)
+	$(AVDYN) char --jobs $(JOBS) $(CORNERS:%=--corner %) --out $(BUILD)/views $(GATE_STICKS)
 
 # Verilog models whose delays come from the tt Liberty
 verilog: char
-	$(AVDYN) verilog --liberty $(BUILD)/views/avdyn_tt.lib --out $(BUILD)/views/avdyn.v $(STICKS)
+	$(AVDYN) verilog --liberty $(BUILD)/views/avdyn_tt.lib --out $(BUILD)/views/avdyn.v $(GATE_STICKS)
 
 # Place and route the block with OpenROAD-flow-scripts, which writes under build/block/orfs
 block: char
