@@ -116,6 +116,28 @@ VSS runs on Metal1 along the bottom edge and VDD along the top edge, and the cel
 | CLK | (0.48, 1.68) | (0.48, 1.68) |
 | Y | (2.40, 0.84) | (2.40, 2.52) |
 
+## Double-height row
+
+The oscillator and TDC cells of later releases are 7.56 um high and stand on the library's own site, AvdynDoubleSite (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y), which views/avdyn.lef defines. The lower half of such a cell is the single-height template, with VSS along the bottom edge and VDD at 3.78 um. The upper half is its mirror about the VDD rail, so VSS runs along both outer edges and VDD along the shared middle rail. A double-height cell fits a pair of PDK rows whose lower row is R0 and whose upper row is MX, and it abuts PDK cells on both rows. Every number of the double-height template (tech/sg13g2_template_dh.json) is derived from the measured single-height template by `make template`.
+
+| rail or band | y (um) |
+|---|---|
+| VSS rail, bottom | -0.22 to 0.22 |
+| VDD rail, middle | 3.56 to 4.00 |
+| VSS rail, top | 7.34 to 7.78 |
+| NWell | 1.75 to 5.81 |
+
+Double-height logic cells carry no well or substrate ties of their own. avd_tapdh_1 ties them: it holds a substrate tie under each VSS rail and an NWell tie under the VDD rail, with one contact per site on each. The deck's latch-up rules LU_a and LU_b (20 um each in the PDK's rule table) bound the distance from any device to its nearest tie, so a tap covers 20 um on each side, and taps in a double-height row may stand at most 40 um apart. avd_filldh_1, avd_filldh_2 and avd_filldh_4 hold the rails and the wells only. They fill gaps inside arrays and in regions of a block that hold double-height rows only. A block fills the single-height gaps beside a double-height cell with the PDK's own fill cells.
+
+| cell | sites | width (um) | LEF class | contents |
+|---|---|---|---|---|
+| avd_tapdh_1 | 1 | 0.48 | CORE WELLTAP | rails, wells, three tie strips |
+| avd_filldh_1 | 1 | 0.48 | CORE SPACER | rails and wells |
+| avd_filldh_2 | 2 | 0.96 | CORE SPACER | rails and wells |
+| avd_filldh_4 | 4 | 1.92 | CORE SPACER | rails and wells |
+
+The schematics of these cells have the ports VDD and VSS and no device. VSS is one pin made of both outer rails, which the row joins.
+
 ## Timing, power and capacitance
 
 The figures below are read from views/avdyn_tt.lib and views/avdyn_ss.lib, which `avdyn char` wrote from ngspice runs on the extracted netlists at commit e069ad5 (see doc/characterisation.md). The PDK's figures are read from its Liberty of the same corner. Delays and slews are taken at the middle of the table, an input slew of 0.3294 ns and a load of 64.8 fF.
