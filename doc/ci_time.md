@@ -148,3 +148,23 @@ This issue added poly jogs and a poly rule check to the expander, a pin cover to
 | total | | 313.7 | 557.0 |
 
 Characterisation grew from 65.9 to 92.0 s on 2 cores with the two _2 cells, and the sign-off runs grew with their drawn and model checks. At 557 s on 2 cores, CI stays far below the limit of 60 minutes.
+
+## Release R2 start, double-height template, tap and fill
+
+This issue added the double-height template, the generator's cells without strips, and the cells avd_tapdh_1, avd_filldh_1, avd_filldh_2 and avd_filldh_4, which `signoff` judges with the gates. The steps were timed one by one in a fresh clone of commit 27b484b with the commands of the Makefile. The 2-core run was made after the 8-core one, with the other six cores idle. In both runs the same steps took longer than in the previous table without a change that explains it: the C++ build and unit tests took 78.7 s on 8 cores against 60.3 s, and the block flow, whose inputs only gained four LEF macros, 77.7 s against 57.8 s. The machine was slower during these runs, so the growth of each step is not all due to this change.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 78.7 | 179.5 |
+| cells, GDS and LEF | `make layouts` | 0.9 | 0.9 |
+| extraction | `signoff extract` | 2.0 | 3.1 |
+| characterisation | `avdyn char` | 31.9 | 113.9 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `make built-tests` | 35.9 | 39.7 |
+| block flow | `make block-flow` | 77.7 | 90.0 |
+| block test | `make block-test` | 1.3 | 1.4 |
+| whole sign-off run with four faults and the gates testbench | `signoff run signoff/avdyn.toml` | 212.0 | 260.5 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 24.9 | 63.7 |
+| total | | 465.3 | 752.7 |
+
+At 753 s on 2 cores, CI stays far below the limit of 60 minutes.
