@@ -46,7 +46,7 @@ EXPECTED = {
                      "pitch": 0.48, "implant": ""}},
 }
 
-# Mirror the synthetic template about y = 3.78 um by hand
+# Synthetic template mirrored about y = 3.78 um, with every value written out
 DOUBLE_EXPECTED = {
     "kit": "ihp-sg13g2",
     "library": "sg13g2_stdcell",
@@ -563,7 +563,7 @@ CASES_RUN = [
     ("PDK_ROOT without the kit fails", case_wrong_kit_root),
     ("kit GDS matches the committed template", case_kit),
     ("committed template derives the committed double-height file", case_double_committed),
-    ("synthetic template mirrors as computed by hand", case_double_base),
+    ("synthetic template mirrors to the values written out", case_double_base),
     ("VDD rail 0.01 um higher moves both mirrored halves",
      double_changed_case("double_vdd_up.json", {
          "edge": {"Metal1": [[-0.21, 0.21], [3.56, 4.0], [7.35, 7.77]]},
