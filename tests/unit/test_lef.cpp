@@ -12,6 +12,7 @@
 
 #include "check.hpp"
 #include "kit.hpp"
+#include "lef_text.hpp"
 #include "scratch.hpp"
 #include "expand/expand.hpp"
 #include "geom/error.hpp"
@@ -106,32 +107,15 @@ CellLayout doubleHeight() {
     return cell;
 }
 
-// Rectangles of one LEF file, by cell, section (pin name or OBS) and layer
+// Rectangles of one LEF file as regions, by cell, section (pin name or OBS) and layer
 using Sections = std::map<std::string, std::map<std::string, std::map<std::string, Region>>>;
 
 Sections readRectangles(const std::string& text) {
     Sections sections;
-    std::istringstream lines(text);
-    std::string line, macro, section, layer;
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string word, name;
-        words >> word >> name;
-        if (word == "MACRO") macro = name;
-        else if (word == "PIN") section = name;
-        else if (word == "OBS") section = "OBS";
-        else if (word == "LAYER") layer = name;
-        else if (word == "END" && (name == section || (name.empty() && section == "OBS"))) section.clear();
-        else if (word == "RECT") {
-            if (macro.empty() || section.empty() || layer.empty()) check::fail("RECT outside a PIN or OBS: " + line);
-            std::istringstream values(line);
-            std::string keyword;
-            double x0, y0, x1, y1;
-            values >> keyword >> x0 >> y0 >> x1 >> y1;
-            sections[macro][section][layer].insert(
-                Rectangle(avdyn::nm(x0), avdyn::nm(y0), avdyn::nm(x1), avdyn::nm(y1)));
-        }
-    }
+    for (const auto& [macro, bySection] : lef_text::readRectangles(text))
+        for (const auto& [section, byLayer] : bySection)
+            for (const auto& [layer, boxes] : byLayer)
+                for (const Box& box : boxes) sections[macro][section][layer].insert(Rectangle(box.x0, box.y0, box.x1, box.y1));
     return sections;
 }
 
@@ -302,11 +286,7 @@ TEST_CASE("areas have up to six decimals and no trailing zeros") {
 }
 
 // Expand and route one committed cell as the layout command does
-CellLayout builtCell(const std::string& path) {
-    avdyn::Expansion expansion = avdyn::expand(avdyn::parseStick(path), kit::rules(), kit::tmpl(), kit::tracks());
-    avdyn::route(expansion, kit::rules(), kit::tracks());
-    return expansion.layout;
-}
+CellLayout builtCell(const std::string& path) { return lef_text::build(path).layout; }
 
 // Text of one PIN section of one macro
 std::string pinText(const std::string& text, const std::string& macro, const std::string& name) {
