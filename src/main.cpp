@@ -139,6 +139,7 @@ int layoutCommand(const std::vector<std::string>& args) {
         } catch (const avdyn::Error& e) {
             throw avdyn::Error(stick.file + ": " + e.what());
         }
+        avdyn::restoreNets(expansion);
         avdyn::finishPins(expansion.layout, routed);
         cells.push_back(expansion.layout);
     }

@@ -80,6 +80,42 @@ std::vector<Placed> placeStrip(const std::vector<StickItem>& strip, const Rules&
     return placed;
 }
 
+// Pair gates of one net between the strips: the longest common subsequence of the two gate lists, which
+// keeps the pairs in order so that no two columns cross. Of equal pairings the one that takes the gates of each
+// net in their order of appearance is kept.
+std::vector<std::pair<std::size_t, std::size_t>> pairGates(const std::vector<Placed>& pRow, const std::vector<Placed>& nRow) {
+    std::vector<std::size_t> pGates, nGates;
+    for (std::size_t i = 0; i < pRow.size(); ++i)
+        if (pRow[i].item->kind == StickItem::Kind::Gate) pGates.push_back(i);
+    for (std::size_t i = 0; i < nRow.size(); ++i)
+        if (nRow[i].item->kind == StickItem::Kind::Gate) nGates.push_back(i);
+    auto same = [&](std::size_t a, std::size_t b) { return pRow[pGates[a]].item->net == nRow[nGates[b]].item->net; };
+
+    // Count the longest common tail from every pair of positions
+    const std::size_t np = pGates.size(), nn = nGates.size();
+    std::vector<std::vector<int>> tail(np + 1, std::vector<int>(nn + 1, 0));
+    for (std::size_t a = np; a-- > 0;)
+        for (std::size_t b = nn; b-- > 0;)
+            tail[a][b] = same(a, b) ? tail[a + 1][b + 1] + 1 : std::max(tail[a + 1][b], tail[a][b + 1]);
+
+    // Walk forward, pairing wherever a pair keeps the longest count
+    std::vector<std::pair<std::size_t, std::size_t>> pairs;
+    std::size_t a = 0, b = 0;
+    while (a < np && b < nn) {
+        if (same(a, b) && tail[a][b] == tail[a + 1][b + 1] + 1) {
+            pairs.emplace_back(pGates[a++], nGates[b++]);
+            continue;
+        }
+        // On a tie, pass over an ndiff gate that no pdiff gate ahead can take, else over the pdiff gate
+        bool partnerAhead = false;
+        for (std::size_t k = a; k < np && !partnerAhead; ++k) partnerAhead = same(k, b);
+        const int passP = tail[a + 1][b], passN = tail[a][b + 1];
+        if (passP > passN || (passP == passN && partnerAhead)) ++a;
+        else ++b;
+    }
+    return pairs;
+}
+
 // Contact centres along y inside [low, high] (the allowed span of contact edges)
 std::vector<Coord> contactRows(Coord low, Coord high, StickItem::Contacts which, bool outerIsLow, const Rules& r) {
     std::vector<Coord> rows;
@@ -166,7 +202,12 @@ void listPins(const StickCell& cell, Expansion& out) {
 
 }  // namespace
 
-Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
+namespace {
+
+// Expand one pair of strips between a VSS and a VDD rail. A half of a double-height cell leaves the template
+// to the caller.
+Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks,
+                       bool drawRows) {
     const Rules r(table);
     const std::string& file = cell.file;
     auto at = [&](int line) { return file + ":" + std::to_string(line) + ": "; };
@@ -205,27 +246,15 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
     if (tmpl.railsVss.size() != 1 || tmpl.railsVdd.size() != 1)
         throw Error(file + ": the template of site " + tmpl.siteName + " has " + std::to_string(tmpl.railsVss.size()) +
                     " VSS and " + std::to_string(tmpl.railsVdd.size()) +
-                    " VDD rails, and diffusion strips are drawn between one of each only");
+                    " VDD rails, and one pair of diffusion strips is drawn between one of each only; give the upper half"
+                    " with 'upper pdiff' and 'upper ndiff'");
 
     // Place columns along each strip
     std::vector<Placed> pRow = placeStrip(cell.pdiff, r);
     std::vector<Placed> nRow = placeStrip(cell.ndiff, r);
 
-    // Match gates between strips by net and order of occurrence
-    std::vector<std::pair<std::size_t, std::size_t>> matched;
-    {
-        std::map<std::string, std::vector<std::size_t>> pGates, nGates;
-        for (std::size_t i = 0; i < pRow.size(); ++i)
-            if (pRow[i].item->kind == StickItem::Kind::Gate) pGates[pRow[i].item->net].push_back(i);
-        for (std::size_t i = 0; i < nRow.size(); ++i)
-            if (nRow[i].item->kind == StickItem::Kind::Gate) nGates[nRow[i].item->net].push_back(i);
-        for (auto& [net, pList] : pGates) {
-            auto found = nGates.find(net);
-            if (found == nGates.end()) continue;
-            for (std::size_t k = 0; k < std::min(pList.size(), found->second.size()); ++k)
-                matched.emplace_back(pList[k], found->second[k]);
-        }
-    }
+    // Pair gates of one net between the strips in order, as many as can share straight columns
+    std::vector<std::pair<std::size_t, std::size_t>> matched = pairGates(pRow, nRow);
 
     // Push items right until every pitch holds and, if asked, until the gates of each pair share a column
     auto settle = [&](bool align, std::vector<Coord>& pX, std::vector<Coord>& nX) {
@@ -574,10 +603,111 @@ Expansion expand(const StickCell& cell, const RuleTable& table, const Template& 
         add(Layer::Metal1, box(padX - metalPadHalf, padY - metalPadHalf, padX + metalPadHalf, padY + metalPadHalf), net);
     }
 
-    drawTemplate(layout, tmpl, power, ground, true);
+    if (drawRows) drawTemplate(layout, tmpl, power, ground, true);
     checkGatePoly(layout, table);
     listPins(cell, out);
     return out;
+}
+
+Interval mirrored(const Interval& interval, Coord middle) { return Interval{2 * middle - interval.hi, 2 * middle - interval.lo}; }
+
+bool operator==(const Interval& a, const Interval& b) { return a.lo == b.lo && a.hi == b.hi; }
+
+// The lower half of a double-height template as a template of its own, after checking that the upper half
+// mirrors it about the VDD rail
+Template lowerHalf(const Template& whole, const std::string& file) {
+    std::string site = "the template of site " + whole.siteName;
+    if (whole.railsVss.size() != 2 || whole.railsVdd.size() != 1 || whole.tiesVss.size() != 2 || whole.tiesVdd.size() != 1)
+        throw Error(file + ": " + site + " is no double-height template: an upper half needs two VSS rails and ties "
+                    "around one VDD rail and tie");
+    const Coord middle = (whole.railsVdd[0].lo + whole.railsVdd[0].hi) / 2;
+    if (whole.siteHeight != 2 * middle || !(mirrored(whole.railsVss[0], middle) == whole.railsVss[1]) ||
+        !(mirrored(whole.tiesVss[0].activ, middle) == whole.tiesVss[1].activ))
+        throw Error(file + ": " + site + " is not mirrored about the middle of its VDD rail at " + formatMicrons(middle) + " um");
+
+    Template half = whole;
+    half.siteHeight = middle;
+    half.railsVss = {whole.railsVss[0]};
+    half.tiesVss = {whole.tiesVss[0]};
+    half.railVss = whole.railsVss[0];
+    half.tieVss = whole.tiesVss[0];
+    for (auto& [layerName, intervals] : half.edge) {
+        const std::vector<Interval> all = intervals;
+        intervals.clear();
+        for (const Interval& interval : all)
+            if (interval.lo < middle) intervals.push_back(interval);
+    }
+    return half;
+}
+
+// Draw both halves of a double-height cell with the same width, the upper one mirrored about the VDD rail, and add
+// the template's rails, wells and implants without ties. The upper half's ground net takes another name for
+// routing, so that the router never joins the two ground rails inside the cell.
+Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
+    const Template half = lowerHalf(tmpl, cell.file);
+    const Coord middle = half.siteHeight;
+    std::string power, ground;
+    for (const auto& port : cell.ports) {
+        if (port.use == PinUse::Power) power = port.name;
+        if (port.use == PinUse::Ground) ground = port.name;
+    }
+    const std::string upperGround = ground + "@upper";
+
+    StickCell lower = cell;
+    lower.upperPdiff.clear();
+    lower.upperNdiff.clear();
+    StickCell upper = lower;
+    upper.pdiff = cell.upperPdiff;
+    upper.ndiff = cell.upperNdiff;
+    upper.pdiffLine = upper.ndiffLine = cell.upperLine;
+    for (auto* strip : {&upper.pdiff, &upper.ndiff})
+        for (auto& item : *strip)
+            if (item.net == ground) item.net = upperGround;
+
+    // Expand each half, then both again at the wider one's width
+    Expansion low = expandStrips(lower, table, half, tracks, false);
+    Expansion high = expandStrips(upper, table, half, tracks, false);
+    const int sites = static_cast<int>(std::max(low.layout.width, high.layout.width) / half.siteWidth);
+    lower.sites = upper.sites = sites;
+    if (low.layout.width != high.layout.width) {
+        low = expandStrips(lower, table, half, tracks, false);
+        high = expandStrips(upper, table, half, tracks, false);
+    }
+
+    Expansion out = low;
+    CellLayout& layout = out.layout;
+    layout.height = tmpl.siteHeight;
+    layout.shapes.clear();
+    for (Shape shape : high.layout.shapes) {
+        Interval y = mirrored(Interval{shape.box.y0, shape.box.y1}, middle);
+        shape.box.y0 = y.lo;
+        shape.box.y1 = y.hi;
+        layout.shapes.push_back(shape);
+    }
+    layout.shapes.insert(layout.shapes.end(), low.layout.shapes.begin(), low.layout.shapes.end());
+    out.gates.insert(out.gates.end(), high.gates.begin(), high.gates.end());
+
+    drawTemplate(layout, tmpl, power, ground, false);
+    for (auto& shape : layout.shapes)
+        if (shape.net == ground && shape.box.y0 > middle) shape.net = upperGround;
+    out.aliases[upperGround] = ground;
+    checkGatePoly(layout, table);
+    return out;
+}
+
+}  // namespace
+
+Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
+    if (cell.hasUpperHalf()) return expandDouble(cell, table, tmpl, tracks);
+    return expandStrips(cell, table, tmpl, tracks, true);
+}
+
+void restoreNets(Expansion& expansion) {
+    for (auto& shape : expansion.layout.shapes) {
+        auto found = expansion.aliases.find(shape.net);
+        if (found != expansion.aliases.end()) shape.net = found->second;
+    }
+    expansion.aliases.clear();
 }
 
 void checkGatePoly(const CellLayout& layout, const RuleTable& table) {

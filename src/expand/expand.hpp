@@ -1,6 +1,7 @@
 // Stick expansion
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -31,9 +32,14 @@ struct Expansion {
     Coord nTop = 0, pBottom = 0;    // farthest the diffusion may reach towards the pad row
     Coord nBottom = 0, pTop = 0;    // outer edges, at which every item of a strip is anchored
     std::vector<std::string> accessNets;  // signal pins that must cover a track crossing
+    std::map<std::string, std::string> aliases;  // net routed apart -> the net it belongs to
 };
 
+// A cell with an upper half is drawn on a double-height template, its upper half mirrored about the VDD rail.
 Expansion expand(const StickCell& cell, const RuleTable& rules, const Template& tmpl, const TrackGrid& tracks);
+
+// Give every net that was routed apart its own name back
+void restoreNets(Expansion& expansion);
 
 // Check the gate poly of a layout against Gat_a, Gat_b (space and notch), Gat_c and Gat_d, and throw an
 // Error that names the gate and the rule at the first failure. expand() runs it on every cell it draws.

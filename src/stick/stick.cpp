@@ -152,7 +152,7 @@ void checkExpressions(const StickCell& cell, int legalLine, int prechargeLine) {
 // A signal pin must be a gate or a diffusion node, or it would be metal that drives nothing
 void checkPinsReachDevices(const StickCell& cell) {
     std::set<std::string> gates, nodes;
-    for (const auto* strip : {&cell.pdiff, &cell.ndiff})
+    for (const auto* strip : cell.strips())
         for (const auto& item : *strip) (item.kind == StickItem::Kind::Gate ? gates : nodes).insert(item.net);
     for (const auto& p : cell.ports) {
         if (p.use != PinUse::Signal) continue;
@@ -169,7 +169,7 @@ void checkNodesCarryCurrent(const StickCell& cell) {
     struct Device { std::string a, b; };
     std::vector<Device> devices;
     std::map<std::string, int> firstLine;
-    for (const auto* strip : {&cell.pdiff, &cell.ndiff})
+    for (const auto* strip : cell.strips())
         for (std::size_t i = 0; i < strip->size(); ++i) {
             const StickItem& item = (*strip)[i];
             if (item.kind == StickItem::Kind::Gate) devices.push_back({(*strip)[i - 1].net, (*strip)[i + 1].net});
@@ -246,7 +246,7 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
         std::vector<std::string> tokens = words(raw, file, line);
         if (tokens.empty()) continue;
         const std::string& key = tokens[0];
-        bool single = key != "pin" && key != "pdiff" && key != "ndiff";
+        bool single = key != "pin" && key != "pdiff" && key != "ndiff" && key != "upper";
         if (single && !seen.insert(key).second) fail(file, line, "'" + key + "' given twice");
 
         if (key == "cell") {
@@ -294,11 +294,29 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
             if (tokens.size() != 2) fail(file, line, "usage: " + key + " \"EXPRESSION\"");
             (key == "legal" ? cell.legal : cell.precharge) = tokens[1];
             (key == "legal" ? legalLine : prechargeLine) = line;
+        } else if (key == "stages") {
+            if (tokens.size() != 2) fail(file, line, "usage: stages COUNT");
+            try {
+                std::size_t used = 0;
+                cell.stages = std::stoi(tokens[1], &used);
+                if (used != tokens[1].size()) throw std::invalid_argument("trailing");
+            } catch (const std::exception&) {
+                fail(file, line, "stage count '" + tokens[1] + "' is not a whole number");
+            }
+            if (cell.stages < 1 || cell.stages > 64) fail(file, line, "stage count must lie between 1 and 64");
+            cell.stagesLine = line;
         } else if (key == "pdiff" || key == "ndiff") {
             auto& strip = key == "pdiff" ? cell.pdiff : cell.ndiff;
             if (!strip.empty()) fail(file, line, "'" + key + "' given twice");
             strip = parseStrip(tokens, file, line);
             (key == "pdiff" ? cell.pdiffLine : cell.ndiffLine) = line;
+        } else if (key == "upper") {
+            if (tokens.size() < 2 || (tokens[1] != "pdiff" && tokens[1] != "ndiff"))
+                fail(file, line, "usage: upper pdiff|ndiff NODE GATE NODE ... NODE");
+            auto& strip = tokens[1] == "pdiff" ? cell.upperPdiff : cell.upperNdiff;
+            if (!strip.empty()) fail(file, line, "'upper " + tokens[1] + "' given twice");
+            strip = parseStrip(std::vector<std::string>(tokens.begin() + 1, tokens.end()), file, line);
+            if (cell.upperLine == 0) cell.upperLine = line;
         } else {
             fail(file, line, "unknown statement '" + key + "'");
         }
@@ -307,6 +325,14 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
     // Check completeness
     if (cell.name.empty()) throw Error(file + ": no 'cell' statement");
     if (cell.pdiff.empty() != cell.ndiff.empty()) throw Error(file + ": both 'pdiff' and 'ndiff' strips are needed");
+    if (cell.upperPdiff.empty() != cell.upperNdiff.empty())
+        fail(file, cell.upperLine, "both 'upper pdiff' and 'upper ndiff' strips are needed");
+    if (cell.hasUpperHalf() && !cell.hasStrips())
+        fail(file, cell.upperLine, "the upper half needs the lower half's 'pdiff' and 'ndiff' strips");
+    if (cell.hasUpperHalf() && cell.site.empty())
+        fail(file, cell.upperLine, "a cell with an upper half needs the 'site' of its double-height template");
+    if (cell.hasUpperHalf() && cell.sites > 0)
+        fail(file, cell.sitesLine, "'sites' fixes one strip pair's width and is not taken in a cell with an upper half");
     if (!cell.hasStrips() && cell.sites == 0)
         throw Error(file + ": a cell without diffusion strips needs a 'sites' statement");
     if (cell.hasStrips() && cell.ties)
@@ -318,13 +344,18 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
     }
     if (!hasPower || !hasGround) throw Error(file + ": the cell needs a power and a ground pin");
 
-    // Check that every gate input is a pin
-    for (const auto* strip : {&cell.pdiff, &cell.ndiff})
+    // Check that every gate is an input pin, a supply or a node driven inside the cell
+    std::set<std::string> nodes;
+    for (const auto* strip : cell.strips())
+        for (const auto& item : *strip)
+            if (item.kind == StickItem::Kind::Node) nodes.insert(item.net);
+    for (const auto* strip : cell.strips())
         for (const auto& item : *strip)
             if (item.kind == StickItem::Kind::Gate) {
                 const StickPort* p = cell.port(item.net);
-                if (!p || p->use != PinUse::Signal || p->direction == PinDirection::Output)
-                    fail(file, item.line, "gate '" + item.net + "' is not an input pin");
+                bool input = p && p->direction != PinDirection::Output;
+                if (!input && !nodes.count(item.net))
+                    fail(file, item.line, "gate '" + item.net + "' is no input pin, supply or node of the cell");
             }
 
     checkExpressions(cell, legalLine, prechargeLine);

@@ -37,12 +37,18 @@ struct StickCell {
     std::string function;     // "Y = expression"
     std::string legal;
     std::string precharge;
+    int stages = 1;           // stages on the longest path from an input to the output
     std::vector<StickItem> pdiff;
     std::vector<StickItem> ndiff;
+    std::vector<StickItem> upperPdiff;  // upper half of a double-height cell, drawn mirrored about the VDD rail
+    std::vector<StickItem> upperNdiff;
     int cellLine = 0, sitesLine = 0, siteLine = 0, tiesLine = 0, functionLine = 0, pdiffLine = 0, ndiffLine = 0;
+    int stagesLine = 0, upperLine = 0;
 
     const StickPort* port(const std::string& name) const;
     bool hasStrips() const { return !pdiff.empty(); }
+    bool hasUpperHalf() const { return !upperPdiff.empty(); }
+    std::vector<const std::vector<StickItem>*> strips() const { return {&pdiff, &ndiff, &upperPdiff, &upperNdiff}; }
 };
 
 StickCell parseStick(const std::string& path);

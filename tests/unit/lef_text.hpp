@@ -55,6 +55,7 @@ inline Built build(const std::string& path) {
     avdyn::Expansion expansion = avdyn::expand(source, kit::rules(), tmpl, kit::tracks());
     if (!source.hasStrips()) return Built{expansion.layout, {}};
     avdyn::RouteResult routed = avdyn::route(expansion, kit::rules(), kit::tracks());
+    avdyn::restoreNets(expansion);
 
     // Label each signal pin at the centre of its crossing, the last one found as the layout command does
     Built built{expansion.layout, {}};

@@ -101,8 +101,32 @@ TEST_CASE("a missing track grid fails") {
     EXPECT_ERROR(expand(stick, rules(), tmpl(), TrackGrid{}), "routing track pitches are not set");
 }
 
-TEST_CASE("gates in crossed order between strips fail") {
-    EXPECT_ERROR(run("sites 8\npdiff VDD A/0.3 Y B/0.3 VDD\nndiff VSS B/0.3 Y A/0.3 VSS\n"), "cannot be aligned");
+TEST_CASE("gates in crossed order share the columns of the longest ordered pairing, in either order") {
+    for (bool aFirst : {true, false}) {
+        std::string first = aFirst ? "A" : "B", second = aFirst ? "B" : "A";
+        auto e = run("pdiff VDD " + first + "/0.3 Y " + second + "/0.3 VDD\nndiff VSS " + second + "/0.3 Y " + first +
+                     "/0.3 VSS\n");
+        int shared = 0, alone = 0;
+        for (const auto& g : e.gates) (g.inP && g.inN ? shared : alone) += 1;
+        EXPECT(shared == 1 && alone == 2);
+        for (const auto& g : e.gates)
+            if (g.inP && g.inN) EXPECT(g.net == second);
+    }
+}
+
+TEST_CASE("a net with more gates in one strip pairs the gate that keeps the order") {
+    for (bool moreInP : {true, false}) {
+        std::string many = "VDD CLK/0.3 Y A/0.3 VDD CLK/0.3 Y", few = "VSS A/0.3 Y CLK/0.3 VSS";
+        auto e = run(moreInP ? "pdiff " + many + "\nndiff " + few + "\n" : "pdiff " + few + "\nndiff " + many + "\n");
+        std::vector<GateColumn> clocks;
+        for (const auto& g : e.gates)
+            if (g.net == "CLK") clocks.push_back(g);
+        std::sort(clocks.begin(), clocks.end(), [](const GateColumn& a, const GateColumn& b) { return a.x < b.x; });
+        EXPECT(clocks.size() == 2);
+        EXPECT(!(clocks[0].inP && clocks[0].inN) && clocks[0].inP == moreInP);
+        EXPECT(clocks[1].inP && clocks[1].inN);
+        EXPECT(gateX(e, "A") < clocks[1].x && gateX(e, "A") > clocks[0].x);
+    }
 }
 
 TEST_CASE("a strip too wide for the cell fails") {
@@ -243,3 +267,67 @@ TEST_CASE("three gates on uncontacted nodes leave no room for the middle contact
 }
 
 TEST_MAIN("expand")
+
+namespace {
+
+// A double-height source of two halves, each an inverter of its own
+Expansion runDouble(const std::string& lower, const std::string& upper, const Template& templ = kit::doubleTmpl()) {
+    std::string text = "cell d\nsite AvdynDoubleSite\npin Y output\npin A input\npin VDD power\npin VSS ground\n"
+                       "function Y = \"A\"\n" + lower + upper;
+    return expand(parseStickText(text, "double.stick"), rules(), templ, tracks());
+}
+
+const std::string kLower = "pdiff VDD A/0.74 m\nndiff VSS A/0.5 m\n";
+const std::string kUpper = "upper pdiff VDD m/0.74 Y\nupper ndiff VSS m/0.5 Y\n";
+
+}  // namespace
+
+TEST_CASE("a double-height cell mirrors its upper half about the VDD rail") {
+    auto e = runDouble(kLower, kUpper);
+    EXPECT(e.layout.height == 7560 && e.layout.site == "AvdynDoubleSite");
+
+    // Gate poly of m stands in the upper half, that of A in the lower, each as far from the middle
+    Box lowerPoly = boxes(e.layout, Layer::GatPoly, "A").front(), upperPoly = boxes(e.layout, Layer::GatPoly, "m").front();
+    for (const auto& b : boxes(e.layout, Layer::GatPoly, "A")) lowerPoly = b.y0 < lowerPoly.y0 ? b : lowerPoly;
+    for (const auto& b : boxes(e.layout, Layer::GatPoly, "m")) upperPoly = b.y1 > upperPoly.y1 ? b : upperPoly;
+    EXPECT(lowerPoly.y1 <= 3780 && upperPoly.y0 >= 3780);
+    EXPECT(lowerPoly.y0 == 7560 - upperPoly.y1);
+
+    // The upper ground is routed apart and named back afterwards; no tie is drawn
+    EXPECT(!boxes(e.layout, Layer::Metal1, "VSS@upper").empty());
+    for (const auto& b : boxes(e.layout, Layer::Metal1, "VSS@upper")) EXPECT(b.y0 > 3780);
+    EXPECT(boxes(e.layout, Layer::Cont, "VSS").size() + boxes(e.layout, Layer::Cont, "VSS@upper").size() == 2);
+    restoreNets(e);
+    EXPECT(boxes(e.layout, Layer::Metal1, "VSS@upper").empty());
+    EXPECT(boxes(e.layout, Layer::Metal1, "VSS").size() == 4);
+    EXPECT(boxes(e.layout, Layer::NWell).size() == 1);
+}
+
+TEST_CASE("both halves take the width of the wider, in either order") {
+    const std::string wideLower = "pdiff VDD A/0.74 m A/0.74 VDD A/0.74 m\nndiff VSS A/0.5 m A/0.5 VSS A/0.5 m\n";
+    const std::string wideUpper = "upper pdiff VDD m/0.74 Y m/0.74 VDD m/0.74 Y\nupper ndiff VSS m/0.5 Y m/0.5 VSS m/0.5 Y\n";
+    auto narrow = runDouble(kLower, kUpper);
+    auto lowerWide = runDouble(wideLower, kUpper);
+    auto upperWide = runDouble(kLower, wideUpper);
+    EXPECT(narrow.layout.width < lowerWide.layout.width);
+    EXPECT(lowerWide.layout.width == upperWide.layout.width);
+    for (const auto* e : {&lowerWide, &upperWide})
+        for (const auto& s : e->layout.shapes)
+            if (s.layer == Layer::Activ) EXPECT(s.box.x0 >= 0 && s.box.x1 <= e->layout.width);
+}
+
+TEST_CASE("an upper half needs a double-height template mirrored about its VDD rail") {
+    EXPECT_ERROR(runDouble(kLower, kUpper, tmpl()), "is no double-height template");
+    Template shifted = kit::doubleTmpl();
+    shifted.railsVss[1].lo += 10;
+    shifted.railsVss[1].hi += 10;
+    EXPECT_ERROR(runDouble(kLower, kUpper, shifted), "is not mirrored about the middle of its VDD rail at 3.78 um");
+    Template noTie = kit::doubleTmpl();
+    noTie.tiesVss.pop_back();
+    EXPECT_ERROR(runDouble(kLower, kUpper, noTie), "is no double-height template");
+    EXPECT_ERROR(expand(parseStickText("cell d\nsite AvdynDoubleSite\npin Y output\npin A input\npin VDD power\n"
+                                       "pin VSS ground\nfunction Y = \"!A\"\npdiff VDD A/0.3 Y\nndiff VSS A/0.3 Y\n",
+                                       "double.stick"),
+                        rules(), kit::doubleTmpl(), tracks()),
+                 "give the upper half with 'upper pdiff' and 'upper ndiff'");
+}

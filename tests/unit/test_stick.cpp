@@ -89,9 +89,47 @@ TEST_CASE("the site count is bounded") {
     EXPECT(parse("cell t\n" + body + kStrips).sites == 0);
 }
 
-TEST_CASE("a gate that is no input pin fails") {
-    EXPECT_ERROR(parse(kHeader + "pdiff VDD Q/0.3 Y\nndiff VSS A/0.74 Y\n"), "gate 'Q' is not an input pin");
-    EXPECT_ERROR(parse(kHeader + "pdiff VDD Y/0.3 Y\nndiff VSS A/0.74 Y\n"), "gate 'Y' is not an input pin");
+TEST_CASE("a gate that is no input pin, supply or node fails") {
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD Q/0.3 Y\nndiff VSS A/0.74 Y\n"), "gate 'Q' is no input pin, supply or node of the cell");
+    EXPECT_ERROR(parse(kHeader + "pdiff VDD A/0.3 ~m B/0.3 Y\nndiff VSS A/0.74 Y B/0.74 VSS q/0.74 VSS\n"),
+                 "gate 'q' is no input pin, supply or node of the cell");
+}
+
+TEST_CASE("gates may be supplies and inner nodes") {
+    auto cell = parse(kHeader + "pdiff VDD A/0.3 m m/0.3 Y VSS/0.3 VDD\nndiff VSS B/0.74 m m/0.74 Y VDD/0.74 VSS\n");
+    EXPECT(cell.pdiff[3].net == "m" && cell.pdiff[3].kind == StickItem::Kind::Gate);
+    EXPECT(cell.ndiff[5].net == "VDD" && cell.ndiff[5].kind == StickItem::Kind::Gate);
+    EXPECT(parse(kHeader + "pdiff VDD Y/0.3 Y\nndiff VSS A/0.74 Y B/0.74 VSS\n").pdiff[1].net == "Y");
+}
+
+TEST_CASE("reads the stage count") {
+    EXPECT(parse(kHeader + kStrips).stages == 1);
+    EXPECT(parse(kHeader + "stages 8\n" + kStrips).stages == 8);
+    EXPECT(parse(kHeader + "stages 64\n" + kStrips).stages == 64);
+    EXPECT_ERROR(parse(kHeader + "stages 65\n" + kStrips), "between 1 and 64");
+    EXPECT_ERROR(parse(kHeader + "stages 0\n" + kStrips), "between 1 and 64");
+    EXPECT_ERROR(parse(kHeader + "stages eight\n" + kStrips), "not a whole number");
+    EXPECT_ERROR(parse(kHeader + "stages 2\nstages 2\n" + kStrips), "'stages' given twice");
+}
+
+TEST_CASE("reads the upper half of a double-height source") {
+    const std::string pins = "cell t\nsite AvdynDoubleSite\npin Y output\npin A input\npin VDD power\npin VSS ground\n"
+                             "function Y = \"A\"\n";
+    const std::string lower = "pdiff VDD A/0.3 m\nndiff VSS A/0.3 m\n";
+    const std::string upper = "upper pdiff VDD m/0.3 Y\nupper ndiff VSS m/0.3 Y\n";
+    auto cell = parse(pins + lower + upper);
+    EXPECT(cell.hasUpperHalf());
+    EXPECT(cell.upperPdiff.size() == 3 && cell.upperPdiff[1].net == "m");
+    EXPECT(cell.upperNdiff[2].net == "Y");
+    EXPECT(cell.upperLine == 10);
+    EXPECT_ERROR(parse(pins + lower + "upper pdiff VDD m/0.3 Y\n"), "case.stick:10: both 'upper pdiff' and 'upper ndiff'");
+    EXPECT_ERROR(parse(pins + upper), "the upper half needs the lower half");
+    EXPECT_ERROR(parse(pins + lower + upper + "upper ndiff VSS m/0.3 Y\n"), "'upper ndiff' given twice");
+    EXPECT_ERROR(parse(pins + lower + "upper xdiff VDD m/0.3 Y\n"), "usage: upper pdiff|ndiff");
+    EXPECT_ERROR(parse("cell t\n" + pins.substr(pins.find("pin")) + lower + upper), "needs the 'site'");
+    EXPECT_ERROR(parse(pins + "sites 9\n" + lower + upper), "'sites' fixes one strip pair's width");
+    // The output must be driven in one half at least
+    EXPECT_ERROR(parse(pins + lower + "upper pdiff VDD m/0.3 Z\nupper ndiff VSS m/0.3 Z\n"), "pin Y reaches no device");
 }
 
 TEST_CASE("repeated statements fail") {
@@ -152,7 +190,8 @@ TEST_CASE("a node that leads back to one pin fails") {
     const std::string head = kPins + "function Y = \"!(A|B)\"\n";
     EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Y\nndiff VSS A/0.74 Z B/0.74 VSS\n"),
                  "case.stick:9: node Z is no pin and leads only to VSS, so it joins no two pins");
-    EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Q VDD/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n"), "gate 'VDD'");
+    EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Q VDD/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n"),
+                 "case.stick:8: node Q is no pin and leads only to VDD");
     EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Q A/0.3 VDD\nndiff VSS A/0.74 Y B/0.74 VSS\n"),
                  "case.stick:8: node Q is no pin and leads only to VDD");
     EXPECT_ERROR(parse(head + "pdiff VDD A/0.30 ~m B/0.30 Y\nndiff VSS A/0.74 Y B/0.74 W\n"),

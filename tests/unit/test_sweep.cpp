@@ -95,6 +95,12 @@ TEST_CASE("every device class builds at every width that its strip allows") {
             std::cout << "sweep: " << nominal.name << ": no devices" << std::endl;
             continue;
         }
+
+        // Leave out double-height cells, whose every build routes a whole slice
+        if (nominal.hasUpperHalf()) {
+            std::cout << "sweep: " << nominal.name << ": double height, not swept" << std::endl;
+            continue;
+        }
         const Expansion reference = expand(nominal, rules(), tmpl(), tracks());
         for (const auto& c : classes(nominal)) {
             const Coord room = c.inP ? reference.pTop - reference.pBottom : reference.nTop - reference.nBottom;

@@ -179,7 +179,7 @@ TEST_CASE("a source without strips is refused where it cannot be drawn") {
         "pdiff VDD A/0.30 Y\nndiff VSS A/0.30 Y\n", "g.stick");
     const Template& tmpl = kit::doubleTmpl();
     EXPECT_ERROR(expand(strips, kit::rules(), tmpl, TrackGrid{tmpl.trackPitchX, tmpl.trackPitchY}),
-                 "diffusion strips are drawn between one of each only");
+                 "one pair of diffusion strips is drawn between one of each only");
 }
 
 TEST_MAIN("tap and fill")

@@ -10,7 +10,7 @@ The stick source is not the schematic. Each cell's schematic (cells/NAME.cdl) is
 
 The items of each strip are placed from left to right, each as close to the one before as the rules allow. A contact centre lies Cnt_a/2 + Cnt_f + Gat_a/2 = 0.255 um from the next gate centre, and the two gates around an uncontacted node lie Gat_a + Gat_b = 0.31 um apart. A contacted node is as tall as the wider of the gates beside it, and at least Cnt_a + 2 Cnt_c (0.30 um). Where a node is taller than its gate, the gate keeps Gat_d from the wider diffusion of the node and the pitch grows to 0.285 um.
 
-Gates of one net are paired between the strips in the order in which they appear, the first A in pdiff with the first A in ndiff and so on. Each pair shares one straight poly column, and items are moved to the right until both gates of every pair line up. A gate without a partner runs from its own strip to the poly contact row. If the pairs cross (A before B in pdiff but B before A in ndiff), no placement can line them up and the source is refused.
+Gates of one net are paired between the strips so that the pairs never cross: the pairing is the longest common subsequence of the two strips' gate lists. Where several pairings are equally long, the gates of each net are taken in their order of appearance, the first A in pdiff with the first A in ndiff and so on. Each pair shares one straight poly column, and items are moved to the right until both gates of every pair line up. A gate without a partner runs from its own strip to the poly contact row. If A comes before B in pdiff but after it in ndiff, only one of the two nets is paired and the other gets a column in each strip, which the router joins through their poly contacts.
 
 Each strip is anchored at its outer edge, pdiff at its top towards VDD and ndiff at its bottom towards VSS, so narrow devices leave the middle of the cell free for wiring. With the committed template the pdiff strip has 1.24 um of room and the ndiff strip 0.96 um. Every device width must lie between Act_a (0.15 um) and the room of its strip.
 
@@ -32,12 +32,15 @@ Each statement takes one line, and `#` starts a comment that runs to the end of 
 | function | `function PIN = "EXPRESSION"` | with an output pin | logic function of the output pin |
 | legal | `legal "EXPRESSION"` | no | inputs under which the cell may be used |
 | precharge | `precharge "EXPRESSION"` | no | inputs under which the clocked device sets the output to its idle level |
+| stages | `stages COUNT` | no | stages on the longest path from an input to the output, from 1 (the default) to 64; the characteriser's settling window grows with it |
 | pdiff | `pdiff NODE GATE NODE ... NODE` | with ndiff | pMOS strip, left to right |
 | ndiff | `ndiff NODE GATE NODE ... NODE` | with pdiff | nMOS strip, left to right |
+| upper pdiff | `upper pdiff NODE GATE NODE ... NODE` | with upper ndiff, in a double-height cell | pMOS strip of the upper half |
+| upper ndiff | `upper ndiff NODE GATE NODE ... NODE` | with upper pdiff, in a double-height cell | nMOS strip of the upper half |
 
 Expressions are written in the Liberty style with names, 0, 1, `!`, `&`, `^`, `|` and parentheses, where `!` binds tightest and `|` loosest. They may name input pins only. The generator checks them but draws nothing from them. Because `signoff` reads its own `legal` and `precharge` keys from signoff/avdyn.toml, write the same expressions there.
 
-A cell has one output pin, because only one `function` is allowed and every output pin needs one. Every gate must be an input or inout pin, which means that a stick source describes a single stage whose gates are all driven from outside the cell.
+A cell has one output pin, because only one `function` is allowed and every output pin needs one. A gate may be an input or inout pin, a supply pin (a device tied off) or a node of the cell, which lets a source describe several stages in a row.
 
 ## Strip items
 
@@ -130,7 +133,15 @@ ties
 
 One site holds one contact in each tie strip, at x = 0.24 um. The fill cells avd_filldh_1, avd_filldh_2 and avd_filldh_4 have the same form without `ties`, in 1, 2 and 4 sites. Their schematics are subcircuits with the ports `VDD VSS` and no device.
 
-Diffusion strips are placed against one VSS and one VDD rail only, so a double-height source with strips is refused. The same form works in the single-height template, where a source without `site` gives a one-row fill or tap.
+The same form works in the single-height template, where a source without `site` gives a one-row fill or tap.
+
+## Double-height logic cells
+
+A double-height source with devices has four strips. `pdiff` and `ndiff` describe the lower half, between the lower VSS rail and the VDD rail, and `upper pdiff` and `upper ndiff` describe the upper half, which is drawn as a single-height half and then mirrored about the middle of the VDD rail (y = 3.78 um). Each upper pdiff device therefore lies just above the VDD rail and each upper ndiff device just below the top VSS rail. The source needs `site AvdynDoubleSite` and takes no `sites` statement.
+
+Each half is placed as a single-height cell would be, with the lower half of the double-height template. Both halves are then placed again at the width of the wider one, so the narrower half has room to spare. The cell carries the template's rails, NWell and pSD bands but no ties, because avd_tapdh_1 ties the wells of the double-height rows. The template must be mirrored about its VDD rail. A template with other rails is refused with `FILE: the template of site NAME is no double-height template` or `is not mirrored about the middle of its VDD rail`.
+
+The two VSS rails of a double-height cell are never joined inside it. The upper half's VSS nodes and gates are routed to the top rail and the lower half's to the bottom rail, and the block's supply grid joins the two rails, as it does in the fill and tap cells.
 
 ## Checks
 
@@ -149,11 +160,13 @@ Diffusion strips are placed against one VSS and one VDD rail only, so a double-h
 | a cell without strips has a width | `FILE: a cell without diffusion strips needs a 'sites' statement` |
 | `ties` only without strips | `FILE:LINE: 'ties' is for a cell without diffusion strips; a cell with strips always has its ties` |
 | the site has a template | `FILE:LINE: no template of site NAME is given; give --template FILE for it` |
-| strips only in a single-height template | `FILE: the template of site AvdynDoubleSite has 2 VSS and 1 VDD rails, and diffusion strips are drawn between one of each only` |
+| a double-height template needs an upper half | `FILE: the template of site AvdynDoubleSite has 2 VSS and 1 VDD rails, and one pair of diffusion strips is drawn between one of each only; give the upper half with 'upper pdiff' and 'upper ndiff'` |
+| both upper strips, or neither | `FILE:LINE: both 'upper pdiff' and 'upper ndiff' strips are needed` |
+| an upper half has a lower half and a site | `FILE:LINE: the upper half needs the lower half's 'pdiff' and 'ndiff' strips` or `FILE:LINE: a cell with an upper half needs the 'site' of its double-height template` |
 | strip holds a gate | `FILE:LINE: a strip needs at least one gate between two nodes` |
 | strip alternates nodes and gates | `FILE:LINE: expected a gate/width after 'NET', found 'TEXT'` or `FILE:LINE: expected a diffusion node, found gate 'TEXT'` |
 | strip ends properly | `FILE:LINE: a strip must end with a diffusion node` |
-| every gate is an input pin | `FILE:LINE: gate 'NET' is not an input pin` |
+| every gate is an input pin, a supply or a node | `FILE:LINE: gate 'NET' is no input pin, supply or node of the cell` |
 | power and ground pins exist | `FILE: the cell needs a power and a ground pin` |
 | output pin has a function | `FILE: no 'function' statement for output pin PIN` |
 | function is of an output pin | `FILE:LINE: function of NAME, which is not an output pin` |
@@ -164,7 +177,6 @@ Diffusion strips are placed against one VSS and one VDD rail only, so a double-h
 | internal node joins two pins | `FILE:LINE: node NET is no pin and leads only to PIN, so it joins no two pins` (or `leads to no pin`) |
 | cell name is unique in the run | `FILE:LINE: cell NAME is also defined in FILE:LINE` |
 | devices fit a fixed width | `FILE:LINE: the devices need N sites, the source allows M` |
-| gate pairs do not cross | `FILE: the gate order of pdiff and ndiff cannot be aligned` |
 | gate columns keep Gat_b | `FILE:LINE: gates NET and NET fall closer than the poly spacing; put a contacted node between them` |
 | poly contacts fit the row | `FILE:LINE: no room for the poly contact of gate NET and the gate before it, NET, in the pad row: put a contacted node between them` |
 | the gate poly keeps the Gat rules | `cell NAME: gate NET: poly at (X, Y) lies D um from the poly of gate NET, less than Gat_b (0.18 um)` (likewise Gat_a, Gat_c and Gat_d) |
