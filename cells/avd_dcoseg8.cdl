@@ -9,8 +9,8 @@ MN0 clkb CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP1 y1 IN head VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP2 y1 EN head VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP3 head clkb VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
-MN1 s1 IN VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MN2 y1 EN s1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN1 s1 EN VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN2 y1 IN s1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN3 y1 clkb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * stage 2, Type-A NOR2 with B at VSS
 MP4 s2 y1 VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
