@@ -14,6 +14,7 @@ CellLogic CellLogic::fromStick(const StickCell& cell) {
     for (const auto& port : cell.ports)
         if (port.use == PinUse::Signal && port.direction == PinDirection::Input) logic.inputs.push_back(port.name);
     if (!cell.legal.empty()) logic.legal = Expression::parse(cell.legal);
+    logic.stages = cell.stages;
     return logic;
 }
 

@@ -23,6 +23,7 @@ struct CellLogic {
     std::vector<std::string> inputs;   // in the stick source's pin order
     Expression function;
     std::optional<Expression> legal;
+    int stages = 1;                    // stages on the longest path from an input to the output
 
     static CellLogic fromStick(const StickCell& cell);
     bool isLegal(const State& state) const;

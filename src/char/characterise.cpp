@@ -526,7 +526,8 @@ void run(const std::vector<StickCell>& sticks, const Options& options, const std
                     std::size_t point = 0;
                     for (std::size_t i = 0; i < grid.slews.size(); ++i)
                         for (std::size_t j = 0; j < grid.loads.size(); ++j, ++point)
-                            table[i][j] = tablePoint(raw[point], arc, grid.slews[i], grid.loads[j], grid, corner, leak,
+                            table[i][j] = tablePoint(raw[point], arc, grid.slews[i], grid.loads[j], plan.logic.stages, grid,
+                                                     corner, leak,
                                                      where + " " + arc.pin + " " + edgeName(arc.inputEdge) + " point " +
                                                          std::to_string(point));
                     tables.push_back(table);

@@ -164,7 +164,10 @@ std::string spiceinit(const Models& models) {
 
 double rampTime(double slew, const Levels& levels) { return slew / (levels.slewUpper - levels.slewLower); }
 
-double settleTime(double load) { return 2.0 + 300.0 * load; }
+double settleTime(double load, int stages) {
+    if (stages < 1) throw Error("stage count " + std::to_string(stages) + " is not a count of stages");
+    return 2.0 * stages + 300.0 * load;
+}
 
 double inputCrossing(const Arc& arc, double slew, const Grid& grid) {
     const Levels& input = arc.inputEdge == Edge::Rise ? grid.rise : grid.fall;
@@ -202,7 +205,7 @@ Deck tableDeck(const std::string& name, const Models& models, const Corner& corn
     for (std::size_t i = 0; i < grid.slews.size(); ++i) {
         for (std::size_t j = 0; j < grid.loads.size(); ++j, ++run) {
             const double ramp = rampTime(grid.slews[i], input);
-            const double stop = kStart + ramp + settleTime(grid.loads[j]);
+            const double stop = kStart + ramp + settleTime(grid.loads[j], logic.stages);
             deck << "alterparam ramp=" << seconds(ramp) << "\n";
             deck << "alterparam load=" << number(grid.loads[j] * 1e-12) << "\n";
             deck << "alterparam t1=" << seconds(2 * stop) << "\n";
@@ -231,8 +234,8 @@ Deck capacitanceDeck(const std::string& name, const Models& models, const Corner
     const double slew = grid.slews.at(std::min<std::size_t>(1, grid.slews.size() - 1));
     const double rampRise = rampTime(slew, grid.rise);
     const double load = grid.loads.front();
-    const double t1 = kStart + rampRise + settleTime(load);
-    const double stop = t1 + rampRise + settleTime(load);
+    const double t1 = kStart + rampRise + settleTime(load, logic.stages);
+    const double stop = t1 + rampRise + settleTime(load, logic.stages);
     deck << "alterparam ramp=" << seconds(rampRise) << "\n";
     deck << "alterparam load=" << number(load * 1e-12) << "\n";
     deck << "alterparam t1=" << seconds(t1) << "\n";
@@ -378,7 +381,7 @@ std::vector<std::vector<double>> readResults(const Deck& deck, const std::string
     return results;
 }
 
-Timing tablePoint(const std::vector<double>& raw, const Arc& arc, double slew, double load, const Grid& grid,
+Timing tablePoint(const std::vector<double>& raw, const Arc& arc, double slew, double load, int stages, const Grid& grid,
                   const Corner& corner, double leakageWatts, const std::string& where) {
     const Levels& input = arc.inputEdge == Edge::Rise ? grid.rise : grid.fall;
     const double middle = raw.at(0) * 1e9, low = raw.at(1) * 1e9, high = raw.at(2) * 1e9;
@@ -396,7 +399,7 @@ Timing tablePoint(const std::vector<double>& raw, const Arc& arc, double slew, d
         throw Error(where + ": the output's " + std::string(edgeName(arc.outputEdge)) + " crosses its slew thresholds in the wrong order");
 
     // Energy from the supply, less leakage and the load's C V^2 where the supply charges it
-    const double stop = kStart + rampTime(slew, input) + settleTime(load);
+    const double stop = kStart + rampTime(slew, input) + settleTime(load, stages);
     double energy = -charge * corner.vdd - leakageWatts * stop * 1e-9;
     if (arc.outputEdge == Edge::Rise) energy -= load * 1e-12 * corner.vdd * corner.vdd;
     timing.energy = energy * 1e12;

@@ -76,8 +76,9 @@ std::string boundedTransient(const std::string& arguments, std::size_t run, std:
 // Full ramp time, in ns, of an input whose thresholds give the slew
 double rampTime(double slew, const Levels& levels);
 
-// Settling time after the input edge, in ns, for a load in pF
-double settleTime(double load);
+// Settling time after the input edge, in ns, for a load in pF. A chain's slow edge crosses every stage
+// before the last one drives the load, so each stage adds the window that a single gate gets at the least load.
+double settleTime(double load, int stages);
 
 Deck tableDeck(const std::string& name, const Models& models, const Corner& corner, const Netlist& netlist,
                const CellLogic& logic, const Arc& arc, const State& side, const Grid& grid);
@@ -104,7 +105,7 @@ std::vector<std::vector<double>> readResults(const Deck& deck, const std::string
 double inputCrossing(const Arc& arc, double slew, const Grid& grid);
 
 // One table point from its raw numbers: output crossings in s, supply charge in C, final level in V
-Timing tablePoint(const std::vector<double>& raw, const Arc& arc, double slew, double load, const Grid& grid,
+Timing tablePoint(const std::vector<double>& raw, const Arc& arc, double slew, double load, int stages, const Grid& grid,
                   const Corner& corner, double leakageWatts, const std::string& where);
 
 }  // namespace avdyn::characterise

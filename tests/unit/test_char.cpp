@@ -258,18 +258,76 @@ TEST_CASE("a table point turns crossings into delay, slew and energy") {
     const double crossing = inputCrossing(arc, 0.3294, grid);
     EXPECT_NEAR(crossing, 0.2 + 0.2745, 1e-9);
     const double mid = (crossing + 0.5) * 1e-9;
-    Timing timing = tablePoint({mid, mid - 0.15e-9, mid + 0.15e-9, -1e-13, 1.2}, arc, 0.3294, 0.0648, grid, kTypical, 0.0, "case");
+    Timing timing = tablePoint({mid, mid - 0.15e-9, mid + 0.15e-9, -1e-13, 1.2}, arc, 0.3294, 0.0648, 1, grid, kTypical, 0.0, "case");
     EXPECT_NEAR(timing.delay, 0.5, 1e-9);
     EXPECT_NEAR(timing.transition, 0.3, 1e-9);
     // 0.12 pJ from the supply, less C V^2 = 0.0648 pF * 1.44 V^2
     EXPECT_NEAR(timing.energy, 0.12 - 0.0648 * 1.44, 1e-9);
 }
 
+TEST_CASE("the settling window grows with the stage count") {
+    EXPECT_NEAR(settleTime(0.001, 1), 2.3, 1e-12);
+    EXPECT_NEAR(settleTime(0.001, 8), 16.3, 1e-12);
+    EXPECT_NEAR(settleTime(0.3, 64), 218.0, 1e-12);
+    EXPECT_ERROR(settleTime(0.001, 0), "stage count 0 is not a count of stages");
+    EXPECT_ERROR(settleTime(0.001, -1), "stage count -1 is not a count of stages");
+
+    // The leakage is taken off over the whole window, 14 ns longer for eight stages than for one
+    const Grid& grid = typicalKit().grid;
+    Arc arc = risingArc();
+    const double mid = (inputCrossing(arc, 0.3294, grid) + 0.5) * 1e-9;
+    const std::vector<double> raw = {mid, mid - 0.15e-9, mid + 0.15e-9, -1e-13, 1.2};
+    const double one = tablePoint(raw, arc, 0.3294, 0.0648, 1, grid, kTypical, 1e-6, "case").energy;
+    const double eight = tablePoint(raw, arc, 0.3294, 0.0648, 8, grid, kTypical, 1e-6, "case").energy;
+    EXPECT_NEAR(one - eight, 1e-6 * 14e-9 * 1e12, 1e-9);
+    EXPECT_ERROR(tablePoint(raw, arc, 0.3294, 0.0648, 0, grid, kTypical, 1e-6, "case"), "not a count of stages");
+}
+
+TEST_CASE("a DCO slice has data and CLK arcs on both edges and a window of eight stages") {
+    const std::string pins = "cell slice\npin OUT output\npin IN input\npin EN input\npin CLK input\npin VDD power\n"
+                             "pin VSS ground\nfunction OUT = \"!CLK | (IN & EN)\"\nprecharge \"!CLK\"\n";
+    const std::string strips = "pdiff VDD IN/1.12 OUT EN/1.12 VDD\nndiff VSS CLK/0.74 OUT\n";
+    const CellLogic logic = CellLogic::fromStick(avdyn::parseStickText(pins + "stages 8\n" + strips, "slice.stick"));
+    EXPECT(logic.stages == 8);
+    EXPECT(CellLogic::fromStick(avdyn::parseStickText(pins + strips, "slice.stick")).stages == 1);
+    EXPECT(legalStates(logic).size() == 8);
+
+    const std::vector<Arc> arcs = enumerateArcs(logic);
+    EXPECT(arcs.size() == 6);
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        const Arc* in = find(arcs, "IN", edge);
+        const Arc* enable = find(arcs, "EN", edge);
+        const Arc* clock = find(arcs, "CLK", edge);
+        EXPECT(in && enable && clock);
+        EXPECT(in->outputEdge == edge && in->when == "EN&CLK");
+        EXPECT(enable->outputEdge == edge && enable->when == "IN&CLK");
+        EXPECT(clock->outputEdge != edge && clock->when == "!IN&!EN|!IN&EN|IN&!EN");
+        EXPECT(clock->sideStates.size() == 3);
+    }
+    EXPECT(timingSense(arcs, "IN") == "positive_unate");
+    EXPECT(timingSense(arcs, "CLK") == "negative_unate");
+
+    // The first point runs for the 31 ps ramp of the 18.6 ps slew and 16.3 ns after it
+    const char* root = std::getenv("PDK_ROOT");
+    const Models models = Models::fromKit(root ? root : "", "ihp-sg13g2");
+    Netlist netlist{"slice.spice", "slice", {"OUT", "IN", "EN", "CLK", "VDD", "VSS"}};
+    const Arc* slow = find(arcs, "IN", Edge::Rise);
+    const Deck table = tableDeck("table", models, kTypical, netlist, logic, *slow, slow->sideStates.front(), typicalKit().grid);
+    EXPECT(table.text.find("\ntran 1e-12 1.6531e-08 0 ") != std::string::npos);
+
+    // The capacitance run falls back after the 161 ps ramp of the grid's second slew and the same 16.3 ns
+    State side;
+    side["EN"] = true;
+    side["CLK"] = true;
+    const Deck capacitance = capacitanceDeck("capacitance", models, kTypical, netlist, logic, {{"IN", side}}, typicalKit().grid);
+    EXPECT(capacitance.text.find("alterparam t1=1.6661e-08\n") != std::string::npos);
+}
+
 TEST_CASE("an output that does not settle or crosses in the wrong order fails") {
     const Grid& grid = typicalKit().grid;
     Arc arc = risingArc();
-    EXPECT_ERROR(tablePoint({1e-9, 0.9e-9, 1.1e-9, -1e-13, 1.0}, arc, 0.3294, 0.0648, grid, kTypical, 0.0, "case"), "not within 1%");
-    EXPECT_ERROR(tablePoint({1e-9, 1.1e-9, 0.9e-9, -1e-13, 1.2}, arc, 0.3294, 0.0648, grid, kTypical, 0.0, "case"), "wrong order");
+    EXPECT_ERROR(tablePoint({1e-9, 0.9e-9, 1.1e-9, -1e-13, 1.0}, arc, 0.3294, 0.0648, 1, grid, kTypical, 0.0, "case"), "not within 1%");
+    EXPECT_ERROR(tablePoint({1e-9, 1.1e-9, 0.9e-9, -1e-13, 1.2}, arc, 0.3294, 0.0648, 1, grid, kTypical, 0.0, "case"), "wrong order");
 }
 
 TEST_CASE("leakage counts every source and the output must sit at its rail") {

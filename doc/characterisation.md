@@ -27,7 +27,7 @@ Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss
 
 Every deck is written to its own folder, build/char/CORNER/CELL/NAME/, with deck.sp, a .spiceinit that loads the PDK's OSDI modules, ngspice.log (standard output) and ngspice.err. Each deck runs as one ngspice process with one thread (`set num_threads=1`). A delay deck loops over the 49 points of its table with `alterparam` and `reset`. Nothing is written to the output folder unless every deck has run and every result has been read.
 
-Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 582 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit 273ad25 again with the length of `time` printed after each transient. The operating points of the leakage deck have no time points, so the bound does not reach them.
+Every transient is bounded by a count. ngspice stops it after 100,000 accepted time points (`stop after`), and the deck then prints the run and the bound and quits, so that `avdyn char` fails with the deck's name and the bound instead of waiting on a netlist that crawls on tiny time steps without a time-step error. The longest transient of the library takes 582 points (avd_nand2bh_1, CLK rising in 18.6 ps into 300 fF at tt, with A low and B high), counted by running every deck of commit 273ad25 again with the length of `time` printed after each transient. The decks of avd_dcoseg8, run on its schematic with its eight-stage window, take up to 821 points (EN rising in 2.5074 ns into 300 fF at tt, with IN and CLK high), counted the same way. The operating points of the leakage deck have no time points, so the bound does not reach them.
 
 ## What is measured
 
@@ -35,18 +35,22 @@ The slew and load indices and every threshold are those of the PDK's Liberty of 
 
 | figure | Liberty | how it is measured |
 |---|---|---|
-| delay and output slew | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | a transient from the input's first edge until the output has settled (2 ns plus 300 kOhm times the load); the output must end within 1 % of its rail |
+| delay and output slew | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | a transient from the input's first edge until the output has settled (2 ns for each stage of the cell, plus 300 kOhm times the load); the output must end within 1 % of its rail |
 | internal energy | `rise_power`, `fall_power` in pJ | energy drawn from VDD over the same window, less the leakage of the two states over that window, less C V^2 of the load when the output rises |
 | input capacitance | `rise_capacitance`, `fall_capacitance` and their ranges, in pF | the charge that the input's source delivers on a rising edge (returns on a falling one) at the second slew of the grid into the least load, divided by VDD, over every legal side state; `capacitance` is the mean of the two |
 | leakage | `leakage_power` per state, `cell_leakage_power` as their mean, in pW | an operating point in each legal state, with the power of the supply and of each input held high |
 
 In each leakage state the output must settle within 10 % of the rail that the function gives. This is the characteriser's own check of the static logic in every legal state.
 
+A cell whose inputs reach the output through several stages in a row gives their number with `stages` in its stick source (doc/stick.md), and a source without it counts one. Each stage adds the 2 ns that a single gate gets at the least load to the window of every delay and capacitance run, so the window of a chain is set by its count and no cell gets a time limit of its own. avd_dcoseg8 counts eight. Its slow static edge crosses all eight stages on their minimum-width networks, about 1.2 ns at tt and 2.2 ns at ss at fanout 1, and with a one-stage window OUT ends at 1.03 V instead of 1.08 V at ss, so `avdyn char` stops at the first point of the IN rising table.
+
 ## Arcs
 
 Arcs are enumerated from the cell's function and its legal expression. An input edge gives an arc where it moves the output and the states before and after the edge are both legal. Its `when` names the side inputs. Where several side states give the same arc, each is simulated, and at each table point the slowest one is written with its own slew and energy.
 
 The unfooted and unheaded gates therefore have arcs from A and B only, and no CLK arc. Their legal states hold every data input at the idle level while the gate pre-charges, so no legal CLK edge moves Y, and every CLK edge that would move Y starts or ends in the fight state. In avd_nor2a_1, CLK rising with A high starts in it and CLK falling with A high ends in it. In that state Y sits at 0.19 V at tt and 0.17 V at ss, so when CLK rises Y never crosses 50 % on its way down. In avd_nand2b_1 the fight level is 0.36 V at both corners, above the 20 % slew threshold of a rising Y. Timing tools see CLK of these cells as an input with capacitance and no arc. Note that an alternating chain still passes through the fight state briefly at every pre-charge, because each stage starts to pre-charge while its input still holds the evaluated level. avd_nor2af_1 and avd_nand2bh_1 have no fight state, so every state is legal and they get both CLK arcs from the same rule, with the data inputs that hold the evaluating network on as side states (`A|B` for the NOR, `!A|!B` for the NAND, written out state by state).
+
+avd_dcoseg8 has no legal expression either, because its first stage is headed and every later stage takes its input from inside the cell. IN and EN give arcs on both edges, each with the other data input and CLK high (`EN&CLK`, `IN&CLK`). The falling edge is the evaluating one through all eight stages, and the rising edge is the slow static one. CLK gives both arcs in the three side states in which IN & EN is low (`!IN&!EN|!IN&EN|IN&!EN`). CLK rising starts an evaluation, which waits for the slice's own clock inverter before the headed stage opens, and CLK falling pre-charges OUT through the last stage's own pre-charge pMOS. Every state is legal, so the leakage is the mean over all eight, and the input capacitance of CLK includes the clock inverter.
 
 ## Verilog models
 
