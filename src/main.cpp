@@ -130,7 +130,9 @@ int layoutCommand(const std::vector<std::string>& args) {
             continue;
         }
         std::cout << "avdyn: " << stick.name << ": " << sites << " sites wide, routing" << std::endl;
+        // Route on Via1 and Metal2 as well where a shared rail parts the cell into rows
         avdyn::RouteOptions options;
+        options.metal2 = cellTemplate.multiRow();
         if (sites > kProgressSites)
             options.progress = [&](const std::string& line) { std::cout << "avdyn: " << stick.name << ": " << line << std::endl; };
         avdyn::RouteResult routed;

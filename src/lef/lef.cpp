@@ -24,8 +24,9 @@ using PolygonWithHoles = gtl::polygon_90_with_holes_data<Coord>;
 using Rectangle = gtl::rectangle_data<Coord>;
 using namespace gtl::operators;
 
-const Layer metalLayers[] = {Layer::Metal1, Layer::Metal2};
-const char* const minimumWidthRules[] = {"M1_a", "Mn_a"};
+// Layers written to LEF in the kit's order, each with its minimum width. Pins take Metal1 alone.
+const Layer lefLayers[] = {Layer::Metal1, Layer::Via1, Layer::Metal2};
+const char* const minimumWidthRules[] = {"M1_a", "V1_a", "Mn_a"};
 
 const char* directionName(PinDirection direction) {
     switch (direction) {
@@ -50,22 +51,22 @@ std::string rect(const Box& box) {
            formatMicrons(box.y1) + " ;";
 }
 
-// Write one LAYER group per metal that has shapes
+// Write one LAYER group per layer that has shapes
 void writeLayers(std::ostream& out, const std::vector<std::vector<Box>>& perLayer, const RuleTable& rules,
                  const std::string& owner, const std::string& indent) {
     for (std::size_t i = 0; i < perLayer.size(); ++i) {
         if (perLayer[i].empty()) continue;
-        const std::string layer = layerName(metalLayers[i]);
+        const std::string layer = layerName(lefLayers[i]);
         out << indent << "LAYER " << layer << " ;\n";
         for (const Box& box : coverRectangles(perLayer[i], rules.nm(minimumWidthRules[i]), owner + ": " + layer))
             out << indent << "  " << rect(box) << "\n";
     }
 }
 
-std::size_t metalIndex(Layer layer) {
-    for (std::size_t i = 0; i < std::size(metalLayers); ++i)
-        if (metalLayers[i] == layer) return i;
-    return std::size(metalLayers);
+std::size_t lefIndex(Layer layer) {
+    for (std::size_t i = 0; i < std::size(lefLayers); ++i)
+        if (lefLayers[i] == layer) return i;
+    return std::size(lefLayers);
 }
 
 void checkCell(const CellLayout& cell) {
@@ -74,8 +75,12 @@ void checkCell(const CellLayout& cell) {
     if (cell.width <= 0 || cell.height <= 0) throw Error("cell " + cell.name + " has no size");
 
     std::set<std::string> names;
-    for (const Pin& pin : cell.pins)
+    for (const Pin& pin : cell.pins) {
         if (!names.insert(pin.name).second) throw Error("cell " + cell.name + ": pin " + pin.name + " is listed twice");
+        if (pin.layer != Layer::Metal1)
+            throw Error("cell " + cell.name + ": pin " + pin.name + " is on " + layerName(pin.layer) +
+                        ", but LEF pins are written on Metal1 only");
+    }
 
     for (const Shape& shape : cell.shapes)
         if (shape.box.empty())
@@ -105,19 +110,19 @@ void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rule
     checkCell(cell);
     const std::map<std::string, AntennaAreas> antenna = antennaAreas(cell);
 
-    // Sort metal by owner
+    // Sort metal by owner: a pin's Metal1 under the pin, everything else under OBS
     std::set<std::string> pinNames;
     for (const Pin& pin : cell.pins) pinNames.insert(pin.name);
 
-    const std::vector<std::vector<Box>> emptyLayers(std::size(metalLayers));
+    const std::vector<std::vector<Box>> emptyLayers(std::size(lefLayers));
     std::map<std::string, std::vector<std::vector<Box>>> pinMetal;
     for (const Pin& pin : cell.pins) pinMetal[pin.name] = emptyLayers;
     std::vector<std::vector<Box>> obstruction = emptyLayers;
 
     for (const Shape& shape : cell.shapes) {
-        std::size_t index = metalIndex(shape.layer);
-        if (index == std::size(metalLayers)) continue;
-        if (pinNames.count(shape.net))
+        std::size_t index = lefIndex(shape.layer);
+        if (index == std::size(lefLayers)) continue;
+        if (shape.layer == Layer::Metal1 && pinNames.count(shape.net))
             pinMetal[shape.net][index].push_back(shape.box);
         else
             obstruction[index].push_back(shape.box);
@@ -136,7 +141,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rule
     for (const Pin& pin : cell.pins) {
         const auto& metal = pinMetal[pin.name];
         bool hasMetal = std::any_of(metal.begin(), metal.end(), [](const std::vector<Box>& boxes) { return !boxes.empty(); });
-        if (!hasMetal) throw Error("cell " + cell.name + ": pin " + pin.name + " has no Metal1 or Metal2 shape");
+        if (!hasMetal) throw Error("cell " + cell.name + ": pin " + pin.name + " has no Metal1 shape");
 
         out << "  PIN " << pin.name << "\n"
             << "    DIRECTION " << directionName(pin.direction) << " ;\n"

@@ -28,8 +28,9 @@ std::map<std::string, AntennaAreas> antennaAreas(const CellLayout& cell);
 // Square micrometres with up to six decimals and no trailing zeros (241800 -> "0.2418")
 std::string formatSquareMicrons(Coord squareNanometres);
 
-// Each PIN port and the OBS take the fewest rectangles that cover their metal, none narrower than the
-// layer's minimum width in the rule table (M1_a, Mn_a)
+// Each PIN port takes the pin's Metal1, and the OBS every other shape on Metal1, Via1 and Metal2. Each
+// takes the fewest rectangles that cover its shapes, none narrower than the layer's minimum width in the
+// rule table (M1_a, V1_a, Mn_a). A pin on any layer but Metal1 is an error.
 void writeLef(const std::vector<CellLayout>& cells, const std::string& path, bool withHeader, const RuleTable& rules,
               const std::vector<SiteDefinition>& sites = {});
 

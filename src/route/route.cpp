@@ -1,4 +1,4 @@
-// Metal1 router: A* over a grid of columns and tracks
+// Metal1 and Metal2 router: A* over grids of columns and tracks
 #include "route/route.hpp"
 
 #include <algorithm>
@@ -6,16 +6,25 @@
 #include <limits>
 #include <map>
 #include <numeric>
+#include <optional>
 #include <set>
+#include <sstream>
 
 #include <boost/graph/astar_search.hpp>
 #include <boost/graph/compressed_sparse_row_graph.hpp>
+#include <boost/polygon/polygon.hpp>
 
 #include "geom/error.hpp"
 
 namespace avdyn {
 
 namespace {
+
+namespace gtl = boost::polygon;
+using PolygonSet = gtl::polygon_90_set_data<Coord>;
+using PolygonWithHoles = gtl::polygon_90_with_holes_data<Coord>;
+using Rectangle = gtl::rectangle_data<Coord>;
+using namespace gtl::operators;
 
 // Each window's graph is built once from an edge list and only searched, so a CSR graph serves
 struct Link {
@@ -45,6 +54,9 @@ struct SearchExhausted {};
 // Nets of more pieces than this report every so many joins
 constexpr std::size_t kReportPieces = 16;
 
+// Manufacturing grid of the kit, nm
+constexpr Coord kGrid = 5;
+
 class GoalVisitor : public boost::default_astar_visitor {
 public:
     GoalVisitor(const std::vector<char>* goals, long* budget) : goals_(goals), budget_(budget) {}
@@ -66,22 +78,56 @@ struct Grid {
     Coord y(std::size_t node) const { return ys[node / xs.size()]; }
 };
 
+// The Metal1 grid and, when Metal2 is routed, a coarser Metal2 grid whose nodes all lie on Metal1 nodes.
+// Vertices are numbered Metal1 horizontal plane, Metal1 vertical plane, Metal2 the same, then the start.
+struct Grids {
+    Grid metal1, metal2;
+    std::vector<std::size_t> below;  // Metal1 node under each Metal2 node
+    std::size_t upperBase() const { return 2 * metal1.nodes(); }
+    std::size_t start() const { return 2 * metal1.nodes() + 2 * metal2.nodes(); }
+};
+
+// A vertex as its layer, plane and node
+struct Place {
+    bool upper = false;
+    bool vertical = false;
+    std::size_t node = 0;
+};
+
+Place decode(const Grids& grids, Vertex v) {
+    const std::size_t lower = grids.metal1.nodes(), upper = grids.metal2.nodes();
+    if (v < 2 * lower) return {false, v >= lower, v % lower};
+    v -= 2 * lower;
+    return {true, v >= upper, v % upper};
+}
+
+// Vias that any path must still pass, as a cost added to the distance: a Metal2 vertex needs one via back
+// down unless the goal has Metal2, and a Metal1 vertex on the source side of a barrier needs one more to get up
+struct ViaBound {
+    Coord upper = 0, lower = 0;
+    Coord wallLow = 0, wallHigh = 0;
+    bool barrier = false, sourceBelow = false;
+};
+
 class BoxHeuristic : public boost::astar_heuristic<Graph, Coord> {
 public:
-    BoxHeuristic(const Grid* grid, Box target) : grid_(grid), target_(target) {}
+    BoxHeuristic(const Grids* grids, Box target, ViaBound bound) : grids_(grids), target_(target), bound_(bound) {}
     Coord operator()(Vertex v) const {
-        const std::size_t nodes = grid_->nodes();
-        if (v >= 2 * nodes) return 0;
-        std::size_t node = v % nodes;
-        Coord x = grid_->x(node), y = grid_->y(node);
+        if (v >= grids_->start()) return 0;
+        const Place place = decode(*grids_, v);
+        const Grid& grid = place.upper ? grids_->metal2 : grids_->metal1;
+        Coord x = grid.x(place.node), y = grid.y(place.node);
         Coord dx = x < target_.x0 ? target_.x0 - x : (x > target_.x1 ? x - target_.x1 : 0);
         Coord dy = y < target_.y0 ? target_.y0 - y : (y > target_.y1 ? y - target_.y1 : 0);
-        return dx + dy;
+        if (place.upper) return dx + dy + bound_.upper;
+        bool sourceSide = bound_.barrier && (bound_.sourceBelow ? y < bound_.wallLow : y > bound_.wallHigh);
+        return dx + dy + (sourceSide ? bound_.lower : 0);
     }
 
 private:
-    const Grid* grid_;
+    const Grids* grids_;
     Box target_;
+    ViaBound bound_;
 };
 
 // A wire square lies wholly inside a box, so a joint there is never narrower than the wire
@@ -91,17 +137,36 @@ bool contains(const Box& outer, const Box& inner) {
 
 bool touches(const Box& a, const Box& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
 
-// Group a net's boxes into connected pieces
-std::vector<std::vector<Box>> pieces(const std::vector<Box>& boxes) {
-    std::vector<std::size_t> parent(boxes.size());
+bool overlaps(const Box& a, const Box& b) { return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1; }
+
+// A box of a net's routing metal or vias
+struct Part {
+    Layer layer;
+    Box box;
+};
+
+// Metal of one layer is joined where it touches, and a via joins the metal that it overlaps
+bool joined(const Part& a, const Part& b) {
+    if (a.layer == b.layer) return touches(a.box, b.box);
+    if ((a.layer == Layer::Via1) == (b.layer == Layer::Via1)) return false;
+    return overlaps(a.box, b.box);
+}
+
+// A Metal1 line across the whole cell, as the rails are
+bool rail(const Part& part, Coord width) { return part.layer == Layer::Metal1 && part.box.x0 <= 0 && part.box.x1 >= width; }
+
+// Group a net's shapes into connected pieces. Rails of one net count as joined, because the cells beside
+// them and the supply grid of the block join them, so two VSS rails are never routed to each other.
+std::vector<std::vector<Part>> pieces(const std::vector<Part>& shapes, Coord width) {
+    std::vector<std::size_t> parent(shapes.size());
     std::iota(parent.begin(), parent.end(), 0);
     std::function<std::size_t(std::size_t)> find = [&](std::size_t i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
-    for (std::size_t i = 0; i < boxes.size(); ++i)
-        for (std::size_t j = i + 1; j < boxes.size(); ++j)
-            if (touches(boxes[i], boxes[j])) parent[find(i)] = find(j);
-    std::map<std::size_t, std::vector<Box>> groups;
-    for (std::size_t i = 0; i < boxes.size(); ++i) groups[find(i)].push_back(boxes[i]);
-    std::vector<std::vector<Box>> out;
+    for (std::size_t i = 0; i < shapes.size(); ++i)
+        for (std::size_t j = i + 1; j < shapes.size(); ++j)
+            if (joined(shapes[i], shapes[j]) || (rail(shapes[i], width) && rail(shapes[j], width))) parent[find(i)] = find(j);
+    std::map<std::size_t, std::vector<Part>> groups;
+    for (std::size_t i = 0; i < shapes.size(); ++i) groups[find(i)].push_back(shapes[i]);
+    std::vector<std::vector<Part>> out;
     for (auto& [root, group] : groups) out.push_back(group);
     return out;
 }
@@ -115,15 +180,35 @@ Box bounds(const std::vector<Box>& boxes) {
     return b;
 }
 
+std::vector<Box> boxesOf(const std::vector<Part>& shapes, std::optional<Layer> layer = std::nullopt) {
+    std::vector<Box> boxes;
+    for (const auto& shape : shapes)
+        if (!layer || shape.layer == *layer) boxes.push_back(shape.box);
+    return boxes;
+}
+
 Box grow(const Box& b, Coord by) { return Box{b.x0 - by, b.y0 - by, b.x1 + by, b.y1 + by}; }
 
 std::string where(const Box& b) {
     return "(" + formatMicrons((b.x0 + b.x1) / 2) + ", " + formatMicrons((b.y0 + b.y1) / 2) + ")";
 }
 
+// Rule names of the width- and run-dependent spacing of one metal
+struct SpacingNames {
+    const char *space, *wide, *width, *run;
+};
+
+const SpacingNames kMetal1Spacing{"M1_b", "M1_e", "M1_e_w", "M1_e_cr"};
+const SpacingNames kMetal2Spacing{"Mn_b", "Mn_e", "Mn_e_w", "Mn_e_cr"};
+
 struct Obstacle {
     Box box;
     Coord spacing;
+};
+
+// Shapes that a new wire must keep its spacing from, by layer
+struct Blocks {
+    std::vector<Obstacle> metal1, via1, metal2;
 };
 
 class Router {
@@ -134,11 +219,13 @@ public:
         if (tracks.pitchX <= 0 || tracks.pitchY <= 0) throw Error(layout_.name + ": the routing track pitches are not set");
         wire_ = rules.nm("M1_a");
         edgeKeepOut_ = (rules.nm("M1_b") + 1) / 2;
+        reach1_ = rules.nm("M1_e") + wire_;
         cell_ = Box{0, 0, layout_.width, layout_.height};
+        if (options.metal2) readMetal2Rules();
     }
 
     RouteResult run() {
-        // Keep the drawn Metal1 apart from what the router adds
+        // Keep the drawn metal apart from what the router adds
         std::vector<Shape> fixed = layout_.shapes;
         std::vector<std::string> nets = netOrder();
         for (int attempt = 0; attempt < options_.attempts; ++attempt) {
@@ -152,7 +239,8 @@ public:
                        std::to_string(nets.size()) + ")");
             }
             if (failed.empty()) {
-                fillNotches();
+                fillNotches(Layer::Metal1);
+                if (options_.metal2) fillNotches(Layer::Metal2);
                 return result;
             }
             report("net " + failed + " failed, attempt " + std::to_string(attempt + 1) + " of " +
@@ -163,8 +251,9 @@ public:
             lastReason_ = reason_;
         }
         layout_.shapes = fixed;
-        throw Error(layout_.name + ": net " + lastFailed_ + " cannot be routed on Metal1 after " +
-                    std::to_string(options_.attempts) + " attempts: " + lastReason_);
+        throw Error(layout_.name + ": net " + lastFailed_ + " cannot be routed on " +
+                    (options_.metal2 ? "Metal1 and Metal2" : "Metal1") + " after " + std::to_string(options_.attempts) +
+                    " attempts: " + lastReason_);
     }
 
 private:
@@ -172,21 +261,49 @@ private:
         if (options_.progress) options_.progress(line);
     }
 
-    // Fill every gap between two boxes of one net that is narrower than the spacing rule, where the
-    // boxes face each other along an axis over at least a wire width. The router keeps its spacing
-    // only from other nets, and a narrower filler would break M1_a.
-    void fillNotches() {
+    // Read every rule of Via1 and Metal2 before routing, so that a missing one fails at once
+    void readMetal2Rules() {
+        if (options_.metal2Step <= 0) throw Error(layout_.name + ": the Metal2 grid step is not set");
+        wire2_ = rules_.nm("Mn_a");
+        edgeKeepOut2_ = (rules_.nm("Mn_b") + 1) / 2;
+        cut_ = rules_.nm("V1_a");
+        cutSpacing_ = rules_.nm("V1_b");
+
+        // The deck checks the Metal2 endcap of Via1 (M2.c1) against a literal 0.05 um that has no name in the
+        // table. Vn_c1, the Metal2 endcap of Via2, holds the same value and stands in for it.
+        lowerEnd_ = rules_.nm("V1_c1");
+        lowerSide_ = std::max(rules_.nm("V1_c"), (wire_ - cut_ + 1) / 2);
+        upperEnd_ = rules_.nm("Vn_c1");
+        upperSide_ = std::max(rules_.nm("Mn_c"), (wire2_ - cut_ + 1) / 2);
+
+        leastArea1_ = std::llround(rules_.um("M1_d") * 1e6);
+        leastArea2_ = std::llround(rules_.um("Mn_d") * 1e6);
+        for (const char* name : {kMetal2Spacing.space, kMetal2Spacing.wide, kMetal2Spacing.width, kMetal2Spacing.run})
+            rules_.nm(name);
+
+        const Coord landing = cut_ / 2 + std::max(lowerEnd_, upperEnd_);
+        reach1_ = std::max(reach1_, rules_.nm("M1_e") + landing);
+        reach2_ = std::max({rules_.nm("Mn_e"), cutSpacing_}) + std::max(landing, wire2_);
+    }
+
+    Coord widthOf(Layer layer) const { return layer == Layer::Metal2 ? wire2_ : wire_; }
+
+    // Fill every gap between two boxes of one net on one layer that is narrower than the spacing rule,
+    // where the boxes face each other along an axis over at least a wire width. The router keeps its
+    // spacing only from other nets, and a narrower filler would break the width rule.
+    void fillNotches(Layer layer) {
+        const Coord width = widthOf(layer);
         for (int round = 0; round < 4; ++round) {
             std::vector<Shape> added;
             const std::size_t count = layout_.shapes.size();
             for (std::size_t i = 0; i < count; ++i) {
                 const Shape& a = layout_.shapes[i];
-                if (a.layer != Layer::Metal1 || a.net.empty()) continue;
+                if (a.layer != layer || a.net.empty()) continue;
                 for (std::size_t j = i + 1; j < count; ++j) {
                     const Shape& b = layout_.shapes[j];
-                    if (b.layer != Layer::Metal1 || b.net != a.net) continue;
+                    if (b.layer != layer || b.net != a.net) continue;
                     double gap = boxDistance(a.box, b.box);
-                    Coord need = std::max(requiredSpacing(a.box, rules_), requiredSpacing(b.box, rules_));
+                    Coord need = std::max(requiredSpacing(a.box, layer, rules_), requiredSpacing(b.box, layer, rules_));
                     if (gap <= 0 || gap >= static_cast<double>(need)) continue;
                     Box filler = between(a.box, b.box);
                     bool overlapX = a.box.x0 < b.box.x1 && b.box.x0 < a.box.x1;
@@ -194,8 +311,10 @@ private:
                     bool above = overlapX && (a.box.y1 < b.box.y0 || b.box.y1 < a.box.y0);
                     bool beside = overlapY && (a.box.x1 < b.box.x0 || b.box.x1 < a.box.x0);
                     Coord run = above ? filler.width() : filler.height();
-                    if (!(above || beside) || run < wire_ || covered(filler, a.net)) continue;
-                    if (clear(filler, obstacles(a.net, filler))) added.push_back(Shape{Layer::Metal1, filler, a.net});
+                    if (!(above || beside) || run < width || covered(filler, a.net, layer)) continue;
+                    const Blocks blocks = obstacles(a.net, filler);
+                    bool free = layer == Layer::Metal2 ? clear2(filler, blocks.metal2) : clear(filler, blocks.metal1);
+                    if (free) added.push_back(Shape{layer, filler, a.net});
                 }
             }
             if (added.empty()) return;
@@ -203,14 +322,16 @@ private:
         }
     }
 
-    bool covered(const Box& region, const std::string& net) const {
+    bool covered(const Box& region, const std::string& net, Layer layer) const {
         for (const auto& shape : layout_.shapes)
-            if (shape.layer == Layer::Metal1 && shape.net == net && contains(shape.box, region)) return true;
+            if (shape.layer == layer && shape.net == net && contains(shape.box, region)) return true;
         return false;
     }
 
-    // Wire centres every step inside the window, on every track and at the centre of every shape
-    Grid gridFor(const Box& window) const {
+    // Wire centres every step inside the window, on every track and at the centre of every shape. Metal2
+    // takes its own coarser step, the tracks and the centres of the net's own shapes, and each of its
+    // places is added to the Metal1 grid, so that a via can stand on every Metal2 node.
+    Grids gridFor(const Box& window, const std::string& net, bool withMetal2) const {
         std::set<Coord> xs, ys;
         Coord xLow = std::max(window.x0, edgeKeepOut_ + wire_ / 2);
         Coord xHigh = std::min(window.x1, layout_.width - edgeKeepOut_ - wire_ / 2);
@@ -228,17 +349,55 @@ private:
             }
         for (Coord x = (xLow + tracks_.pitchX - 1) / tracks_.pitchX * tracks_.pitchX; x <= xHigh; x += tracks_.pitchX) xs.insert(x);
         for (Coord y = (yLow + tracks_.pitchY - 1) / tracks_.pitchY * tracks_.pitchY; y <= yHigh; y += tracks_.pitchY) ys.insert(y);
-        Grid grid;
-        grid.xs.assign(xs.begin(), xs.end());
-        grid.ys.assign(ys.begin(), ys.end());
-        return grid;
+
+        Grids grids;
+        if (withMetal2) {
+            std::set<Coord> xs2, ys2;
+            const Coord inset = edgeKeepOut2_ + wire2_ / 2;
+            Coord xLow2 = std::max(window.x0, inset), xHigh2 = std::min(window.x1, layout_.width - inset);
+            Coord yLow2 = std::max(window.y0, inset), yHigh2 = std::min(window.y1, layout_.height - inset);
+            auto every = [](std::set<Coord>& values, Coord low, Coord high, Coord step) {
+                for (Coord v = (low + step - 1) / step * step; v <= high; v += step) values.insert(v);
+            };
+            every(xs2, xLow2, xHigh2, options_.metal2Step);
+            every(ys2, yLow2, yHigh2, options_.metal2Step);
+            every(xs2, xLow2, xHigh2, tracks_.pitchX);
+            every(ys2, yLow2, yHigh2, tracks_.pitchY);
+
+            // Snap each centre down to the manufacturing grid, so that a via placed there stays on it
+            for (const auto& shape : layout_.shapes)
+                if (shape.net == net && (shape.layer == Layer::Metal1 || shape.layer == Layer::Metal2)) {
+                    Coord cx = (shape.box.x0 + shape.box.x1) / 2, cy = (shape.box.y0 + shape.box.y1) / 2;
+                    cx -= cx % kGrid;
+                    cy -= cy % kGrid;
+                    if (cx >= xLow2 && cx <= xHigh2) xs2.insert(cx);
+                    if (cy >= yLow2 && cy <= yHigh2) ys2.insert(cy);
+                }
+            xs.insert(xs2.begin(), xs2.end());
+            ys.insert(ys2.begin(), ys2.end());
+            grids.metal2.xs.assign(xs2.begin(), xs2.end());
+            grids.metal2.ys.assign(ys2.begin(), ys2.end());
+        }
+        grids.metal1.xs.assign(xs.begin(), xs.end());
+        grids.metal1.ys.assign(ys.begin(), ys.end());
+
+        // Find the Metal1 node under each Metal2 node
+        const Grid& lower = grids.metal1;
+        auto index = [](const std::vector<Coord>& values, Coord value) {
+            return static_cast<std::size_t>(std::lower_bound(values.begin(), values.end(), value) - values.begin());
+        };
+        grids.below.resize(grids.metal2.nodes());
+        for (std::size_t node = 0; node < grids.metal2.nodes(); ++node)
+            grids.below[node] = index(lower.ys, grids.metal2.y(node)) * lower.xs.size() + index(lower.xs, grids.metal2.x(node));
+        return grids;
     }
 
-    std::vector<Box> netBoxes(const std::string& net) const {
-        std::vector<Box> boxes;
+    std::vector<Part> netParts(const std::string& net) const {
+        std::vector<Part> parts;
         for (const auto& shape : layout_.shapes)
-            if (shape.layer == Layer::Metal1 && shape.net == net) boxes.push_back(shape.box);
-        return boxes;
+            if (shape.net == net && (shape.layer == Layer::Metal1 || shape.layer == Layer::Via1 || shape.layer == Layer::Metal2))
+                parts.push_back({shape.layer, shape.box});
+        return parts;
     }
 
     // Route short nets first, by the half perimeter of their pieces
@@ -247,7 +406,7 @@ private:
         for (const auto& shape : layout_.shapes)
             if (shape.layer == Layer::Metal1 && !shape.net.empty()) length[shape.net] = 0;
         for (auto& [net, value] : length) {
-            Box b = bounds(netBoxes(net));
+            Box b = bounds(boxesOf(netParts(net), Layer::Metal1));
             value = b.width() + b.height();
         }
         std::vector<std::string> nets;
@@ -256,18 +415,33 @@ private:
         return nets;
     }
 
-    // Metal1 of other nets that can reach into the window
-    std::vector<Obstacle> obstacles(const std::string& net, const Box& window) const {
-        std::vector<Obstacle> out;
-        const Box reach = grow(window, rules_.nm("M1_e") + wire_);
+    // Shapes of other nets that can reach into the window, and every via there
+    Blocks obstacles(const std::string& net, const Box& window) const {
+        Blocks out;
+        const Box reach = grow(window, reach1_);
         for (const auto& shape : layout_.shapes)
             if (shape.layer == Layer::Metal1 && shape.net != net && touches(shape.box, reach))
-                out.push_back({shape.box, requiredSpacing(shape.box, rules_)});
+                out.metal1.push_back({shape.box, requiredSpacing(shape.box, Layer::Metal1, rules_)});
+        if (!options_.metal2) return out;
+        const Box reach2 = grow(window, reach2_);
+        for (const auto& shape : layout_.shapes) {
+            if (!touches(shape.box, reach2)) continue;
+            if (shape.layer == Layer::Via1) out.via1.push_back({shape.box, cutSpacing_});
+            if (shape.layer == Layer::Metal2 && shape.net != net)
+                out.metal2.push_back({shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)});
+        }
         return out;
     }
 
-    bool clear(const Box& wire, const std::vector<Obstacle>& blocks) const {
-        if (wire.x0 < edgeKeepOut_ || wire.x1 > layout_.width - edgeKeepOut_) return false;
+    // Obstacles that can come within their spacing of anything between the heights low and high
+    static std::vector<Obstacle> band(const std::vector<Obstacle>& blocks, Coord low, Coord high) {
+        std::vector<Obstacle> out;
+        for (const auto& block : blocks)
+            if (block.box.y0 - high < block.spacing && low - block.box.y1 < block.spacing) out.push_back(block);
+        return out;
+    }
+
+    static bool spaced(const Box& wire, const std::vector<Obstacle>& blocks) {
         for (const auto& block : blocks) {
             Coord dx = std::max<Coord>({0, block.box.x0 - wire.x1, wire.x0 - block.box.x1});
             Coord dy = std::max<Coord>({0, block.box.y0 - wire.y1, wire.y0 - block.box.y1});
@@ -276,14 +450,48 @@ private:
         return true;
     }
 
-    Box square(Coord x, Coord y) const { return Box{x - wire_ / 2, y - wire_ / 2, x + wire_ / 2, y + wire_ / 2}; }
+    bool clear(const Box& wire, const std::vector<Obstacle>& blocks) const {
+        if (wire.x0 < edgeKeepOut_ || wire.x1 > layout_.width - edgeKeepOut_) return false;
+        return spaced(wire, blocks);
+    }
 
-    // Build the routing graph of one net: two layers, horizontal and vertical moves, joined by bends
-    EdgeList graph(const Grid& grid, const std::vector<Obstacle>& blocks, std::vector<char>& usable) const {
-        const std::size_t columns = grid.xs.size(), nodes = grid.nodes();
+    // Metal2 keeps half of Mn_b from every edge of the cell, so that it never meets a neighbour's in any flip
+    bool clear2(const Box& wire, const std::vector<Obstacle>& blocks) const {
+        if (wire.x0 < edgeKeepOut2_ || wire.x1 > layout_.width - edgeKeepOut2_) return false;
+        if (wire.y0 < edgeKeepOut2_ || wire.y1 > layout_.height - edgeKeepOut2_) return false;
+        return spaced(wire, blocks);
+    }
+
+    Box square(Coord x, Coord y) const { return Box{x - wire_ / 2, y - wire_ / 2, x + wire_ / 2, y + wire_ / 2}; }
+    Box square2(Coord x, Coord y) const { return Box{x - wire2_ / 2, y - wire2_ / 2, x + wire2_ / 2, y + wire2_ / 2}; }
+
+    Box cutAt(Coord x, Coord y) const { return Box{x - cut_ / 2, y - cut_ / 2, x - cut_ / 2 + cut_, y - cut_ / 2 + cut_}; }
+
+    // Metal around a via: the endcap along the wire's axis and the side enclosure across it
+    Box landing(Coord x, Coord y, bool vertical, Coord end, Coord side) const {
+        const Box cut = cutAt(x, y);
+        const Coord ex = vertical ? side : end, ey = vertical ? end : side;
+        return Box{cut.x0 - ex, cut.y0 - ey, cut.x1 + ex, cut.y1 + ey};
+    }
+    Box lowerLanding(Coord x, Coord y, bool vertical) const { return landing(x, y, vertical, lowerEnd_, lowerSide_); }
+    Box upperLanding(Coord x, Coord y, bool vertical) const { return landing(x, y, vertical, upperEnd_, upperSide_); }
+
+    // Build the routing graph of one net: on each metal a horizontal and a vertical plane joined by bends,
+    // and vias between the metals where the cut and both landings are clear. Each row is checked only
+    // against the obstacles near it.
+    EdgeList graph(const Grids& grids, const Blocks& blocks, std::vector<char>& usable, std::vector<char>& usable2) const {
+        const Grid& grid = grids.metal1;
+        const std::size_t columns = grid.xs.size(), rows = grid.ys.size(), nodes = grid.nodes();
+        const Coord reach = std::max({wire_ / 2, cut_ / 2 + lowerEnd_, cut_ / 2 + lowerSide_});
         EdgeList g;
         usable.assign(nodes, 0);
-        for (std::size_t node = 0; node < nodes; ++node) usable[node] = clear(square(grid.x(node), grid.y(node)), blocks);
+        std::vector<std::vector<Obstacle>> near(rows);
+        for (std::size_t row = 0; row < rows; ++row) {
+            const Coord y = grid.ys[row], next = row + 1 < rows ? grid.ys[row + 1] : y;
+            near[row] = band(blocks.metal1, y - reach, next + reach);
+            for (std::size_t column = 0; column < columns; ++column)
+                usable[row * columns + column] = clear(square(grid.xs[column], y), near[row]);
+        }
         for (std::size_t node = 0; node < nodes; ++node) {
             if (!usable[node]) continue;
             std::size_t column = node % columns, row = node / columns;
@@ -291,51 +499,178 @@ private:
             g.add(node, nodes + node, options_.bendCost);
             if (column + 1 < columns && usable[node + 1]) {
                 Box swept{x - wire_ / 2, y - wire_ / 2, grid.xs[column + 1] + wire_ / 2, y + wire_ / 2};
-                if (clear(swept, blocks)) g.add(node, node + 1, grid.xs[column + 1] - x);
+                if (clear(swept, near[row])) g.add(node, node + 1, grid.xs[column + 1] - x);
             }
-            if (row + 1 < grid.ys.size() && usable[node + columns]) {
+            if (row + 1 < rows && usable[node + columns]) {
                 Box swept{x - wire_ / 2, y - wire_ / 2, x + wire_ / 2, grid.ys[row + 1] + wire_ / 2};
-                if (clear(swept, blocks)) g.add(nodes + node, nodes + node + columns, grid.ys[row + 1] - y);
+                if (clear(swept, near[row])) g.add(nodes + node, nodes + node + columns, grid.ys[row + 1] - y);
             }
+        }
+
+        // Metal2 planes
+        const Grid& upper = grids.metal2;
+        const std::size_t columns2 = upper.xs.size(), rows2 = upper.ys.size(), nodes2 = upper.nodes(), base = grids.upperBase();
+        usable2.assign(nodes2, 0);
+        if (nodes2 == 0) return g;
+        const Coord reach2 = std::max({wire2_ / 2, cut_ / 2 + upperEnd_, cut_ / 2 + upperSide_});
+        std::vector<std::vector<Obstacle>> near2(rows2), cuts(rows2), lower(rows2);
+        for (std::size_t row = 0; row < rows2; ++row) {
+            const Coord y = upper.ys[row], next = row + 1 < rows2 ? upper.ys[row + 1] : y;
+            near2[row] = band(blocks.metal2, y - reach2, next + reach2);
+            cuts[row] = band(blocks.via1, y - cut_ / 2, y + cut_ / 2);
+            lower[row] = band(blocks.metal1, y - reach, y + reach);
+            for (std::size_t column = 0; column < columns2; ++column)
+                usable2[row * columns2 + column] = clear2(square2(upper.xs[column], y), near2[row]);
+        }
+        for (std::size_t node = 0; node < nodes2; ++node) {
+            if (!usable2[node]) continue;
+            std::size_t column = node % columns2, row = node / columns2;
+            Coord x = upper.xs[column], y = upper.ys[row];
+            g.add(base + node, base + nodes2 + node, options_.bendCost);
+            if (column + 1 < columns2 && usable2[node + 1]) {
+                Box swept{x - wire2_ / 2, y - wire2_ / 2, upper.xs[column + 1] + wire2_ / 2, y + wire2_ / 2};
+                if (clear2(swept, near2[row]))
+                    g.add(base + node, base + node + 1, options_.metal2Weight * (upper.xs[column + 1] - x));
+            }
+            if (row + 1 < rows2 && usable2[node + columns2]) {
+                Box swept{x - wire2_ / 2, y - wire2_ / 2, x + wire2_ / 2, upper.ys[row + 1] + wire2_ / 2};
+                if (clear2(swept, near2[row]))
+                    g.add(base + nodes2 + node, base + nodes2 + node + columns2, options_.metal2Weight * (upper.ys[row + 1] - y));
+            }
+        }
+
+        // Vias, each landing laid along the plane that it joins
+        for (std::size_t node = 0; node < nodes2; ++node) {
+            const std::size_t under = grids.below[node], row = node / columns2;
+            if (!usable2[node] || !usable[under]) continue;
+            Coord x = upper.x(node), y = upper.y(node);
+            if (!spaced(cutAt(x, y), cuts[row])) continue;
+            bool lowerClear[2], upperClear[2];
+            for (int vertical = 0; vertical < 2; ++vertical) {
+                lowerClear[vertical] = clear(lowerLanding(x, y, vertical), lower[row]);
+                upperClear[vertical] = clear2(upperLanding(x, y, vertical), near2[row]);
+            }
+            for (int p = 0; p < 2; ++p)
+                for (int q = 0; q < 2; ++q)
+                    if (lowerClear[p] && upperClear[q]) g.add(p * nodes + under, base + q * nodes2 + node, options_.viaCost);
         }
         return g;
     }
 
-    enum class Outcome { Found, NoPath, Exhausted };
+    enum class Outcome { Found, NoPath, Exhausted, Rejected };
 
-    // Search from the source boxes to any goal node of one window; the path is added as wire of the net
-    // Call back with every grid node whose wire square lies wholly inside the box
+    // Call back with every grid node whose wire square of the given width lies wholly inside the box
     template <typename Visit>
-    void nodesInside(const Grid& grid, const Box& b, Visit visit) const {
+    void nodesInside(const Grid& grid, const Box& b, Coord width, Visit visit) const {
         auto first = [](const std::vector<Coord>& values, Coord low) {
             return static_cast<std::size_t>(std::lower_bound(values.begin(), values.end(), low) - values.begin());
         };
-        for (std::size_t row = first(grid.ys, b.y0 + wire_ / 2); row < grid.ys.size() && grid.ys[row] <= b.y1 - wire_ / 2; ++row)
-            for (std::size_t column = first(grid.xs, b.x0 + wire_ / 2);
-                 column < grid.xs.size() && grid.xs[column] <= b.x1 - wire_ / 2; ++column)
+        for (std::size_t row = first(grid.ys, b.y0 + width / 2); row < grid.ys.size() && grid.ys[row] <= b.y1 - width / 2; ++row)
+            for (std::size_t column = first(grid.xs, b.x0 + width / 2);
+                 column < grid.xs.size() && grid.xs[column] <= b.x1 - width / 2; ++column)
                 visit(row * grid.xs.size() + column);
     }
 
-    // Search from the source boxes to the goal boxes, or to any track crossing if there are none
-    Outcome search(const Box& window, const std::vector<Box>& sourceBoxes, const std::vector<Box>& goalBoxes,
-                   const Box& goalBox, const std::string& net) {
-        const Grid grid = gridFor(window);
-        const std::size_t nodes = grid.nodes(), columns = grid.xs.size();
-        std::vector<char> usable;
-        EdgeList edges = graph(grid, obstacles(net, window), usable);
-        const Vertex start = 2 * nodes;
-        std::vector<char> goals(2 * nodes + 1, 0), sources(nodes, 0);
+    // Lay the straight segments of one run of the path on one layer
+    void layRun(const Grid& grid, const std::vector<Place>& path, std::size_t first, std::size_t end, Layer layer,
+                const std::string& net) {
+        const Coord width = widthOf(layer);
+        std::size_t segmentStart = first;
+        for (std::size_t i = first + 1; i <= end; ++i) {
+            bool turn = i == end;
+            if (!turn && i >= segmentStart + 2) {
+                std::size_t a = path[segmentStart].node, b = path[segmentStart + 1].node, c = path[i].node;
+                bool horizontal = grid.y(a) == grid.y(b);
+                turn = horizontal ? grid.y(c) != grid.y(a) : grid.x(c) != grid.x(a);
+            }
+            if (turn) {
+                std::size_t a = path[segmentStart].node, b = path[i - 1].node;
+                Coord x0 = std::min(grid.x(a), grid.x(b)), x1 = std::max(grid.x(a), grid.x(b));
+                Coord y0 = std::min(grid.y(a), grid.y(b)), y1 = std::max(grid.y(a), grid.y(b));
+                layout_.shapes.push_back(Shape{layer, Box{x0 - width / 2, y0 - width / 2, x1 + width / 2, y1 + width / 2}, net});
+                segmentStart = i - 1;
+            }
+        }
+    }
+
+    // A flaw of the new metal that the graph cannot see: vias of one path too close together, or a piece
+    // of Metal2, or of Metal1 under a via, smaller than its least area
+    std::string flaw(const std::string& net, std::size_t before) const {
+        std::vector<Box> cuts;
+        for (std::size_t i = before; i < layout_.shapes.size(); ++i)
+            if (layout_.shapes[i].layer == Layer::Via1) cuts.push_back(layout_.shapes[i].box);
+        for (std::size_t i = 0; i < cuts.size(); ++i)
+            for (std::size_t j = i + 1; j < cuts.size(); ++j)
+                if (boxDistance(cuts[i], cuts[j]) < static_cast<double>(cutSpacing_))
+                    return "two of its vias at " + where(cuts[i]) + " and " + where(cuts[j]) + " would stand closer than V1_b (" +
+                           formatMicrons(cutSpacing_) + " um)";
+
+        std::vector<Box> netCuts = boxesOf(netParts(net), Layer::Via1);
+        auto small = [&](Layer layer, Coord least, const char* rule, bool underVia) -> std::string {
+            PolygonSet metal;
+            for (const Box& b : boxesOf(netParts(net), layer)) metal.insert(Rectangle(b.x0, b.y0, b.x1, b.y1));
+            std::vector<PolygonWithHoles> parts;
+            metal.get(parts);
+            for (const PolygonWithHoles& part : parts) {
+                PolygonSet region;
+                region.insert(part);
+                bool holdsVia = false;
+                for (const Box& c : netCuts) {
+                    PolygonSet cut;
+                    cut.insert(Rectangle(c.x0, c.y0, c.x1, c.y1));
+                    cut &= region;
+                    holdsVia = holdsVia || gtl::area(cut) > 0;
+                }
+                if (underVia && !holdsVia) continue;
+                if (static_cast<Coord>(gtl::area(region)) >= least) continue;
+                Rectangle extent;
+                gtl::extents(extent, part);
+                std::ostringstream text;
+                text << "its " << layerName(layer) << " at "
+                     << where(Box{gtl::xl(extent), gtl::yl(extent), gtl::xh(extent), gtl::yh(extent)})
+                     << " would be smaller than " << rule << " (" << rules_.um(rule) << " um2)";
+                return text.str();
+            }
+            return "";
+        };
+        std::string problem = small(Layer::Metal2, leastArea2_, "Mn_d", false);
+        if (problem.empty()) problem = small(Layer::Metal1, leastArea1_, "M1_d", true);
+        return problem;
+    }
+
+    // Search from the source shapes to the goal shapes, or to any track crossing if there are none
+    Outcome search(const Box& window, const std::vector<Part>& sourceParts, const std::vector<Part>& goalParts,
+                   const Box& goalBox, const std::string& net, bool withMetal2, const std::optional<Shape>& wall) {
+        const Grids grids = gridFor(window, net, withMetal2);
+        const Grid& grid = grids.metal1;
+        const Grid& upper = grids.metal2;
+        const std::size_t nodes = grid.nodes(), nodes2 = upper.nodes(), base = grids.upperBase();
+        std::vector<char> usable, usable2;
+        EdgeList edges = graph(grids, obstacles(net, window), usable, usable2);
+        const Vertex start = grids.start();
+        std::vector<char> goals(start + 1, 0), sources(nodes, 0), sources2(nodes2, 0);
         auto markGoal = [&](std::size_t node) {
             if (usable[node]) goals[node] = goals[nodes + node] = 1;
         };
-        if (goalBoxes.empty()) {
+        auto markGoal2 = [&](std::size_t node) {
+            if (usable2[node]) goals[base + node] = goals[base + nodes2 + node] = 1;
+        };
+        if (goalParts.empty()) {
             for (std::size_t node = 0; node < nodes; ++node)
                 if (grid.x(node) % tracks_.pitchX == 0 && grid.y(node) % tracks_.pitchY == 0) markGoal(node);
         }
-        for (const auto& b : goalBoxes)
-            if (touches(b, window)) nodesInside(grid, b, markGoal);
-        for (const auto& b : sourceBoxes)
-            if (touches(b, window)) nodesInside(grid, b, [&](std::size_t node) { sources[node] = usable[node]; });
+        for (const auto& part : goalParts) {
+            if (!touches(part.box, window)) continue;
+            if (part.layer == Layer::Metal1) nodesInside(grid, part.box, wire_, markGoal);
+            if (part.layer == Layer::Metal2 && nodes2) nodesInside(upper, part.box, wire2_, markGoal2);
+        }
+        for (const auto& part : sourceParts) {
+            if (!touches(part.box, window)) continue;
+            if (part.layer == Layer::Metal1)
+                nodesInside(grid, part.box, wire_, [&](std::size_t node) { sources[node] = usable[node]; });
+            if (part.layer == Layer::Metal2 && nodes2)
+                nodesInside(upper, part.box, wire2_, [&](std::size_t node) { sources2[node] = usable2[node]; });
+        }
         bool anySource = false;
         for (std::size_t node = 0; node < nodes; ++node)
             if (sources[node]) {
@@ -343,16 +678,37 @@ private:
                 edges.add(start, nodes + node, 0);
                 anySource = true;
             }
+        for (std::size_t node = 0; node < nodes2; ++node)
+            if (sources2[node]) {
+                edges.add(start, base + node, 0);
+                edges.add(start, base + nodes2 + node, 0);
+                anySource = true;
+            }
         if (!anySource) return Outcome::NoPath;
 
+        ViaBound bound;
+        if (withMetal2) {
+            auto onMetal2 = [](const Part& part) { return part.layer == Layer::Metal2; };
+            bool goalUpper = std::any_of(goalParts.begin(), goalParts.end(), onMetal2);
+            bound.upper = goalUpper ? 0 : options_.viaCost;
+            if (wall) {
+                const std::vector<Box> low = boxesOf(sourceParts, Layer::Metal1);
+                bound.barrier = true;
+                bound.lower = bound.upper + options_.viaCost;
+                bound.wallLow = wall->box.y0;
+                bound.wallHigh = wall->box.y1;
+                bound.sourceBelow = std::all_of(low.begin(), low.end(), [&](const Box& b) { return b.y1 < wall->box.y0; });
+            }
+        }
+
         const Graph g(boost::edges_are_unsorted_multi_pass, edges.ends.begin(), edges.ends.end(), edges.links.begin(),
-                      2 * nodes + 1);
+                      start + 1);
         std::vector<Vertex> predecessor(boost::num_vertices(g));
         std::vector<Coord> distance(boost::num_vertices(g));
         long budget = options_.expansions;
         Vertex reached = start;
         try {
-            boost::astar_search(g, start, BoxHeuristic(&grid, goalBox),
+            boost::astar_search(g, start, BoxHeuristic(&grids, goalBox, bound),
                                 boost::weight_map(boost::get(&Link::weight, g))
                                     .predecessor_map(&predecessor[0])
                                     .distance_map(&distance[0])
@@ -364,77 +720,126 @@ private:
             return Outcome::Exhausted;
         }
 
-        // Turn the path into wire segments
-        std::vector<std::size_t> path;
+        // Walk back from the goal, one place for each node, and note each via where the path changes metal
+        std::vector<Place> path;
+        std::vector<std::pair<Place, Place>> vias;
         for (Vertex v = reached; v != start; v = predecessor[v]) {
-            std::size_t node = v % nodes;
-            if (path.empty() || path.back() != node) path.push_back(node);
+            const Place here = decode(grids, v);
+            if (path.empty() || path.back().upper != here.upper || path.back().node != here.node) path.push_back(here);
             if (predecessor[v] == v) return Outcome::NoPath;
+            if (predecessor[v] == start) continue;
+            const Place next = decode(grids, predecessor[v]);
+            if (next.upper != here.upper) vias.push_back(here.upper ? std::pair{next, here} : std::pair{here, next});
         }
-        std::size_t segmentStart = 0;
-        for (std::size_t i = 1; i <= path.size(); ++i) {
-            bool turn = i == path.size();
-            if (!turn && i >= segmentStart + 2) {
-                std::size_t a = path[segmentStart], b = path[segmentStart + 1], c = path[i];
-                bool horizontal = a / columns == b / columns;
-                turn = horizontal ? c / columns != a / columns : c % columns != a % columns;
+
+        // Turn each run on one metal into wire segments, then place the vias
+        const std::size_t before = layout_.shapes.size();
+        std::size_t runStart = 0;
+        for (std::size_t i = 1; i <= path.size(); ++i)
+            if (i == path.size() || path[i].upper != path[runStart].upper) {
+                const bool onMetal2 = path[runStart].upper;
+                layRun(onMetal2 ? upper : grid, path, runStart, i, onMetal2 ? Layer::Metal2 : Layer::Metal1, net);
+                runStart = i;
             }
-            if (turn) {
-                std::size_t a = path[segmentStart], b = path[i - 1];
-                Coord x0 = std::min(grid.x(a), grid.x(b)), x1 = std::max(grid.x(a), grid.x(b));
-                Coord y0 = std::min(grid.y(a), grid.y(b)), y1 = std::max(grid.y(a), grid.y(b));
-                layout_.shapes.push_back(Shape{Layer::Metal1, Box{x0 - wire_ / 2, y0 - wire_ / 2, x1 + wire_ / 2, y1 + wire_ / 2}, net});
-                segmentStart = i - 1;
-            }
+        for (const auto& [lower, higher] : vias) {
+            Coord x = upper.x(higher.node), y = upper.y(higher.node);
+            layout_.shapes.push_back(Shape{Layer::Metal1, lowerLanding(x, y, lower.vertical), net});
+            layout_.shapes.push_back(Shape{Layer::Via1, cutAt(x, y), net});
+            layout_.shapes.push_back(Shape{Layer::Metal2, upperLanding(x, y, higher.vertical), net});
         }
-        return Outcome::Found;
+        if (!withMetal2) return Outcome::Found;
+        rejection_ = flaw(net, before);
+        if (rejection_.empty()) return Outcome::Found;
+        layout_.shapes.resize(before);
+        return Outcome::Rejected;
+    }
+
+    // Another net's Metal1 that runs across the whole routable width between the two pieces, so that only
+    // Via1 and Metal2 can join them
+    std::optional<Shape> barrier(const std::string& net, const std::vector<Part>& from, const std::vector<Part>& to) const {
+        const std::vector<Box> low = boxesOf(from, Layer::Metal1), high = boxesOf(to, Layer::Metal1);
+        if (low.empty() || high.empty()) return std::nullopt;
+        auto below = [](const std::vector<Box>& boxes, const Box& wall) {
+            return std::all_of(boxes.begin(), boxes.end(), [&](const Box& b) { return b.y1 < wall.y0; });
+        };
+        auto above = [](const std::vector<Box>& boxes, const Box& wall) {
+            return std::all_of(boxes.begin(), boxes.end(), [&](const Box& b) { return b.y0 > wall.y1; });
+        };
+        for (const auto& shape : layout_.shapes) {
+            if (shape.layer != Layer::Metal1 || shape.net == net) continue;
+            const Box& wall = shape.box;
+            if (wall.x0 > edgeKeepOut_ || wall.x1 < layout_.width - edgeKeepOut_) continue;
+            if ((below(low, wall) && above(high, wall)) || (above(low, wall) && below(high, wall))) return shape;
+        }
+        return std::nullopt;
     }
 
     // Search a window around the pieces, then a wider one, then the whole cell
-    bool searchWidening(const Box& around, const std::vector<Box>& sourceBoxes,
-                        const std::vector<Box>& goalBoxes, const Box& goalBox, const std::string& net,
-                        const std::string& what) {
+    bool searchWidening(const Box& around, const std::vector<Part>& sourceParts, const std::vector<Part>& goalParts,
+                        const Box& goalBox, const std::string& net, const std::string& what, bool withMetal2,
+                        const std::optional<Shape>& wall = std::nullopt) {
         bool exhausted = false;
+        std::string rejected;
         for (Coord margin : {options_.margin, 4 * options_.margin, 16 * options_.margin}) {
             Box window = grow(around, margin);
-            Outcome outcome = search(window, sourceBoxes, goalBoxes, goalBox, net);
+            Outcome outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
             if (outcome == Outcome::Found) return true;
             exhausted |= outcome == Outcome::Exhausted;
+            if (outcome == Outcome::Rejected) rejected = rejection_;
             if (window.x0 <= cell_.x0 && window.y0 <= cell_.y0 && window.x1 >= cell_.x1 && window.y1 >= cell_.y1) break;
         }
         const std::string spacing = "M1_b (" + formatMicrons(rules_.nm("M1_b")) + " um) and M1_e (" +
                                     formatMicrons(rules_.nm("M1_e")) + " um)";
-        reason_ = exhausted ? what + ": the search gave up after " + std::to_string(options_.expansions) + " expansions"
-                            : what + " while keeping " + spacing + " from the other nets' Metal1";
+        std::string keep = " while keeping " + spacing + " from the other nets' Metal1";
+        if (withMetal2)
+            keep += ", Mn_b (" + formatMicrons(rules_.nm("Mn_b")) + " um) and Mn_e (" + formatMicrons(rules_.nm("Mn_e")) +
+                    " um) from their Metal2 and V1_b (" + formatMicrons(cutSpacing_) + " um) between vias";
+        if (exhausted) reason_ = what + ": the search gave up after " + std::to_string(options_.expansions) + " expansions";
+        else if (!rejected.empty()) reason_ = what + ": " + rejected;
+        else reason_ = what + keep;
         return false;
+    }
+
+    // Join on Metal1 where it can, else with Via1 and Metal2 if the option allows
+    bool join(const Box& around, const std::vector<Part>& sourceParts, const std::vector<Part>& goalParts,
+              const Box& goalBox, const std::string& net, const std::string& what) {
+        if (const auto wall = barrier(net, sourceParts, goalParts)) {
+            if (options_.metal2) return searchWidening(around, sourceParts, goalParts, goalBox, net, what, true, wall);
+            const std::string owner = wall->net.empty() ? "unnamed Metal1" : "the Metal1 of net " + wall->net;
+            reason_ = what + ": " + owner + " runs across the whole cell between them and can only be crossed on Metal2, "
+                      "which is routed in double-height cells only";
+            return false;
+        }
+        if (searchWidening(around, sourceParts, goalParts, goalBox, net, what, false)) return true;
+        return options_.metal2 && searchWidening(around, sourceParts, goalParts, goalBox, net, what, true);
     }
 
     bool routeNet(const std::string& net, RouteResult& result) {
         // Join the two nearest pieces until the net is whole, searching around their closest boxes
-        const std::size_t total = pieces(netBoxes(net)).size();
+        const std::size_t total = pieces(netParts(net), layout_.width).size();
         while (true) {
-            auto groups = pieces(netBoxes(net));
+            auto groups = pieces(netParts(net), layout_.width);
             if (groups.size() <= 1) break;
             std::size_t from = 0, to = 1;
-            Box fromBox = groups[0].front(), toBox = groups[1].front();
+            Box fromBox = groups[0].front().box, toBox = groups[1].front().box;
             double closest = std::numeric_limits<double>::max();
             std::vector<Box> frames;
-            for (const auto& group : groups) frames.push_back(bounds(group));
+            for (const auto& group : groups) frames.push_back(bounds(boxesOf(group)));
             for (std::size_t i = 0; i < groups.size(); ++i)
                 for (std::size_t j = i + 1; j < groups.size(); ++j) {
                     if (boxDistance(frames[i], frames[j]) >= closest) continue;
                     for (const auto& a : groups[i])
                         for (const auto& b : groups[j]) {
-                            double d = boxDistance(a, b);
-                            if (d < closest) { closest = d; from = i; to = j; fromBox = a; toBox = b; }
+                            double d = boxDistance(a.box, b.box);
+                            if (d < closest) { closest = d; from = i; to = j; fromBox = a.box; toBox = b.box; }
                         }
                 }
             const Box core = between(fromBox, toBox);
-            std::vector<Box> goalBoxes;
-            for (const auto& b : groups[to])
-                if (touches(b, grow(core, 16 * options_.margin))) goalBoxes.push_back(b);
+            std::vector<Part> goalParts;
+            for (const auto& part : groups[to])
+                if (touches(part.box, grow(core, 16 * options_.margin))) goalParts.push_back(part);
             std::string what = "no path joins its metal at " + where(fromBox) + " to its metal at " + where(toBox);
-            if (!searchWidening(core, groups[from], goalBoxes, toBox, net, what)) return false;
+            if (!join(core, groups[from], goalParts, toBox, net, what)) return false;
             std::size_t joined = total - groups.size() + 1;
             if (total > kReportPieces && joined % kReportPieces == 0)
                 report("net " + net + ": " + std::to_string(joined) + " of " + std::to_string(total - 1) + " joins");
@@ -443,7 +848,7 @@ private:
         // Bring a signal pin onto a track crossing
         if (std::find(expansion_.accessNets.begin(), expansion_.accessNets.end(), net) == expansion_.accessNets.end())
             return true;
-        std::vector<Box> boxes = netBoxes(net);
+        std::vector<Box> boxes = boxesOf(netParts(net), Layer::Metal1);
         Box crossing;
         if (crossingInside(boxes, crossing)) {
             result.access.emplace_back(net, crossing);
@@ -452,8 +857,8 @@ private:
         const Box metal = bounds(boxes);
         std::string what = "pin " + net + " reaches no crossing of the " + formatMicrons(tracks_.pitchX) + " and " +
                            formatMicrons(tracks_.pitchY) + " um routing tracks";
-        if (!searchWidening(metal, boxes, {}, cell_, net, what)) return false;
-        if (!crossingInside(netBoxes(net), crossing)) {
+        if (!join(metal, netParts(net), {}, cell_, net, what)) return false;
+        if (!crossingInside(boxesOf(netParts(net), Layer::Metal1), crossing)) {
             reason_ = what;
             return false;
         }
@@ -478,19 +883,27 @@ private:
     const RuleTable& rules_;
     TrackGrid tracks_;
     RouteOptions options_;
-    Coord wire_ = 0, edgeKeepOut_ = 0;
+    Coord wire_ = 0, edgeKeepOut_ = 0, reach1_ = 0;
+    Coord wire2_ = 0, edgeKeepOut2_ = 0, reach2_ = 0;
+    Coord cut_ = 0, cutSpacing_ = 0, lowerEnd_ = 0, lowerSide_ = 0, upperEnd_ = 0, upperSide_ = 0;
+    Coord leastArea1_ = 0, leastArea2_ = 0;
     Box cell_;
-    std::string lastFailed_, lastReason_, reason_;
+    std::string lastFailed_, lastReason_, reason_, rejection_;
 };
 
 }  // namespace
 
-Coord requiredSpacing(const Box& obstacle, const RuleTable& rules) {
-    // Treat every line wider than M1_e_w as long enough for M1_e; the rails are.
+Coord requiredSpacing(const Box& obstacle, Layer layer, const RuleTable& rules) {
+    if (layer == Layer::Via1) return rules.nm("V1_b");
+    if (layer != Layer::Metal1 && layer != Layer::Metal2)
+        throw Error(std::string("no spacing rule is known for ") + layerName(layer));
+
+    // Treat every line wider than the width limit as long enough for the wide spacing; the rails are.
+    const SpacingNames& names = layer == Layer::Metal1 ? kMetal1Spacing : kMetal2Spacing;
     Coord width = std::min(obstacle.width(), obstacle.height());
     Coord length = std::max(obstacle.width(), obstacle.height());
-    if (width > rules.nm("M1_e_w") && length > rules.nm("M1_e_cr")) return rules.nm("M1_e");
-    return rules.nm("M1_b");
+    if (width > rules.nm(names.width) && length > rules.nm(names.run)) return rules.nm(names.wide);
+    return rules.nm(names.space);
 }
 
 Box between(const Box& a, const Box& b) {

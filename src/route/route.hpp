@@ -1,4 +1,4 @@
-// Metal1 router
+// Metal1 and Metal2 router
 #pragma once
 
 #include <functional>
@@ -17,11 +17,16 @@ struct RouteOptions {
     int attempts = 6;         // rip-up rounds before a net is given up
     long expansions = 1000000;  // nodes that one search may examine before it gives up
     Coord margin = 960;       // first search window: the gap between the pieces grown by this much
+    bool metal2 = false;      // also route on Via1 and Metal2, as in double-height cells
+    Coord metal2Step = 40;    // Metal2 grid step, nm
+    Coord viaCost = 2000;     // cost of one Via1, nm of wire
+    Coord metal2Weight = 2;   // cost of Metal2 for each nm of its length
     std::function<void(const std::string&)> progress;  // one line for each net routed, if set
 };
 
-// Spacing that a new wire must keep from a shape of another net.
-Coord requiredSpacing(const Box& obstacle, const RuleTable& rules);
+// Spacing that a new wire must keep from a shape of another net on the same layer: M1_b or M1_e on Metal1,
+// Mn_b or Mn_e on Metal2 and V1_b between vias. Any other layer is an error.
+Coord requiredSpacing(const Box& obstacle, Layer layer, const RuleTable& rules);
 
 // Euclidean distance between two boxes, zero when they touch or overlap.
 double boxDistance(const Box& a, const Box& b);
@@ -34,7 +39,8 @@ struct RouteResult {
     std::vector<std::pair<std::string, Box>> access;     // track crossing reached by each signal pin
 };
 
-// Join every net's Metal1 pieces and bring each signal pin onto a track crossing.
+// Join every net's pieces and bring each signal pin onto a track crossing. Nets stay on Metal1 unless
+// options.metal2 is set and Metal1 cannot join two pieces.
 RouteResult route(Expansion& expansion, const RuleTable& rules, const TrackGrid& tracks, const RouteOptions& options = {});
 
 // Fill each pin with its metal. A signal pin is labelled on the track crossing that it reaches, a supply pin on

@@ -32,6 +32,9 @@ struct Template {
     Interval railVss, railVdd;
     Tie tieVss, tieVdd;
 
+    // True for a site of more than one row, which holds more than one rail of a supply
+    bool multiRow() const { return railsVss.size() > 1 || railsVdd.size() > 1; }
+
     static Template load(const std::string& path);
 };
 

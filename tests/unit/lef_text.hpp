@@ -54,7 +54,9 @@ inline Built build(const std::string& path) {
     const avdyn::Template& tmpl = source.site == kit::doubleTmpl().siteName ? kit::doubleTmpl() : kit::tmpl();
     avdyn::Expansion expansion = avdyn::expand(source, kit::rules(), tmpl, kit::tracks());
     if (!source.hasStrips()) return Built{expansion.layout, {}};
-    avdyn::RouteResult routed = avdyn::route(expansion, kit::rules(), kit::tracks());
+    avdyn::RouteOptions options;
+    options.metal2 = tmpl.multiRow();
+    avdyn::RouteResult routed = avdyn::route(expansion, kit::rules(), kit::tracks(), options);
 
     // Label each signal pin at the centre of its crossing, the last one found as the layout command does
     Built built{expansion.layout, {}};

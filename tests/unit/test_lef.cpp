@@ -102,7 +102,7 @@ CellLayout doubleHeight() {
         shape(Layer::Activ, 105, 500, 855, 800, "Z"),
         shape(Layer::Cont, 400, 570, 560, 730, "Z"),
     };
-    cell.pins = {pin("Z", PinDirection::Output, PinUse::Signal, Layer::Metal2),
+    cell.pins = {pin("Z", PinDirection::Output, PinUse::Signal),
                  pin("VDD", PinDirection::InOut, PinUse::Power), pin("VSS", PinDirection::InOut, PinUse::Ground)};
     return cell;
 }
@@ -119,13 +119,14 @@ Sections readRectangles(const std::string& text) {
     return sections;
 }
 
-// Check that each metal shape sits under its own pin or under OBS, and nothing else does
+// Check that each pin's Metal1 sits under the pin, every other shape on Metal1, Via1 and Metal2 under OBS,
+// and nothing else is written
 void checkOwnership(const CellLayout& cell, const Sections& sections) {
     std::map<std::string, std::map<std::string, Region>> expected;
     for (const avdyn::Shape& shape : cell.shapes) {
-        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Metal2) continue;
+        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Via1 && shape.layer != Layer::Metal2) continue;
         bool isPin = false;
-        for (const Pin& p : cell.pins) isPin = isPin || p.name == shape.net;
+        for (const Pin& p : cell.pins) isPin = isPin || (p.name == shape.net && shape.layer == Layer::Metal1);
         std::string section = isPin ? shape.net : "OBS";
         Rectangle box(shape.box.x0, shape.box.y0, shape.box.x1, shape.box.y1);
         expected[section][avdyn::layerName(shape.layer)].insert(box);
@@ -219,10 +220,17 @@ TEST_CASE("macro text of both cells") {
     EXPECT(pinZ != std::string::npos);
     std::size_t endZ = text.find("  END Z\n", pinZ);
     std::string portZ = text.substr(pinZ, endZ - pinZ);
-    EXPECT(contains(portZ, "    ANTENNADIFFAREA 0.225 LAYER Metal2 ;\n    PORT\n"));
-    EXPECT(contains(portZ, "LAYER Metal1 ;\n        RECT 0.105 1 0.375 1.4 ;\n"));
-    EXPECT(contains(portZ, "LAYER Metal2 ;\n        RECT 0.105 1 0.855 1.21 ;\n"));
+    EXPECT(contains(portZ, "    ANTENNADIFFAREA 0.225 LAYER Metal1 ;\n    PORT\n"));
+    EXPECT(contains(portZ, "LAYER Metal1 ;\n        RECT 0.105 1 0.375 1.4 ;\n    END\n"));
+    EXPECT(!contains(portZ, "Metal2"));
     EXPECT(!contains(portZ, "Via1"));
+
+    // Z's via and Metal2 go under OBS with n2's Metal2, in the kit's layer order
+    std::size_t double_ = text.find("MACRO avd_lef_double");
+    std::size_t obs = text.find("  OBS\n", double_);
+    EXPECT(obs != std::string::npos);
+    EXPECT(contains(text.substr(obs), "  OBS\n    LAYER Via1 ;\n      RECT 0.145 1.01 0.335 1.2 ;\n"
+                                      "    LAYER Metal2 ;\n      RECT 0.105 1 0.855 1.21 ;\n      RECT 0.105 5 0.855 5.21 ;\n  END\n"));
 }
 
 TEST_CASE("pin metal under its PIN and all other metal under OBS") {
@@ -235,7 +243,21 @@ TEST_CASE("pin metal under its PIN and all other metal under OBS") {
     checkOwnership(doubleHeight(), sections);
     EXPECT(sections.at("avd_lef_single").count("OBS") == 1);
     EXPECT(sections.at("avd_lef_double").at("OBS").count("Metal2") == 1);
+    EXPECT(sections.at("avd_lef_double").at("OBS").count("Via1") == 1);
     EXPECT(sections.at("avd_lef_double").at("OBS").count("Metal1") == 0);
+    EXPECT(sections.at("avd_lef_double").at("Z").size() == 1);
+    EXPECT(sections.at("avd_lef_double").at("Z").count("Metal1") == 1);
+}
+
+TEST_CASE("a pin on Metal2 is refused, whether listed first or last") {
+    for (bool first : {true, false}) {
+        CellLayout cell = doubleHeight();
+        Pin upper = pin("n2", PinDirection::InOut, PinUse::Signal, Layer::Metal2);
+        if (first) cell.pins.insert(cell.pins.begin(), upper);
+        else cell.pins.push_back(upper);
+        EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()),
+                     "avd_lef_double: pin n2 is on Metal2, but LEF pins are written on Metal1 only");
+    }
 }
 
 TEST_CASE("output is repeatable and independent of shape order") {
@@ -254,7 +276,13 @@ TEST_CASE("unwritable path fails naming it") {
 TEST_CASE("inconsistent cells fail naming the cell") {
     CellLayout noMetal = singleHeight();
     noMetal.pins.push_back(pin("B", PinDirection::Input, PinUse::Signal));
-    EXPECT_ERROR(avdyn::writeLef({noMetal}, scratchFile("bad.lef"), true, kit::rules()), "avd_lef_single: pin B has no Metal1 or Metal2");
+    EXPECT_ERROR(avdyn::writeLef({noMetal}, scratchFile("bad.lef"), true, kit::rules()), "avd_lef_single: pin B has no Metal1 shape");
+
+    // Metal2 alone does not make a pin
+    CellLayout upperOnly = singleHeight();
+    upperOnly.shapes.push_back(shape(Layer::Metal2, 1200, 2000, 1600, 2200, "B"));
+    upperOnly.pins.push_back(pin("B", PinDirection::Input, PinUse::Signal));
+    EXPECT_ERROR(avdyn::writeLef({upperOnly}, scratchFile("bad.lef"), true, kit::rules()), "avd_lef_single: pin B has no Metal1 shape");
 
     CellLayout twice = singleHeight();
     twice.pins.push_back(pin("A", PinDirection::Input, PinUse::Signal));
@@ -384,6 +412,29 @@ TEST_CASE("one diffusion piece with contacts of two nets fails") {
     CellLayout cell = singleHeight();
     cell.shapes.push_back(shape(Layer::Cont, 1000, 940, 1160, 1100, "n1"));
     EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()), "one diffusion piece at 0.645 0.4 holds contacts of nets Y and n1");
+}
+
+TEST_CASE("a pin whose net also runs on Metal2 keeps its antenna figures") {
+    CellLayout plain = singleHeight();
+    CellLayout upper = singleHeight();
+    upper.shapes.push_back(shape(Layer::Metal1, 350, 1520, 680, 1730, "A"));
+    upper.shapes.push_back(shape(Layer::Via1, 420, 1530, 610, 1720, "A"));
+    upper.shapes.push_back(shape(Layer::Metal2, 370, 1525, 1500, 1725, "A"));
+    upper.shapes.push_back(shape(Layer::Via1, 1210, 1530, 1400, 1720, "A"));
+    upper.shapes.push_back(shape(Layer::Metal1, 1160, 1520, 1450, 1730, "A"));
+    const auto before = avdyn::antennaAreas(plain), after = avdyn::antennaAreas(upper);
+    EXPECT(after.at("A").gate == before.at("A").gate);
+    EXPECT(after.at("A").diffusion == before.at("A").diffusion);
+    EXPECT(after.at("Y").diffusion == before.at("Y").diffusion);
+
+    std::string path = scratchFile("upper.lef");
+    avdyn::writeLef({upper}, path, true, kit::rules());
+    const std::string text = readText(path);
+    const std::string pinA = pinText(text, "avd_lef_single", "A");
+    EXPECT(contains(pinA, "      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;\n"));
+    EXPECT(!contains(pinA, "Metal2"));
+    EXPECT(!contains(pinA, "Via1"));
+    checkOwnership(upper, readRectangles(text));
 }
 
 TEST_MAIN("lef")

@@ -120,8 +120,9 @@ std::map<std::string, std::map<std::string, std::vector<Box>>> metalBySection(co
     for (const avdyn::Pin& pin : cell.pins) pins.insert(pin.name);
     std::map<std::string, std::map<std::string, std::vector<Box>>> result;
     for (const avdyn::Shape& shape : cell.shapes) {
-        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Metal2) continue;
-        result[pins.count(shape.net) ? shape.net : "OBS"][avdyn::layerName(shape.layer)].push_back(shape.box);
+        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Via1 && shape.layer != Layer::Metal2) continue;
+        const bool pin = shape.layer == Layer::Metal1 && pins.count(shape.net);
+        result[pin ? shape.net : "OBS"][avdyn::layerName(shape.layer)].push_back(shape.box);
     }
     return result;
 }
@@ -214,7 +215,8 @@ TEST_CASE("metal narrower than the minimum fails naming the cell, pin and place"
 // pad at each signal pin's label must lie in the pin's metal and keep M1_b from all other Metal1.
 TEST_CASE("every committed cell: exact covers and a Via1 pad at each pin label") {
     const avdyn::RuleTable& rules = kit::rules();
-    const std::map<std::string, Coord> minimum{{"Metal1", rules.nm("M1_a")}, {"Metal2", rules.nm("Mn_a")}};
+    const std::map<std::string, Coord> minimum{
+        {"Metal1", rules.nm("M1_a")}, {"Via1", rules.nm("V1_a")}, {"Metal2", rules.nm("Mn_a")}};
     const Coord padWidth = rules.nm("V1_a") + 2 * rules.nm("V1_c1"), padHeight = rules.nm("V1_a") + 2 * rules.nm("V1_c");
     const Coord spacing = rules.nm("M1_b");
     std::cout << "pins: Via1 pad " << formatMicrons(padWidth) << " x " << formatMicrons(padHeight) << " um, spacing "

@@ -58,13 +58,13 @@ Expansion notched(bool lowFirst) {
 }  // namespace
 
 TEST_CASE("a wide rail asks for M1_e and a plain line for M1_b") {
-    EXPECT(requiredSpacing({0, -220, 2400, 220}, rules()) == rules().nm("M1_e"));
-    EXPECT(requiredSpacing({0, 0, 300, 2000}, rules()) == rules().nm("M1_b"));
-    EXPECT(requiredSpacing({0, 0, 305, 2000}, rules()) == rules().nm("M1_e"));
-    EXPECT(requiredSpacing({0, 0, 305, 1000}, rules()) == rules().nm("M1_b"));
-    EXPECT(requiredSpacing({0, 0, 305, 1005}, rules()) == rules().nm("M1_e"));
-    EXPECT(requiredSpacing({0, 0, 1005, 305}, rules()) == rules().nm("M1_e"));
-    EXPECT(requiredSpacing({0, 0, 1000, 305}, rules()) == rules().nm("M1_b"));
+    EXPECT(requiredSpacing({0, -220, 2400, 220}, Layer::Metal1, rules()) == rules().nm("M1_e"));
+    EXPECT(requiredSpacing({0, 0, 300, 2000}, Layer::Metal1, rules()) == rules().nm("M1_b"));
+    EXPECT(requiredSpacing({0, 0, 305, 2000}, Layer::Metal1, rules()) == rules().nm("M1_e"));
+    EXPECT(requiredSpacing({0, 0, 305, 1000}, Layer::Metal1, rules()) == rules().nm("M1_b"));
+    EXPECT(requiredSpacing({0, 0, 305, 1005}, Layer::Metal1, rules()) == rules().nm("M1_e"));
+    EXPECT(requiredSpacing({0, 0, 1005, 305}, Layer::Metal1, rules()) == rules().nm("M1_e"));
+    EXPECT(requiredSpacing({0, 0, 1000, 305}, Layer::Metal1, rules()) == rules().nm("M1_b"));
 }
 
 TEST_CASE("box distance is Euclidean and symmetric") {

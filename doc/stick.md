@@ -18,6 +18,8 @@ The poly contacts sit in one row between the strips (y = 1.68 um with the commit
 
 The cell width is the diffusion span plus 0.11 um on each side (for Act_b to the next cell and pSD_c within the cell), rounded up to whole 0.48 um sites. A `sites` statement fixes the width instead. The router (src/route) then joins each net's Metal1 and brings every signal pin onto a crossing of the 0.48 um and 0.42 um routing tracks. The power and ground pins are the rails.
 
+In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it, so nets within one half normally stay on Metal1. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell, and the LEF lists it and the vias under OBS, since pins stay on Metal1. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
+
 ## Statements
 
 Each statement takes one line, and `#` starts a comment that runs to the end of the line. Text in double quotes is read as one word. A name starts with a letter or an underscore and contains only letters, digits and underscores. `pin` may be given once per pin, and every other statement at most once.
@@ -176,7 +178,7 @@ Diffusion strips are placed against one VSS and one VDD rail only, so a double-h
 
 A gate that appears in both strips is normally one straight poly column, so its pdiff and ndiff devices share an x position. Where that costs a site, the expander tries a jog: each strip is packed on its own, and the gate's poly runs straight over each strip and is joined by its own bar in the pad row. The jogged layout is kept only if it is narrower, keeps Gat_b between every pair of poly shapes, and leaves Metal1 a gap of M1_a plus twice M1_b between the pads. None of the committed cells is narrower with a jog today. Every cell's drawn poly is checked against Gat_a, Gat_b, Gat_c and Gat_d before routing.
 
-The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts`, followed by the two pieces of metal it could not connect.
+The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts` (`on Metal1 and Metal2` in a double-height cell), followed by the two pieces of metal it could not connect. If another net's Metal1 runs across the whole of a single-height cell between the two pieces, the message says so, because only Metal2 could cross it.
 
 ## Running avdyn
 
