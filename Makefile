@@ -2,7 +2,7 @@
 
 # Tap and fill cells have no logic, so they are laid out but neither extracted nor characterised
 SUPPLY_CELLS := avd_tapdh_1 avd_filldh_1 avd_filldh_2 avd_filldh_4
-CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2 $(SUPPLY_CELLS)
+CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2 avd_dcoseg8 $(SUPPLY_CELLS)
 GATES := $(filter-out $(SUPPLY_CELLS),$(CELLS))
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff

@@ -1,14 +1,14 @@
 * avd_dcoseg8: DCO slice, eight DML stages of one clock segment
 .SUBCKT avd_dcoseg8 OUT IN EN CLK VDD VSS
 *.PININFO IN:I EN:I CLK:I OUT:O VDD:B VSS:B
-* clock inverter for the Type-B stages, its pMOS in two fingers
-MP0 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
-MP22 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
+* clock inverter for the Type-B stages, its pMOS in two fingers of 1.20 um
+MP0 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP22 clkb CLK VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
 MN0 clkb CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * stage 1, headed Type-B NAND2
 MP1 y1 IN head VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP2 y1 EN head VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP3 head clkb VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
+MP3 head clkb VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
 MN1 s1 EN VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN2 y1 IN s1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN3 y1 clkb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

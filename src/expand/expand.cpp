@@ -146,6 +146,7 @@ struct Column {
 // Columns of one net side by side, which share a bar and a pad in the pad row
 struct Run {
     std::size_t first, last;
+    bool tied = false;   // contacted at the VDD rail instead of in the pad row
 };
 
 // One placement of both strips with its gate columns and pad row
@@ -295,7 +296,7 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
     const Coord padPitch = 2 * std::max(polyPadHalf, metalPadHalf) + std::max(r.Gat_b, r.M1_b);
     const Coord keepOff = polyPadHalf + r.Gat_b + half(r.Gat_a);
     const Coord edgeKeepOut = (r.M1_b + 1) / 2;
-    constexpr Coord kOffTrack = 1000000, kCollision = 100000000;
+    constexpr Coord kOffTrack = 1000000, kCollision = 100000000, kNoPad = std::numeric_limits<Coord>::min();
     const std::string gatB = "Gat_b (" + formatMicrons(r.Gat_b) + " um)";
 
     // Lay out the columns and the pad row of one arrangement, or say why it cannot be drawn
@@ -367,20 +368,30 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
             else a.runs.push_back({i, i});
         }
 
+        // Contact pdiff gates tied to VDD at the rail where no tie lies under it, which frees the pad row
+        for (Run& run : a.runs) {
+            run.tied = !drawRows && columns[run.first].net == power;
+            for (std::size_t j = run.first; j <= run.last; ++j) run.tied = run.tied && columns[j].inP;
+        }
+
         // Place every run's pad for one offset of the devices, on a vertical track where it can be
         std::size_t collided = 0;
         auto placePads = [&](Coord offset, std::vector<Coord>& pads) -> Coord {
             pads.clear();
-            Coord cost = 0;
+            Coord cost = 0, lastPad = kNoPad;
             collided = a.runs.size();
             for (std::size_t k = 0; k < a.runs.size(); ++k) {
                 const Run& run = a.runs[k];
+                if (run.tied) {
+                    pads.push_back(kNoPad);
+                    continue;
+                }
                 Coord low = columns[run.first].x - a.spanLeft + offset, high = columns[run.last].x - a.spanLeft + offset;
                 Coord centre = snapDown((low + high) / 2);
                 auto usable = [&](Coord x) {
                     if (x < low - reach || x > high + reach) return false;
                     if (x - metalPadHalf < margin || x + metalPadHalf > a.width - margin) return false;
-                    if (!pads.empty() && x - pads.back() < padPitch) return false;
+                    if (lastPad != kNoPad && x - lastPad < padPitch) return false;
                     std::size_t from = run.first >= 3 ? run.first - 3 : 0, to = std::min(columns.size(), run.last + 4);
                     for (std::size_t j = from; j < to; ++j)
                         if ((j < run.first || j > run.last) && std::llabs(columns[j].x - a.spanLeft + offset - x) < keepOff)
@@ -398,7 +409,7 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
                 if (bestCost == std::numeric_limits<Coord>::max()) {
                     std::vector<Coord> offTrack{centre, snapUp(low - reach), snapDown(high + reach)};
                     for (std::size_t j = run.first; j <= run.last; ++j) offTrack.push_back(columns[j].x - a.spanLeft + offset);
-                    if (!pads.empty()) offTrack.push_back(pads.back() + padPitch);
+                    if (lastPad != kNoPad) offTrack.push_back(lastPad + padPitch);
                     // Also try the pad just clear of the neighbouring columns, which a jog can leave close by
                     if (run.first > 0) offTrack.push_back(snapUp(columns[run.first - 1].x - a.spanLeft + offset + keepOff));
                     if (run.last + 1 < columns.size())
@@ -412,6 +423,7 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
                     cost += bestCost;
                 }
                 pads.push_back(best);
+                lastPad = best;
             }
             return cost;
         };
@@ -419,6 +431,7 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
         auto window = [&](const std::vector<Coord>& pads) {
             Coord from = edgeKeepOut;
             for (Coord x : pads) {
+                if (x == kNoPad) continue;
                 if (x - metalPadHalf - r.M1_b - from >= r.M1_a) return true;
                 from = x + metalPadHalf + r.M1_b;
             }
@@ -520,8 +533,12 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
 
     // Anchor each strip at its outer limit, so that narrow devices leave the middle free for wiring.
     // Gates keep pSD_i or pSD_j from the implant edges and their end caps keep Gat_d from the ties.
+    // In a half of a double-height cell the gate ends also keep Gat_b from the contacts under the VDD rail, of
+    // this half and of the mirrored one
+    const Coord railContactLow = (tmpl.railVdd.lo + tmpl.railVdd.hi) / 2 - polyPadHalf;
     const Coord pTop = std::min({pImplant.hi - r.pSD_i, tmpl.tieVdd.activ.lo - r.Gat_d - r.Gat_c,
-                                 tmpl.tieVdd.activ.lo - r.Act_b, pImplant.hi - r.pSD_c});
+                                 tmpl.tieVdd.activ.lo - r.Act_b, pImplant.hi - r.pSD_c,
+                                 drawRows ? std::numeric_limits<Coord>::max() : railContactLow - r.Gat_b - r.Gat_c});
     const Coord nBottom = std::max({tieImplant.hi + r.pSD_j, tmpl.tieVss.activ.hi + r.Gat_d + r.Gat_c,
                                     tmpl.tieVss.activ.hi + r.Act_b, tieImplant.hi + r.pSD_d});
     const Coord nTop = std::min(nTopLimit, padY - polyPadHalf - r.Gat_d);
@@ -580,13 +597,41 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
             Coord strapHalf = std::max(half(r.Cnt_a), half(r.M1_a));
             add(Layer::Metal1, box(x - strapHalf, rows.front() - half(r.Cnt_a) - r.M1_c1, x + strapHalf,
                                    rows.back() + half(r.Cnt_a) + r.M1_c1), placed.item->net);
+
+            // Note the strap's end towards the pad row, where a via can reach a signal node
+            const std::string& net = placed.item->net;
+            if (net != power && net != ground && net.find('@') == std::string::npos) {
+                const Box& strap = layout.shapes.back().box;
+                const Coord end = isP ? strap.y0 : strap.y1;
+                out.viaSpots.push_back(Shape{Layer::Metal1, box(x - strapHalf, end, x + strapHalf, end), net});
+            }
         }
     }
 
     // Draw gate poly, the pad row bars and the poly contacts
+    const Coord railY = (tmpl.railVdd.lo + tmpl.railVdd.hi) / 2;
     for (std::size_t k = 0; k < runs.size(); ++k) {
         const Run& run = runs[k];
         const std::string& net = columns[run.first].net;
+
+        // Run a tied gate's poly from its diffusion up to a contact under the VDD rail
+        if (run.tied) {
+            const Coord left = columns[run.first].x + shift - half(r.Gat_a), right = columns[run.last].x + shift + half(r.Gat_a);
+            const Coord centre = snapDown((left + right) / 2);
+            for (std::size_t i = run.first; i <= run.last; ++i) {
+                const Column& column = columns[i];
+                Coord x = column.x + shift;
+                Coord bottom = column.inN ? nBottom - r.Gat_c : pBottom - r.Gat_c;
+                add(Layer::GatPoly, box(x - half(r.Gat_a), bottom, x + half(r.Gat_a), railY + polyPadHalf), net);
+                out.gates.push_back(GateColumn{net, x, centre, column.inP, column.inN});
+            }
+            add(Layer::GatPoly, box(std::min(centre - polyPadHalf, left), railY - polyPadHalf, std::max(centre + polyPadHalf, right),
+                                    railY + polyPadHalf), net);
+            out.railPads.push_back(layout.shapes.back());
+            add(Layer::Cont, box(centre - half(r.Cnt_a), railY - half(r.Cnt_a), centre + half(r.Cnt_a), railY + half(r.Cnt_a)), net);
+            continue;
+        }
+
         const Coord padX = pads[k];
         for (std::size_t i = run.first; i <= run.last; ++i) {
             const Column& column = columns[i];
@@ -601,6 +646,7 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
                                 padY + polyPadHalf), net);
         add(Layer::Cont, box(padX - half(r.Cnt_a), padY - half(r.Cnt_a), padX + half(r.Cnt_a), padY + half(r.Cnt_a)), net);
         add(Layer::Metal1, box(padX - metalPadHalf, padY - metalPadHalf, padX + metalPadHalf, padY + metalPadHalf), net);
+        out.pads.push_back(layout.shapes.back());
     }
 
     if (drawRows) drawTemplate(layout, tmpl, power, ground, true);
@@ -664,12 +710,17 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
         for (auto& item : *strip)
             if (item.net == ground) item.net = upperGround;
 
-    // Expand each half, then both again at the wider one's width
+    // Expand each half, then both again at the wider one's width or at the width that the source fixes
+    lower.sites = upper.sites = 0;
     Expansion low = expandStrips(lower, table, half, tracks, false);
     Expansion high = expandStrips(upper, table, half, tracks, false);
-    const int sites = static_cast<int>(std::max(low.layout.width, high.layout.width) / half.siteWidth);
+    const int needed = static_cast<int>(std::max(low.layout.width, high.layout.width) / half.siteWidth);
+    if (cell.sites > 0 && cell.sites < needed)
+        throw Error(cell.file + ":" + std::to_string(cell.sitesLine) + ": the devices need " + std::to_string(needed) +
+                    " sites, the source allows " + std::to_string(cell.sites));
+    const int sites = std::max(needed, cell.sites);
     lower.sites = upper.sites = sites;
-    if (low.layout.width != high.layout.width) {
+    if (low.layout.width != sites * half.siteWidth || high.layout.width != sites * half.siteWidth) {
         low = expandStrips(lower, table, half, tracks, false);
         high = expandStrips(upper, table, half, tracks, false);
     }
@@ -686,6 +737,36 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
     }
     layout.shapes.insert(layout.shapes.end(), low.layout.shapes.begin(), low.layout.shapes.end());
     out.gates.insert(out.gates.end(), high.gates.begin(), high.gates.end());
+    for (Shape pad : high.railPads) {
+        Interval y = mirrored(Interval{pad.box.y0, pad.box.y1}, middle);
+        pad.box.y0 = y.lo;
+        pad.box.y1 = y.hi;
+        out.railPads.push_back(pad);
+    }
+
+    // Join rail contacts of the two halves that would stand closer than Gat_b
+    const Coord gatB = table.nm("Gat_b");
+    for (std::size_t i = 0; i < low.railPads.size(); ++i)
+        for (std::size_t j = low.railPads.size(); j < out.railPads.size(); ++j) {
+            const Box& a = out.railPads[i].box;
+            const Box& b = out.railPads[j].box;
+            double gap = boxDistance(a, b);
+            if (gap > 0 && gap < static_cast<double>(gatB))
+                layout.shapes.push_back(Shape{Layer::GatPoly, box(std::min(a.x0, b.x0), std::min(a.y0, b.y0),
+                                                                  std::max(a.x1, b.x1), std::max(a.y1, b.y1)), power});
+        }
+    for (Shape spot : high.viaSpots) {
+        Interval y = mirrored(Interval{spot.box.y0, spot.box.y1}, middle);
+        spot.box.y0 = y.lo;
+        spot.box.y1 = y.hi;
+        out.viaSpots.push_back(spot);
+    }
+    for (Shape pad : high.pads) {
+        Interval y = mirrored(Interval{pad.box.y0, pad.box.y1}, middle);
+        pad.box.y0 = y.lo;
+        pad.box.y1 = y.hi;
+        out.pads.push_back(pad);
+    }
 
     drawTemplate(layout, tmpl, power, ground, false);
     for (auto& shape : layout.shapes)

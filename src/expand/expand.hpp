@@ -33,6 +33,9 @@ struct Expansion {
     Coord nBottom = 0, pTop = 0;    // outer edges, at which every item of a strip is anchored
     std::vector<std::string> accessNets;  // signal pins that must cover a track crossing
     std::map<std::string, std::string> aliases;  // net routed apart -> the net it belongs to
+    std::vector<Shape> pads;        // Metal1 of every poly contact in the pad row
+    std::vector<Shape> viaSpots;    // end of each signal node's strap towards the pad row, as a line
+    std::vector<Shape> railPads;    // poly of gates contacted under the VDD rail, in double-height cells
 };
 
 // A cell with an upper half is drawn on a double-height template, its upper half mirrored about the VDD rail.

@@ -6,6 +6,7 @@
 #include <limits>
 #include <map>
 #include <numeric>
+#include <random>
 #include <optional>
 #include <set>
 #include <sstream>
@@ -228,13 +229,17 @@ public:
         // Keep the drawn metal apart from what the router adds
         std::vector<Shape> fixed = layout_.shapes;
         std::vector<std::string> nets = netOrder();
-        for (int attempt = 0; attempt < options_.attempts; ++attempt) {
+        std::vector<std::string> recent;
+        const int attempts = options_.metal2 ? options_.metal2Attempts : options_.attempts;
+        for (int attempt = 0; attempt < attempts; ++attempt) {
             layout_.shapes = fixed;
+            routed_.clear();
             RouteResult result;
             std::string failed;
             for (const auto& net : nets) {
                 if (!routeNet(net, result)) { failed = net; break; }
                 result.order.push_back(net);
+                routed_.insert(net);
                 report("net " + net + " routed (" + std::to_string(result.order.size()) + " of " +
                        std::to_string(nets.size()) + ")");
             }
@@ -244,15 +249,23 @@ public:
                 return result;
             }
             report("net " + failed + " failed, attempt " + std::to_string(attempt + 1) + " of " +
-                   std::to_string(options_.attempts) + ": " + reason_);
+                   std::to_string(attempts) + ": " + reason_);
             nets.erase(std::find(nets.begin(), nets.end(), failed));
             nets.insert(nets.begin(), failed);
+
+            // Break a cycle of nets that keep failing one another by reordering the rest from a fixed seed
+            if (std::find(recent.begin(), recent.end(), failed) != recent.end()) {
+                std::mt19937 generator(static_cast<std::uint32_t>(attempt + 1));
+                for (std::size_t i = nets.size() - 1; i > 1; --i) std::swap(nets[i], nets[1 + generator() % i]);
+                recent.clear();
+            }
+            recent.push_back(failed);
             lastFailed_ = failed;
             lastReason_ = reason_;
         }
         layout_.shapes = fixed;
         throw Error(layout_.name + ": net " + lastFailed_ + " cannot be routed on " +
-                    (options_.metal2 ? "Metal1 and Metal2" : "Metal1") + " after " + std::to_string(options_.attempts) +
+                    (options_.metal2 ? "Metal1 and Metal2" : "Metal1") + " after " + std::to_string(attempts) +
                     " attempts: " + lastReason_);
     }
 
@@ -400,7 +413,7 @@ private:
         return parts;
     }
 
-    // Route short nets first, by the half perimeter of their pieces
+    // Route short nets first, by the half perimeter of their pieces, or long ones first where Metal2 is used
     std::vector<std::string> netOrder() const {
         std::map<std::string, Coord> length;
         for (const auto& shape : layout_.shapes)
@@ -411,7 +424,11 @@ private:
         }
         std::vector<std::string> nets;
         for (auto& [net, value] : length) nets.push_back(net);
-        std::stable_sort(nets.begin(), nets.end(), [&](const std::string& a, const std::string& b) { return length[a] < length[b]; });
+        // With Metal2, the long nets that cross the cell go first, while the Metal2 is still free
+        const bool longFirst = options_.metal2;
+        std::stable_sort(nets.begin(), nets.end(), [&](const std::string& a, const std::string& b) {
+            return longFirst ? length[a] > length[b] : length[a] < length[b];
+        });
         return nets;
     }
 
@@ -429,6 +446,26 @@ private:
             if (shape.layer == Layer::Via1) out.via1.push_back({shape.box, cutSpacing_});
             if (shape.layer == Layer::Metal2 && shape.net != net)
                 out.metal2.push_back({shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)});
+        }
+
+        // Keep Metal2 off the poly contacts of nets still to be routed. Pads in a full pad row can often be
+        // reached only through a via, and Metal2 of an earlier net above them would shut them in.
+        for (const auto& pad : expansion_.pads) {
+            if (pad.net == net || routed_.count(pad.net) || !touches(pad.box, reach2)) continue;
+            const Coord x = (pad.box.x0 + pad.box.x1) / 2, y = (pad.box.y0 + pad.box.y1) / 2;
+            const Box along = upperLanding(x, y, false), across = upperLanding(x, y, true);
+            const Box reserved{std::min(along.x0, across.x0), std::min(along.y0, across.y0), std::max(along.x1, across.x1),
+                               std::max(along.y1, across.y1)};
+            out.metal2.push_back({reserved, rules_.nm("Mn_b")});
+        }
+
+        // Keep a via's room at the inner end of every other unrouted net's node strap as well
+        for (const auto& spot : expansion_.viaSpots) {
+            if (spot.net == net || routed_.count(spot.net) || !touches(spot.box, reach2)) continue;
+            const Coord x = (spot.box.x0 + spot.box.x1) / 2, end = spot.box.y0;
+            const Box landing = upperLanding(x, end, true);
+            const Coord reach = landing.height() / 2;
+            out.metal2.push_back({Box{landing.x0, end - reach, landing.x1, end + reach}, rules_.nm("Mn_b")});
         }
         return out;
     }
@@ -545,6 +582,10 @@ private:
             if (!usable2[node] || !usable[under]) continue;
             Coord x = upper.x(node), y = upper.y(node);
             if (!spaced(cutAt(x, y), cuts[row])) continue;
+            const Box cut = cutAt(x, y);
+            if (std::any_of(avoidCuts_.begin(), avoidCuts_.end(),
+                            [&](const Box& avoid) { return boxDistance(cut, avoid) < static_cast<double>(cutSpacing_); }))
+                continue;
             bool lowerClear[2], upperClear[2];
             for (int vertical = 0; vertical < 2; ++vertical) {
                 lowerClear[vertical] = clear(lowerLanding(x, y, vertical), lower[row]);
@@ -601,9 +642,11 @@ private:
             if (layout_.shapes[i].layer == Layer::Via1) cuts.push_back(layout_.shapes[i].box);
         for (std::size_t i = 0; i < cuts.size(); ++i)
             for (std::size_t j = i + 1; j < cuts.size(); ++j)
-                if (boxDistance(cuts[i], cuts[j]) < static_cast<double>(cutSpacing_))
+                if (boxDistance(cuts[i], cuts[j]) < static_cast<double>(cutSpacing_)) {
+                    closeCuts_ = {cuts[i], cuts[j]};
                     return "two of its vias at " + where(cuts[i]) + " and " + where(cuts[j]) + " would stand closer than V1_b (" +
                            formatMicrons(cutSpacing_) + " um)";
+                }
 
         std::vector<Box> netCuts = boxesOf(netParts(net), Layer::Via1);
         auto small = [&](Layer layer, Coord least, const char* rule, bool underVia) -> std::string {
@@ -748,6 +791,7 @@ private:
             layout_.shapes.push_back(Shape{Layer::Metal2, upperLanding(x, y, higher.vertical), net});
         }
         if (!withMetal2) return Outcome::Found;
+        closeCuts_.clear();
         rejection_ = flaw(net, before);
         if (rejection_.empty()) return Outcome::Found;
         layout_.shapes.resize(before);
@@ -780,9 +824,16 @@ private:
                         const std::optional<Shape>& wall = std::nullopt) {
         bool exhausted = false;
         std::string rejected;
+        avoidCuts_.clear();
         for (Coord margin : {options_.margin, 4 * options_.margin, 16 * options_.margin}) {
             Box window = grow(around, margin);
             Outcome outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
+
+            // Search again without vias near a pair that stood too close, a fixed number of times
+            for (int retry = 0; retry < options_.viaRetries && outcome == Outcome::Rejected && !closeCuts_.empty(); ++retry) {
+                avoidCuts_.insert(avoidCuts_.end(), closeCuts_.begin(), closeCuts_.end());
+                outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
+            }
             if (outcome == Outcome::Found) return true;
             exhausted |= outcome == Outcome::Exhausted;
             if (outcome == Outcome::Rejected) rejected = rejection_;
@@ -889,6 +940,9 @@ private:
     Coord leastArea1_ = 0, leastArea2_ = 0;
     Box cell_;
     std::string lastFailed_, lastReason_, reason_, rejection_;
+    std::set<std::string> routed_;  // nets of the current attempt that are whole
+    mutable std::vector<Box> closeCuts_;   // the pair of vias that the last rejected path set too close
+    std::vector<Box> avoidCuts_;   // vias of rejected paths, which the searches of one join keep V1_b from
 };
 
 }  // namespace

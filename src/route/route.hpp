@@ -15,11 +15,13 @@ struct RouteOptions {
     Coord step = 10;          // routing grid step, nm
     Coord bendCost = 100;     // extra cost of a bend, nm of wire
     int attempts = 6;         // rip-up rounds before a net is given up
+    int metal2Attempts = 30;  // the same with Metal2, where the nets compete for vias as well
     long expansions = 1000000;  // nodes that one search may examine before it gives up
     Coord margin = 960;       // first search window: the gap between the pieces grown by this much
     bool metal2 = false;      // also route on Via1 and Metal2, as in double-height cells
     Coord metal2Step = 40;    // Metal2 grid step, nm
     Coord viaCost = 2000;     // cost of one Via1, nm of wire
+    int viaRetries = 8;       // searches of one join again, each without vias near a pair set too close
     Coord metal2Weight = 2;   // cost of Metal2 for each nm of its length
     std::function<void(const std::string&)> progress;  // one line for each net routed, if set
 };

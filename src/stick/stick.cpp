@@ -331,8 +331,6 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
         fail(file, cell.upperLine, "the upper half needs the lower half's 'pdiff' and 'ndiff' strips");
     if (cell.hasUpperHalf() && cell.site.empty())
         fail(file, cell.upperLine, "a cell with an upper half needs the 'site' of its double-height template");
-    if (cell.hasUpperHalf() && cell.sites > 0)
-        fail(file, cell.sitesLine, "'sites' fixes one strip pair's width and is not taken in a cell with an upper half");
     if (!cell.hasStrips() && cell.sites == 0)
         throw Error(file + ": a cell without diffusion strips needs a 'sites' statement");
     if (cell.hasStrips() && cell.ties)

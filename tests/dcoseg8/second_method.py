@@ -92,8 +92,8 @@ def run_bench(folder, netlist):
     return folder / "out" / "spec" / BENCH
 
 
-def read_figures(folder):
-    path = folder / "post.log"
+def read_figures(folder, log_name):
+    path = folder / log_name
     try:
         lines = path.read_text().splitlines()
     except OSError:
@@ -145,9 +145,9 @@ def chain_delay(corner, slew):
     return total
 
 
-def check_corner(corner, folder):
+def check_corner(corner, folder, log_name):
     report(f"corner {corner}: {folder}")
-    figures = read_figures(folder)
+    figures = read_figures(folder, log_name)
     slew = figures["in_slew_ps"] * 1e-12
     report(f"IN falls with a slew of {slew * 1e12:.1f} ps")
     second = chain_delay(corner, slew)
@@ -172,7 +172,8 @@ def main():
             netlist = options.netlist if options.netlist is None or options.netlist.is_absolute() else ROOT / options.netlist
             folder = Path(options.runs) / "spec" / BENCH if options.runs else run_bench(Path(work), netlist)
             for corner in CORNERS:
-                ok = check_corner(corner, folder / corner)
+                # Recorded runs keep post.log as post.txt, because the repository ignores *.log files
+                ok = check_corner(corner, folder / corner, "post.txt" if options.runs else "post.log")
                 passed += ok
                 failed += not ok
         except (CheckError, LIBERTY.CheckError, GATES.CheckError) as error:

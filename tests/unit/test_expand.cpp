@@ -9,6 +9,7 @@
 #include "kit.hpp"
 #include "expand/expand.hpp"
 #include "geom/error.hpp"
+#include "route/route.hpp"
 
 using namespace avdyn;
 
@@ -330,4 +331,87 @@ TEST_CASE("an upper half needs a double-height template mirrored about its VDD r
                                        "double.stick"),
                         rules(), kit::doubleTmpl(), tracks()),
                  "give the upper half with 'upper pdiff' and 'upper ndiff'");
+}
+
+TEST_CASE("a double-height source may fix its width, but not below what its devices need") {
+    const std::string lower = "sites 6\n" + kLower;
+    auto fixed = runDouble(lower, kUpper);
+    EXPECT(fixed.layout.width == 6 * 480);
+    auto natural = runDouble(kLower, kUpper);
+    EXPECT(natural.layout.width < fixed.layout.width);
+    const std::string wide = "sites 1\npdiff VDD A/0.74 m A/0.74 VDD A/0.74 m\nndiff VSS A/0.5 m A/0.5 VSS A/0.5 m\n";
+    EXPECT_ERROR(runDouble(wide, kUpper), "double.stick:8: the devices need");
+}
+
+TEST_CASE("a pdiff gate tied to VDD is contacted under the VDD rail in a double-height cell") {
+    // The NAND-like lower half has a VDD gate in both strips, the upper half one in pdiff alone
+    auto e = runDouble("pdiff VDD A/0.74 m VDD/0.74 VDD\nndiff VSS A/0.5 ~s VDD/0.5 m\n",
+                       "upper pdiff VDD m/0.74 Y VDD/0.74 VDD\nupper ndiff VSS m/0.5 Y\n");
+    const Coord railY = 3780;
+    int railContacts = 0;
+    for (const auto& b : boxes(e.layout, Layer::Cont, "VDD"))
+        if (b.y0 < railY && b.y1 > railY) ++railContacts;
+    EXPECT(railContacts == 2);
+    EXPECT(e.railPads.size() == 2);
+    for (const auto& pad : e.pads) EXPECT(pad.net != "VDD");
+
+    // Gate ends keep Gat_b below and above the rail contacts
+    const Coord gatB = rules().nm("Gat_b");
+    for (const auto& s : e.layout.shapes) {
+        if (s.layer != Layer::GatPoly || s.net == "VDD") continue;
+        for (const auto& pad : e.railPads) EXPECT(boxDistance(s.box, pad.box) >= static_cast<double>(gatB));
+    }
+
+    // A single-height cell keeps the gate in the pad row, with ties under the rail
+    auto single = run("sites 5\npdiff VDD A/0.74 Y VDD/0.74 VDD\nndiff VSS A/0.5 ~s VDD/0.5 Y\n");
+    EXPECT(single.railPads.empty());
+    bool padded = false;
+    for (const auto& pad : single.pads) padded |= pad.net == "VDD";
+    EXPECT(padded);
+}
+
+TEST_CASE("rail contacts of the two halves closer than Gat_b are joined, in either half's order") {
+    // The second half's VDD gate stands one narrow gate further right, so the two contacts nearly meet
+    auto upper = [](const std::string& strips) {
+        std::string out;
+        std::size_t from = 0, at;
+        while ((at = strips.find("diff", from)) != std::string::npos) {
+            out += strips.substr(from, at - 1 - from) + "upper " + strips.substr(at - 1, 5);
+            from = at + 4;
+        }
+        return out + strips.substr(from);
+    };
+    const std::string near = "pdiff VDD A/0.74 m VDD/0.74 VDD\nndiff VSS A/0.5 m\n";
+    const std::string shifted = "pdiff VDD m/0.74 Y Y/0.15 ~k VDD/0.15 VDD\nndiff VSS m/0.5 Y\n";
+    const std::string nearAsUpper = "pdiff VDD m/0.74 Y VDD/0.74 VDD\nndiff VSS m/0.5 Y\n";
+    const std::string shiftedAsLower = "pdiff VDD A/0.74 m m/0.15 ~k VDD/0.15 VDD\nndiff VSS A/0.5 m\n";
+    for (const auto& [low, high] : {std::pair{near, upper(shifted)}, std::pair{shiftedAsLower, upper(nearAsUpper)}}) {
+        Expansion e = runDouble(low, high);
+        EXPECT(e.railPads.size() == 2);
+        const double gap = boxDistance(e.railPads[0].box, e.railPads[1].box);
+        std::cout << "expand: rail contacts " << gap << " nm apart" << std::endl;
+        bool joined = gap == 0;
+        for (const auto& s : e.layout.shapes)
+            if (s.layer == Layer::GatPoly && s.net == "VDD" && s.box.x0 <= std::min(e.railPads[0].box.x1, e.railPads[1].box.x1) &&
+                s.box.x1 >= std::max(e.railPads[0].box.x0, e.railPads[1].box.x0))
+                joined = true;
+        EXPECT(gap > 0 && gap < static_cast<double>(rules().nm("Gat_b")));
+        EXPECT(joined);
+        checkGatePoly(e.layout, rules());
+    }
+}
+
+TEST_CASE("signal node straps note their inner end for a via, and supply straps do not") {
+    auto e = runDouble(kLower, kUpper);
+    int lowerEnds = 0, upperEnds = 0;
+    for (const auto& spot : e.viaSpots) {
+        EXPECT(spot.net == "m" || spot.net == "Y");
+        (spot.box.y0 < 3780 ? lowerEnds : upperEnds) += 1;
+    }
+    EXPECT(lowerEnds == 2 && upperEnds == 2);
+    // The pdiff end faces down to the pad row in the lower half and up in the upper half
+    for (const auto& spot : e.viaSpots)
+        for (const auto& strap : boxes(e.layout, Layer::Metal1, spot.net))
+            if (strap.x0 == spot.box.x0 && strap.x1 == spot.box.x1 && spot.box.y0 >= strap.y0 && spot.box.y0 <= strap.y1)
+                EXPECT(spot.box.y0 == strap.y0 || spot.box.y0 == strap.y1);
 }

@@ -324,7 +324,7 @@ TEST_CASE("Metal2 passes another net's Metal2 at Mn_b and not one nanometre clos
     expectClean(e.layout);
 
     Expansion narrow = corridor(wall, wire + 2 * space - 1);
-    EXPECT_ERROR(route(narrow, rules(), kTracks, withMetal2()), "net X cannot be routed on Metal1 and Metal2 after 6 attempts");
+    EXPECT_ERROR(route(narrow, rules(), kTracks, withMetal2()), "net X cannot be routed on Metal1 and Metal2 after 30 attempts");
 }
 
 TEST_CASE("Metal2 passes a wide long Metal2 line at Mn_e and not one nanometre closer") {
@@ -471,7 +471,7 @@ TEST_CASE("a join is refused whose Metal2 or Metal1 under a via falls short of i
     }
 }
 
-TEST_CASE("a join is refused whose two vias stand closer than V1_b") {
+TEST_CASE("a join whose two vias stand closer than V1_b is searched again away from them, or refused without retries") {
     Expansion first = hop();
     route(first, rules(), kTracks, withMetal2());
     std::vector<Box> cuts;
@@ -484,7 +484,25 @@ TEST_CASE("a join is refused whose two vias stand closer than V1_b") {
     Expansion equal = hop();
     route(equal, tableWith("V1_b", formatMicrons(gap)), kTracks, withMetal2());
     Expansion over = hop();
-    EXPECT_ERROR(route(over, tableWith("V1_b", formatMicrons(gap + 1)), kTracks, withMetal2()), "would stand closer than V1_b");
+    RouteOptions once = withMetal2();
+    once.viaRetries = 0;
+    EXPECT_ERROR(route(over, tableWith("V1_b", formatMicrons(gap + 1)), kTracks, once), "would stand closer than V1_b");
+
+    // With retries the search keeps away from the pair, so every two vias of the result keep the raised V1_b
+    Expansion again = hop();
+    const RuleTable wider = tableWith("V1_b", formatMicrons(gap + 1));
+    try {
+        route(again, wider, kTracks, withMetal2());
+        std::vector<Box> found;
+        for (const auto& s : again.layout.shapes)
+            if (s.layer == Layer::Via1) found.push_back(s.box);
+        for (std::size_t i = 0; i < found.size(); ++i)
+            for (std::size_t j = i + 1; j < found.size(); ++j) EXPECT(boxDistance(found[i], found[j]) >= static_cast<double>(gap + 1));
+        std::cout << "metal2: searched again, " << found.size() << " vias" << std::endl;
+    } catch (const Error& e) {
+        EXPECT(std::string(e.what()).find("would stand closer than V1_b") == std::string::npos);
+        std::cout << "metal2: searched again and found no other way: " << e.what() << std::endl;
+    }
 }
 
 TEST_CASE("a Metal2 grid step that is not set fails") {

@@ -127,7 +127,7 @@ TEST_CASE("reads the upper half of a double-height source") {
     EXPECT_ERROR(parse(pins + lower + upper + "upper ndiff VSS m/0.3 Y\n"), "'upper ndiff' given twice");
     EXPECT_ERROR(parse(pins + lower + "upper xdiff VDD m/0.3 Y\n"), "usage: upper pdiff|ndiff");
     EXPECT_ERROR(parse("cell t\n" + pins.substr(pins.find("pin")) + lower + upper), "needs the 'site'");
-    EXPECT_ERROR(parse(pins + "sites 9\n" + lower + upper), "'sites' fixes one strip pair's width");
+    EXPECT(parse(pins + "sites 9\n" + lower + upper).sites == 9);
     // The output must be driven in one half at least
     EXPECT_ERROR(parse(pins + lower + "upper pdiff VDD m/0.3 Z\nupper ndiff VSS m/0.3 Z\n"), "pin Y reaches no device");
 }
