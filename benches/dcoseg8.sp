@@ -36,11 +36,12 @@ Vsrc src 0 dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_fall+edge} 0 {t_rise} 0 {t_ris
 Ven en 0 {vdd}
 
 * Segment clock, high for evaluation and static mode. Each kit inverter inverts ckn, and the measured
-* slice has its own, so that the other slices do not slow its CLK edge.
+* slice has its own, so that the other slices do not slow its CLK edge. The measured slice's CLK comes from
+* an sg13g2_inv_4, the least drive that avd_dcoctl must give each segment clock (CLK takes about 11 fF).
 Vckn ckn 0 dc 0 pwl(0 0 {t_dynamic} 0 {t_dynamic+edge} {vdd}
 + {t_eval1} {vdd} {t_eval1+edge} 0 {t_pre1} 0 {t_pre1+edge} {vdd}
 + {t_eval2} {vdd} {t_eval2+edge} 0 {t_pre2} 0 {t_pre2+edge} {vdd})
-xclock clk ckn vclk 0 sg13g2_inv_2
+xclock clk ckn vclk 0 sg13g2_inv_4
 xclock_aux clk_aux ckn vclk 0 sg13g2_inv_2
 
 * Driver slice, measured slice, and the load slice on its OUT

@@ -102,3 +102,20 @@ module avd_nand2b_2 (Y, A, B, CLK);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module avd_dcoseg8 (OUT, IN, EN, CLK);
+  output OUT;
+  input IN;
+  input EN;
+  input CLK;
+
+  assign OUT = !CLK | (IN & EN);
+
+  specify
+    if (EN&CLK) (IN => OUT) = (2.95223, 0.42801);
+    if (IN&CLK) (EN => OUT) = (2.94688, 0.432586);
+    if (!IN&!EN|!IN&EN|IN&!EN) (CLK => OUT) = (0.411793, 0.53799);
+  endspecify
+endmodule
+`endcelldefine

@@ -19,6 +19,8 @@ CORNERS = ("tt", "ss")
 # The Liberty comes from the extracted gates, while the bench may run the slice's schematic, which came out
 # 6 to 7 % slower than the Liberty sum at tt and ss. A factor of two or the slow edge in place of the fast one
 # (about six times longer) lies far outside this bound.
+SKEW_BOUND = 1.0
+SKEW_ROW = "plan:cell:avd_dcoseg8:clock_skew_{corner}"
 FAST_BOUND = 0.15
 
 # The eight stages as the single cells of the Liberty: cell, related pin, whether the output rises, and the
@@ -156,7 +158,34 @@ def check_corner(corner, folder, log_name):
     ok = abs(error) <= FAST_BOUND
     report(f"  fast_delay_ps: bench {measured * 1e12:.1f} ps, Liberty sum {second * 1e12:.1f} ps, {error * 100:+.2f} % "
            f"(bound {FAST_BOUND * 100:.0f} %) {'ok' if ok else 'FAILED'}")
-    return ok
+    return ok and check_skew(corner, figures)
+
+
+def listed_rows():
+    path = ROOT / "signoff" / "pending"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise CheckError(f"cannot read {path}") from None
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+
+
+def check_skew(corner, figures):
+    """The Type-B stages must start to pre-discharge within one stage delay of the Type-A stages."""
+    if "clock_skew_over_stage" not in figures:
+        raise CheckError("the bench printed no clock_skew_over_stage")
+    skew = figures["clock_skew_over_stage"]
+    met = skew <= SKEW_BOUND
+    row = SKEW_ROW.format(corner=corner)
+    listed = row in listed_rows()
+    if met and listed:
+        report(f"  clock_skew_over_stage: {skew:.3f} meets {SKEW_BOUND}, so remove {row} from signoff/pending: FAILED")
+        return False
+    if not met and listed:
+        report(f"  clock_skew_over_stage: {skew:.3f} over {SKEW_BOUND}, listed miss {row}")
+        return True
+    report(f"  clock_skew_over_stage: {skew:.3f} (bound {SKEW_BOUND}) {'ok' if met else 'FAILED'}")
+    return met
 
 
 def main():

@@ -18,7 +18,7 @@ The poly contacts sit in one row between the strips (y = 1.68 um with the commit
 
 The cell width is the diffusion span plus 0.11 um on each side (for Act_b to the next cell and pSD_c within the cell), rounded up to whole 0.48 um sites. A `sites` statement fixes the width instead. The router (src/route) then joins each net's Metal1 and brings every signal pin onto a crossing of the 0.48 um and 0.42 um routing tracks. The power and ground pins are the rails.
 
-In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it, so nets within one half normally stay on Metal1. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell, and the LEF lists it and the vias under OBS, since pins stay on Metal1. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
+In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it. A full pad row leaves Metal1 no way across, so most nets that join the two strips of a half take a Metal2 hop over it. While a net is routed, Metal2 keeps clear of the poly contacts and of the inner ends of the node straps of every net not routed yet, so that each keeps room for its own via. The long nets, which cross the VDD rail, are routed first, and a net that cannot be completed starts the next of up to 30 rip-up rounds. A join whose two vias would stand closer than V1_b is searched again, up to 8 times, away from them. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell, and the LEF lists it and the vias under OBS, since pins stay on Metal1. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
 
 ## Statements
 
@@ -139,9 +139,11 @@ The same form works in the single-height template, where a source without `site`
 
 ## Double-height logic cells
 
-A double-height source with devices has four strips. `pdiff` and `ndiff` describe the lower half, between the lower VSS rail and the VDD rail, and `upper pdiff` and `upper ndiff` describe the upper half, which is drawn as a single-height half and then mirrored about the middle of the VDD rail (y = 3.78 um). Each upper pdiff device therefore lies just above the VDD rail and each upper ndiff device just below the top VSS rail. The source needs `site AvdynDoubleSite` and takes no `sites` statement.
+A double-height source with devices has four strips. `pdiff` and `ndiff` describe the lower half, between the lower VSS rail and the VDD rail, and `upper pdiff` and `upper ndiff` describe the upper half, which is drawn as a single-height half and then mirrored about the middle of the VDD rail (y = 3.78 um). Each upper pdiff device therefore lies just above the VDD rail and each upper ndiff device just below the top VSS rail. The source needs `site AvdynDoubleSite`. A `sites` statement fixes the width of both halves, and it must be at least what the wider half needs.
 
-Each half is placed as a single-height cell would be, with the lower half of the double-height template. Both halves are then placed again at the width of the wider one, so the narrower half has room to spare. The cell carries the template's rails, NWell and pSD bands but no ties, because avd_tapdh_1 ties the wells of the double-height rows. The template must be mirrored about its VDD rail. A template with other rails is refused with `FILE: the template of site NAME is no double-height template` or `is not mirrored about the middle of its VDD rail`.
+Each half is placed as a single-height cell would be, with the lower half of the double-height template. Both halves are then placed again at the width of the wider one, so the narrower half has room to spare. The cell carries the template's rails, NWell and pSD bands but no ties, because avd_tapdh_1 ties the wells of the double-height rows.
+
+With no tie under the VDD rail, a pdiff gate tied to VDD is contacted under the rail itself: its poly runs up from the strip to a contact inside the rail's Metal1, and it takes no place in the pad row. To keep Gat_b between these contacts and the gate ends of both halves, pdiff strips in a double-height cell are anchored 0.03 um lower than in a single-height cell, which leaves them 1.21 um of room. Contacts of the two halves that would stand closer than Gat_b are joined by a poly bar. Gates tied to VSS stay in the pad row, because the outer rails abut kit rows whose ties lie under them. The template must be mirrored about its VDD rail. A template with other rails is refused with `FILE: the template of site NAME is no double-height template` or `is not mirrored about the middle of its VDD rail`.
 
 The two VSS rails of a double-height cell are never joined inside it. The upper half's VSS nodes and gates are routed to the top rail and the lower half's to the bottom rail, and the block's supply grid joins the two rails, as it does in the fill and tap cells.
 
@@ -190,7 +192,7 @@ The two VSS rails of a double-height cell are never joined inside it. The upper 
 
 A gate that appears in both strips is normally one straight poly column, so its pdiff and ndiff devices share an x position. Where that costs a site, the expander tries a jog: each strip is packed on its own, and the gate's poly runs straight over each strip and is joined by its own bar in the pad row. The jogged layout is kept only if it is narrower, keeps Gat_b between every pair of poly shapes, and leaves Metal1 a gap of M1_a plus twice M1_b between the pads. None of the committed cells is narrower with a jog today. Every cell's drawn poly is checked against Gat_a, Gat_b, Gat_c and Gat_d before routing.
 
-The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts` (`on Metal1 and Metal2` in a double-height cell), followed by the two pieces of metal it could not connect. If another net's Metal1 runs across the whole of a single-height cell between the two pieces, the message says so, because only Metal2 could cross it.
+The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts` (`on Metal1 and Metal2 after 30 attempts` in a double-height cell), followed by the two pieces of metal it could not connect. If another net's Metal1 runs across the whole of a single-height cell between the two pieces, the message says so, because only Metal2 could cross it.
 
 ## Running avdyn
 
