@@ -1,4 +1,4 @@
-# Avdyn R1 gates (draft datasheet)
+# Avdyn cells (draft datasheet)
 
 avd_nor2a_1 is a Type-A unfooted DML NOR2, and avd_nand2b_1 is a Type-B unheaded DML NAND2. Each is a static CMOS gate with one clocked transistor across one of its networks. In avd_nor2a_1 a pre-charge pMOS is placed across the pull-up network, and in avd_nand2b_1 a pre-discharge nMOS is placed across the pull-down network. avd_nor2af_1 and avd_nand2bh_1 add a second clocked transistor in series with the evaluating network: a foot nMOS under the pull-down network of the NOR, and a header pMOS over the pull-up network of the NAND. avd_nor2a_2 and avd_nand2b_2 are avd_nor2a_1 and avd_nand2b_1 at twice the drive. All six are single-height cells on the PDK's CoreSite and abut sg13g2_stdcell cells in every flip.
 
@@ -205,3 +205,53 @@ The CLK pin draws more than its Liberty capacitance gives (1.55 fJ at tt), becau
 tests/gates/second_method.py runs the bench again with `signoff sim` and checks every figure by a second method. It compares each delay with the Liberty tables at each stage's own input slew and load, each energy and fight figure with its own integration of the dumped waveforms, and each leakage with the Liberty leakage of each stage's state. Run on commit e069ad5, the delays agreed within 7 % and the energies and fight figures within 0.4 %. The DML leakage agreed within 0.5 %, and the PDK leakage within 9.5 % of the PDK's Liberty, which comes from the PDK's own characterisation.
 
 The Verilog models return to a known Y after every pre-charge in a zero-delay chain of 16 stages (tests/verilog/chain_tb.v), as long as the first stage's input holds its pre-charge level. If the first input keeps its evaluated level through pre-charge, the models give X on every stage until the next evaluation, which is the fight state that the models mark.
+
+## DCO slice
+
+avd_dcoseg8 is one clock segment of the oscillator: eight DML stages and a clock inverter in one double-height cell. The first stage is a headed Type-B NAND2 of IN and EN. Type-A NOR2 and Type-B NAND2 stages follow in turn, and the eighth, a Type-A NOR2, drives OUT. The second input of every later stage is tied to its non-controlling level, VDD for a NAND and VSS for a NOR. The Type-A stages take CLK, and the Type-B stages take its complement, clkb, from the slice's own inverter. Stages 1 to 4 and the inverter stand in the lower half, and stages 5 to 8 in the upper half.
+
+| pin | direction | description |
+|---|---|---|
+| IN | input | chain input, from OUT of the slice before |
+| EN | input | enable; low forces the evaluated level through the slice |
+| CLK | input | segment clock: high is evaluation or static mode, low is pre-charge |
+| OUT | output | `!CLK \| (IN & EN)` |
+| VDD | supply | middle rail |
+| VSS | ground | both outer rails |
+
+While CLK is low, every stage pre-charges: the Type-A outputs and OUT go high and the Type-B outputs go low. The header is off during pre-charge, so IN and EN may take any level then, every input state is legal, and a slice may follow a static segment. With CLK high, IN or EN falling sends the evaluating edge through the eight stages, each on its wide network. IN and EN both rising send the idle edge through the minimum-width networks, which is slow. CLK rising with IN & EN low lets OUT fall through the same fast path as an evaluation. The Liberty therefore has arcs from IN and EN on both edges, with the other input and CLK high in their `when`, and from CLK on both edges.
+
+### Devices and footprint
+
+The stages take the widths of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1 (see Devices), except that the header is 1.20 um. The inverter has a pMOS of two 1.20 um fingers and a 0.74 um nMOS. The pdiff strips of a double-height cell hold at most 1.21 um, because the gates tied to VDD are contacted under the middle rail (doc/stick.md). The cell has 44 transistors.
+
+The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2, which the LEF lists under OBS. Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row.
+
+### Timing
+
+benches/dcoseg8.sp places the slice between a driver slice and a load slice. The measured slice's CLK comes from an sg13g2_inv_4, and the other slices' CLK from an sg13g2_inv_2. The figures below were printed by `signoff sim signoff/avdyn.toml dcoseg8` on the extracted slice of commit f0a40a1.
+
+| figure | tt | ss |
+|---|---|---|
+| IN falling to OUT, eight stages on their evaluating networks, 8 s_f (ps) | 213.7 | 346.1 |
+| IN rising to OUT, eight stages on their minimum-width networks, 8 s_w (ps) | 1231 | 2332 |
+| slow over fast | 5.76 | 6.74 |
+| headed first stage, IN falling to y1 rising (ps) | 35.4 | 56.4 |
+| unheaded NAND stage, mean of three (ps) | 24.9 | 40.2 |
+| pre-charge time, CLK falling to OUT and y1 to y7 within 10 % of their idle level (ps) | 99.3 | 155.1 |
+| CLK falling to clkb rising, at 50 % (ps) | 26.1 | 41.7 |
+| the same, over one inner stage delay | 1.006 | 0.989 |
+| CLK rising to clkb falling, at 50 % (ps) | 45.6 | 73.9 |
+
+The header makes the first stage 1.4 times slower than an unheaded stage at both corners. The pre-charge time counts from the slice's CLK pin, so the replica of avd_dcoctl must cover the clock path to the slice as well. The Type-B stages must start to pre-discharge within one stage delay of the Type-A stages. With CLK from an sg13g2_inv_4 the inverter takes 1.006 stage delays at tt, a miss listed in signoff/pending, and 0.989 at ss. From an sg13g2_inv_2 it takes 1.18 at tt, so avd_dcoctl must drive each segment clock at least as hard as an sg13g2_inv_4.
+
+tests/dcoseg8/second_method.py compares the bench's 8 s_f with the sum of the eight stage delays read from the Liberty of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1, each at its input slew and the next stage's input capacitance. The bench is 10.6 % slower at tt and 11.5 % at ss, inside the 15 % bound of that test, which takes the slice's own wiring into account.
+
+The Liberty of commit f0a40a1 gives these delays at the middle of the table (input slew 0.3294 ns, load 64.8 fF), and these input capacitances and mean leakage over all eight states:
+
+| corner | IN to OUT, OUT falls (ns) | IN to OUT, OUT rises (ns) | CLK to OUT, OUT falls (ns) | CLK to OUT, OUT rises (ns) | IN (fF) | EN (fF) | CLK (fF) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.428 | 2.952 | 0.538 | 0.412 | 1.69 | 1.75 | 13.4 | 685 |
+| ss | 0.676 | 5.469 | 0.823 | 0.578 | 1.65 | 1.71 | 13.0 | 4267 |
+
+CLK takes about eight times the capacitance of IN, because it drives four pre-charge pMOS and the clock inverter. The characteriser's settling window grows with the stage count of the slice's stick source (doc/characterisation.md), so that the slow edge of eight stages settles at ss.
