@@ -23,13 +23,13 @@ The plan review worked concrete cases with the PDK's numbers and short ngspice, 
      - high
      - The router asked the rule table for M2_b, but the deck names its Metal2 rules Mn_a, Mn_b and Mn_e and has no M2_* entries. ``avdyn layout`` would stop on every double-height cell and on avd_dco4.
      - Every rule is read under the deck's own name (M1_*, Mn_*, V1_*, Vn_*). An unknown name stays an error.
-     - tests/unit/test_rules.cpp reads Mn_b (0.21 um) and fails on M2_b with the rule's name. From R2 on, the double-height cell builds use the Mn_* rules as well.
+     - tests/unit/test_rules.cpp reads Mn_b (0.21 um) and fails on M2_b with the rule's name. tests/unit/test_metal2.cpp fails on a rule table without Mn_b, naming it, and the build of avd_dcoseg8 routes its Via1 and Metal2 under the Mn_* and V1_* rules, which ``signoff`` drc then checks.
    * - 2
      - Width- and run-dependent Metal1 spacing
      - high
      - The 0.44 um rails are wider than M1_e_w (0.30 um) over runs longer than M1_e_cr (1.0 um). A strap 0.18 um from a rail over 1.2 um meets M1_b but violates M1.e (0.22 um).
      - The router's blocking test applies M1_e and Mn_e as well as M1_b and Mn_b.
-     - tests/unit/test_route.cpp routes a strap beside a rail at 0.19 um, which must be blocked, and at 0.23 um, which must be allowed. ``signoff`` drc runs on each cell in CI.
+     - tests/unit/test_route.cpp routes a strap beside a rail at 0.19 um, which must be blocked, and at 0.23 um, which must be allowed. tests/unit/test_metal2.cpp does the same for Metal2 beside a wide, long Metal2 line (Mn_e). ``signoff`` drc runs on each cell in CI.
    * - 3
      - avd_dco4 too wide to be tied from its ends
      - high

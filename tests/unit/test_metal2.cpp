@@ -1,4 +1,5 @@
 // Via1 and Metal2 routing tests
+#include <algorithm>
 #include <chrono>
 #include <functional>
 #include <iostream>
@@ -556,3 +557,63 @@ TEST_CASE("a 10 um double-height cell with 25 nets routes with every check kept"
 }
 
 TEST_MAIN("metal2")
+
+namespace {
+
+// A 0.30 um pad of the net at (x, y) in the pad list, shut in on Metal1 by four lines of nets of their own
+void shutInPad(Expansion& e, const std::string& net, Coord x, Coord y, int& walls) {
+    const Box pad{x - 150, y - 150, x + 150, y + 150};
+    add(e, net, pad);
+    e.pads.push_back({Layer::Metal1, pad, net});
+    const Coord gap = 180, line = 160, reach = 150 + gap + line;
+    // Lines beside each side of the pad, whose corners leave no room for a wire between them
+    const Box around[] = {{x - 150, y - reach, x + 150, y - 150 - gap}, {x - 150, y + 150 + gap, x + 150, y + reach},
+                          {x - reach, y - 150, x - 150 - gap, y + 150}, {x + 150 + gap, y - 150, x + reach, y + 150}};
+    for (const Box& b : around) add(e, "W" + std::to_string(walls++), b);
+}
+
+}  // namespace
+
+TEST_CASE("an earlier net's Metal2 keeps off the pad of a net still to be routed") {
+    // A's two pads and B's lower pad lie in one row, each reachable through a via only. B's straight hop over
+    // the VDD rail is shorter, so A goes first, and one round without rip-up must complete both.
+    Expansion e = doubleBlank(5760);
+    int walls = 0;
+    shutInPad(e, "A", 480, 1500, walls);
+    shutInPad(e, "B", 2880, 1500, walls);
+    shutInPad(e, "A", 5280, 1500, walls);
+    add(e, "B", {2730, 5850, 3030, 6150});
+    RouteOptions once = withMetal2();
+    once.metal2Attempts = 1;
+    const RouteResult result = route(e, rules(), kTracks, once);
+    const auto at = [&](const std::string& net) { return std::find(result.order.begin(), result.order.end(), net); };
+    EXPECT(at("A") < at("B") && at("B") != result.order.end());
+    EXPECT(connected(e.layout, "A") && connected(e.layout, "B"));
+    expectClean(e.layout);
+
+    // A's Metal2 passes B's pad no closer than Mn_b from the room of its via
+    const Box room{2880 - 145, 1500 - 145, 2880 + 145, 1500 + 145};
+    for (const auto& s : e.layout.shapes)
+        if (s.layer == Layer::Metal2 && s.net == "A") EXPECT(boxDistance(s.box, room) >= static_cast<double>(rules().nm("Mn_b")));
+}
+
+TEST_CASE("an earlier net's Metal2 keeps off the inner end of a node strap still to be routed") {
+    // As above, with B's lower piece a short node strap, the least Metal1 area, whose only way out is a via on it
+    Expansion e = doubleBlank(5760);
+    int walls = 0;
+    shutInPad(e, "A", 480, 1500, walls);
+    shutInPad(e, "A", 5280, 1500, walls);
+    const Box strap{2730, 1350, 3030, 1650};
+    add(e, "B", strap);
+    e.viaSpots.push_back({Layer::Metal1, strap, "B"});
+    add(e, "W" + std::to_string(walls++), {2370, 1000, 2550, 2000});
+    add(e, "W" + std::to_string(walls++), {3210, 1000, 3390, 2000});
+    add(e, "W" + std::to_string(walls++), {2730, 1000, 3030, 1170});
+    add(e, "W" + std::to_string(walls++), {2730, 1830, 3030, 2000});
+    add(e, "B", {2730, 5850, 3030, 6150});
+    RouteOptions once = withMetal2();
+    once.metal2Attempts = 1;
+    route(e, rules(), kTracks, once);
+    EXPECT(connected(e.layout, "A") && connected(e.layout, "B"));
+    expectClean(e.layout);
+}

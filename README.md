@@ -1,6 +1,6 @@
 # Avdyn
 
-Avdyn is a small standard-cell library of Dual Mode Logic (DML) gates for the IHP SG13G2 process. A DML gate is a static CMOS gate with one extra clocked transistor, so it works as an ordinary static gate while its clock is held and as a fast dynamic gate while the clock runs (see "Multimode Dual Mode Logic for run-time PVT compensation (brief)", Section II). The cells are generated from a symbolic stick source by the project's own C++ tool `avdyn` and checked against the PDK's DRC and LVS. The PDK is read from `$PDK_ROOT/ihp-sg13g2`. This release contains six cells: avd_nor2a_1 (Type-A unfooted NOR2), avd_nand2b_1 (Type-B unheaded NAND2), avd_nor2af_1 (Type-A footed NOR2), avd_nand2bh_1 (Type-B headed NAND2), and avd_nor2a_2 and avd_nand2b_2 at twice the drive. Their pins, legal inputs and device sizes are given in the datasheet under doc/.
+Avdyn is a small standard-cell library of Dual Mode Logic (DML) gates for the IHP SG13G2 process. A DML gate is a static CMOS gate with one extra clocked transistor, so it works as an ordinary static gate while its clock is held and as a fast dynamic gate while the clock runs (see "Multimode Dual Mode Logic for run-time PVT compensation (brief)", Section II). The cells are generated from a symbolic stick source by the project's own C++ tool `avdyn` and checked against the PDK's DRC and LVS. The PDK is read from `$PDK_ROOT/ihp-sg13g2`. This release contains six gates, avd_nor2a_1 (Type-A unfooted NOR2), avd_nand2b_1 (Type-B unheaded NAND2), avd_nor2af_1 (Type-A footed NOR2), avd_nand2bh_1 (Type-B headed NAND2), and avd_nor2a_2 and avd_nand2b_2 at twice the drive, and the double-height cells avd_dcoseg8 (one clock segment of the oscillator, eight DML stages), avd_tapdh_1 (tap) and avd_filldh_1, _2 and _4 (fill). Their pins, legal inputs and device sizes are given in the datasheet under doc/.
 
 ## Requirements
 
