@@ -543,9 +543,6 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
                                     tmpl.tieVss.activ.hi + r.Act_b, tieImplant.hi + r.pSD_d});
     const Coord nTop = std::min(nTopLimit, padY - polyPadHalf - r.Gat_d);
     const Coord pBottom = std::max(pBottomLimit, padY + polyPadHalf + r.Gat_d);
-    // Length of a via's landing along a strap
-    const Coord viaLanding = table.has("V1_a") && table.has("V1_c1") ? table.nm("V1_a") + 2 * table.nm("V1_c1") : 0;
-
     // Contact straps keep M1_b from the pad metal
     const Coord nContactTop = padY - metalPadHalf - r.M1_b - r.M1_c1;
     const Coord pContactBottom = padY + metalPadHalf + r.M1_b + r.M1_c1;
@@ -605,9 +602,8 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
             const std::string& net = placed.item->net;
             if (net != power && net != ground && net.find('@') == std::string::npos) {
                 const Box& strap = layout.shapes.back().box;
-                const Coord reach = std::min(strap.height(), viaLanding);
-                out.viaSpots.push_back(Shape{Layer::Metal1, isP ? box(strap.x0, strap.y0, strap.x1, strap.y0 + reach)
-                                                                : box(strap.x0, strap.y1 - reach, strap.x1, strap.y1), net});
+                const Coord end = isP ? strap.y0 : strap.y1;
+                out.viaSpots.push_back(Shape{Layer::Metal1, box(x - strapHalf, end, x + strapHalf, end), net});
             }
         }
     }

@@ -34,7 +34,7 @@ struct Expansion {
     std::vector<std::string> accessNets;  // signal pins that must cover a track crossing
     std::map<std::string, std::string> aliases;  // net routed apart -> the net it belongs to
     std::vector<Shape> pads;        // Metal1 of every poly contact in the pad row
-    std::vector<Shape> viaSpots;    // room for a via at the end of each signal node's strap towards the pad row
+    std::vector<Shape> viaSpots;    // end of each signal node's strap towards the pad row, as a line
     std::vector<Shape> railPads;    // poly of gates contacted under the VDD rail, in double-height cells
 };
 

@@ -462,9 +462,10 @@ private:
         // Keep a via's room at the inner end of every other unrouted net's node strap as well
         for (const auto& spot : expansion_.viaSpots) {
             if (spot.net == net || routed_.count(spot.net) || !touches(spot.box, reach2)) continue;
-            const Box landing = upperLanding((spot.box.x0 + spot.box.x1) / 2, (spot.box.y0 + spot.box.y1) / 2, true);
-            out.metal2.push_back({Box{landing.x0, std::min(landing.y0, spot.box.y0), landing.x1, std::max(landing.y1, spot.box.y1)},
-                                  rules_.nm("Mn_b")});
+            const Coord x = (spot.box.x0 + spot.box.x1) / 2, end = spot.box.y0;
+            const Box landing = upperLanding(x, end, true);
+            const Coord reach = landing.height() / 2;
+            out.metal2.push_back({Box{landing.x0, end - reach, landing.x1, end + reach}, rules_.nm("Mn_b")});
         }
         return out;
     }

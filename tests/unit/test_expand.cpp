@@ -410,16 +410,15 @@ TEST_CASE("signal node straps note their inner end for a via, and supply straps 
     }
     EXPECT(lowerEnds == 2 && upperEnds == 2);
 
-    // Each spot lies on its strap, flush with the end that faces the pad row of its half
-    const Coord landing = rules().nm("V1_a") + 2 * rules().nm("V1_c1");
+    // Each spot is the end of its strap that faces the pad row of its half
     for (const auto& spot : e.viaSpots) {
         bool onStrap = false;
+        EXPECT(spot.box.y0 == spot.box.y1);
         for (const auto& strap : boxes(e.layout, Layer::Metal1, spot.net)) {
-            if (strap.x0 != spot.box.x0 || strap.x1 != spot.box.x1 || spot.box.y0 < strap.y0 || spot.box.y1 > strap.y1) continue;
+            if (strap.x0 != spot.box.x0 || strap.x1 != spot.box.x1 || spot.box.y0 < strap.y0 || spot.box.y0 > strap.y1) continue;
             onStrap = true;
-            EXPECT(spot.box.height() == std::min(landing, strap.height()));
             const bool lowerHalf = strap.y1 < 3780, pdiff = (strap.y0 > 1680 && lowerHalf) || (!lowerHalf && strap.y1 < 5880);
-            EXPECT(pdiff == lowerHalf ? spot.box.y0 == strap.y0 : spot.box.y1 == strap.y1);
+            EXPECT(pdiff == lowerHalf ? spot.box.y0 == strap.y0 : spot.box.y0 == strap.y1);
         }
         EXPECT(onStrap);
     }

@@ -598,14 +598,15 @@ TEST_CASE("an earlier net's Metal2 keeps off the pad of a net still to be routed
 }
 
 TEST_CASE("an earlier net's Metal2 keeps off the inner end of a node strap still to be routed") {
-    // As above, with B's lower piece a short node strap, the least Metal1 area, whose only way out is a via on it
+    // B's lower piece is a short node strap, the least Metal1 area, whose only way out is a via on it. A runs
+    // just above the strap's upper end, which is the end noted for a via, so A must keep clear of it.
     Expansion e = doubleBlank(5760);
     int walls = 0;
-    shutInPad(e, "A", 480, 1500, walls);
-    shutInPad(e, "A", 5280, 1500, walls);
+    shutInPad(e, "A", 480, 1800, walls);
+    shutInPad(e, "A", 5280, 1800, walls);
     const Box strap{2730, 1350, 3030, 1650};
     add(e, "B", strap);
-    e.viaSpots.push_back({Layer::Metal1, strap, "B"});
+    e.viaSpots.push_back({Layer::Metal1, {strap.x0, strap.y1, strap.x1, strap.y1}, "B"});
     add(e, "W" + std::to_string(walls++), {2370, 1000, 2550, 2000});
     add(e, "W" + std::to_string(walls++), {3210, 1000, 3390, 2000});
     add(e, "W" + std::to_string(walls++), {2730, 1000, 3030, 1170});
