@@ -168,3 +168,23 @@ This issue added the double-height template, the generator's cells without strip
 | total | | 465.3 | 752.7 |
 
 At 753 s on 2 cores, CI stays far below the limit of 60 minutes.
+
+## Release R2, DCO slice
+
+This issue added avd_dcoseg8, the generator's double-height cells with devices, the router's Via1 and Metal2, their unit tests, the slice testbench with its second method, and the slice's checks in both sign-off runs. The steps were timed one by one in fresh clones with the commands of the Makefile: the 8-core column on commit 96d207d and the 2-core column on commit f1f2150, which holds the same cells and views and two more router tests. The 2-core run was made after the 8-core one. While it ran, a second task used up to two of the other six cores.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 198.8 | 356.0 |
+| cells, GDS and LEF | `make layouts` | 128.9 | 114.5 |
+| extraction | `signoff extract` | 2.4 | 5.1 |
+| characterisation | `avdyn char` | 188.3 | 513.8 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `ctest -L built` | 73.1 | 53.3 |
+| block flow | `make block-flow` | 108.8 | 75.2 |
+| block test | `make block-test` | 1.4 | 1.0 |
+| whole sign-off run with four faults and the gates testbench | `signoff run signoff/avdyn.toml` | 349.1 | 340.7 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 54.1 | 71.5 |
+| total | | 1104.9 | 1531.1 |
+
+The slice sets most of the growth. Its layout is routed on one core in about 2 minutes, and the unit tests route it once more (the pins test, 129 s on 8 cores and 148 s on 2). The two faults that build the layouts again route it in the copy as well. Its 24 characterisation decks take about 12 minutes of processor time, because the slow edge of eight stages needs the long settling window, so characterisation grew from 114 to 514 s on 2 cores. The tests of the built cells were timed as `ctest -L built` alone, because `make built-tests` run on its own routes the cells again, which `make test` does only once. At about 26 minutes on 2 cores, CI stays within the limit of 60 minutes.
