@@ -725,24 +725,23 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
         high = expandStrips(upper, table, half, tracks, false);
     }
 
+    // Mirror the upper half's shapes and notes about the VDD rail and add them to the lower half's
+    auto appendMirrored = [&](std::vector<Shape>& to, const std::vector<Shape>& from) {
+        for (Shape shape : from) {
+            Interval y = mirrored(Interval{shape.box.y0, shape.box.y1}, middle);
+            shape.box.y0 = y.lo;
+            shape.box.y1 = y.hi;
+            to.push_back(shape);
+        }
+    };
     Expansion out = low;
     CellLayout& layout = out.layout;
     layout.height = tmpl.siteHeight;
     layout.shapes.clear();
-    for (Shape shape : high.layout.shapes) {
-        Interval y = mirrored(Interval{shape.box.y0, shape.box.y1}, middle);
-        shape.box.y0 = y.lo;
-        shape.box.y1 = y.hi;
-        layout.shapes.push_back(shape);
-    }
+    appendMirrored(layout.shapes, high.layout.shapes);
     layout.shapes.insert(layout.shapes.end(), low.layout.shapes.begin(), low.layout.shapes.end());
     out.gates.insert(out.gates.end(), high.gates.begin(), high.gates.end());
-    for (Shape pad : high.railPads) {
-        Interval y = mirrored(Interval{pad.box.y0, pad.box.y1}, middle);
-        pad.box.y0 = y.lo;
-        pad.box.y1 = y.hi;
-        out.railPads.push_back(pad);
-    }
+    appendMirrored(out.railPads, high.railPads);
 
     // Join rail contacts of the two halves that would stand closer than Gat_b
     const Coord gatB = table.nm("Gat_b");
@@ -755,18 +754,8 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
                 layout.shapes.push_back(Shape{Layer::GatPoly, box(std::min(a.x0, b.x0), std::min(a.y0, b.y0),
                                                                   std::max(a.x1, b.x1), std::max(a.y1, b.y1)), power});
         }
-    for (Shape spot : high.viaSpots) {
-        Interval y = mirrored(Interval{spot.box.y0, spot.box.y1}, middle);
-        spot.box.y0 = y.lo;
-        spot.box.y1 = y.hi;
-        out.viaSpots.push_back(spot);
-    }
-    for (Shape pad : high.pads) {
-        Interval y = mirrored(Interval{pad.box.y0, pad.box.y1}, middle);
-        pad.box.y0 = y.lo;
-        pad.box.y1 = y.hi;
-        out.pads.push_back(pad);
-    }
+    appendMirrored(out.viaSpots, high.viaSpots);
+    appendMirrored(out.pads, high.pads);
 
     drawTemplate(layout, tmpl, power, ground, false);
     for (auto& shape : layout.shapes)

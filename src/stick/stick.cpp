@@ -72,6 +72,20 @@ Coord parseWidth(const std::string& text, const std::string& file, int line) {
     return width;
 }
 
+// Read a whole number from 1 to most
+int count(const std::string& text, const std::string& what, int most, const std::string& file, int line) {
+    int value = 0;
+    try {
+        std::size_t used = 0;
+        value = std::stoi(text, &used);
+        if (used != text.size()) throw std::invalid_argument("trailing");
+    } catch (const std::exception&) {
+        fail(file, line, what + " '" + text + "' is not a whole number");
+    }
+    if (value < 1 || value > most) fail(file, line, what + " must lie between 1 and " + std::to_string(most));
+    return value;
+}
+
 // Parse one strip: node gate node gate ... node.
 std::vector<StickItem> parseStrip(const std::vector<std::string>& tokens, const std::string& file, int line) {
     std::vector<StickItem> items;
@@ -255,14 +269,7 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
             cell.cellLine = line;
         } else if (key == "sites") {
             if (tokens.size() != 2) fail(file, line, "usage: sites COUNT");
-            try {
-                std::size_t used = 0;
-                cell.sites = std::stoi(tokens[1], &used);
-                if (used != tokens[1].size()) throw std::invalid_argument("trailing");
-            } catch (const std::exception&) {
-                fail(file, line, "site count '" + tokens[1] + "' is not a whole number");
-            }
-            if (cell.sites < 1 || cell.sites > 200) fail(file, line, "site count must lie between 1 and 200");
+            cell.sites = count(tokens[1], "site count", 200, file, line);
             cell.sitesLine = line;
         } else if (key == "site") {
             if (tokens.size() != 2 || !isName(tokens[1])) fail(file, line, "usage: site NAME");
@@ -296,14 +303,7 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
             (key == "legal" ? legalLine : prechargeLine) = line;
         } else if (key == "stages") {
             if (tokens.size() != 2) fail(file, line, "usage: stages COUNT");
-            try {
-                std::size_t used = 0;
-                cell.stages = std::stoi(tokens[1], &used);
-                if (used != tokens[1].size()) throw std::invalid_argument("trailing");
-            } catch (const std::exception&) {
-                fail(file, line, "stage count '" + tokens[1] + "' is not a whole number");
-            }
-            if (cell.stages < 1 || cell.stages > 64) fail(file, line, "stage count must lie between 1 and 64");
+            cell.stages = count(tokens[1], "stage count", 64, file, line);
             cell.stagesLine = line;
         } else if (key == "pdiff" || key == "ndiff") {
             auto& strip = key == "pdiff" ? cell.pdiff : cell.ndiff;
