@@ -225,7 +225,7 @@ While CLK is low, every stage pre-charges: the Type-A outputs and OUT go high an
 
 The stages take the widths of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1 (see Devices), except that the header is 1.20 um. The inverter has a pMOS of two 1.20 um fingers and a 0.74 um nMOS. The pdiff strips of a double-height cell hold at most 1.21 um, because the gates tied to VDD are contacted under the middle rail (doc/stick.md). The cell has 44 transistors.
 
-The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2, which the LEF lists under OBS. Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row.
+The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2, which the LEF lists under OBS. Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row. Note that the slice is not yet part of the block. In a trial placement, OpenROAD found no access point for OUT, whose own Via1 and Metal2 the LEF lists under OBS over the pin's Metal1, nor for IN, whose poly contact lies under the Metal2 of CLK, so the LEF of this release cannot be routed to in a block (signoff/pending).
 
 ### Timing
 
