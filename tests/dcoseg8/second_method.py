@@ -34,14 +34,6 @@ for index in range(2, 9):
         STAGES.append(("avd_nand2b_1", "A", True, ("avd_nor2a_1", "A")))
 
 
-class CheckError(Exception):
-    pass
-
-
-def report(text):
-    print(f"second_method: {text}", flush=True)
-
-
 def load(name, path):
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
@@ -52,6 +44,8 @@ def load(name, path):
 # Take the Liberty reader of the characteriser's check and the table look-up of the gates check
 LIBERTY = load("char_second_method", ROOT / "tests" / "char" / "second_method.py")
 GATES = load("gates_second_method", ROOT / "tests" / "gates" / "second_method.py")
+CheckError = GATES.CheckError
+report = GATES.report
 
 
 # Bench run
@@ -205,7 +199,7 @@ def main():
                 ok = check_corner(corner, folder / corner, "post.txt" if options.runs else "post.log")
                 passed += ok
                 failed += not ok
-        except (CheckError, LIBERTY.CheckError, GATES.CheckError) as error:
+        except (CheckError, LIBERTY.CheckError) as error:
             report(f"FAILED: {error}")
             failed += 1
     report(f"finished in {time.monotonic() - started:.1f} s")
