@@ -4,6 +4,7 @@
 #include <boost/polygon/polygon.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <iterator>
 #include <map>
@@ -12,6 +13,7 @@
 
 #include "geom/error.hpp"
 #include "lef/cover.hpp"
+#include "rules/metal.hpp"
 
 namespace avdyn {
 
@@ -24,7 +26,7 @@ using PolygonWithHoles = gtl::polygon_90_with_holes_data<Coord>;
 using Rectangle = gtl::rectangle_data<Coord>;
 using namespace gtl::operators;
 
-// Layers written to LEF in the kit's order, each with its minimum width. Pins take Metal1 alone.
+// Layers written to LEF in the kit's order, each with its minimum width
 const Layer lefLayers[] = {Layer::Metal1, Layer::Via1, Layer::Metal2};
 const char* const minimumWidthRules[] = {"M1_a", "V1_a", "Mn_a"};
 
@@ -89,6 +91,54 @@ void checkCell(const CellLayout& cell) {
 
 Rectangle rectangle(const Box& box) { return Rectangle(box.x0, box.y0, box.x1, box.y1); }
 
+// Manufacturing grid of the kit, nm
+constexpr Coord kGrid = 5;
+
+double distance(const Box& a, const Box& b) {
+    const double dx = static_cast<double>(std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1}));
+    const double dy = static_cast<double>(std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1}));
+    return std::sqrt(dx * dx + dy * dy);
+}
+
+// Refuse a signal pin on which no Via1 can stand with its Metal2 clear of other nets. A landing is a cut centred
+// on the manufacturing grid inside the pin's Metal1, whose Metal2 pad, along either axis, keeps its spacing
+// from every other net's Metal2 and whose cut keeps V1_b from every other net's Via1.
+void checkLanding(const CellLayout& cell, const Pin& pin, const RuleTable& rules) {
+    const Via1Rules via = Via1Rules::read(rules);
+    std::vector<Box> own;
+    std::vector<const Shape*> others;
+    for (const Shape& shape : cell.shapes) {
+        if (shape.layer == Layer::Metal1 && shape.net == pin.name) own.push_back(shape.box);
+        if ((shape.layer == Layer::Metal2 || shape.layer == Layer::Via1) && shape.net != pin.name) others.push_back(&shape);
+    }
+
+    std::set<std::string> blockers;
+    for (const Box& box : own)
+        for (Coord x = (box.x0 + kGrid - 1) / kGrid * kGrid; x <= box.x1; x += kGrid)
+            for (Coord y = (box.y0 + kGrid - 1) / kGrid * kGrid; y <= box.y1; y += kGrid)
+                for (bool vertical : {false, true}) {
+                    const Box cut = via.cutAt(x, y), pad = via.upperLanding(x, y, vertical);
+                    bool free = true;
+                    for (const Shape* other : others) {
+                        const bool metal = other->layer == Layer::Metal2;
+                        const double gap = distance(metal ? pad : cut, other->box);
+                        const Coord need = metal ? requiredSpacing(other->box, Layer::Metal2, rules) : via.cutSpacing;
+                        if (gap >= static_cast<double>(need)) continue;
+                        free = false;
+                        blockers.insert(std::string("the ") + layerName(other->layer) + " of " +
+                                        (other->net.empty() ? std::string("unnamed metal") : "net " + other->net));
+                    }
+                    if (free) return;
+                }
+
+    std::string names;
+    for (const std::string& name : blockers) names += (names.empty() ? "" : " and ") + name;
+    if (names.empty()) names = "its own shape, which has no Metal1";
+    throw Error("cell " + cell.name + ": pin " + pin.name + " is covered by " + names + ": no Via1 on its Metal1 keeps Mn_b (" +
+                formatMicrons(rules.nm("Mn_b")) + " um) from other nets' Metal2 and V1_b (" + formatMicrons(via.cutSpacing) +
+                " um) from their vias");
+}
+
 // Write the antenna lines of one signal pin in the kit's order
 void writeAntenna(std::ostream& out, const CellLayout& cell, const Pin& pin, const AntennaAreas& areas) {
     if (pin.direction == PinDirection::Input && areas.gate == 0)
@@ -110,7 +160,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rule
     checkCell(cell);
     const std::map<std::string, AntennaAreas> antenna = antennaAreas(cell);
 
-    // Sort metal by owner: a pin's Metal1 under the pin, everything else under OBS
+    // Sort metal by owner: a pin's own Metal1, Via1 and Metal2 under the pin, other nets' under OBS
     std::set<std::string> pinNames;
     for (const Pin& pin : cell.pins) pinNames.insert(pin.name);
 
@@ -122,7 +172,7 @@ void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rule
     for (const Shape& shape : cell.shapes) {
         std::size_t index = lefIndex(shape.layer);
         if (index == std::size(lefLayers)) continue;
-        if (shape.layer == Layer::Metal1 && pinNames.count(shape.net))
+        if (pinNames.count(shape.net))
             pinMetal[shape.net][index].push_back(shape.box);
         else
             obstruction[index].push_back(shape.box);
@@ -140,8 +190,8 @@ void writeMacro(std::ostream& out, const CellLayout& cell, const RuleTable& rule
     // Write pins in port-list order
     for (const Pin& pin : cell.pins) {
         const auto& metal = pinMetal[pin.name];
-        bool hasMetal = std::any_of(metal.begin(), metal.end(), [](const std::vector<Box>& boxes) { return !boxes.empty(); });
-        if (!hasMetal) throw Error("cell " + cell.name + ": pin " + pin.name + " has no Metal1 shape");
+        if (metal[lefIndex(Layer::Metal1)].empty()) throw Error("cell " + cell.name + ": pin " + pin.name + " has no Metal1 shape");
+        if (pin.use == PinUse::Signal) checkLanding(cell, pin, rules);
 
         out << "  PIN " << pin.name << "\n"
             << "    DIRECTION " << directionName(pin.direction) << " ;\n"

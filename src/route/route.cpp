@@ -194,14 +194,6 @@ std::string where(const Box& b) {
     return "(" + formatMicrons((b.x0 + b.x1) / 2) + ", " + formatMicrons((b.y0 + b.y1) / 2) + ")";
 }
 
-// Rule names of the width- and run-dependent spacing of one metal
-struct SpacingNames {
-    const char *space, *wide, *width, *run;
-};
-
-const SpacingNames kMetal1Spacing{"M1_b", "M1_e", "M1_e_w", "M1_e_cr"};
-const SpacingNames kMetal2Spacing{"Mn_b", "Mn_e", "Mn_e_w", "Mn_e_cr"};
-
 struct Obstacle {
     Box box;
     Coord spacing;
@@ -234,6 +226,7 @@ public:
         for (int attempt = 0; attempt < attempts; ++attempt) {
             layout_.shapes = fixed;
             routed_.clear();
+            kept_.clear();
             RouteResult result;
             std::string failed;
             for (const auto& net : nets) {
@@ -279,19 +272,17 @@ private:
         if (options_.metal2Step <= 0) throw Error(layout_.name + ": the Metal2 grid step is not set");
         wire2_ = rules_.nm("Mn_a");
         edgeKeepOut2_ = (rules_.nm("Mn_b") + 1) / 2;
-        cut_ = rules_.nm("V1_a");
-        cutSpacing_ = rules_.nm("V1_b");
-
-        // The deck checks the Metal2 endcap of Via1 (M2.c1) against a literal 0.05 um that has no name in the
-        // table. Vn_c1, the Metal2 endcap of Via2, holds the same value and stands in for it.
-        lowerEnd_ = rules_.nm("V1_c1");
-        lowerSide_ = std::max(rules_.nm("V1_c"), (wire_ - cut_ + 1) / 2);
-        upperEnd_ = rules_.nm("Vn_c1");
-        upperSide_ = std::max(rules_.nm("Mn_c"), (wire2_ - cut_ + 1) / 2);
+        via_ = Via1Rules::read(rules_);
+        cut_ = via_.cut;
+        cutSpacing_ = via_.cutSpacing;
+        lowerEnd_ = via_.lowerEnd;
+        lowerSide_ = via_.lowerSide;
+        upperEnd_ = via_.upperEnd;
+        upperSide_ = via_.upperSide;
 
         leastArea1_ = std::llround(rules_.um("M1_d") * 1e6);
         leastArea2_ = std::llround(rules_.um("Mn_d") * 1e6);
-        for (const char* name : {kMetal2Spacing.space, kMetal2Spacing.wide, kMetal2Spacing.width, kMetal2Spacing.run})
+        for (const char* name : {"Mn_b", "Mn_e", "Mn_e_w", "Mn_e_cr"})
             rules_.nm(name);
 
         const Coord landing = cut_ / 2 + std::max(lowerEnd_, upperEnd_);
@@ -459,6 +450,13 @@ private:
             out.metal2.push_back({reserved, rules_.nm("Mn_b")});
         }
 
+        // Keep the Via1 landing of every other signal pin for good, so that a block's router can reach the pin
+        for (const auto& [owner, room] : kept_) {
+            if (owner == net || !touches(room.landing, reach2)) continue;
+            out.metal2.push_back({room.landing, rules_.nm("Mn_b")});
+            out.via1.push_back({room.cut, cutSpacing_});
+        }
+
         // Keep a via's room at the inner end of every other unrouted net's node strap as well
         for (const auto& spot : expansion_.viaSpots) {
             if (spot.net == net || routed_.count(spot.net) || !touches(spot.box, reach2)) continue;
@@ -502,16 +500,9 @@ private:
     Box square(Coord x, Coord y) const { return Box{x - wire_ / 2, y - wire_ / 2, x + wire_ / 2, y + wire_ / 2}; }
     Box square2(Coord x, Coord y) const { return Box{x - wire2_ / 2, y - wire2_ / 2, x + wire2_ / 2, y + wire2_ / 2}; }
 
-    Box cutAt(Coord x, Coord y) const { return Box{x - cut_ / 2, y - cut_ / 2, x - cut_ / 2 + cut_, y - cut_ / 2 + cut_}; }
-
-    // Metal around a via: the endcap along the wire's axis and the side enclosure across it
-    Box landing(Coord x, Coord y, bool vertical, Coord end, Coord side) const {
-        const Box cut = cutAt(x, y);
-        const Coord ex = vertical ? side : end, ey = vertical ? end : side;
-        return Box{cut.x0 - ex, cut.y0 - ey, cut.x1 + ex, cut.y1 + ey};
-    }
-    Box lowerLanding(Coord x, Coord y, bool vertical) const { return landing(x, y, vertical, lowerEnd_, lowerSide_); }
-    Box upperLanding(Coord x, Coord y, bool vertical) const { return landing(x, y, vertical, upperEnd_, upperSide_); }
+    Box cutAt(Coord x, Coord y) const { return via_.cutAt(x, y); }
+    Box lowerLanding(Coord x, Coord y, bool vertical) const { return via_.lowerLanding(x, y, vertical); }
+    Box upperLanding(Coord x, Coord y, bool vertical) const { return via_.upperLanding(x, y, vertical); }
 
     // Build the routing graph of one net: on each metal a horizontal and a vertical plane joined by bends,
     // and vias between the metals where the cut and both landings are clear. Each row is checked only
@@ -700,7 +691,9 @@ private:
         };
         if (goalParts.empty()) {
             for (std::size_t node = 0; node < nodes; ++node)
-                if (grid.x(node) % tracks_.pitchX == 0 && grid.y(node) % tracks_.pitchY == 0) markGoal(node);
+                if (grid.x(node) % tracks_.pitchX == 0 && grid.y(node) % tracks_.pitchY == 0 &&
+                    freeLanding(net, grid.x(node), grid.y(node)))
+                    markGoal(node);
         }
         for (const auto& part : goalParts) {
             if (!touches(part.box, window)) continue;
@@ -901,32 +894,67 @@ private:
             return true;
         std::vector<Box> boxes = boxesOf(netParts(net), Layer::Metal1);
         Box crossing;
-        if (crossingInside(boxes, crossing)) {
+        if (crossingInside(net, boxes, crossing)) {
+            keepLanding(net, crossing);
             result.access.emplace_back(net, crossing);
             return true;
         }
         const Box metal = bounds(boxes);
         std::string what = "pin " + net + " reaches no crossing of the " + formatMicrons(tracks_.pitchX) + " and " +
                            formatMicrons(tracks_.pitchY) + " um routing tracks";
+        if (options_.metal2) what += " with room for a Via1 clear of the other nets' Metal2";
         if (!join(metal, netParts(net), {}, cell_, net, what)) return false;
-        if (!crossingInside(boxesOf(netParts(net), Layer::Metal1), crossing)) {
+        if (!crossingInside(net, boxesOf(netParts(net), Layer::Metal1), crossing)) {
             reason_ = what;
             return false;
         }
+        keepLanding(net, crossing);
         result.access.emplace_back(net, crossing);
         return true;
     }
 
-    // Find a track crossing whose wire square lies wholly inside one of the boxes
-    bool crossingInside(const std::vector<Box>& boxes, Box& found) const {
+    // Find a track crossing whose wire square lies wholly inside one of the boxes and whose Via1 landing is free
+    bool crossingInside(const std::string& net, const std::vector<Box>& boxes, Box& found) const {
         for (Coord x = 0; x <= layout_.width; x += tracks_.pitchX)
             for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY)
                 for (const auto& b : boxes)
-                    if (contains(b, square(x, y))) {
+                    if (contains(b, square(x, y)) && freeLanding(net, x, y)) {
                         found = square(x, y);
                         return true;
                     }
         return false;
+    }
+
+    // The Metal2 landing of a Via1 at the crossing that keeps its spacing from other nets' Metal2, vias and
+    // kept rooms, lying along the wire first. Without Metal2 every crossing is free.
+    std::optional<Box> landingAt(const std::string& net, Coord x, Coord y) const {
+        if (!options_.metal2) return square(x, y);
+        const Box cut = cutAt(x, y);
+        const Blocks blocks = obstacles(net, grow(cut, wire2_));
+        for (const auto& shape : layout_.shapes)
+            if (shape.layer == Layer::Via1 && shape.net != net && boxDistance(cut, shape.box) < static_cast<double>(cutSpacing_))
+                return std::nullopt;
+        for (const auto& [owner, room] : kept_)
+            if (owner != net && boxDistance(cut, room.cut) < static_cast<double>(cutSpacing_)) return std::nullopt;
+        for (bool vertical : {false, true}) {
+            const Box landing = upperLanding(x, y, vertical);
+            if (clear2(landing, blocks.metal2)) return landing;
+        }
+        return std::nullopt;
+    }
+
+    bool freeLanding(const std::string& net, Coord x, Coord y) const { return landingAt(net, x, y).has_value(); }
+
+    // Keep the landing at the crossing of a pin that is a single poly contact from every net routed after it.
+    // Such a pin has no other place for a via. A pin with more metal is left to find another landing, because
+    // keeping one for each pin took the Metal2 room that avd_dcoseg8 needs to route, and the LEF writer refuses
+    // a pin that has none.
+    void keepLanding(const std::string& net, const Box& crossing) {
+        if (!options_.metal2) return;
+        const auto pads = std::count_if(expansion_.pads.begin(), expansion_.pads.end(), [&](const Shape& pad) { return pad.net == net; });
+        if (pads != 1) return;
+        const Coord x = (crossing.x0 + crossing.x1) / 2, y = (crossing.y0 + crossing.y1) / 2;
+        kept_[net] = Kept{*landingAt(net, x, y), cutAt(x, y)};
     }
 
     Expansion& expansion_;
@@ -936,29 +964,21 @@ private:
     RouteOptions options_;
     Coord wire_ = 0, edgeKeepOut_ = 0, reach1_ = 0;
     Coord wire2_ = 0, edgeKeepOut2_ = 0, reach2_ = 0;
+    Via1Rules via_;
     Coord cut_ = 0, cutSpacing_ = 0, lowerEnd_ = 0, lowerSide_ = 0, upperEnd_ = 0, upperSide_ = 0;
     Coord leastArea1_ = 0, leastArea2_ = 0;
     Box cell_;
     std::string lastFailed_, lastReason_, reason_, rejection_;
     std::set<std::string> routed_;  // nets of the current attempt that are whole
+    struct Kept {
+        Box landing, cut;
+    };
+    std::map<std::string, Kept> kept_;  // Via1 landing of each single-pad pin routed in the current attempt
     mutable std::vector<Box> closeCuts_;   // the pair of vias that the last rejected path set too close
     std::vector<Box> avoidCuts_;   // vias of rejected paths, which the searches of one join keep V1_b from
 };
 
 }  // namespace
-
-Coord requiredSpacing(const Box& obstacle, Layer layer, const RuleTable& rules) {
-    if (layer == Layer::Via1) return rules.nm("V1_b");
-    if (layer != Layer::Metal1 && layer != Layer::Metal2)
-        throw Error(std::string("no spacing rule is known for ") + layerName(layer));
-
-    // Treat every line wider than the width limit as long enough for the wide spacing; the rails are.
-    const SpacingNames& names = layer == Layer::Metal1 ? kMetal1Spacing : kMetal2Spacing;
-    Coord width = std::min(obstacle.width(), obstacle.height());
-    Coord length = std::max(obstacle.width(), obstacle.height());
-    if (width > rules.nm(names.width) && length > rules.nm(names.run)) return rules.nm(names.wide);
-    return rules.nm(names.space);
-}
 
 Box between(const Box& a, const Box& b) {
     auto span = [](Coord lo1, Coord hi1, Coord lo2, Coord hi2) {

@@ -7,6 +7,7 @@
 
 #include "expand/expand.hpp"
 #include "geom/layout.hpp"
+#include "rules/metal.hpp"
 #include "rules/rules.hpp"
 
 namespace avdyn {
@@ -25,10 +26,6 @@ struct RouteOptions {
     Coord metal2Weight = 2;   // cost of Metal2 for each nm of its length
     std::function<void(const std::string&)> progress;  // one line for each net routed, if set
 };
-
-// Spacing that a new wire must keep from a shape of another net on the same layer: M1_b or M1_e on Metal1,
-// Mn_b or Mn_e on Metal2 and V1_b between vias. Any other layer is an error.
-Coord requiredSpacing(const Box& obstacle, Layer layer, const RuleTable& rules);
 
 // Euclidean distance between two boxes, zero when they touch or overlap.
 double boxDistance(const Box& a, const Box& b);

@@ -119,14 +119,14 @@ Sections readRectangles(const std::string& text) {
     return sections;
 }
 
-// Check that each pin's Metal1 sits under the pin, every other shape on Metal1, Via1 and Metal2 under OBS,
-// and nothing else is written
+// Check that each pin's own Metal1, Via1 and Metal2 sit under the pin, other nets' shapes on those layers under
+// OBS, and nothing else is written
 void checkOwnership(const CellLayout& cell, const Sections& sections) {
     std::map<std::string, std::map<std::string, Region>> expected;
     for (const avdyn::Shape& shape : cell.shapes) {
         if (shape.layer != Layer::Metal1 && shape.layer != Layer::Via1 && shape.layer != Layer::Metal2) continue;
         bool isPin = false;
-        for (const Pin& p : cell.pins) isPin = isPin || (p.name == shape.net && shape.layer == Layer::Metal1);
+        for (const Pin& p : cell.pins) isPin = isPin || p.name == shape.net;
         std::string section = isPin ? shape.net : "OBS";
         Rectangle box(shape.box.x0, shape.box.y0, shape.box.x1, shape.box.y1);
         expected[section][avdyn::layerName(shape.layer)].insert(box);
@@ -221,16 +221,14 @@ TEST_CASE("macro text of both cells") {
     std::size_t endZ = text.find("  END Z\n", pinZ);
     std::string portZ = text.substr(pinZ, endZ - pinZ);
     EXPECT(contains(portZ, "    ANTENNADIFFAREA 0.225 LAYER Metal1 ;\n    PORT\n"));
-    EXPECT(contains(portZ, "LAYER Metal1 ;\n        RECT 0.105 1 0.375 1.4 ;\n    END\n"));
-    EXPECT(!contains(portZ, "Metal2"));
-    EXPECT(!contains(portZ, "Via1"));
 
-    // Z's via and Metal2 go under OBS with n2's Metal2, in the kit's layer order
+    // Z's own via and Metal2 stay in its port, in the kit's layer order, and OBS holds n2's Metal2 alone
+    EXPECT(contains(portZ, "      LAYER Metal1 ;\n        RECT 0.105 1 0.375 1.4 ;\n      LAYER Via1 ;\n"
+                           "        RECT 0.145 1.01 0.335 1.2 ;\n      LAYER Metal2 ;\n        RECT 0.105 1 0.855 1.21 ;\n    END\n"));
     std::size_t double_ = text.find("MACRO avd_lef_double");
     std::size_t obs = text.find("  OBS\n", double_);
     EXPECT(obs != std::string::npos);
-    EXPECT(contains(text.substr(obs), "  OBS\n    LAYER Via1 ;\n      RECT 0.145 1.01 0.335 1.2 ;\n"
-                                      "    LAYER Metal2 ;\n      RECT 0.105 1 0.855 1.21 ;\n      RECT 0.105 5 0.855 5.21 ;\n  END\n"));
+    EXPECT(contains(text.substr(obs), "  OBS\n    LAYER Metal2 ;\n      RECT 0.105 5 0.855 5.21 ;\n  END\n"));
 }
 
 TEST_CASE("pin metal under its PIN and all other metal under OBS") {
@@ -243,10 +241,12 @@ TEST_CASE("pin metal under its PIN and all other metal under OBS") {
     checkOwnership(doubleHeight(), sections);
     EXPECT(sections.at("avd_lef_single").count("OBS") == 1);
     EXPECT(sections.at("avd_lef_double").at("OBS").count("Metal2") == 1);
-    EXPECT(sections.at("avd_lef_double").at("OBS").count("Via1") == 1);
+    EXPECT(sections.at("avd_lef_double").at("OBS").count("Via1") == 0);
     EXPECT(sections.at("avd_lef_double").at("OBS").count("Metal1") == 0);
-    EXPECT(sections.at("avd_lef_double").at("Z").size() == 1);
+    EXPECT(sections.at("avd_lef_double").at("Z").size() == 3);
     EXPECT(sections.at("avd_lef_double").at("Z").count("Metal1") == 1);
+    EXPECT(sections.at("avd_lef_double").at("Z").count("Via1") == 1);
+    EXPECT(sections.at("avd_lef_double").at("Z").count("Metal2") == 1);
 }
 
 TEST_CASE("a pin on Metal2 is refused, whether listed first or last") {
@@ -432,9 +432,66 @@ TEST_CASE("a pin whose net also runs on Metal2 keeps its antenna figures") {
     const std::string text = readText(path);
     const std::string pinA = pinText(text, "avd_lef_single", "A");
     EXPECT(contains(pinA, "      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;\n"));
-    EXPECT(!contains(pinA, "Metal2"));
-    EXPECT(!contains(pinA, "Via1"));
+    EXPECT(contains(pinA, "      LAYER Via1 ;\n        RECT 0.42 1.53 0.61 1.72 ;\n        RECT 1.21 1.53 1.4 1.72 ;\n"));
+    EXPECT(contains(pinA, "      LAYER Metal2 ;\n        RECT 0.37 1.525 1.5 1.725 ;\n"));
     checkOwnership(upper, readRectangles(text));
+}
+
+TEST_CASE("a cell without Metal2 is written as before ports took their own Via1 and Metal2") {
+    // The file holds the writer's output for singleHeight() from before that change
+    const std::string path = scratchFile("unchanged.lef");
+    avdyn::writeLef({singleHeight()}, path, true, kit::rules());
+    const std::string before = readText("tests/cases/lef/avd_lef_single.lef");
+    std::cout << "lef: " << before.size() << " bytes recorded, " << readText(path).size() << " written" << std::endl;
+    EXPECT(readText(path) == before);
+}
+
+// A Metal2 line of the net across the whole cell, 0.2 um high from y0
+avdyn::Shape line2(Coord y0, const std::string& net) { return shape(Layer::Metal2, 0, y0, 1920, y0 + 200, net); }
+
+TEST_CASE("a pin keeps a Via1 landing with another net's Metal2 at Mn_b and is refused one nanometre closer") {
+    // The lowest cut on A's pad is centred at y 1.52, whose Metal2 pad along x reaches 1.62, so a line from
+    // 1.83 leaves exactly Mn_b
+    const Coord mnb = kit::rules().nm("Mn_b");
+    CellLayout clear = singleHeight();
+    clear.shapes.push_back(line2(1620 + mnb, "n2"));
+    avdyn::writeLef({clear}, scratchFile("clear.lef"), true, kit::rules());
+
+    CellLayout covered = singleHeight();
+    covered.shapes.push_back(line2(1620 + mnb - 1, "n2"));
+    EXPECT_ERROR(avdyn::writeLef({covered}, scratchFile("bad.lef"), true, kit::rules()),
+                 "cell avd_lef_single: pin A is covered by the Metal2 of net n2: no Via1 on its Metal1 keeps Mn_b (0.21 um) "
+                 "from other nets' Metal2 and V1_b (0.22 um) from their vias");
+}
+
+TEST_CASE("a pin covered by two nets names both, whichever shape comes first") {
+    // n2 above A's pad and n3 below it leave no height for a landing between them
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(line2(1830, "n2"));
+    cell.shapes.push_back(line2(1340, "n3"));
+    const std::string message = "pin A is covered by the Metal2 of net n2 and the Metal2 of net n3: no Via1";
+    EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()), message);
+    std::reverse(cell.shapes.begin(), cell.shapes.end());
+    EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()), message);
+
+    // Either line alone leaves room
+    for (const char* net : {"n2", "n3"}) {
+        CellLayout one = singleHeight();
+        one.shapes.push_back(line2(std::string(net) == "n2" ? 1830 : 1340, net));
+        avdyn::writeLef({one}, scratchFile("one.lef"), true, kit::rules());
+    }
+}
+
+TEST_CASE("a pin whose every cut place lies within V1_b of another net's via is refused") {
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(shape(Layer::Via1, 420, 1590, 610, 1780, "n4"));
+    EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()), "pin A is covered by the Via1 of net n4: no Via1");
+
+    // The pin's own via and Metal2 over the whole pad block nothing
+    CellLayout own = singleHeight();
+    own.shapes.push_back(shape(Layer::Via1, 420, 1590, 610, 1780, "A"));
+    own.shapes.push_back(shape(Layer::Metal2, 350, 1520, 680, 1850, "A"));
+    avdyn::writeLef({own}, scratchFile("own.lef"), true, kit::rules());
 }
 
 TEST_MAIN("lef")

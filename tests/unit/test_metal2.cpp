@@ -618,3 +618,37 @@ TEST_CASE("an earlier net's Metal2 keeps off the inner end of a node strap still
     EXPECT(connected(e.layout, "A") && connected(e.layout, "B"));
     expectClean(e.layout);
 }
+
+TEST_CASE("a signal pin routed early keeps its Via1 landing from every later net's Metal2") {
+    // P is a single poly contact with a long strap, so it goes first and takes the crossing at the centre of its
+    // pad. A's pads are shut in and lie in P's pad row, so A's shortest Metal2 runs straight over P's pad unless
+    // the landing is kept.
+    Expansion e = doubleBlank(5760);
+    int walls = 0;
+    shutInPad(e, "A", 480, 1680, walls);
+    shutInPad(e, "A", 5280, 1680, walls);
+    const Box padP{2730, 1530, 3030, 1830};
+    add(e, "P", padP);
+    e.pads.push_back({Layer::Metal1, padP, "P"});
+    add(e, "P", {2800, 1680, 2960, 3280});
+    add(e, "P", {200, 3120, 5600, 3280});
+    e.accessNets.push_back("P");
+    RouteOptions once = withMetal2();
+    once.metal2Attempts = 1;
+    const RouteResult result = route(e, rules(), kTracks, once);
+    const auto at = [&](const std::string& net) { return std::find(result.order.begin(), result.order.end(), net); };
+    EXPECT(at("P") < at("A") && at("A") != result.order.end());
+    EXPECT(result.access.size() == 1 && result.access.front().first == "P");
+    const Box crossing = result.access.front().second;
+    EXPECT((crossing.x0 + crossing.x1) / 2 == 2880 && (crossing.y0 + crossing.y1) / 2 == 1680);
+    EXPECT(connected(e.layout, "A"));
+    expectClean(e.layout);
+
+    // A's Metal2 keeps Mn_b from the landing along the wire at P's crossing
+    const Box landing{2880 - 145, 1680 - 100, 2880 + 145, 1680 + 100};
+    double nearest = 1e12;
+    for (const auto& s : e.layout.shapes)
+        if (s.layer == Layer::Metal2 && s.net == "A") nearest = std::min(nearest, boxDistance(s.box, landing));
+    std::cout << "metal2: A's Metal2 passes P's landing at " << formatMicrons(static_cast<Coord>(nearest)) << " um" << std::endl;
+    EXPECT(nearest >= static_cast<double>(rules().nm("Mn_b")));
+}
