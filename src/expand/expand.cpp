@@ -8,7 +8,7 @@
 #include <map>
 
 #include "geom/error.hpp"
-#include "route/route.hpp"
+#include "geom/geometry.hpp"
 
 namespace avdyn {
 

@@ -16,6 +16,7 @@
 #include <boost/polygon/polygon.hpp>
 
 #include "geom/error.hpp"
+#include "geom/geometry.hpp"
 
 namespace avdyn {
 
@@ -958,23 +959,6 @@ Coord requiredSpacing(const Box& obstacle, Layer layer, const RuleTable& rules) 
     Coord length = std::max(obstacle.width(), obstacle.height());
     if (width > rules.nm(names.width) && length > rules.nm(names.run)) return rules.nm(names.wide);
     return rules.nm(names.space);
-}
-
-Box between(const Box& a, const Box& b) {
-    auto span = [](Coord lo1, Coord hi1, Coord lo2, Coord hi2) {
-        if (hi1 < lo2) return std::pair{hi1, lo2};
-        if (hi2 < lo1) return std::pair{hi2, lo1};
-        return std::pair{std::max(lo1, lo2), std::min(hi1, hi2)};
-    };
-    auto [x0, x1] = span(a.x0, a.x1, b.x0, b.x1);
-    auto [y0, y1] = span(a.y0, a.y1, b.y0, b.y1);
-    return Box{x0, y0, x1, y1};
-}
-
-double boxDistance(const Box& a, const Box& b) {
-    double dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
-    double dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
-    return std::sqrt(dx * dx + dy * dy);
 }
 
 RouteResult route(Expansion& expansion, const RuleTable& rules, const TrackGrid& tracks, const RouteOptions& options) {

@@ -30,12 +30,6 @@ struct RouteOptions {
 // Mn_b or Mn_e on Metal2 and V1_b between vias. Any other layer is an error.
 Coord requiredSpacing(const Box& obstacle, Layer layer, const RuleTable& rules);
 
-// Euclidean distance between two boxes, zero when they touch or overlap.
-double boxDistance(const Box& a, const Box& b);
-
-// The region between two boxes: their overlap on an axis where they overlap, else the gap.
-Box between(const Box& a, const Box& b);
-
 struct RouteResult {
     std::vector<std::string> order;                      // nets in the order they were routed
     std::vector<std::pair<std::string, Box>> access;     // track crossing reached by each signal pin

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "geom/geometry.hpp"
 #include "geom/layout.hpp"
 #include "route/route.hpp"
 #include "rules/rules.hpp"

@@ -9,7 +9,7 @@
 #include "kit.hpp"
 #include "expand/expand.hpp"
 #include "geom/error.hpp"
-#include "route/route.hpp"
+#include "geom/geometry.hpp"
 
 using namespace avdyn;
 

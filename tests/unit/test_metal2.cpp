@@ -13,6 +13,7 @@
 #include "metal_checks.hpp"
 #include "scratch.hpp"
 #include "geom/error.hpp"
+#include "geom/geometry.hpp"
 #include "route/route.hpp"
 
 using namespace avdyn;

@@ -17,9 +17,9 @@
 #include "scratch.hpp"
 #include "expand/expand.hpp"
 #include "geom/error.hpp"
+#include "geom/geometry.hpp"
 #include "lef/cover.hpp"
 #include "lef/lef.hpp"
-#include "route/route.hpp"
 #include "stick/stick.hpp"
 
 namespace gtl = boost::polygon;

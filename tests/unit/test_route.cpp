@@ -7,6 +7,7 @@
 #include "check.hpp"
 #include "kit.hpp"
 #include "geom/error.hpp"
+#include "geom/geometry.hpp"
 #include "metal_checks.hpp"
 #include "route/route.hpp"
 
@@ -65,17 +66,6 @@ TEST_CASE("a wide rail asks for M1_e and a plain line for M1_b") {
     EXPECT(requiredSpacing({0, 0, 305, 1005}, Layer::Metal1, rules()) == rules().nm("M1_e"));
     EXPECT(requiredSpacing({0, 0, 1005, 305}, Layer::Metal1, rules()) == rules().nm("M1_e"));
     EXPECT(requiredSpacing({0, 0, 1000, 305}, Layer::Metal1, rules()) == rules().nm("M1_b"));
-}
-
-TEST_CASE("box distance is Euclidean and symmetric") {
-    Box a{0, 0, 100, 100};
-    EXPECT_NEAR(boxDistance(a, {290, 0, 400, 100}), 190.0, 1e-9);
-    EXPECT_NEAR(boxDistance({290, 0, 400, 100}, a), 190.0, 1e-9);
-    EXPECT_NEAR(boxDistance(a, {0, 330, 100, 400}), 230.0, 1e-9);
-    EXPECT_NEAR(boxDistance(a, {400, 500, 500, 600}), 500.0, 1e-9);
-    EXPECT_NEAR(boxDistance({400, 500, 500, 600}, a), 500.0, 1e-9);
-    EXPECT_NEAR(boxDistance(a, {100, 0, 200, 100}), 0.0, 1e-9);
-    EXPECT_NEAR(boxDistance(a, {50, 50, 60, 60}), 0.0, 1e-9);
 }
 
 TEST_CASE("a strap 0.19 um from a rail is refused") {
