@@ -167,7 +167,12 @@ int layoutCommand(const std::vector<std::string>& args) {
 std::vector<avdyn::StickCell> readSticks(const std::vector<std::string>& paths) {
     if (paths.empty()) throw avdyn::Error(std::string("no stick source given\n") + kUsage);
     std::vector<avdyn::StickCell> cells;
-    for (const auto& path : paths) cells.push_back(avdyn::parseStick(path));
+    for (const auto& path : paths) {
+        cells.push_back(avdyn::parseStick(path));
+
+        // Make the pin and node checks that the layout command leaves to the expander
+        if (cells.back().connectionsWaitForTemplate()) avdyn::checkConnections(cells.back());
+    }
     return cells;
 }
 

@@ -205,10 +205,14 @@ void listPins(const StickCell& cell, Expansion& out) {
 
 namespace {
 
+// A single-height cell, or one half of a double-height cell
+enum class Half { Whole, Lower, Upper };
+
 // Expand one pair of strips between a VSS and a VDD rail. A half of a double-height cell leaves the template
 // to the caller.
 Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks,
-                       bool drawRows) {
+                       Half part) {
+    const bool drawRows = part == Half::Whole;
     const Rules r(table);
     const std::string& file = cell.file;
     auto at = [&](int line) { return file + ":" + std::to_string(line) + ": "; };
@@ -249,6 +253,7 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
                     " VSS and " + std::to_string(tmpl.railsVdd.size()) +
                     " VDD rails, and one pair of diffusion strips is drawn between one of each only; give the upper half"
                     " with 'upper pdiff' and 'upper ndiff'");
+    if (drawRows && cell.connectionsWaitForTemplate()) checkConnections(cell);
 
     // Place columns along each strip
     std::vector<Placed> pRow = placeStrip(cell.pdiff, r);
@@ -567,9 +572,11 @@ Expansion expandStrips(const StickCell& cell, const RuleTable& table, const Temp
                 const StickItem& item = *placed.item;
                 std::string what = item.kind == StickItem::Kind::Gate ? "device " + item.net + "/" + formatMicrons(item.width)
                                                                       : "node " + item.net;
-                throw Error(at(item.line) + what + " is too wide for the " + (isP ? "pdiff" : "ndiff") + " strip: at most " +
-                            formatMicrons(room) + " um fits between the poly contact row and the " +
-                            (isP ? "VDD" : "VSS") + " tie");
+                // Name the rail in a double-height cell, which has no ties
+                const std::string strip = std::string(part == Half::Upper ? "upper " : "") + (isP ? "pdiff" : "ndiff");
+                throw Error(at(item.line) + what + " is too wide for the " + strip + " strip: at most " + formatMicrons(room) +
+                            " um fits between the poly contact row and the " + (isP ? "VDD " : "VSS ") +
+                            (drawRows ? "tie" : "rail"));
             }
         auto span = [&](Coord height) {
             return isP ? std::pair<Coord, Coord>{pTop - height, pTop} : std::pair<Coord, Coord>{nBottom, nBottom + height};
@@ -712,8 +719,8 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
 
     // Expand each half, then both again at the wider one's width or at the width that the source fixes
     lower.sites = upper.sites = 0;
-    Expansion low = expandStrips(lower, table, half, tracks, false);
-    Expansion high = expandStrips(upper, table, half, tracks, false);
+    Expansion low = expandStrips(lower, table, half, tracks, Half::Lower);
+    Expansion high = expandStrips(upper, table, half, tracks, Half::Upper);
     const int needed = static_cast<int>(std::max(low.layout.width, high.layout.width) / half.siteWidth);
     if (cell.sites > 0 && cell.sites < needed)
         throw Error(cell.file + ":" + std::to_string(cell.sitesLine) + ": the devices need " + std::to_string(needed) +
@@ -721,8 +728,8 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
     const int sites = std::max(needed, cell.sites);
     lower.sites = upper.sites = sites;
     if (low.layout.width != sites * half.siteWidth || high.layout.width != sites * half.siteWidth) {
-        low = expandStrips(lower, table, half, tracks, false);
-        high = expandStrips(upper, table, half, tracks, false);
+        low = expandStrips(lower, table, half, tracks, Half::Lower);
+        high = expandStrips(upper, table, half, tracks, Half::Upper);
     }
 
     // Mirror the upper half's shapes and notes about the VDD rail and add them to the lower half's
@@ -769,7 +776,7 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
 
 Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
     if (cell.hasUpperHalf()) return expandDouble(cell, table, tmpl, tracks);
-    return expandStrips(cell, table, tmpl, tracks, true);
+    return expandStrips(cell, table, tmpl, tracks, Half::Whole);
 }
 
 void restoreNets(Expansion& expansion) {

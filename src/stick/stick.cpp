@@ -334,7 +334,8 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
     if (!cell.hasStrips() && cell.sites == 0)
         throw Error(file + ": a cell without diffusion strips needs a 'sites' statement");
     if (cell.hasStrips() && cell.ties)
-        fail(file, cell.tiesLine, "'ties' is for a cell without diffusion strips; a cell with strips always has its ties");
+        fail(file, cell.tiesLine, "'ties' is for a cell without diffusion strips; a single-height cell with strips "
+                                  "always has its ties, and a double-height one has none");
     bool hasPower = false, hasGround = false;
     for (const auto& p : cell.ports) {
         hasPower |= p.use == PinUse::Power;
@@ -357,9 +358,13 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
             }
 
     checkExpressions(cell, legalLine, prechargeLine);
+    if (!cell.connectionsWaitForTemplate()) checkConnections(cell);
+    return cell;
+}
+
+void checkConnections(const StickCell& cell) {
     checkPinsReachDevices(cell);
     checkNodesCarryCurrent(cell);
-    return cell;
 }
 
 StickCell parseStick(const std::string& path) {

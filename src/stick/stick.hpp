@@ -48,10 +48,17 @@ struct StickCell {
     const StickPort* port(const std::string& name) const;
     bool hasStrips() const { return !pdiff.empty(); }
     bool hasUpperHalf() const { return !upperPdiff.empty(); }
+    // A source that names a site but gives no upper half may be a double-height cell without its upper half, which
+    // only the template shows. Its pin and node checks wait for the expander, so that the missing half is reported
+    // instead of the pins that only the upper half would reach.
+    bool connectionsWaitForTemplate() const { return hasStrips() && !site.empty() && !hasUpperHalf(); }
     std::vector<const std::vector<StickItem>*> strips() const { return {&pdiff, &ndiff, &upperPdiff, &upperNdiff}; }
 };
 
 StickCell parseStick(const std::string& path);
 StickCell parseStickText(const std::string& text, const std::string& file);
+
+// Refuse a signal pin that reaches no device and an internal node that joins no two pins
+void checkConnections(const StickCell& cell);
 
 }  // namespace avdyn

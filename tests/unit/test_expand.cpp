@@ -423,3 +423,52 @@ TEST_CASE("signal node straps note their inner end for a via, and supply straps 
         EXPECT(onStrap);
     }
 }
+
+TEST_CASE("a device too wide for a half of a double-height cell names its strip and the rail") {
+    const std::string fits = "pdiff VDD A/1.21 m\nndiff VSS A/0.96 m\n";
+    auto e = runDouble(fits, "upper pdiff VDD m/1.21 Y\nupper ndiff VSS m/0.96 Y\n");
+    EXPECT(e.pTop - e.pBottom == 1210);
+    EXPECT(e.nTop - e.nBottom == 960);
+
+    // Check each strip of each half just past its room
+    EXPECT_ERROR(runDouble(fits, "upper pdiff VDD m/1.215 Y\nupper ndiff VSS m/0.96 Y\n"),
+                 "double.stick:10: device m/1.215 is too wide for the upper pdiff strip: at most 1.21 um fits between "
+                 "the poly contact row and the VDD rail");
+    EXPECT_ERROR(runDouble(fits, "upper pdiff VDD m/1.21 Y\nupper ndiff VSS m/0.965 Y\n"),
+                 "double.stick:11: device m/0.965 is too wide for the upper ndiff strip: at most 0.96 um fits between "
+                 "the poly contact row and the VSS rail");
+    EXPECT_ERROR(runDouble("pdiff VDD A/1.215 m\nndiff VSS A/0.96 m\n", kUpper),
+                 "double.stick:8: device A/1.215 is too wide for the pdiff strip: at most 1.21 um fits between "
+                 "the poly contact row and the VDD rail");
+    EXPECT_ERROR(runDouble("pdiff VDD A/1.21 m\nndiff VSS A/0.965 m\n", kUpper),
+                 "double.stick:9: device A/0.965 is too wide for the ndiff strip: at most 0.96 um fits between "
+                 "the poly contact row and the VSS rail");
+
+    // Check that a single-height cell still names its ties
+    EXPECT_ERROR(run("pdiff VDD A/1.245 Y\nndiff VSS A/0.96 Y\n"),
+                 "case.stick:7: device A/1.245 is too wide for the pdiff strip: at most 1.24 um fits between "
+                 "the poly contact row and the VDD tie");
+    EXPECT_ERROR(run("pdiff VDD A/1.24 Y\nndiff VSS A/0.965 Y\n"),
+                 "case.stick:8: device A/0.965 is too wide for the ndiff strip: at most 0.96 um fits between "
+                 "the poly contact row and the VSS tie");
+}
+
+TEST_CASE("a double-height source without its upper half is refused for the missing half") {
+    const std::string source = "cell d\nsite SITE\npin OUT output\npin A input\npin VDD power\npin VSS ground\n"
+                               "function OUT = \"A\"\npdiff VDD A/0.3 m\nndiff VSS A/0.3 m\n";
+    auto withSite = [&](const std::string& site) {
+        std::string text = source;
+        text.replace(text.find("SITE"), 4, site);
+        return parseStickText(text, "double.stick");
+    };
+
+    // Refuse the double-height source for its half, though OUT would reach no device either
+    const Template& doubleTmpl = kit::doubleTmpl();
+    EXPECT_ERROR(expand(withSite("AvdynDoubleSite"), rules(), doubleTmpl, tracks()),
+                 "double.stick: the template of site AvdynDoubleSite has 2 VSS and 1 VDD rails, and one pair of diffusion "
+                 "strips is drawn between one of each only; give the upper half with 'upper pdiff' and 'upper ndiff'");
+
+    // Refuse the same strips on a single-height site for the pin
+    EXPECT_ERROR(expand(withSite("CoreSite"), rules(), tmpl(), tracks()),
+                 "double.stick:3: pin OUT reaches no device: it is no diffusion node");
+}

@@ -216,4 +216,39 @@ TEST_CASE("every node that fails is named") {
     }
 }
 
+TEST_CASE("ties beside strips are refused in single- and double-height sources") {
+    const std::string text = "'ties' is for a cell without diffusion strips; a single-height cell with strips always has "
+                             "its ties, and a double-height one has none";
+    EXPECT_ERROR(parse("cell t\nties\n" + kHeader.substr(kHeader.find("sites")) + kStrips), "case.stick:2: " + text);
+
+    const std::string pins = "cell t\nsite AvdynDoubleSite\nties\npin Y output\npin A input\npin VDD power\n"
+                             "pin VSS ground\nfunction Y = \"A\"\n";
+    EXPECT_ERROR(parse(pins + "pdiff VDD A/0.3 m\nndiff VSS A/0.3 m\nupper pdiff VDD m/0.3 Y\nupper ndiff VSS m/0.3 Y\n"),
+                 "case.stick:3: " + text);
+
+    // Check that a tap keeps its ties
+    EXPECT(parse("cell f\nsites 1\nties\npin VDD power\npin VSS ground\n").ties);
+}
+
+TEST_CASE("a source with a site and no upper half leaves its pin and node checks to the expander") {
+    const std::string pins = "cell t\npin OUT output\npin A input\npin VDD power\npin VSS ground\nfunction OUT = \"A\"\n";
+    const std::string lower = "pdiff VDD A/0.3 m\nndiff VSS A/0.3 m\n";
+
+    // Read the lower half alone when the source names a site
+    auto cell = parse(pins + "site AvdynDoubleSite\n" + lower);
+    EXPECT(cell.connectionsWaitForTemplate());
+    EXPECT_ERROR(avdyn::checkConnections(cell), "case.stick:2: pin OUT reaches no device: it is no diffusion node");
+    EXPECT(parse(pins + "site CoreSite\n" + lower).connectionsWaitForTemplate());
+
+    // Refuse the same strips at once without a site or beside an upper half
+    EXPECT_ERROR(parse(pins + lower), "case.stick:2: pin OUT reaches no device");
+    EXPECT_ERROR(parse(pins + "site AvdynDoubleSite\n" + lower + "upper pdiff VDD m/0.3 Z\nupper ndiff VSS m/0.3 Z\n"),
+                 "case.stick:2: pin OUT reaches no device");
+
+    // Check a complete source, which passes either way
+    auto whole = parse(pins + "site AvdynDoubleSite\n" + lower + "upper pdiff VDD m/0.3 OUT\nupper ndiff VSS m/0.3 OUT\n");
+    EXPECT(!whole.connectionsWaitForTemplate());
+    avdyn::checkConnections(whole);
+}
+
 TEST_MAIN("stick")

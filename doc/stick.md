@@ -159,10 +159,11 @@ The two VSS rails of a double-height cell are never joined inside it. The upper 
 | width is on the 5 nm grid | `FILE:LINE: width 'TEXT' is off the 5 nm grid` |
 | width is at least Act_a | `FILE:LINE: device NET/W is narrower than Act_a, the least Activ width (0.15 um)` |
 | width fits its strip (for pdiff, 1.24 um and the VDD tie) | `FILE:LINE: device NET/W is too wide for the ndiff strip: at most 0.96 um fits between the poly contact row and the VSS tie` |
+| width fits its strip in a double-height cell (for pdiff, 1.21 um and the VDD rail) | `FILE:LINE: device NET/W is too wide for the upper ndiff strip: at most 0.96 um fits between the poly contact row and the VSS rail` (in the lower half, `the ndiff strip`) |
 | equal widths around `~NET` | `FILE:LINE: gates NET and NET around uncontacted node NET must have equal widths` |
 | both strips, or neither | `FILE: both 'pdiff' and 'ndiff' strips are needed` |
 | a cell without strips has a width | `FILE: a cell without diffusion strips needs a 'sites' statement` |
-| `ties` only without strips | `FILE:LINE: 'ties' is for a cell without diffusion strips; a cell with strips always has its ties` |
+| `ties` only without strips | `FILE:LINE: 'ties' is for a cell without diffusion strips; a single-height cell with strips always has its ties, and a double-height one has none` |
 | the site has a template | `FILE:LINE: no template of site NAME is given; give --template FILE for it` |
 | a double-height template needs an upper half | `FILE: the template of site AvdynDoubleSite has 2 VSS and 1 VDD rails, and one pair of diffusion strips is drawn between one of each only; give the upper half with 'upper pdiff' and 'upper ndiff'` |
 | both upper strips, or neither | `FILE:LINE: both 'upper pdiff' and 'upper ndiff' strips are needed` |
@@ -191,6 +192,8 @@ The two VSS rails of a double-height cell are never joined inside it. The upper 
 | every diffusion piece between gates holds contacts of one net | `cell NAME: one diffusion piece at X Y holds contacts of nets NET and NET` |
 
 A gate that appears in both strips is normally one straight poly column, so its pdiff and ndiff devices share an x position. Where that costs a site, the expander tries a jog: each strip is packed on its own, and the gate's poly runs straight over each strip and is joined by its own bar in the pad row. The jogged layout is kept only if it is narrower, keeps Gat_b between every pair of poly shapes, and leaves Metal1 a gap of M1_a plus twice M1_b between the pads. None of the committed cells is narrower with a jog today. Every cell's drawn poly is checked against Gat_a, Gat_b, Gat_c and Gat_d before routing.
+
+The pin and node checks of a source that names a site but has no upper half are made when the cell is expanded, because only its template shows whether the upper half is missing. A double-height source without its upper half is therefore refused for the missing half, even where a pin would reach no device without it.
 
 The internal node checks catch a misspelt node. If `Y_in` is written `Q_in`, Q and net1 both lead back to VDD only, and both are reported. A statement given twice, an unknown statement or a line of the wrong form is refused with its line as well. A net that the router cannot join is reported as `FILE: CELL: net NET cannot be routed on Metal1 after 6 attempts` (`on Metal1 and Metal2 after 30 attempts` in a double-height cell), followed by the two pieces of metal it could not connect. If another net's Metal1 runs across the whole of a single-height cell between the two pieces, the message says so, because only Metal2 could cross it.
 
