@@ -4,7 +4,6 @@
 #include <boost/polygon/polygon.hpp>
 
 #include <algorithm>
-#include <cmath>
 #include <fstream>
 #include <iterator>
 #include <map>
@@ -12,6 +11,7 @@
 #include <sstream>
 
 #include "geom/error.hpp"
+#include "geom/geometry.hpp"
 #include "lef/cover.hpp"
 #include "rules/metal.hpp"
 
@@ -94,12 +94,6 @@ Rectangle rectangle(const Box& box) { return Rectangle(box.x0, box.y0, box.x1, b
 // Manufacturing grid of the kit, nm
 constexpr Coord kGrid = 5;
 
-double distance(const Box& a, const Box& b) {
-    const double dx = static_cast<double>(std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1}));
-    const double dy = static_cast<double>(std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1}));
-    return std::sqrt(dx * dx + dy * dy);
-}
-
 // Refuse a signal pin on which no Via1 can stand with its Metal2 clear of other nets. A landing is a cut centred
 // on the manufacturing grid inside the pin's Metal1, whose Metal2 pad, along either axis, keeps its spacing
 // from every other net's Metal2 and whose cut keeps V1_b from every other net's Via1.
@@ -121,7 +115,7 @@ void checkLanding(const CellLayout& cell, const Pin& pin, const RuleTable& rules
                     bool free = true;
                     for (const Shape* other : others) {
                         const bool metal = other->layer == Layer::Metal2;
-                        const double gap = distance(metal ? pad : cut, other->box);
+                        const double gap = boxDistance(metal ? pad : cut, other->box);
                         const Coord need = metal ? requiredSpacing(other->box, Layer::Metal2, rules) : via.cutSpacing;
                         if (gap >= static_cast<double>(need)) continue;
                         free = false;
@@ -133,7 +127,6 @@ void checkLanding(const CellLayout& cell, const Pin& pin, const RuleTable& rules
 
     std::string names;
     for (const std::string& name : blockers) names += (names.empty() ? "" : " and ") + name;
-    if (names.empty()) names = "its own shape, which has no Metal1";
     throw Error("cell " + cell.name + ": pin " + pin.name + " is covered by " + names + ": no Via1 on its Metal1 keeps Mn_b (" +
                 formatMicrons(rules.nm("Mn_b")) + " um) from other nets' Metal2 and V1_b (" + formatMicrons(via.cutSpacing) +
                 " um) from their vias");

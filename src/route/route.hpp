@@ -27,11 +27,6 @@ struct RouteOptions {
     std::function<void(const std::string&)> progress;  // one line for each net routed, if set
 };
 
-// Euclidean distance between two boxes, zero when they touch or overlap.
-double boxDistance(const Box& a, const Box& b);
-
-// The region between two boxes: their overlap on an axis where they overlap, else the gap.
-Box between(const Box& a, const Box& b);
 
 struct RouteResult {
     std::vector<std::string> order;                      // nets in the order they were routed
