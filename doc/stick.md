@@ -18,7 +18,17 @@ The poly contacts sit in one row between the strips (y = 1.68 um with the commit
 
 The cell width is the diffusion span plus 0.11 um on each side (for Act_b to the next cell and pSD_c within the cell), rounded up to whole 0.48 um sites. A `sites` statement fixes the width instead. The router (src/route) then joins each net's Metal1 and brings every signal pin onto a crossing of the 0.48 um and 0.42 um routing tracks. The power and ground pins are the rails.
 
-In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it. A full pad row leaves Metal1 no way across, so most nets that join the two strips of a half take a Metal2 hop over it. While a net is routed, Metal2 keeps clear of the poly contacts and of the inner ends of the node straps of every net not routed yet, so that each keeps room for its own via. The long nets, which cross the VDD rail, are routed first, and a net that cannot be completed starts the next of up to 30 rip-up rounds. A join whose two vias would stand closer than V1_b is searched again, up to 8 times, away from them. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell, and the LEF lists it and the vias under OBS, since pins stay on Metal1. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
+In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it. A full pad row leaves Metal1 no way across, so most nets that join the two strips of a half take a Metal2 hop over it. While a net is routed, Metal2 keeps clear of the poly contacts and of the inner ends of the node straps of every net not routed yet, so that each keeps room for its own via. The long nets, which cross the VDD rail, are routed first, and a net that cannot be completed starts the next of up to 30 rip-up rounds. A join whose two vias would stand closer than V1_b is searched again, up to 8 times, away from them. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell. The LEF lists a net's Via1 and Metal2 in the port of its pin, beside the pin's Metal1, and every other net's under OBS. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
+
+### Pin landings
+
+A block's router reaches a pin from Metal2 through a Via1 on the pin's Metal1, so every signal pin needs at least one place where such a via can stand. A landing is a Via1 cut centred on the 5 nm grid inside the pin's Metal1, whose Metal2 pad (V1_a with the Vn_c1 endcap along one axis and Mn_c across it, 0.29 by 0.20 um) keeps Mn_b, or Mn_e beside a wide line, from every other net's Metal2 and whose cut keeps V1_b from every other net's Via1. The router keeps landings free in three ways:
+
+- The crossing that each signal pin reaches, where its label goes, must be a landing.
+- While a net is routed, its Metal2 keeps clear of the poly contacts of every net not routed yet, as above.
+- A pin that is a single poly contact (IN and EN of avd_dcoseg8) keeps the landing at its crossing from every net routed after it, for the rest of the rip-up round. A pin with more metal finds another landing, because keeping one for every pin took the Metal2 room that avd_dcoseg8 needs.
+
+The LEF writer then looks for a landing on every signal pin and refuses a pin that has none (see Checks), naming every net whose Metal2 or Via1 stood in the way. Single-height cells have no Metal2, so each of their pins has a landing wherever its Metal1 is. The Metal1 pad that the block's router adds around the via may still reach past the pin's metal, which signoff/pending lists as plan:pins rows.
 
 ## Statements
 
@@ -190,6 +200,7 @@ The two VSS rails of a double-height cell are never joined inside it. The upper 
 | every input pin has gate area in the drawn layout | `cell NAME: input pin PIN drives no gate, so it has no antenna gate area` |
 | every output pin contacts source or drain diffusion | `cell NAME: output pin PIN reaches no source or drain diffusion, so it has no antenna diffusion area` |
 | every diffusion piece between gates holds contacts of one net | `cell NAME: one diffusion piece at X Y holds contacts of nets NET and NET` |
+| every signal pin has a Via1 landing (see Pin landings) | `cell NAME: pin PIN is covered by the Metal2 of net NET: no Via1 on its Metal1 keeps Mn_b (0.21 um) from other nets' Metal2 and V1_b (0.22 um) from their vias` |
 
 A gate that appears in both strips is normally one straight poly column, so its pdiff and ndiff devices share an x position. Where that costs a site, the expander tries a jog: each strip is packed on its own, and the gate's poly runs straight over each strip and is joined by its own bar in the pad row. The jogged layout is kept only if it is narrower, keeps Gat_b between every pair of poly shapes, and leaves Metal1 a gap of M1_a plus twice M1_b between the pads. None of the committed cells is narrower with a jog today. Every cell's drawn poly is checked against Gat_a, Gat_b, Gat_c and Gat_d before routing.
 
