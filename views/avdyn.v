@@ -113,9 +113,9 @@ module avd_dcoseg8 (OUT, IN, EN, CLK);
   assign OUT = !CLK | (IN & EN);
 
   specify
-    if (EN&CLK) (IN => OUT) = (2.95223, 0.42801);
-    if (IN&CLK) (EN => OUT) = (2.94688, 0.432586);
-    if (!IN&!EN|!IN&EN|IN&!EN) (CLK => OUT) = (0.411793, 0.53799);
+    if (EN&CLK) (IN => OUT) = (2.95213, 0.427981);
+    if (IN&CLK) (EN => OUT) = (2.94693, 0.432559);
+    if (!IN&!EN|!IN&EN|IN&!EN) (CLK => OUT) = (0.411676, 0.53799);
   endspecify
 endmodule
 `endcelldefine
