@@ -225,11 +225,11 @@ While CLK is low, every stage pre-charges: the Type-A outputs and OUT go high an
 
 The stages take the widths of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1 (see Devices), except that the header is 1.20 um. The inverter has a pMOS of two 1.20 um fingers and a 0.74 um nMOS. The pdiff strips of a double-height cell hold at most 1.21 um, because the gates tied to VDD are contacted under the middle rail (doc/stick.md). The cell has 44 transistors.
 
-The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2, which the LEF lists under OBS. Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row. Note that the slice is not yet part of the block. In a trial placement, OpenROAD found no access point for OUT, whose own Via1 and Metal2 the LEF lists under OBS over the pin's Metal1, nor for IN, whose poly contact lies under the Metal2 of CLK, so the LEF of this release cannot be routed to in a block (signoff/pending).
+The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2. The LEF lists the Via1 and Metal2 of OUT and CLK in their ports and the other nets' under OBS, and every signal pin keeps a place for a Via1 whose Metal2 is clear of the other nets (doc/stick.md, Pin landings). Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row.
 
 ### Timing
 
-benches/dcoseg8.sp places the slice between a driver slice and a load slice. The measured slice's CLK comes from an sg13g2_inv_4, and the other slices' CLK from an sg13g2_inv_2. The figures below were printed by `signoff sim signoff/avdyn.toml dcoseg8` on the extracted slice of commit f0a40a1.
+benches/dcoseg8.sp places the slice between a driver slice and a load slice. The measured slice's CLK comes from an sg13g2_inv_4, and the other slices' CLK from an sg13g2_inv_2. The figures below were printed by `signoff sim signoff/avdyn.toml dcoseg8` on the extracted slice of commit f20dde6.
 
 | figure | tt | ss |
 |---|---|---|
@@ -239,19 +239,19 @@ benches/dcoseg8.sp places the slice between a driver slice and a load slice. The
 | headed first stage, IN falling to y1 rising (ps) | 35.4 | 56.4 |
 | unheaded NAND stage, mean of three (ps) | 24.9 | 40.2 |
 | pre-charge time, CLK falling to OUT and y1 to y7 within 10 % of their idle level (ps) | 99.3 | 155.1 |
-| CLK falling to clkb rising, at 50 % (ps) | 26.1 | 41.7 |
-| the same, over one inner stage delay | 1.006 | 0.989 |
-| CLK rising to clkb falling, at 50 % (ps) | 45.6 | 73.9 |
+| CLK falling to clkb rising, at 50 % (ps) | 26.2 | 41.7 |
+| the same, over one inner stage delay | 1.007 | 0.990 |
+| CLK rising to clkb falling, at 50 % (ps) | 45.6 | 74.0 |
 
-The header makes the first stage 1.4 times slower than an unheaded stage at both corners. The pre-charge time counts from the slice's CLK pin, so the replica of avd_dcoctl must cover the clock path to the slice as well. The Type-B stages must start to pre-discharge within one stage delay of the Type-A stages. With CLK from an sg13g2_inv_4 the inverter takes 1.006 stage delays at tt, a miss listed in signoff/pending, and 0.989 at ss. From an sg13g2_inv_2 it takes 1.18 at tt, so avd_dcoctl must drive each segment clock at least as hard as an sg13g2_inv_4.
+The header makes the first stage 1.4 times slower than an unheaded stage at both corners. The pre-charge time counts from the slice's CLK pin, so the replica of avd_dcoctl must cover the clock path to the slice as well. The Type-B stages must start to pre-discharge within one stage delay of the Type-A stages. With CLK from an sg13g2_inv_4 the inverter takes 1.007 stage delays at tt, a miss listed in signoff/pending, and 0.990 at ss. From an sg13g2_inv_2 it takes 1.18 at tt (the same bench with that driver, on the same slice), so avd_dcoctl must drive each segment clock at least as hard as an sg13g2_inv_4.
 
-tests/dcoseg8/second_method.py compares the bench's 8 s_f with the sum of the eight stage delays read from the Liberty of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1, each at its input slew and the next stage's input capacitance. The bench is 10.6 % slower at tt and 11.5 % at ss, inside the 15 % bound of that test, which takes the slice's own wiring into account.
+tests/dcoseg8/second_method.py compares the bench's 8 s_f with the sum of the eight stage delays read from the Liberty of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1, each at its input slew and the next stage's input capacitance. On commit f20dde6 the bench is 10.5 % slower at tt and 11.4 % at ss, inside the 15 % bound of that test, which takes the slice's own wiring into account.
 
-The Liberty of commit f0a40a1 gives these delays at the middle of the table (input slew 0.3294 ns, load 64.8 fF), and these input capacitances and mean leakage over all eight states:
+The Liberty of commit f20dde6 gives these delays at the middle of the table (input slew 0.3294 ns, load 64.8 fF), and these input capacitances and mean leakage over all eight states:
 
 | corner | IN to OUT, OUT falls (ns) | IN to OUT, OUT rises (ns) | CLK to OUT, OUT falls (ns) | CLK to OUT, OUT rises (ns) | IN (fF) | EN (fF) | CLK (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.428 | 2.952 | 0.538 | 0.412 | 1.69 | 1.75 | 13.4 | 685 |
-| ss | 0.676 | 5.469 | 0.823 | 0.578 | 1.65 | 1.71 | 13.0 | 4267 |
+| ss | 0.676 | 5.468 | 0.823 | 0.578 | 1.63 | 1.72 | 13.1 | 4267 |
 
 CLK takes about eight times the capacitance of IN, because it drives four pre-charge pMOS and the clock inverter. The characteriser's settling window grows with the stage count of the slice's stick source (doc/characterisation.md), so that the slow edge of eight stages settles at ss.
