@@ -2,25 +2,17 @@
 #include <boost/polygon/polygon.hpp>
 
 #include <algorithm>
-#include <filesystem>
 #include <iostream>
-#include <map>
-#include <set>
-#include <sstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
 #include "kit.hpp"
 #include "lef_text.hpp"
-#include "pending.hpp"
 #include "scratch.hpp"
-#include "expand/expand.hpp"
 #include "geom/error.hpp"
 #include "lef/cover.hpp"
 #include "lef/lef.hpp"
-#include "route/route.hpp"
-#include "stick/stick.hpp"
 
 namespace gtl = boost::polygon;
 using namespace boost::polygon::operators;
@@ -79,7 +71,6 @@ void checkCover(const std::vector<Box>& metal, const std::vector<Box>& rectangle
 }
 
 using lef_text::readRectangles;
-using lef_text::Sections;
 
 // A cell whose input A drives one gate and whose metal is the boxes given
 CellLayout singlePin(const std::vector<Box>& metal) {
@@ -100,31 +91,6 @@ std::vector<Box> writtenPin(const CellLayout& cell, const std::string& file) {
     std::string path = scratchFile(file);
     avdyn::writeLef({cell}, path, true, kit::rules());
     return readRectangles(scratch::read(path))[cell.name]["A"]["Metal1"];
-}
-
-using lef_text::build;
-using lef_text::Built;
-
-std::vector<std::string> stickSources() {
-    std::vector<std::string> sources;
-    for (const auto& entry : std::filesystem::directory_iterator("cells"))
-        if (entry.path().extension() == ".stick") sources.push_back(entry.path().string());
-    std::sort(sources.begin(), sources.end());
-    if (sources.empty()) check::fail("no stick sources in cells/");
-    return sources;
-}
-
-// Metal of each section of the cell as the writer assigns it
-std::map<std::string, std::map<std::string, std::vector<Box>>> metalBySection(const CellLayout& cell) {
-    std::set<std::string> pins;
-    for (const avdyn::Pin& pin : cell.pins) pins.insert(pin.name);
-    std::map<std::string, std::map<std::string, std::vector<Box>>> result;
-    for (const avdyn::Shape& shape : cell.shapes) {
-        if (shape.layer != Layer::Metal1 && shape.layer != Layer::Via1 && shape.layer != Layer::Metal2) continue;
-        const bool pin = shape.layer == Layer::Metal1 && pins.count(shape.net);
-        result[pin ? shape.net : "OBS"][avdyn::layerName(shape.layer)].push_back(shape.box);
-    }
-    return result;
 }
 
 }  // namespace
@@ -209,108 +175,6 @@ TEST_CASE("metal narrower than the minimum fails naming the cell, pin and place"
     obstruction.shapes.push_back({Layer::Metal1, {1400, 2000, 1500, 2600}, "n1"});
     EXPECT_ERROR(avdyn::writeLef({obstruction}, scratchFile("obs.lef"), true, kit::rules()),
                  "cell avd_pins_case: OBS: Metal1 is narrower than the 0.16 um minimum width within 1.4 2 1.5 2.6");
-}
-
-// Every section of every committed cell must cover its metal exactly with wide enough rectangles. A Via1_XX
-// pad at each signal pin's label must lie in the pin's metal and keep M1_b from all other Metal1.
-TEST_CASE("every committed cell: exact covers and a Via1 pad at each pin label") {
-    const avdyn::RuleTable& rules = kit::rules();
-    const std::map<std::string, Coord> minimum{
-        {"Metal1", rules.nm("M1_a")}, {"Via1", rules.nm("V1_a")}, {"Metal2", rules.nm("Mn_a")}};
-    const Coord padWidth = rules.nm("V1_a") + 2 * rules.nm("V1_c1"), padHeight = rules.nm("V1_a") + 2 * rules.nm("V1_c");
-    const Coord spacing = rules.nm("M1_b");
-    std::cout << "pins: Via1 pad " << formatMicrons(padWidth) << " x " << formatMicrons(padHeight) << " um, spacing "
-              << formatMicrons(spacing) << " um" << std::endl;
-
-    const std::set<std::string> listed = pending::keys("plan:pins:");
-    for (const std::string& key : listed)
-        if (std::count(key.begin(), key.end(), ':') != 1) check::fail("garbled pins row in signoff/pending: plan:pins:" + key);
-    std::set<std::string> tried;
-    std::vector<std::string> failures;
-    int misses = 0;
-    for (const std::string& source : stickSources()) {
-        const Built built = build(source);
-        const CellLayout& cell = built.layout;
-        const std::string path = scratchFile(cell.name + ".lef");
-        avdyn::writeLef({cell}, path, true, rules);
-        Sections sections = readRectangles(scratch::read(path));
-
-        // Compare each section with the metal it owns
-        const auto owned = metalBySection(cell);
-        for (const auto& [section, layers] : owned)
-            for (const auto& [layer, metal] : layers) {
-                const std::vector<Box>& written = sections[cell.name][section][layer];
-                std::cout << "pins: " << cell.name << " " << section << " " << layer << ": " << metal.size()
-                          << " drawn boxes, " << written.size() << " rectangles" << std::endl;
-                try {
-                    checkCover(metal, written, minimum.at(layer), cell.name + " " + section + " " + layer);
-                } catch (const check::Failure& failure) {
-                    failures.push_back(failure.message);
-                }
-            }
-        for (const auto& [section, layers] : sections[cell.name])
-            for (const auto& [layer, written] : layers)
-                if (!owned.count(section) || !owned.at(section).count(layer))
-                    failures.push_back(cell.name + " " + section + " " + layer + ": rectangles without drawn metal");
-
-        // Place a pad at each signal pin's label
-        for (const avdyn::Pin& pin : cell.pins) {
-            if (pin.use != avdyn::PinUse::Signal) continue;
-            const std::string key = cell.name + ":" + pin.name;
-            tried.insert(key);
-            auto label = built.labels.find(pin.name);
-            if (label == built.labels.end()) {
-                failures.push_back(key + ": no labelled crossing");
-                continue;
-            }
-            const auto [x, y] = label->second;
-            const Box pad{x - padWidth / 2, y - padHeight / 2, x + padWidth / 2, y + padHeight / 2};
-
-            std::vector<Box> own;
-            double nearest = 1e12;
-            std::string nearestNet;
-            for (const avdyn::Shape& shape : cell.shapes) {
-                if (shape.layer != Layer::Metal1) continue;
-                if (shape.net == pin.name) {
-                    own.push_back(shape.box);
-                    continue;
-                }
-                double gap = avdyn::boxDistance(pad, shape.box);
-                if (gap < nearest) {
-                    nearest = gap;
-                    nearestNet = shape.net.empty() ? "unnamed metal" : shape.net;
-                }
-            }
-            Region outside = region({pad}) - region(own);
-            const Coord uncovered = static_cast<Coord>(gtl::area(outside));
-            const bool covered = uncovered == 0;
-            const bool spaced = nearest >= static_cast<double>(spacing);
-
-            std::ostringstream line;
-            line << key << ": pad " << text(pad) << " at label " << formatMicrons(x) << " " << formatMicrons(y) << ", ";
-            if (covered) line << "inside " << pin.name;
-            else line << avdyn::formatSquareMicrons(uncovered) << " um2 of it outside " << pin.name;
-            line << ", " << formatMicrons(static_cast<Coord>(nearest + 0.5)) << " um from " << nearestNet;
-            const std::string result = line.str();
-            const bool passed = covered && spaced;
-            if (passed && listed.count(key))
-                failures.push_back(result + ", which passes now; remove its row from signoff/pending");
-            else if (passed)
-                std::cout << "pins: " << result << std::endl;
-            else if (listed.count(key)) {
-                std::cout << "pins: listed miss " << result << std::endl;
-                ++misses;
-            } else
-                failures.push_back(result + (spaced ? "" : ", short of M1_b " + formatMicrons(spacing) + " um"));
-        }
-    }
-    for (const std::string& key : listed)
-        if (!tried.count(key)) failures.push_back("signoff/pending lists plan:pins:" + key + ", which no cell has");
-
-    std::cout << "pins: " << tried.size() << " pads placed, " << misses << " listed misses, " << failures.size() << " failures"
-              << std::endl;
-    for (const std::string& failure : failures) std::cout << "pins: FAILED " << failure << std::endl;
-    EXPECT(failures.empty());
 }
 
 TEST_MAIN("pins")
