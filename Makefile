@@ -25,7 +25,7 @@ BLOCK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK)/orfs/results/ihp-sg13g2/avdyn_block/base
 KIT_TYP_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all layouts extract char verilog block block-flow block-test tool unit built-tests views test signoff template python clean
+.PHONY: all layouts cells extract char verilog block block-flow block-test tool unit built-tests views test signoff template python clean
 
 all: layouts extract char verilog block
 
@@ -37,6 +37,12 @@ tool:
 # Generate every cell's GDS and LEF, and the library LEF
 layouts: tool
 	$(AVDYN) layout --out $(BUILD) --library-lef $(BUILD)/lef/avdyn.lef $(STICKS)
+
+# Lay out only the cells that CELLS_ONLY names, for a fault that changes a few of them. The library LEF is left as
+# it was, because it must hold every cell.
+cells: tool
+	@test -n "$(strip $(CELLS_ONLY))" || { echo "make: CELLS_ONLY is not set; name the cells to lay out, as in CELLS_ONLY=avd_nor2a_1" >&2; exit 1; }
+	$(AVDYN) layout --out $(BUILD) $(CELLS_ONLY:%=cells/%.stick)
 
 # Extract the netlists that characterisation simulates
 extract: layouts
