@@ -24,11 +24,19 @@ Run `make` to build the generator, the GDS and LEF of every cell under build/, t
 
 The block in block/ is placed and routed by OpenROAD-flow-scripts with `make block`, which writes build/block/6_final.odb and build/block/6_final.gds. `make block-test` checks that its synthesised and routed netlists hold the Avdyn instances that the RTL names, and that no buffer inserted by the flow drives a CLK pin. It then reads build/block/6_final.odb with `openroad -python` and checks that every signal pin of every Avdyn instance carries the antenna figures of build/lef/avdyn.lef (the gate area of an input, the diffusion area of an output). doc/integration.md gives the lines that you add to your own design to use Avdyn.
 
-Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`), the block test and two whole `signoff` runs, followed by the pending list. The first run, `signoff run signoff/avdyn.toml`, judges the library as it is used, with the DML gates in dynamic mode. It also runs the gates testbench (benches/gates.sp) at tt and ss, which compares a chain of the DML gates with a chain of the PDK's gates (see the datasheet). The second, `signoff run signoff/avdyn_static.toml`, judges the same gates in static mode alone, with CLK held at its static level, so that both edges of every data arc and the internal energy are simulated again (see doc/characterisation.md). The second runs even when the first fails. The list is printed whether `signoff` passes or not. When a run fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of the first run that failed.
+Run `make test` to run the unit tests, the build, the tests of the built cells (`make built-tests`), the block test and two whole `signoff` runs, followed by the pending list. The first run, `signoff run signoff/avdyn.toml`, judges the library as it is used, with the DML gates in dynamic mode. It also runs the gates testbench (benches/gates.sp) at tt and ss, which compares a chain of the DML gates with a chain of the PDK's gates (see the datasheet). The second, `signoff run signoff/avdyn_static.toml`, judges the same gates in static mode alone, with CLK held at its static level, so that both edges of every data arc and the internal energy are simulated again (see doc/characterisation.md). The second runs even when the first fails. The list is printed whether `signoff` passes or not. When a run fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of the first run that failed.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means the library is signed off, in each of the two runs. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, so read that list before you rely on a cell.
 
-To rebuild only the generator and the layouts, run `make layouts`. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib and views/avdyn.v, because `signoff` compares the committed views with the ones it has just built.
+The tests of the built cells check the pins in the GDS and LEF of every cell and simulate the extracted netlists. The pin check, scripts/pin_check.py, runs under `PYTHON_EXE` on build/gds/CELL.gds and build/lef/CELL.lef. It traces each pin's net from its labels through Metal1, Via1 and Metal2, and it fails unless the following hold:
+
+- the PORT of each pin covers exactly its own net on all three layers, and OBS covers exactly the metal of the nets that no label names
+- no rectangle of the LEF is narrower than M1_a, V1_a or Mn_a of the kit's rule table
+- a Via1 pad of V1_a + 2 x V1_c1 by V1_a + 2 x V1_c (0.29 x 0.21 um), centred at each signal pin's label, lies inside the pin's Metal1 and is at least M1_b (0.18 um) from all other Metal1
+
+A pad that misses fails unless signoff/pending lists it as `plan:pins:CELL:PIN`, and a listed pad that passes fails until its row is removed. The generator still writes the Via1 and Metal2 of a pin's net under OBS, so the check fails on the OUT, CLK and VSS pins of avd_dcoseg8 until it follows the first rule.
+
+To rebuild only the generator and the layouts, run `make layouts`. To lay out a few cells, run `make cells CELLS_ONLY="avd_nor2a_1 avd_nor2af_1"`, which writes their GDS and LEF and leaves the library LEF alone. The faults of signoff/avdyn.toml do this, so that the copy that `signoff` makes routes only the cells that a fault changes. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib and views/avdyn.v, because `signoff` compares the committed views with the ones it has just built.
 
 The stick source format and the checks that the generator makes on it are described in doc/stick.md.
 

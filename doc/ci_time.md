@@ -188,3 +188,19 @@ This issue added avd_dcoseg8, the generator's double-height cells with devices, 
 | total | | 1104.9 | 1531.1 |
 
 The slice sets most of the growth. Its layout is routed on one core in about 2 minutes, and the unit tests route it once more (the pins test, 129 s on 8 cores and 148 s on 2). The two faults that build the layouts again route it in the copy as well. Its 24 characterisation decks take about 12 minutes of processor time, because the slow edge of eight stages needs the long settling window, so characterisation grew from 114 to 514 s on 2 cores. The tests of the built cells were timed as `ctest -L built` alone, because `make built-tests` run on its own routes the cells again, which `make test` does only once. At about 26 minutes on 2 cores, CI stays within the limit of 60 minutes.
+
+## Release R2, pins from the built cells and faults of one cell
+
+This issue replaced the pins unit test of every committed cell, which routed every stick source again, with a check of the GDS and LEF that `make layouts` writes (scripts/pin_check.py, run by `make built-tests`). It also made the two faults that changed layouts lay out only the cells that show them, with `make cells CELLS_ONLY=...`. The foot contact fault lays out avd_nor2af_1. The router fault configures and compiles the generator in a fresh CMake tree as before and then lays out avd_nor2a_1. Under that patch each of the six single-height cells has M1.b errors in the kit's DRC, so one cell is enough. The slice keeps its clean layout in the copy.
+
+The changed steps were timed one by one on 2 cores with `taskset -c 0,1`, on a machine with 8 cores where other jobs used some of the other six. The earlier figures come from commit 6d9a423 with the same build folder, and the later ones from this issue's commits.
+
+| step | command | before (s) | after (s) |
+|---|---|---|---|
+| pins of every committed cell | `ctest -R pins`, then `ctest -R pin_check_built` | 106.9 | 0.4 |
+| cases of the pin check | `ctest -R pin_check_cases` | | 8.5 |
+| build step of foot_contact_removed | `make -o tool layouts`, then `make -o tool cells CELLS_ONLY=avd_nor2af_1` | 102.6 | 0.1 |
+| build step of router_m1b_short | `rm -rf build/cmake && make layouts`, then `... make cells CELLS_ONLY=avd_nor2a_1` | 152.2 | 52.9 |
+| faults check | `signoff run signoff/avdyn.toml --only faults` | 230 | 144 |
+
+The router fault's build step is now the compilation of the generator alone. The faults check is now bound by the block flow of clk_net_dont_touch_removed, which runs beside the others. A whole `make test` was not timed in this issue.

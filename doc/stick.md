@@ -214,4 +214,4 @@ To try a source, run the tool from the repository with an output directory of yo
 build/cmake/bin/avdyn layout --out build/try cells/avd_nor2a_1.stick
 ```
 
-The tool reports each cell as it expands, routes and writes it. `make layouts` runs it on every cell in CELLS and writes the library LEF.
+The tool reports each cell as it expands, routes and writes it. `make layouts` runs it on every cell in CELLS and writes the library LEF. `make cells CELLS_ONLY="avd_nor2a_1 avd_nor2af_1"` runs it on the cells named and leaves build/lef/avdyn.lef as it was, because the library LEF must hold every cell.
