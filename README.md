@@ -34,7 +34,7 @@ The tests of the built cells check the pins in the GDS and LEF of every cell and
 - no rectangle of the LEF is narrower than M1_a, V1_a or Mn_a of the kit's rule table
 - a Via1 pad of V1_a + 2 x V1_c1 by V1_a + 2 x V1_c (0.29 x 0.21 um), centred at each signal pin's label, lies inside the pin's Metal1 and is at least M1_b (0.18 um) from all other Metal1
 
-A pad that misses fails unless signoff/pending lists it as `plan:pins:CELL:PIN`, and a listed pad that passes fails until its row is removed. The generator still writes the Via1 and Metal2 of a pin's net under OBS, so the check fails on the OUT, CLK and VSS pins of avd_dcoseg8 until it follows the first rule.
+A pad that misses fails unless signoff/pending lists it as `plan:pins:CELL:PIN`, and a listed pad that passes fails until its row is removed.
 
 To rebuild only the generator and the layouts, run `make layouts`. To lay out a few cells, run `make cells CELLS_ONLY="avd_nor2a_1 avd_nor2af_1"`, which writes their GDS and LEF and leaves the library LEF alone. The faults of signoff/avdyn.toml do this, so that the copy that `signoff` makes routes only the cells that a fault changes. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib and views/avdyn.v, because `signoff` compares the committed views with the ones it has just built.
 
