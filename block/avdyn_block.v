@@ -2,14 +2,18 @@
 
 module avdyn_block #(
     parameter LANES = 4,
-    parameter STAGES = 8
+    parameter STAGES = 8,
+    parameter SLICES = 2
 ) (
     input  wire             clk,
     input  wire             rst_n,
     input  wire             dynamic,
     input  wire [LANES-1:0] din,
     output reg  [LANES-1:0] dout,
-    output reg  [3:0]       count
+    output reg  [3:0]       count,
+    input  wire             slice_in,
+    input  wire             slice_en,
+    output reg              slice_out
 );
 
     // Counter whose lowest bit runs the segment in dynamic mode
@@ -81,5 +85,45 @@ module avdyn_block #(
     endgenerate
 
     assign chain_out = gen_stage[STAGES-1].y;
+
+    // Slice clock in phase with the segment clock, from a driver of its own
+    wire slice_clk;
+    sg13g2_inv_4 u_slice_drive (.A(seg_n), .Y(slice_clk));
+
+    // Launch and capture the slices like the lanes
+    reg slice_in_q;
+    reg slice_en_q;
+    wire slice_chain_out;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            slice_in_q <= 1'b0;
+            slice_en_q <= 1'b0;
+            slice_out <= 1'b0;
+        end else if (update) begin
+            slice_in_q <= slice_in;
+            slice_en_q <= slice_en;
+            slice_out <= slice_chain_out;
+        end
+
+    // Chain of DCO slices. The headed first stage of every slice takes IN and EN as they come, so the first
+    // slice reads the launch flip-flops and the others the slice before.
+    genvar slice;
+    generate
+        for (slice = 0; slice < SLICES; slice = slice + 1) begin : gen_slice
+            wire in;
+            wire out;
+
+            if (slice == 0) begin : gen_first
+                assign in = slice_in_q;
+            end else begin : gen_next
+                assign in = gen_slice[slice-1].out;
+            end
+
+            avd_dcoseg8 u_slice (.IN(in), .EN(slice_en_q), .CLK(slice_clk), .OUT(out));
+        end
+    endgenerate
+
+    assign slice_chain_out = gen_slice[SLICES-1].out;
 
 endmodule

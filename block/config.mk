@@ -25,6 +25,12 @@ export DONT_USE_CELLS += $(AVDYN_CELLS)
 # Pins of every cell sit on 0.48 um columns and 0.42 um rows
 export MAKE_TRACKS = $(BLOCK_DIR)/../views/avdyn_tracks.tcl
 
+# Double-height rows for the DCO slices, held back from pdngen, and the slices fixed with their taps
+export ADDITIONAL_SITES = AvdynDoubleSite
+export PRE_PDN_TCL = $(BLOCK_DIR)/../views/avdyn_hide_double_rows.tcl
+export POST_PDN_TCL = $(BLOCK_DIR)/../views/avdyn_restore_double_rows.tcl
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(BLOCK_DIR)/place_slices.tcl
+
 # Plain fill cells, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
