@@ -23,6 +23,7 @@ VIEWS := avdyn_tt.lib avdyn_ss.lib avdyn.v
 # OpenROAD-flow-scripts run of the block
 BLOCK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK)/orfs/results/ihp-sg13g2/avdyn_block/base
+BLOCK_LOGS := $(BLOCK)/orfs/logs/ihp-sg13g2/avdyn_block/base
 KIT_TYP_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all layouts extract char verilog block block-flow block-test tool unit built-tests views test signoff template python clean
@@ -66,13 +67,18 @@ block-flow:
 	    WORK_HOME=$(abspath $(BLOCK)/orfs) AVDYN_BUILD=$(abspath $(BUILD)) NUM_CORES=$(JOBS)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 
-# Avdyn instances of the synthesised and routed netlists against the RTL, then the antenna figures that
-# OpenROAD holds for them against the library LEF
+# Pin access and detailed route in the route logs, the Avdyn instances of the synthesised and routed netlists
+# against the RTL, then the antenna figures that OpenROAD holds for them against the library LEF. Every check
+# runs, so that a route that stopped on a pin is named as well as the netlists it left missing.
 block-test:
+	@status=0; \
+	python3 scripts/block_route_log.py --global-route $(BLOCK_LOGS)/5_1_grt.log \
+	    --detailed-route $(BLOCK_LOGS)/5_2_route.log || status=1; \
 	python3 scripts/block_check.py --top avdyn_block --rtl block/avdyn_block.v \
 	    --liberty $(KIT_TYP_LIB) --liberty $(BUILD)/views/avdyn_tt.lib \
-	    $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v
-	openroad -python -exit scripts/block_antenna.py $(BLOCK)/6_final.odb $(BUILD)/lef/avdyn.lef
+	    $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_RESULTS)/6_final.v || status=1; \
+	openroad -python -exit scripts/block_antenna.py $(BLOCK)/6_final.odb $(BUILD)/lef/avdyn.lef || status=1; \
+	exit $$status
 
 # Refuse to go on without the KLayout Python
 python:
