@@ -22,7 +22,7 @@ The specification's limits in signoff/avdyn.limits.toml and signoff/avdyn_static
 
 Run `make` to build the generator, the GDS and LEF of every cell under build/, the extracted netlists, the Liberty at the tt and ss corners, the Verilog models (build/views) and the routed block (build/block). Characterisation runs one ngspice process per table, as many at once as the machine has cores (`make JOBS=N` sets another count). It is described in doc/characterisation.md.
 
-The block in block/ is placed and routed by OpenROAD-flow-scripts with `make block`, which writes build/block/6_final.odb and build/block/6_final.gds. `make block-test` checks that its synthesised and routed netlists hold the Avdyn instances that the RTL names, and that no buffer inserted by the flow drives a CLK pin. It then reads build/block/6_final.odb with `openroad -python` and checks that every signal pin of every Avdyn instance carries the antenna figures of build/lef/avdyn.lef (the gate area of an input, the diffusion area of an output). doc/integration.md gives the lines that you add to your own design to use Avdyn.
+The block in block/ is placed and routed by OpenROAD-flow-scripts with `make block`, which writes build/block/6_final.odb and build/block/6_final.gds. `make block-test` checks that the route logs give every pin an access point and report no violation after detailed routing, that the synthesised and routed netlists hold the Avdyn instances that the RTL names, and that no buffer inserted by the flow drives a CLK pin. It then reads build/block/6_final.odb with `openroad -python` and checks that every signal pin of every Avdyn instance carries the antenna figures of build/lef/avdyn.lef (the gate area of an input, the diffusion area of an output). doc/integration.md gives the lines that you add to your own design to use Avdyn.
 
 Run `make test` to run the unit tests, the build, the tests that simulate the extracted netlists (`make built-tests`), the block test and two whole `signoff` runs, followed by the pending list. The first run, `signoff run signoff/avdyn.toml`, judges the library as it is used, with the DML gates in dynamic mode. It also runs the gates testbench (benches/gates.sp) at tt and ss, which compares a chain of the DML gates with a chain of the PDK's gates (see the datasheet). The second, `signoff run signoff/avdyn_static.toml`, judges the same gates in static mode alone, with CLK held at its static level, so that both edges of every data arc and the internal energy are simulated again (see doc/characterisation.md). The second runs even when the first fails. The list is printed whether `signoff` passes or not. When a run fails, you see its report with each failed item, then the pending list, and `make test` exits with the status of the first run that failed.
 

@@ -225,7 +225,7 @@ While CLK is low, every stage pre-charges: the Type-A outputs and OUT go high an
 
 The stages take the widths of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1 (see Devices), except that the header is 1.20 um. The inverter has a pMOS of two 1.20 um fingers and a 0.74 um nMOS. The pdiff strips of a double-height cell hold at most 1.21 um, because the gates tied to VDD are contacted under the middle rail (doc/stick.md). The cell has 44 transistors.
 
-The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2, which the LEF lists under OBS. Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row. Note that the slice is not yet part of the block. In a trial placement, OpenROAD found no access point for OUT, whose own Via1 and Metal2 the LEF lists under OBS over the pin's Metal1, nor for IN, whose poly contact lies under the Metal2 of CLK, so the LEF of this release cannot be routed to in a block (signoff/pending).
+The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two strips of a half, and the nets that cross the middle rail (y4, CLK and clkb), use Via1 and Metal2, which the LEF lists under OBS. Eight PDK NAND2 and NOR2 cells and an inverter would take 8 x 4 + 3 = 35 sites of one row, 63.5 um2. The slice has no ties, so it must stand within 20 um of an avd_tapdh_1 in its row. Note that the block cannot yet be routed with the slice in it. In a trial placement, OpenROAD found no access point for OUT, whose own Via1 and Metal2 the LEF lists under OBS over the pin's Metal1, nor for IN, whose poly contact lies under the Metal2 of CLK. The block now holds two slices between two taps, and its pin access stops on IN with the LEF of this release. A diagnostic run of pin access with IN left unconnected stopped on EN, whose pad lies under the same Metal2, and with IN and EN unconnected it ended, so OUT found an access point in this block. With the LEF of commit 2b3f893, where OUT owns its Via1 and Metal2 and the Metal2 of CLK is moved off EN, pin access still stops on IN. Read from that LEF, the Metal2 of CLK passes west, south and north of the crossing of IN (1.44, 1.68), and Metal2 under OBS lies to the east, so the Metal2 of a Via1 on IN has no way out on Metal2. This reading was not tried in a layout.
 
 ### Timing
 
