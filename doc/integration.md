@@ -122,7 +122,7 @@ The block does not yet route with the slices. With the GDS and LEF of commit 2b3
 | synthesised cell area | 1549 um2, of which 472 um2 are Avdyn cells and 152 um2 the two slices |
 | core | 87.4 x 83.2 um at 20 % utilisation |
 | chain | row ROW_0 at y = 18.90 um, taps at x = 32.64 and 53.28 um, slices at 33.12 and 43.20 um |
-| worst setup slack at tt after CTS | 5.29 ns, with placement parasitics |
+| worst setup slack at tt after CTS | 5.51 ns, with placement parasitics |
 | flow time | 38 s on 3 cores, to the stop in global routing |
 
 The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit 273ad25 on 8 cores, the run of doc/ci_time.md, before the slices were added.
