@@ -42,6 +42,12 @@ check no_avdyn_rtl 1 "the RTL names no Avdyn cell" $cases/rtl_no_avdyn.v $cases/
 check inferred_driver 1 "the RTL drives u_first.CLK from inferred logic" $cases/rtl_inferred_driver.v $cases/good.v
 check clk_tied 1 "u_first: CLK is tied to a constant" $cases/rtl.v $cases/clk_tied.v
 
+# DCO slices, and a netlist that keeps the taps, which have no Liberty (ORFS writes 6_final.v without them)
+check slices_good 0 "2 Avdyn instances as in the RTL" $cases/rtl_slices.v $cases/slices_good.v
+check slices_buffer_on_clk 1 "u_slice_1.CLK is driven by place3 (sg13g2_buf_1), the RTL drives it from u_slice_drive (sg13g2_inv_4)" \
+    $cases/rtl_slices.v $cases/slices_buffer_on_clk.v
+check slices_with_tap 1 "avd_tapdh_1' referenced in module" $cases/rtl_slices.v $cases/slices_with_tap.v
+
 # Run once more with an empty PATH, so that yosys is missing
 mkdir -p "$work/empty"
 check_path="$work/empty" check no_yosys 1 "yosys is not on PATH" $cases/rtl.v $cases/good.v
