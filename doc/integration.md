@@ -93,7 +93,7 @@ python3 scripts/block_check.py --top avdyn_block --rtl block/avdyn_block.v \
     --liberty SG13G2_TYP_LIB --liberty build/views/avdyn_tt.lib NETLIST...
 ```
 
-ORFS writes 6_final.v without the cells that it takes to be physical only, which include every cell with no Liberty and no signal pin, so the taps are not in it and the check does not see them. `make block-test` runs the route log check, the netlist check and the antenna check in turn, and fails after the last one if any of them failed.
+ORFS writes 6_final.v without the cells that it takes to be physical only, which include every cell with no Liberty and no signal pin, so the taps are not in it and the check does not see them. A netlist that holds a tap fails the check, because Yosys finds no model for it. `make block-test` runs the route log check, the netlist check and the antenna check in turn, and fails after the last one if any of them failed.
 
 ## The R1 block
 
