@@ -64,7 +64,7 @@ export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(DESIGN_DIR)/place_slices.tcl
 |---|---|
 | ADDITIONAL_SITES | The floorplan lays a row of AvdynDoubleSite over every pair of CoreSite rows, alternately R0 and MX. The lower CoreSite row of each pair is R0, so VSS runs along both outer edges of the pair and VDD along the middle, as in the cell. The CoreSite rows stay. The OpenROAD of this machine adds these rows even without the line, as soon as the netlist holds a cell of that site, so the line mainly states what the floorplan holds. |
 | PRE_PDN_TCL, POST_PDN_TCL | pdngen draws a Metal1 rail along both edges of every row and takes each rail's net from the row's orientation. On a double-height row it puts VDD on a rail that the CoreSite rows give to VSS, at every second pair. In tests/block/run_row_cases.sh, the platform's pdn.tcl without the two scripts puts VDD on 5 of the 19 Metal1 rails of a small floorplan, and with them on none. The first script removes the double-height rows and keeps their fields, and the second creates them again after pdngen. |
-| PRE_GLOBAL_PLACE_SKIP_IO_TCL | Global placement does not keep a double-height cell beside its tap, so a hook of your design places both, fixed, before the first global placement. |
+| PRE_GLOBAL_PLACE_SKIP_IO_TCL | The taps are not in the netlist, and neither the placer nor the legaliser keeps a cell within reach of one, so a hook of your design places the double-height cells and their taps, fixed, before the first global placement. |
 
 The hook of the block, block/place_slices.tcl, can serve as a model. It takes the lowest R0 row of AvdynDoubleSite and orders the avd_dcoseg8 instances by name. It puts an avd_tapdh_1 before the first slice and after every second slice, so that every slice device lies within 10.08 um (one slice width) of a tap, well inside the 20 um of the datasheet. It starts the chain at the left end of the row, or further right, past every power-grid via stack that would fall under it, because the Via1 and Metal2 of a stack would meet the Metal2 inside a slice. The taps are created by the hook, so they are not in your RTL, and every instance of the chain gets the status FIRM (FIXED in DEF), which the placer, the legaliser and the resizer keep. The hook stops the flow when the floorplan has no such row, when the CoreSite row under it is not R0, and when the chain finds no room.
 
