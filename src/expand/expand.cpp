@@ -775,8 +775,9 @@ Expansion expandDouble(const StickCell& cell, const RuleTable& table, const Temp
 }  // namespace
 
 Expansion expand(const StickCell& cell, const RuleTable& table, const Template& tmpl, const TrackGrid& tracks) {
-    if (cell.hasUpperHalf()) return expandDouble(cell, table, tmpl, tracks);
-    return expandStrips(cell, table, tmpl, tracks, Half::Whole);
+    Expansion expansion = cell.hasUpperHalf() ? expandDouble(cell, table, tmpl, tracks) : expandStrips(cell, table, tmpl, tracks, Half::Whole);
+    expansion.layout.tracks = tracks;
+    return expansion;
 }
 
 void restoreNets(Expansion& expansion) {

@@ -12,12 +12,6 @@
 
 namespace avdyn {
 
-// Routing tracks that pins must reach: vertical lines x = k * pitchX, horizontal lines y = k * pitchY.
-struct TrackGrid {
-    Coord pitchX = 0;
-    Coord pitchY = 0;
-};
-
 struct GateColumn {
     std::string net;
     Coord x = 0;          // gate centre

@@ -53,6 +53,12 @@ struct Pin {
     std::vector<std::pair<Coord, Coord>> moreLabels;  // one in each further piece, such as a second rail
 };
 
+// Routing tracks that pins must reach: vertical lines x = k * pitchX, horizontal lines y = k * pitchY.
+struct TrackGrid {
+    Coord pitchX = 0;
+    Coord pitchY = 0;
+};
+
 struct CellLayout {
     std::string name;
     std::string site;          // CoreSite or AvdynDoubleSite
@@ -61,6 +67,7 @@ struct CellLayout {
     Coord height = 0;
     std::vector<Shape> shapes;
     std::vector<Pin> pins;     // in the order of the cell's port list
+    TrackGrid tracks;          // where a block's router reaches the pins
 };
 
 }  // namespace avdyn

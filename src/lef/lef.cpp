@@ -91,13 +91,14 @@ void checkCell(const CellLayout& cell) {
 
 Rectangle rectangle(const Box& box) { return Rectangle(box.x0, box.y0, box.x1, box.y1); }
 
-// Manufacturing grid of the kit, nm
-constexpr Coord kGrid = 5;
-
-// Refuse a signal pin on which no Via1 can stand with its Metal2 clear of other nets. A landing is a cut centred
-// on the manufacturing grid inside the pin's Metal1, whose Metal2 pad, along either axis, keeps its spacing
-// from every other net's Metal2 and whose cut keeps V1_b from every other net's Via1.
+// Refuse a signal pin on which no Via1 can stand with its Metal2 clear of other nets. The cut may stand where a
+// block's router tries it: in each rectangle of the pin's Metal1 at a crossing of the tracks or of the half tracks,
+// or at the rectangle's centre. The cut must keep V1_b from every other net's Via1, and its Metal2 pad, along
+// either axis, and a way out of three Metal2 widths north or south must keep their spacing from every other
+// net's Metal2.
 void checkLanding(const CellLayout& cell, const Pin& pin, const RuleTable& rules) {
+    if (cell.tracks.pitchX <= 0 || cell.tracks.pitchY <= 0)
+        throw Error("cell " + cell.name + " has no routing track grid, so no via can be placed on pin " + pin.name);
     const Via1Rules via = Via1Rules::read(rules);
     std::vector<Box> own;
     std::vector<const Shape*> others;
@@ -106,29 +107,45 @@ void checkLanding(const CellLayout& cell, const Pin& pin, const RuleTable& rules
         if ((shape.layer == Layer::Metal2 || shape.layer == Layer::Via1) && shape.net != pin.name) others.push_back(&shape);
     }
 
+    // Test one piece of the via against every other net, noting each net that comes too close
     std::set<std::string> blockers;
-    for (const Box& box : own)
-        for (Coord x = (box.x0 + kGrid - 1) / kGrid * kGrid; x <= box.x1; x += kGrid)
-            for (Coord y = (box.y0 + kGrid - 1) / kGrid * kGrid; y <= box.y1; y += kGrid)
+    auto clear = [&](const Box& box, Layer layer) {
+        bool free = true;
+        for (const Shape* other : others) {
+            if (other->layer != layer) continue;
+            const Coord need = layer == Layer::Metal2 ? requiredSpacing(other->box, Layer::Metal2, rules) : via.cutSpacing;
+            if (boxDistance(box, other->box) >= static_cast<double>(need)) continue;
+            free = false;
+            blockers.insert(std::string("the ") + layerName(layer) + " of " +
+                            (other->net.empty() ? std::string("unnamed metal") : "net " + other->net));
+        }
+        return free;
+    };
+
+    // List the places on each side of a rectangle: half-track multiples and the centre
+    auto places = [](Coord low, Coord high, Coord pitch) {
+        std::set<Coord> values{(low + high) / 2};
+        const Coord step = pitch / 2;
+        for (Coord value = (low + step - 1) / step * step; value <= high; value += step) values.insert(value);
+        return values;
+    };
+
+    for (const Box& box : coverRectangles(own, rules.nm("M1_a"), "cell " + cell.name + ": pin " + pin.name + ": Metal1"))
+        for (Coord x : places(box.x0, box.x1, cell.tracks.pitchX))
+            for (Coord y : places(box.y0, box.y1, cell.tracks.pitchY)) {
+                if (!clear(via.cutAt(x, y), Layer::Via1)) continue;
                 for (bool vertical : {false, true}) {
-                    const Box cut = via.cutAt(x, y), pad = via.upperLanding(x, y, vertical);
-                    bool free = true;
-                    for (const Shape* other : others) {
-                        const bool metal = other->layer == Layer::Metal2;
-                        const double gap = boxDistance(metal ? pad : cut, other->box);
-                        const Coord need = metal ? requiredSpacing(other->box, Layer::Metal2, rules) : via.cutSpacing;
-                        if (gap >= static_cast<double>(need)) continue;
-                        free = false;
-                        blockers.insert(std::string("the ") + layerName(other->layer) + " of " +
-                                        (other->net.empty() ? std::string("unnamed metal") : "net " + other->net));
-                    }
-                    if (free) return;
+                    if (!clear(via.upperLanding(x, y, vertical), Layer::Metal2)) continue;
+                    for (Heading heading : kHeadings)
+                        if (clear(via.wayOut(x, y, heading), Layer::Metal2)) return;
                 }
+            }
 
     std::string names;
     for (const std::string& name : blockers) names += (names.empty() ? "" : " and ") + name;
-    throw Error("cell " + cell.name + ": pin " + pin.name + " is covered by " + names + ": no Via1 on its Metal1 keeps Mn_b (" +
-                formatMicrons(rules.nm("Mn_b")) + " um) from other nets' Metal2 and V1_b (" + formatMicrons(via.cutSpacing) +
+    throw Error("cell " + cell.name + ": pin " + pin.name + " is covered by " + names +
+                ": no Via1 on its Metal1 has a Metal2 pad and a way out north or south of three Metal2 widths that keep Mn_b (" +
+                formatMicrons(rules.nm("Mn_b")) + " um) from other nets' Metal2, with V1_b (" + formatMicrons(via.cutSpacing) +
                 " um) from their vias");
 }
 

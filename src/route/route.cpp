@@ -224,10 +224,12 @@ public:
         std::vector<std::string> nets = netOrder();
         std::vector<std::string> recent;
         const int attempts = options_.metal2 ? options_.metal2Attempts : options_.attempts;
+        fixedCount_ = fixed.size();
         for (int attempt = 0; attempt < attempts; ++attempt) {
             layout_.shapes = fixed;
             routed_.clear();
-            kept_.clear();
+            for (auto room = chosen_.begin(); room != chosen_.end();)
+                room = repaired_.count(room->first) ? std::next(room) : chosen_.erase(room);
             RouteResult result;
             std::string failed;
             for (const auto& net : nets) {
@@ -237,6 +239,7 @@ public:
                 report("net " + net + " routed (" + std::to_string(result.order.size()) + " of " +
                        std::to_string(nets.size()) + ")");
             }
+            if (failed.empty()) failed = freeLandings(result);
             if (failed.empty()) {
                 fillNotches(Layer::Metal1);
                 if (options_.metal2) fillNotches(Layer::Metal2);
@@ -451,10 +454,11 @@ private:
             out.metal2.push_back({reserved, rules_.nm("Mn_b")});
         }
 
-        // Keep the Via1 landing of every other signal pin for good, so that a block's router can reach the pin
-        for (const auto& [owner, room] : kept_) {
-            if (owner == net || !touches(room.landing, reach2)) continue;
+        // Keep the Via1 landing and the way out that each other single-pad pin was given
+        for (const auto& [owner, room] : chosen_) {
+            if (owner == net || !touches(grow(room.landing, room.wayOut.width() + room.wayOut.height()), reach2)) continue;
             out.metal2.push_back({room.landing, rules_.nm("Mn_b")});
+            out.metal2.push_back({room.wayOut, rules_.nm("Mn_b")});
             out.via1.push_back({room.cut, cutSpacing_});
         }
 
@@ -692,9 +696,7 @@ private:
         };
         if (goalParts.empty()) {
             for (std::size_t node = 0; node < nodes; ++node)
-                if (grid.x(node) % tracks_.pitchX == 0 && grid.y(node) % tracks_.pitchY == 0 &&
-                    freeLanding(net, grid.x(node), grid.y(node)))
-                    markGoal(node);
+                if (grid.x(node) % tracks_.pitchX == 0 && grid.y(node) % tracks_.pitchY == 0) markGoal(node);
         }
         for (const auto& part : goalParts) {
             if (!touches(part.box, window)) continue;
@@ -896,66 +898,146 @@ private:
         std::vector<Box> boxes = boxesOf(netParts(net), Layer::Metal1);
         Box crossing;
         if (crossingInside(net, boxes, crossing)) {
-            keepLanding(net, crossing);
             result.access.emplace_back(net, crossing);
             return true;
         }
         const Box metal = bounds(boxes);
         std::string what = "pin " + net + " reaches no crossing of the " + formatMicrons(tracks_.pitchX) + " and " +
                            formatMicrons(tracks_.pitchY) + " um routing tracks";
-        if (options_.metal2) what += " with room for a Via1 clear of the other nets' Metal2";
         if (!join(metal, netParts(net), {}, cell_, net, what)) return false;
         if (!crossingInside(net, boxesOf(netParts(net), Layer::Metal1), crossing)) {
             reason_ = what;
             return false;
         }
-        keepLanding(net, crossing);
         result.access.emplace_back(net, crossing);
         return true;
     }
 
-    // Find a track crossing whose wire square lies wholly inside one of the boxes and whose Via1 landing is free
+    // Find a track crossing whose wire square lies wholly inside one of the boxes, one with room for a via first
     bool crossingInside(const std::string& net, const std::vector<Box>& boxes, Box& found) const {
-        for (Coord x = 0; x <= layout_.width; x += tracks_.pitchX)
-            for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY)
-                for (const auto& b : boxes)
-                    if (contains(b, square(x, y)) && freeLanding(net, x, y)) {
-                        found = square(x, y);
-                        return true;
-                    }
+        for (bool needRoom : {true, false})
+            for (Coord x = 0; x <= layout_.width; x += tracks_.pitchX)
+                for (Coord y = 0; y <= layout_.height; y += tracks_.pitchY)
+                    for (const auto& b : boxes)
+                        if (contains(b, square(x, y)) && (!needRoom || freeLanding(net, x, y))) {
+                            found = square(x, y);
+                            return true;
+                        }
         return false;
     }
 
-    // The Metal2 landing of a Via1 at the crossing that keeps its spacing from other nets' Metal2, vias and
-    // kept rooms, lying along the wire first. Without Metal2 every crossing is free.
-    std::optional<Box> landingAt(const std::string& net, Coord x, Coord y) const {
-        if (!options_.metal2) return square(x, y);
+    // A Via1 at the crossing whose Metal2 landing, lying along the wire first, and a way out of three Metal2
+    // widths keep their spacing from other nets' Metal2, vias and given rooms. Without Metal2 every crossing is free.
+    struct Room {
+        Box landing, wayOut, cut;
+    };
+
+    std::vector<Room> roomsAt(Coord x, Coord y) const {
+        std::vector<Room> rooms;
+        for (bool vertical : {false, true})
+            for (Heading heading : kHeadings) rooms.push_back(Room{upperLanding(x, y, vertical), via_.wayOut(x, y, heading), cutAt(x, y)});
+        return rooms;
+    }
+
+    std::optional<Room> roomAt(const std::string& net, Coord x, Coord y) const {
+        if (!options_.metal2) return Room{square(x, y), square(x, y), cutAt(x, y)};
         const Box cut = cutAt(x, y);
-        const Blocks blocks = obstacles(net, grow(cut, wire2_));
+        const Blocks blocks = obstacles(net, grow(cut, 4 * wire2_));
         for (const auto& shape : layout_.shapes)
             if (shape.layer == Layer::Via1 && shape.net != net && boxDistance(cut, shape.box) < static_cast<double>(cutSpacing_))
                 return std::nullopt;
-        for (const auto& [owner, room] : kept_)
+        for (const auto& [owner, room] : chosen_)
             if (owner != net && boxDistance(cut, room.cut) < static_cast<double>(cutSpacing_)) return std::nullopt;
-        for (bool vertical : {false, true}) {
-            const Box landing = upperLanding(x, y, vertical);
-            if (clear2(landing, blocks.metal2)) return landing;
-        }
+        for (const Room& room : roomsAt(x, y))
+            if (clear2(room.landing, blocks.metal2) && spaced(room.wayOut, blocks.metal2)) return room;
         return std::nullopt;
     }
 
-    bool freeLanding(const std::string& net, Coord x, Coord y) const { return landingAt(net, x, y).has_value(); }
+    bool freeLanding(const std::string& net, Coord x, Coord y) const { return roomAt(net, x, y).has_value(); }
 
-    // Keep the landing at the crossing of a pin that is a single poly contact from every net routed after it.
-    // Such a pin has no other place for a via. A pin with more metal is left to find another landing, because
-    // keeping one for each pin took the Metal2 room that avd_dcoseg8 needs to route, and the LEF writer refuses
-    // a pin that has none.
-    void keepLanding(const std::string& net, const Box& crossing) {
-        if (!options_.metal2) return;
-        const auto pads = std::count_if(expansion_.pads.begin(), expansion_.pads.end(), [&](const Shape& pad) { return pad.net == net; });
-        if (pads != 1) return;
-        const Coord x = (crossing.x0 + crossing.x1) / 2, y = (crossing.y0 + crossing.y1) / 2;
-        kept_[net] = Kept{*landingAt(net, x, y), cutAt(x, y)};
+    // Nets routed in this attempt whose metal comes within its spacing of the room, or nothing if a drawn shape
+    // or another pin's room does
+    std::optional<std::set<std::string>> blockersOf(const std::string& net, const Room& room) const {
+        std::set<std::string> nets;
+        for (std::size_t i = 0; i < layout_.shapes.size(); ++i) {
+            const Shape& shape = layout_.shapes[i];
+            if (shape.net == net) continue;
+            bool close = false;
+            if (shape.layer == Layer::Metal2)
+                close = !spaced(room.landing, {{shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)}}) ||
+                        !spaced(room.wayOut, {{shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)}});
+            if (shape.layer == Layer::Via1) close = boxDistance(room.cut, shape.box) < static_cast<double>(cutSpacing_);
+            if (!close) continue;
+            if (i < fixedCount_) return std::nullopt;
+            nets.insert(shape.net);
+        }
+        if (!clear2(room.landing, {})) return std::nullopt;
+        for (const auto& [owner, other] : chosen_)
+            if (owner != net && (!spaced(room.landing, {{other.landing, rules_.nm("Mn_b")}, {other.wayOut, rules_.nm("Mn_b")}}) ||
+                                 !spaced(room.wayOut, {{other.landing, rules_.nm("Mn_b")}, {other.wayOut, rules_.nm("Mn_b")}}) ||
+                                 boxDistance(room.cut, other.cut) < static_cast<double>(cutSpacing_)))
+                return std::nullopt;
+        return nets;
+    }
+
+    // Give every pin that is a single poly contact a Via1 landing with a way out at its crossing. Such a pin has
+    // no other place for a via. Where routed nets box it in, the room that the fewest of them block is kept from
+    // then on, in this and every later rip-up round, and those nets are routed again around it. A pin with more
+    // metal is left to the LEF writer's check, because keeping a room for every pin took the Metal2 that
+    // avd_dcoseg8 needs to route. Returns the net that could not be routed again, if any.
+    std::string freeLandings(RouteResult& result) {
+        if (!options_.metal2) return "";
+        for (const std::string& net : expansion_.accessNets) {
+            const auto pads = std::count_if(expansion_.pads.begin(), expansion_.pads.end(), [&](const Shape& pad) { return pad.net == net; });
+            if (pads != 1 || chosen_.count(net)) continue;
+            Box crossing;
+            for (const auto& [pin, box] : result.access)
+                if (pin == net) crossing = box;
+            const Coord x = (crossing.x0 + crossing.x1) / 2, y = (crossing.y0 + crossing.y1) / 2;
+            if (const auto free = roomAt(net, x, y)) {
+                chosen_[net] = *free;
+                continue;
+            }
+
+            // Take the room that the fewest routed nets block
+            std::optional<Room> best;
+            std::set<std::string> ripped;
+            for (const Room& room : roomsAt(x, y)) {
+                const auto blockers = blockersOf(net, room);
+                if (blockers && (!best || blockers->size() < ripped.size())) {
+                    best = room;
+                    ripped = *blockers;
+                }
+            }
+            if (!best) {
+                reason_ = "pin " + net + " has no room for a via and a way out at " + where(crossing) + " that drawn shapes leave free";
+                return net;
+            }
+            chosen_[net] = *best;
+            repaired_.insert(net);
+            std::string names;
+            for (const std::string& other : ripped) names += " " + other;
+            report("pin " + net + " boxed in at " + where(crossing) + ", routing" + names + " again around its via");
+
+            // Take up the blocking nets' wires and route them again
+            for (const std::string& other : ripped) {
+                std::vector<Shape> kept(layout_.shapes.begin(), layout_.shapes.begin() + static_cast<std::ptrdiff_t>(fixedCount_));
+                for (std::size_t i = fixedCount_; i < layout_.shapes.size(); ++i)
+                    if (layout_.shapes[i].net != other) kept.push_back(layout_.shapes[i]);
+                layout_.shapes = kept;
+                routed_.erase(other);
+                result.order.erase(std::remove(result.order.begin(), result.order.end(), other), result.order.end());
+                result.access.erase(std::remove_if(result.access.begin(), result.access.end(),
+                                                   [&](const auto& entry) { return entry.first == other; }),
+                                    result.access.end());
+            }
+            for (const std::string& other : ripped) {
+                if (!routeNet(other, result)) return other;
+                result.order.push_back(other);
+                routed_.insert(other);
+            }
+        }
+        return "";
     }
 
     Expansion& expansion_;
@@ -971,10 +1053,9 @@ private:
     Box cell_;
     std::string lastFailed_, lastReason_, reason_, rejection_;
     std::set<std::string> routed_;  // nets of the current attempt that are whole
-    struct Kept {
-        Box landing, cut;
-    };
-    std::map<std::string, Kept> kept_;  // Via1 landing of each single-pad pin routed in the current attempt
+    std::map<std::string, Room> chosen_;  // Via1 landing and way out given to each single-pad pin
+    std::set<std::string> repaired_;  // pins whose room was won by routing other nets again
+    std::size_t fixedCount_ = 0;  // shapes of the expansion, which come before every routed shape
     mutable std::vector<Box> closeCuts_;   // the pair of vias that the last rejected path set too close
     std::vector<Box> avoidCuts_;   // vias of rejected paths, which the searches of one join keep V1_b from
 };

@@ -49,6 +49,7 @@ Via1Rules Via1Rules::read(const RuleTable& rules) {
     via.lowerSide = std::max(rules.nm("V1_c"), (rules.nm("M1_a") - via.cut + 1) / 2);
     via.upperEnd = rules.nm("Vn_c1");
     via.upperSide = std::max(rules.nm("Mn_c"), (rules.nm("Mn_a") - via.cut + 1) / 2);
+    via.wire2 = rules.nm("Mn_a");
     return via;
 }
 
@@ -59,5 +60,14 @@ Box Via1Rules::cutAt(Coord x, Coord y) const {
 Box Via1Rules::lowerLanding(Coord x, Coord y, bool vertical) const { return landing(cutAt(x, y), vertical, lowerEnd, lowerSide); }
 
 Box Via1Rules::upperLanding(Coord x, Coord y, bool vertical) const { return landing(cutAt(x, y), vertical, upperEnd, upperSide); }
+
+Box Via1Rules::wayOut(Coord x, Coord y, Heading heading) const {
+    const Coord half = wire2 / 2, length = 3 * wire2 + half;
+    switch (heading) {
+    case Heading::North: return Box{x - half, y, x + half, y + length};
+    case Heading::South: return Box{x - half, y - length, x + half, y};
+    }
+    return Box{};
+}
 
 }  // namespace avdyn

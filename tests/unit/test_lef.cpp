@@ -65,6 +65,7 @@ CellLayout singleHeight() {
     cell.site = "CoreSite";
     cell.width = 1920;
     cell.height = 3780;
+    cell.tracks = {480, 420};
     cell.shapes = {
         shape(Layer::Metal1, 0, -220, 1920, 220, "VSS"),
         shape(Layer::Metal1, 400, -220, 660, 1210, "VSS"),
@@ -91,6 +92,7 @@ CellLayout doubleHeight() {
     cell.site = "AvdynDoubleSite";
     cell.width = 960;
     cell.height = 7560;
+    cell.tracks = {480, 420};
     cell.shapes = {
         shape(Layer::Metal1, 0, -220, 960, 220, "VSS"),
         shape(Layer::Metal1, 0, 7340, 960, 7780, "VSS"),
@@ -449,37 +451,82 @@ TEST_CASE("a cell without Metal2 is written as before ports took their own Via1 
 // A Metal2 line of the net across the whole cell, 0.2 um high from y0
 avdyn::Shape line2(Coord y0, const std::string& net) { return shape(Layer::Metal2, 0, y0, 1920, y0 + 200, net); }
 
+// A's pad spans 0.35 to 0.68 by 1.52 to 1.85 um, so a via may stand at x 0.48 (a track) or 0.515 (the centre) and
+// y 1.68 (a track) or 1.685 (the centre). Its Metal2 pad is 0.29 by 0.2 um along x, and a way out reaches 0.7 um
+// north or south of the cut's centre.
 TEST_CASE("a pin keeps a Via1 landing with another net's Metal2 at Mn_b and is refused one nanometre closer") {
-    // The lowest cut on A's pad is centred at y 1.52, whose Metal2 pad along x reaches 1.62, so a line from
-    // 1.83 leaves exactly Mn_b
+    // The lowest via at y 1.68 has its pad's top at 1.78 and a way out south, so a line from 1.99 leaves exactly Mn_b
     const Coord mnb = kit::rules().nm("Mn_b");
     CellLayout clear = singleHeight();
-    clear.shapes.push_back(line2(1620 + mnb, "n2"));
+    clear.shapes.push_back(line2(1780 + mnb, "n2"));
     avdyn::writeLef({clear}, scratchFile("clear.lef"), true, kit::rules());
 
     CellLayout covered = singleHeight();
-    covered.shapes.push_back(line2(1620 + mnb - 1, "n2"));
+    covered.shapes.push_back(line2(1780 + mnb - 1, "n2"));
     EXPECT_ERROR(avdyn::writeLef({covered}, scratchFile("bad.lef"), true, kit::rules()),
-                 "cell avd_lef_single: pin A is covered by the Metal2 of net n2: no Via1 on its Metal1 keeps Mn_b (0.21 um) "
-                 "from other nets' Metal2 and V1_b (0.22 um) from their vias");
+                 "cell avd_lef_single: pin A is covered by the Metal2 of net n2: no Via1 on its Metal1 has a Metal2 pad and a "
+                 "way out north or south of three Metal2 widths that keep Mn_b (0.21 um) from other nets' Metal2, with V1_b "
+                 "(0.22 um) from their vias");
 }
 
 TEST_CASE("a pin covered by two nets names both, whichever shape comes first") {
-    // n2 above A's pad and n3 below it leave no height for a landing between them
+    // n2 above blocks every way out north and n3 below every way out south
     CellLayout cell = singleHeight();
-    cell.shapes.push_back(line2(1830, "n2"));
-    cell.shapes.push_back(line2(1340, "n3"));
+    cell.shapes.push_back(line2(1990, "n2"));
+    cell.shapes.push_back(line2(1175, "n3"));
     const std::string message = "pin A is covered by the Metal2 of net n2 and the Metal2 of net n3: no Via1";
     EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()), message);
     std::reverse(cell.shapes.begin(), cell.shapes.end());
     EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()), message);
 
-    // Either line alone leaves room
+    // Either line alone leaves a way out on the other side
     for (const char* net : {"n2", "n3"}) {
         CellLayout one = singleHeight();
-        one.shapes.push_back(line2(std::string(net) == "n2" ? 1830 : 1340, net));
+        one.shapes.push_back(line2(std::string(net) == "n2" ? 1990 : 1175, net));
         avdyn::writeLef({one}, scratchFile("one.lef"), true, kit::rules());
     }
+}
+
+// A's pad between Metal2 lines north and south, so that only a via at y 1.685 keeps exactly Mn_b from both with
+// its pad along x
+CellLayout walledIn(Coord north = 1995) {
+    CellLayout cell = singleHeight();
+    cell.shapes.push_back(shape(Layer::Metal2, 0, north, 1920, north + 200, "north"));
+    cell.shapes.push_back(shape(Layer::Metal2, 0, 1175, 1920, 1375, "south"));
+    return cell;
+}
+
+TEST_CASE("a landing whose ways out north and south are both walled in is refused, and either way out passes") {
+    CellLayout closed = walledIn();
+    const std::string message = "pin A is covered by the Metal2 of net north and the Metal2 of net south: no Via1";
+    EXPECT_ERROR(avdyn::writeLef({closed}, scratchFile("bad.lef"), true, kit::rules()), message);
+    std::reverse(closed.shapes.begin(), closed.shapes.end());
+    EXPECT_ERROR(avdyn::writeLef({closed}, scratchFile("bad.lef"), true, kit::rules()), message);
+
+    // Drop one wall at a time; the way out on that side is then clear
+    for (const char* side : {"north", "south"}) {
+        CellLayout open = walledIn();
+        open.shapes.erase(std::remove_if(open.shapes.begin(), open.shapes.end(),
+                                         [&](const avdyn::Shape& s) { return s.net == side; }),
+                          open.shapes.end());
+        std::cout << "lef: way out to the " << side << std::endl;
+        avdyn::writeLef({open}, scratchFile("open.lef"), true, kit::rules());
+    }
+}
+
+TEST_CASE("a way out passes with a wall at Mn_b beyond its end and is refused one nanometre closer") {
+    // The way out north from the via at y 1.685 ends at 2.385, three widths and the half-width extension
+    const Coord end = 1685 + 3 * kit::rules().nm("Mn_a") + kit::rules().nm("Mn_a") / 2 + kit::rules().nm("Mn_b");
+    std::cout << "lef: north wall at " << avdyn::formatMicrons(end) << " um" << std::endl;
+    avdyn::writeLef({walledIn(end)}, scratchFile("open.lef"), true, kit::rules());
+    EXPECT_ERROR(avdyn::writeLef({walledIn(end - 1)}, scratchFile("bad.lef"), true, kit::rules()), "pin A is covered by");
+}
+
+TEST_CASE("a cell without a track grid is refused, since no via place can be found") {
+    CellLayout cell = singleHeight();
+    cell.tracks = {};
+    EXPECT_ERROR(avdyn::writeLef({cell}, scratchFile("bad.lef"), true, kit::rules()),
+                 "cell avd_lef_single has no routing track grid, so no via can be placed on pin Y");
 }
 
 TEST_CASE("a pin whose every cut place lies within V1_b of another net's via is refused") {

@@ -14,6 +14,7 @@
 #include "scratch.hpp"
 #include "geom/error.hpp"
 #include "geom/geometry.hpp"
+#include "lef/lef.hpp"
 #include "route/route.hpp"
 
 using namespace avdyn;
@@ -30,6 +31,7 @@ Expansion doubleBlank(Coord width) {
     e.layout.name = "case";
     e.layout.width = width;
     e.layout.height = 7560;
+    e.layout.tracks = {480, 420};
     e.layout.shapes.push_back({Layer::Metal1, {0, -220, width, 220}, "VSS"});
     e.layout.shapes.push_back({Layer::Metal1, {0, 3560, width, 4000}, "VDD"});
     e.layout.shapes.push_back({Layer::Metal1, {0, 7340, width, 7780}, "VSS"});
@@ -620,10 +622,10 @@ TEST_CASE("an earlier net's Metal2 keeps off the inner end of a node strap still
     expectClean(e.layout);
 }
 
-TEST_CASE("a signal pin routed early keeps its Via1 landing from every later net's Metal2") {
+TEST_CASE("a single-pad pin boxed in by a later net's Metal2 gets its landing back when that net is routed again") {
     // P is a single poly contact with a long strap, so it goes first and takes the crossing at the centre of its
-    // pad. A's pads are shut in and lie in P's pad row, so A's shortest Metal2 runs straight over P's pad unless
-    // the landing is kept.
+    // pad. A's pads are shut in and lie in P's pad row, so A's shortest Metal2 runs straight over P's pad, and only
+    // routing A again around a room for P's via leaves P a landing.
     Expansion e = doubleBlank(5760);
     int walls = 0;
     shutInPad(e, "A", 480, 1680, walls);
@@ -652,4 +654,14 @@ TEST_CASE("a signal pin routed early keeps its Via1 landing from every later net
         if (s.layer == Layer::Metal2 && s.net == "A") nearest = std::min(nearest, boxDistance(s.box, landing));
     std::cout << "metal2: A's Metal2 passes P's landing at " << formatMicrons(static_cast<Coord>(nearest)) << " um" << std::endl;
     EXPECT(nearest >= static_cast<double>(rules().nm("Mn_b")));
+
+    // The LEF writer finds a landing with a way out on P
+    Pin pin;
+    pin.name = "P";
+    e.layout.site = "AvdynDoubleSite";
+    e.layout.pins = {pin};
+    e.layout.shapes.push_back({Layer::Activ, {2500, 1000, 3300, 1300}, ""});
+    e.layout.shapes.push_back({Layer::GatPoly, {2815, 900, 2945, 1530}, "P"});
+    static const scratch::Folder folder("avdyn_test_metal2_lef_");
+    writeLef({e.layout}, scratch::file(folder, "kept.lef"), true, rules());
 }

@@ -79,6 +79,7 @@ CellLayout singlePin(const std::vector<Box>& metal) {
     cell.site = "CoreSite";
     cell.width = 1920;
     cell.height = 3780;
+    cell.tracks = {480, 420};
     cell.shapes = {{Layer::Activ, {200, 400, 1200, 1140}, ""}, {Layer::GatPoly, {515, 300, 645, 1240}, "A"}};
     for (const Box& box : metal) cell.shapes.push_back({Layer::Metal1, box, "A"});
     avdyn::Pin pin;
