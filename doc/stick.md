@@ -22,11 +22,11 @@ In a cell on a double-height site the shared VDD rail parts the two halves, so a
 
 ### Pin landings
 
-A block's router reaches a pin from Metal2 through a Via1 on the pin's Metal1, so every signal pin needs at least one place where such a via can stand. A landing is a Via1 cut centred on the 5 nm grid inside the pin's Metal1, whose Metal2 pad (V1_a with the Vn_c1 endcap along one axis and Mn_c across it, 0.29 by 0.20 um) keeps Mn_b, or Mn_e beside a wide line, from every other net's Metal2 and whose cut keeps V1_b from every other net's Via1. The router keeps landings free in three ways:
+A block's router reaches a pin on Metal1 through a Via1 whose Metal2 must then leave the via along the Metal2 direction of the kit's technology LEF, which is vertical. OpenROAD's pin access tries a via at a few places of each rectangle of the pin: the track crossings, the half-track crossings and the centre, among others. It keeps a place only if the via's Metal2 pad and a Metal2 wire of width Mn_a running north or south from the via's centre for three widths, with the half-width extension at its end (0.7 um in all), keep their spacing from the cell's other Metal2. A pin with no such place stops the flow with DRT-0073. The 0.7 um comes from scripts/pin_access_probe, which runs OpenROAD's pin access on one avd_dcoseg8 (`PROBE_LEF=build/lef/avdyn.lef openroad -exit -no_init scripts/pin_access_probe/probe.tcl`). On a LEF of an earlier layout of the slice, with the Metal2 of CLK that ran south of IN moved step by step, IN had an access point while that Metal2 stayed 0.91 um from the via's centre and none at 0.905 um.
 
-- The crossing that each signal pin reaches, where its label goes, must be a landing.
-- While a net is routed, its Metal2 keeps clear of the poly contacts of every net not routed yet, as above.
-- A pin that is a single poly contact (IN and EN of avd_dcoseg8) keeps the landing at its crossing from every net routed after it, for the rest of the rip-up round. A pin with more metal finds another landing, because keeping one for every pin took the Metal2 room that avd_dcoseg8 needs.
+A landing is therefore a Via1 cut at a track crossing, a half-track crossing or the centre of a rectangle of the pin's Metal1 in the LEF, whose cut keeps V1_b from every other net's Via1, and whose Metal2 pad (0.29 by 0.20 um, along either axis) and way out north or south keep Mn_b, or Mn_e beside a wide line, from every other net's Metal2. OpenROAD tries a few more places, so the rule may refuse a pin that OpenROAD could reach, never the other way round.
+
+A pin whose own net has Via1 and Metal2 in the cell (OUT and CLK of avd_dcoseg8) is reached on that Metal2, which the LEF lists in its port. A pin that is a single poly contact (IN and EN of avd_dcoseg8) has only its pad. When every net is routed, the router looks for a landing at each such pin's crossing. Where other nets' Metal2 boxes it in, it takes the landing and way out that the fewest routed nets block, keeps them from every net from then on, takes up those nets' wires and routes them again around it. If one of them cannot be routed, the next rip-up round starts with the landing kept from the start. Landings are not kept for pins with more metal, because keeping one for every pin while the nets were routed took the Metal2 room that avd_dcoseg8 needs. The crossing that each signal pin reaches, where its label goes, is one with a landing wherever the pin has one.
 
 The LEF writer then looks for a landing on every signal pin and refuses a pin that has none (see Checks), naming every net whose Metal2 or Via1 stood in the way. Single-height cells have no Metal2, so each of their pins has a landing wherever its Metal1 is. The Metal1 pad that the block's router adds around the via may still reach past the pin's metal, which signoff/pending lists as plan:pins rows.
 
@@ -200,7 +200,8 @@ The two VSS rails of a double-height cell are never joined inside it. The upper 
 | every input pin has gate area in the drawn layout | `cell NAME: input pin PIN drives no gate, so it has no antenna gate area` |
 | every output pin contacts source or drain diffusion | `cell NAME: output pin PIN reaches no source or drain diffusion, so it has no antenna diffusion area` |
 | every diffusion piece between gates holds contacts of one net | `cell NAME: one diffusion piece at X Y holds contacts of nets NET and NET` |
-| every signal pin has a Via1 landing (see Pin landings) | `cell NAME: pin PIN is covered by the Metal2 of net NET: no Via1 on its Metal1 keeps Mn_b (0.21 um) from other nets' Metal2 and V1_b (0.22 um) from their vias` |
+| every signal pin has a Via1 landing (see Pin landings) | `cell NAME: pin PIN is covered by the Metal2 of net NET: no Via1 on its Metal1 has a Metal2 pad and a way out north or south of three Metal2 widths that keep Mn_b (0.21 um) from other nets' Metal2, with V1_b (0.22 um) from their vias` |
+| a cell with signal pins has a track grid | `cell NAME has no routing track grid, so no via can be placed on pin PIN` |
 
 A gate that appears in both strips is normally one straight poly column, so its pdiff and ndiff devices share an x position. Where that costs a site, the expander tries a jog: each strip is packed on its own, and the gate's poly runs straight over each strip and is joined by its own bar in the pad row. The jogged layout is kept only if it is narrower, keeps Gat_b between every pair of poly shapes, and leaves Metal1 a gap of M1_a plus twice M1_b between the pads. None of the committed cells is narrower with a jog today. Every cell's drawn poly is checked against Gat_a, Gat_b, Gat_c and Gat_d before routing.
 
