@@ -164,3 +164,25 @@ This review read the rewritten oscillator section and the corrected paragraph on
      - With ``precharge`` set, ``signoff`` lets the data inputs move only in the evaluating direction and notes that it does not simulate the other static-mode edge or the internal energy. A 'tool:' row under which nothing fails never comes off, so no release could be cut.
      - ``signoff`` is configured to judge the gates in static mode alone. signoff/avdyn_static.toml declares every DML gate with CLK held at its static level by ``legal`` and no ``precharge``, and includes the locked static-mode specification (kit and corners). A 'tool:' row stands only where no configuration serves.
      - ``make test`` runs signoff/avdyn_static.toml whole after signoff/avdyn.toml. Its arcs check simulates both edges of every data arc and the internal energy of each gate at tt and ss, so signoff/pending holds no 'tool:' row for them.
+
+Review of the control split into three cells
+--------------------------------------------
+
+This review hunted faults between the three control cells, the slices and the array. Its findings on the control cells and the array are not in this record yet, because those parts are not built. Finding 30 concerns avd_dcoseg8, which is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 7 28 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 30
+     - Double-height pins unreachable in a block
+     - high
+     - A trial placement of avd_dcoseg8 stopped at DRT-0073: OUT's own Via1 and Metal2 were listed under OBS over its pin, and IN's pad lay under the Metal2 of CLK.
+     - A pin's own Via1 and Metal2 are in its LEF port. The router gives each single-pad pin a Via1 landing with a way out north or south on Metal2, and the LEF writer refuses a signal pin without one (doc/stick.md, Pin landings).
+     - tests/unit/test_lef.cpp writes a pin's own Metal2 into its port and refuses pins walled in on Metal2, at the spacing and one nanometre closer. tests/unit/test_metal2.cpp routes a net that boxes in a single-pad pin and requires it to be routed again clear of the pin's landing. The block holds two slices, ``make block-test`` fails on any DRT-0073 line and on violations left by the detailed router, and ``signoff`` routed checks the block's DRC and LVS.
