@@ -990,9 +990,11 @@ private:
         for (const std::string& net : expansion_.accessNets) {
             const auto pads = std::count_if(expansion_.pads.begin(), expansion_.pads.end(), [&](const Shape& pad) { return pad.net == net; });
             if (pads != 1 || chosen_.count(net)) continue;
-            Box crossing;
+            std::optional<Box> reached;
             for (const auto& [pin, box] : result.access)
-                if (pin == net) crossing = box;
+                if (pin == net) reached = box;
+            if (!reached) continue;
+            const Box crossing = *reached;
             const Coord x = (crossing.x0 + crossing.x1) / 2, y = (crossing.y0 + crossing.y1) / 2;
             if (const auto free = roomAt(net, x, y)) {
                 chosen_[net] = *free;

@@ -665,3 +665,19 @@ TEST_CASE("a single-pad pin boxed in by a later net's Metal2 gets its landing ba
     static const scratch::Folder folder("avdyn_test_metal2_lef_");
     writeLef({e.layout}, scratch::file(folder, "kept.lef"), true, rules());
 }
+
+TEST_CASE("a single-pad pin walled in by drawn Metal2 is refused, naming the pin") {
+    // Drawn Metal2 of another net 0.1 um above and below P's pad leaves no landing that a routed net could give up
+    Expansion e = doubleBlank(1920);
+    const Box pad{810, 1530, 1110, 1830};
+    add(e, "P", pad);
+    e.pads.push_back({Layer::Metal1, pad, "P"});
+    e.accessNets.push_back("P");
+    add(e, "W", {200, 1930, 1720, 2130}, Layer::Metal2);
+    add(e, "W", {200, 1230, 1720, 1430}, Layer::Metal2);
+    RouteOptions once = withMetal2();
+    once.metal2Attempts = 2;
+    EXPECT_ERROR(route(e, rules(), kTracks, once),
+                 "net P cannot be routed on Metal1 and Metal2 after 2 attempts: pin P has no room for a via and a way out at "
+                 "(0.96, 1.68) that drawn shapes leave free");
+}
