@@ -2,7 +2,7 @@
 # Cells target: only the named cells are laid out, and the library LEF is left alone
 set -u
 avdyn="$1"
-scratch=$(mktemp -d /tmp/avdyn_cells_target_XXXXXX)
+scratch=$(mktemp -d -t avdyn_cells_target_XXXXXX)
 trap 'rm -rf "$scratch"' EXIT
 passed=0
 failed=0
