@@ -155,8 +155,11 @@ def check_corner(corner, folder, log_name):
     return ok and check_skew(corner, figures)
 
 
+PENDING = ROOT / "signoff" / "pending"
+
+
 def listed_rows():
-    path = ROOT / "signoff" / "pending"
+    path = PENDING
     try:
         lines = path.read_text().splitlines()
     except OSError:
@@ -173,7 +176,7 @@ def check_skew(corner, figures):
     row = SKEW_ROW.format(corner=corner)
     listed = row in listed_rows()
     if met and listed:
-        report(f"  clock_skew_over_stage: {skew:.3f} meets {SKEW_BOUND}, so remove {row} from signoff/pending: FAILED")
+        report(f"  clock_skew_over_stage: {skew:.3f} meets {SKEW_BOUND}, so remove {row} from {PENDING}: FAILED")
         return False
     if not met and listed:
         report(f"  clock_skew_over_stage: {skew:.3f} over {SKEW_BOUND}, listed miss {row}")
@@ -187,7 +190,16 @@ def main():
     parser.add_argument("--runs", help="a signoff output folder that already holds spec/dcoseg8/CORNER (default: run the bench)")
     parser.add_argument("--netlist", type=Path,
                         help="a netlist or CDL that stands in for the extracted slice (default: the project's own)")
+    parser.add_argument("--pending", type=Path,
+                        help="the pending list that the figures are judged against (default: signoff/pending, or the "
+                             "file pending beside recorded runs)")
     options = parser.parse_args()
+    global PENDING
+    if options.pending:
+        PENDING = options.pending
+    elif options.runs:
+        # Recorded runs carry the pending list of the state that they test
+        PENDING = Path(options.runs) / "pending"
     started = time.monotonic()
     passed = failed = 0
     with tempfile.TemporaryDirectory(prefix="dcoseg8_second_method_") as work:
