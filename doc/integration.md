@@ -115,15 +115,17 @@ The block also holds a chain of two DCO slices (avd_dcoseg8) on its lowest doubl
 
 In static mode every cycle launches and captures. In dynamic mode the lanes and the slices pre-charge for one cycle and evaluate for the next, and the launch and capture flip-flops load only on the edge that ends an evaluation.
 
-The block does not yet route with the slices. With the GDS and LEF of commit 2b3f893 (branch pins), `make block-flow` stops at pin access with DRT-0073 for IN of gen_slice[0].u_slice, as it did with the views of the base of this branch (see the pending list). The figures below come from runs of commit 199000d with those views, on 3 cores, up to the stop. Timing is at tt, the corner of the flow's Liberty list.
+The figures below come from `make block-flow`, `make block-test` and `signoff run signoff/avdyn.toml` in a fresh clone of commit a6033e2 on 8 cores, the run of doc/ci_time.md. Timing is at tt, the corner of the flow's Liberty list.
 
 | figure | value |
 |---|---|
 | synthesised cell area | 1549 um2, of which 472 um2 are Avdyn cells and 152 um2 the two slices |
 | core | 87.4 x 83.2 um at 20 % utilisation |
 | chain | row ROW_0 at y = 18.90 um, taps at x = 32.64 and 53.28 um, slices at 33.12 and 43.20 um |
-| worst setup slack at tt after CTS | 5.51 ns, with placement parasitics |
-| flow time | 38 s on 3 cores, to the stop in global routing |
+| pin access and detailed routing | no DRT-0073, 0 violations |
+| worst setup slack at tt | 5.52 ns |
+| flow time | 83 s on 8 cores |
+| `signoff` routed | DRC clean, LVS 1038 devices match, 1633 instances with fill |
 
 The figures below come from `make block-flow` and `signoff run` in a fresh clone of commit 273ad25 on 8 cores, the run of doc/ci_time.md, before the slices were added.
 
