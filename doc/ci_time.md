@@ -204,3 +204,23 @@ The changed steps were timed one by one on 2 cores with `taskset -c 0,1`, on a m
 | faults check | `signoff run signoff/avdyn.toml --only faults` | 230 | 144 |
 
 The router fault's build step is now the compilation of the generator alone. The faults check is now bound by the block flow of clk_net_dont_touch_removed, which runs beside the others. A whole `make test` was not timed in this issue.
+
+## Release R2, pin access and the slices in the block
+
+This issue put each pin's own Via1 and Metal2 into its LEF port, gave the single-pad pins of avd_dcoseg8 a via landing with a way out, and placed two slices and two taps in the block, whose test now reads the route logs as well. The pins of the built cells are checked from their GDS and LEF after `make layouts`, so the unit tests route no cell, and each fault lays out only the one cell that it changes (`make cells`). The steps were timed one by one in fresh clones with the commands of the Makefile: the 8-core column on commit a6033e2 and the 2-core column on commit d9658c5, held to 2 cores with `taskset -c 0,1` and `JOBS=2`. The 2-core run was made after the 8-core one, with the other six cores idle. Commit d9658c5 differs from a6033e2 only in two recorded cases of the slice's second method, which failed in the 8-core run's unit step and pass in the 2-core run.
+
+| step | command | 8 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| C++ build and unit tests | `make unit` | 84.0 | 179.7 |
+| cells, GDS and LEF | `make layouts` | 104.4 | 108.3 |
+| extraction | `signoff extract` | 1.4 | 3.3 |
+| characterisation | `avdyn char` | 114.7 | 382.1 |
+| Verilog models | `avdyn verilog` | 0.0 | 0.0 |
+| tests of the built cells | `ctest -L built` | 24.7 | 49.1 |
+| block flow | `make block-flow` | 83.3 | 81.7 |
+| block test | `make block-test` | 1.5 | 1.7 |
+| whole sign-off run with four faults and the gates testbench | `signoff run signoff/avdyn.toml` | 126.9 | 169.3 |
+| whole sign-off run in static mode | `signoff run signoff/avdyn_static.toml` | 28.3 | 66.3 |
+| total | | 569.2 | 1041.5 |
+
+The unit tests dropped from 356 s to 180 s on 2 cores, because the pins test no longer routes every cell. The faults no longer route the slice in the copy that `signoff` makes: the router fault compiles the tool and lays out avd_nor2a_1 alone, and the foot contact fault lays out avd_nor2af_1 alone. The block with the slices took 82 s on 2 cores. The slice is still routed once, in `make layouts`, in about 100 s on one core. Characterisation took 382 s on 2 cores against 514 s in the previous table, and the cause was not looked into. At about 17 minutes on 2 cores, CI stays within the limit of 60 minutes.
