@@ -24,7 +24,7 @@ In a cell on a double-height site the shared VDD rail parts the two halves, so a
 
 A block's router reaches a pin on Metal1 through a Via1 whose Metal2 must then leave the via along the Metal2 direction of the kit's technology LEF, which is vertical. OpenROAD's pin access tries a via at a few places of each rectangle of the pin: the track crossings, the half-track crossings and the centre, among others. It keeps a place only if the via's Metal2 pad and a Metal2 wire of width Mn_a running north or south from the via's centre for three widths, with the half-width extension at its end (0.7 um in all), keep their spacing from the cell's other Metal2. A pin with no such place stops the flow with DRT-0073. The 0.7 um comes from scripts/pin_access_probe, which runs OpenROAD's pin access on one avd_dcoseg8 (`PROBE_LEF=build/lef/avdyn.lef openroad -exit -no_init scripts/pin_access_probe/probe.tcl`). On a LEF of an earlier layout of the slice, with the Metal2 of CLK that ran south of IN moved step by step, IN had an access point while that Metal2 stayed 0.91 um from the via's centre and none at 0.905 um.
 
-A landing is therefore a Via1 cut at a track crossing, a half-track crossing or the centre of a rectangle of the pin's Metal1 in the LEF, whose cut keeps V1_b from every other net's Via1, and whose Metal2 pad (0.29 by 0.20 um, along either axis) and way out north or south keep Mn_b, or Mn_e beside a wide line, from every other net's Metal2. OpenROAD tries a few more places, so the rule may refuse a pin that OpenROAD could reach, never the other way round.
+A landing is therefore a Via1 cut at a track crossing, a half-track crossing or the centre of a rectangle of the pin's Metal1 in the LEF, whose cut keeps V1_b from every other net's Via1, and whose Metal2 pad (0.29 by 0.20 um, along either axis) and way out north or south keep Mn_b, or Mn_e beside a wide line, from every other net's Metal2. OpenROAD tries a few more places, such as those where the via's Metal1 lines up with an edge of the pin, so the rule can refuse a pin that OpenROAD could reach. The rule leaves out any other check that OpenROAD makes on the via, and it was compared with OpenROAD's pin access on the pins of avd_dcoseg8 only.
 
 A pin whose own net has Via1 and Metal2 in the cell (OUT and CLK of avd_dcoseg8) is reached on that Metal2, which the LEF lists in its port. A pin that is a single poly contact (IN and EN of avd_dcoseg8) has only its pad. When every net is routed, the router looks for a landing at each such pin's crossing. Where other nets' Metal2 boxes it in, it takes the landing and way out that the fewest routed nets block, keeps them from every net from then on, takes up those nets' wires and routes them again around it. If one of them cannot be routed, the next rip-up round starts with the landing kept from the start. Landings are not kept for pins with more metal, because keeping one for every pin while the nets were routed took the Metal2 room that avd_dcoseg8 needs. The crossing that each signal pin reaches, where its label goes, is one with a landing wherever the pin has one.
 
