@@ -277,21 +277,15 @@ private:
         wire2_ = rules_.nm("Mn_a");
         edgeKeepOut2_ = (rules_.nm("Mn_b") + 1) / 2;
         via_ = Via1Rules::read(rules_);
-        cut_ = via_.cut;
-        cutSpacing_ = via_.cutSpacing;
-        lowerEnd_ = via_.lowerEnd;
-        lowerSide_ = via_.lowerSide;
-        upperEnd_ = via_.upperEnd;
-        upperSide_ = via_.upperSide;
 
         leastArea1_ = std::llround(rules_.um("M1_d") * 1e6);
         leastArea2_ = std::llround(rules_.um("Mn_d") * 1e6);
         for (const char* name : {"Mn_b", "Mn_e", "Mn_e_w", "Mn_e_cr"})
             rules_.nm(name);
 
-        const Coord landing = cut_ / 2 + std::max(lowerEnd_, upperEnd_);
+        const Coord landing = via_.cut / 2 + std::max(via_.lowerEnd, via_.upperEnd);
         reach1_ = std::max(reach1_, rules_.nm("M1_e") + landing);
-        reach2_ = std::max({rules_.nm("Mn_e"), cutSpacing_}) + std::max(landing, wire2_);
+        reach2_ = std::max({rules_.nm("Mn_e"), via_.cutSpacing}) + std::max(landing, wire2_);
     }
 
     Coord widthOf(Layer layer) const { return layer == Layer::Metal2 ? wire2_ : wire_; }
@@ -438,7 +432,7 @@ private:
         const Box reach2 = grow(window, reach2_);
         for (const auto& shape : layout_.shapes) {
             if (!touches(shape.box, reach2)) continue;
-            if (shape.layer == Layer::Via1) out.via1.push_back({shape.box, cutSpacing_});
+            if (shape.layer == Layer::Via1) out.via1.push_back({shape.box, via_.cutSpacing});
             if (shape.layer == Layer::Metal2 && shape.net != net)
                 out.metal2.push_back({shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)});
         }
@@ -459,7 +453,7 @@ private:
             if (owner == net || !touches(grow(room.landing, room.wayOut.width() + room.wayOut.height()), reach2)) continue;
             out.metal2.push_back({room.landing, rules_.nm("Mn_b")});
             out.metal2.push_back({room.wayOut, rules_.nm("Mn_b")});
-            out.via1.push_back({room.cut, cutSpacing_});
+            out.via1.push_back({room.cut, via_.cutSpacing});
         }
 
         // Keep a via's room at the inner end of every other unrouted net's node strap as well
@@ -515,7 +509,7 @@ private:
     EdgeList graph(const Grids& grids, const Blocks& blocks, std::vector<char>& usable, std::vector<char>& usable2) const {
         const Grid& grid = grids.metal1;
         const std::size_t columns = grid.xs.size(), rows = grid.ys.size(), nodes = grid.nodes();
-        const Coord reach = std::max({wire_ / 2, cut_ / 2 + lowerEnd_, cut_ / 2 + lowerSide_});
+        const Coord reach = std::max({wire_ / 2, via_.cut / 2 + via_.lowerEnd, via_.cut / 2 + via_.lowerSide});
         EdgeList g;
         usable.assign(nodes, 0);
         std::vector<std::vector<Obstacle>> near(rows);
@@ -545,12 +539,12 @@ private:
         const std::size_t columns2 = upper.xs.size(), rows2 = upper.ys.size(), nodes2 = upper.nodes(), base = grids.upperBase();
         usable2.assign(nodes2, 0);
         if (nodes2 == 0) return g;
-        const Coord reach2 = std::max({wire2_ / 2, cut_ / 2 + upperEnd_, cut_ / 2 + upperSide_});
+        const Coord reach2 = std::max({wire2_ / 2, via_.cut / 2 + via_.upperEnd, via_.cut / 2 + via_.upperSide});
         std::vector<std::vector<Obstacle>> near2(rows2), cuts(rows2), lower(rows2);
         for (std::size_t row = 0; row < rows2; ++row) {
             const Coord y = upper.ys[row], next = row + 1 < rows2 ? upper.ys[row + 1] : y;
             near2[row] = band(blocks.metal2, y - reach2, next + reach2);
-            cuts[row] = band(blocks.via1, y - cut_ / 2, y + cut_ / 2);
+            cuts[row] = band(blocks.via1, y - via_.cut / 2, y + via_.cut / 2);
             lower[row] = band(blocks.metal1, y - reach, y + reach);
             for (std::size_t column = 0; column < columns2; ++column)
                 usable2[row * columns2 + column] = clear2(square2(upper.xs[column], y), near2[row]);
@@ -580,7 +574,7 @@ private:
             if (!spaced(cutAt(x, y), cuts[row])) continue;
             const Box cut = cutAt(x, y);
             if (std::any_of(avoidCuts_.begin(), avoidCuts_.end(),
-                            [&](const Box& avoid) { return boxDistance(cut, avoid) < static_cast<double>(cutSpacing_); }))
+                            [&](const Box& avoid) { return boxDistance(cut, avoid) < static_cast<double>(via_.cutSpacing); }))
                 continue;
             bool lowerClear[2], upperClear[2];
             for (int vertical = 0; vertical < 2; ++vertical) {
@@ -638,10 +632,10 @@ private:
             if (layout_.shapes[i].layer == Layer::Via1) cuts.push_back(layout_.shapes[i].box);
         for (std::size_t i = 0; i < cuts.size(); ++i)
             for (std::size_t j = i + 1; j < cuts.size(); ++j)
-                if (boxDistance(cuts[i], cuts[j]) < static_cast<double>(cutSpacing_)) {
+                if (boxDistance(cuts[i], cuts[j]) < static_cast<double>(via_.cutSpacing)) {
                     closeCuts_ = {cuts[i], cuts[j]};
                     return "two of its vias at " + where(cuts[i]) + " and " + where(cuts[j]) + " would stand closer than V1_b (" +
-                           formatMicrons(cutSpacing_) + " um)";
+                           formatMicrons(via_.cutSpacing) + " um)";
                 }
 
         std::vector<Box> netCuts = boxesOf(netParts(net), Layer::Via1);
@@ -840,7 +834,7 @@ private:
         std::string keep = " while keeping " + spacing + " from the other nets' Metal1";
         if (withMetal2)
             keep += ", Mn_b (" + formatMicrons(rules_.nm("Mn_b")) + " um) and Mn_e (" + formatMicrons(rules_.nm("Mn_e")) +
-                    " um) from their Metal2 and V1_b (" + formatMicrons(cutSpacing_) + " um) between vias";
+                    " um) from their Metal2 and V1_b (" + formatMicrons(via_.cutSpacing) + " um) between vias";
         if (exhausted) reason_ = what + ": the search gave up after " + std::to_string(options_.expansions) + " expansions";
         else if (!rejected.empty()) reason_ = what + ": " + rejected;
         else reason_ = what + keep;
@@ -944,10 +938,10 @@ private:
         const Box cut = cutAt(x, y);
         const Blocks blocks = obstacles(net, grow(cut, 4 * wire2_));
         for (const auto& shape : layout_.shapes)
-            if (shape.layer == Layer::Via1 && shape.net != net && boxDistance(cut, shape.box) < static_cast<double>(cutSpacing_))
+            if (shape.layer == Layer::Via1 && shape.net != net && boxDistance(cut, shape.box) < static_cast<double>(via_.cutSpacing))
                 return std::nullopt;
         for (const auto& [owner, room] : chosen_)
-            if (owner != net && boxDistance(cut, room.cut) < static_cast<double>(cutSpacing_)) return std::nullopt;
+            if (owner != net && boxDistance(cut, room.cut) < static_cast<double>(via_.cutSpacing)) return std::nullopt;
         for (const Room& room : roomsAt(x, y))
             if (clear2(room.landing, blocks.metal2) && spaced(room.wayOut, blocks.metal2)) return room;
         return std::nullopt;
@@ -966,7 +960,7 @@ private:
             if (shape.layer == Layer::Metal2)
                 close = !spaced(room.landing, {{shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)}}) ||
                         !spaced(room.wayOut, {{shape.box, requiredSpacing(shape.box, Layer::Metal2, rules_)}});
-            if (shape.layer == Layer::Via1) close = boxDistance(room.cut, shape.box) < static_cast<double>(cutSpacing_);
+            if (shape.layer == Layer::Via1) close = boxDistance(room.cut, shape.box) < static_cast<double>(via_.cutSpacing);
             if (!close) continue;
             if (i < fixedCount_) return std::nullopt;
             nets.insert(shape.net);
@@ -975,7 +969,7 @@ private:
         for (const auto& [owner, other] : chosen_)
             if (owner != net && (!spaced(room.landing, {{other.landing, rules_.nm("Mn_b")}, {other.wayOut, rules_.nm("Mn_b")}}) ||
                                  !spaced(room.wayOut, {{other.landing, rules_.nm("Mn_b")}, {other.wayOut, rules_.nm("Mn_b")}}) ||
-                                 boxDistance(room.cut, other.cut) < static_cast<double>(cutSpacing_)))
+                                 boxDistance(room.cut, other.cut) < static_cast<double>(via_.cutSpacing)))
                 return std::nullopt;
         return nets;
     }
@@ -1050,7 +1044,6 @@ private:
     Coord wire_ = 0, edgeKeepOut_ = 0, reach1_ = 0;
     Coord wire2_ = 0, edgeKeepOut2_ = 0, reach2_ = 0;
     Via1Rules via_;
-    Coord cut_ = 0, cutSpacing_ = 0, lowerEnd_ = 0, lowerSide_ = 0, upperEnd_ = 0, upperSide_ = 0;
     Coord leastArea1_ = 0, leastArea2_ = 0;
     Box cell_;
     std::string lastFailed_, lastReason_, reason_, rejection_;
