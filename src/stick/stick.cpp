@@ -135,6 +135,17 @@ void checkExpressions(const StickCell& cell, int legalLine, int prechargeLine) {
     std::vector<std::string> outputs;
     for (const auto& p : cell.ports)
         if (p.use == PinUse::Signal && p.direction == PinDirection::Output) outputs.push_back(p.name);
+
+    // Refuse the logic statements beside a testbench, which judges the outputs instead
+    if (!cell.bench.empty()) {
+        const std::string judged = "a cell judged by testbench " + cell.bench;
+        if (!cell.function.empty())
+            fail(file, cell.functionLine,
+                 "'function' and 'bench' exclude each other, because " + judged + " has no Liberty function");
+        if (!cell.legal.empty()) fail(file, legalLine, "'legal' needs a function, and " + judged + " has none");
+        if (!cell.precharge.empty()) fail(file, prechargeLine, "'precharge' needs a function, and " + judged + " has none");
+        return;
+    }
     if (cell.function.empty()) {
         if (!outputs.empty()) throw Error(file + ": no 'function' statement for output pin " + outputs.front());
     } else {
@@ -297,6 +308,10 @@ StickCell parseStickText(const std::string& text, const std::string& file) {
             if (tokens.size() != 4 || tokens[2] != "=" || !isName(tokens[1])) fail(file, line, "usage: function PIN = \"EXPRESSION\"");
             cell.function = tokens[1] + " = " + tokens[3];
             cell.functionLine = line;
+        } else if (key == "bench") {
+            if (tokens.size() != 2 || !isName(tokens[1])) fail(file, line, "usage: bench NAME");
+            cell.bench = tokens[1];
+            cell.benchLine = line;
         } else if (key == "legal" || key == "precharge") {
             if (tokens.size() != 2) fail(file, line, "usage: " + key + " \"EXPRESSION\"");
             (key == "legal" ? cell.legal : cell.precharge) = tokens[1];

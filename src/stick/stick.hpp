@@ -35,6 +35,7 @@ struct StickCell {
     bool ties = false;        // a cell without strips asks for the rail ties
     std::vector<StickPort> ports;
     std::string function;     // "Y = expression"
+    std::string bench;        // testbench that judges a cell with no Liberty function
     std::string legal;
     std::string precharge;
     int stages = 1;           // stages on the longest path from an input to the output
@@ -43,7 +44,7 @@ struct StickCell {
     std::vector<StickItem> upperPdiff;  // upper half of a double-height cell, drawn mirrored about the VDD rail
     std::vector<StickItem> upperNdiff;
     int cellLine = 0, sitesLine = 0, siteLine = 0, tiesLine = 0, functionLine = 0, pdiffLine = 0, ndiffLine = 0;
-    int stagesLine = 0, upperLine = 0;
+    int stagesLine = 0, upperLine = 0, benchLine = 0;
 
     const StickPort* port(const std::string& name) const;
     bool hasStrips() const { return !pdiff.empty(); }

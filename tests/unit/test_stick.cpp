@@ -169,6 +169,46 @@ TEST_CASE("an output pin needs a function") {
     EXPECT_ERROR(parse(kPins + "pin Z output\nfunction Y = \"!(A|B)\"\n" + kStrips), "case.stick:8: output pin Z has no function");
 }
 
+const std::string kBenchPins = "cell t\npin A input\npin B input\npin C input\npin Y output\npin Z output\npin W output\n"
+                               "pin VDD power\npin VSS ground\n";
+const std::string kBenchStrips = "pdiff Y A/0.5 VDD B/0.5 Z VDD/0.5 W C/0.5 VDD\nndiff Y A/0.5 VSS B/0.5 Z VSS/0.5 W C/0.5 VSS\n";
+
+TEST_CASE("a cell judged by a testbench has several outputs and no function") {
+    auto cell = parse(kBenchPins + "bench dco\n" + kBenchStrips);
+    EXPECT(cell.bench == "dco");
+    EXPECT(cell.benchLine == 10);
+    EXPECT(cell.function.empty());
+    EXPECT(cell.port("W")->direction == avdyn::PinDirection::Output);
+    EXPECT(parse(kBenchPins + "bench dco\nstages 3\n" + kBenchStrips).stages == 3);
+
+    // Check that a single output needs no function either, and that the pin checks still run
+    EXPECT(parse(kPins + "bench somebench\n" + kStrips).bench == "somebench");
+    EXPECT_ERROR(parse(kBenchPins + "bench dco\npdiff Y A/0.5 VDD B/0.5 Z\nndiff Y A/0.5 VSS B/0.5 Z\n"),
+                 "case.stick:4: pin C reaches no device");
+}
+
+TEST_CASE("several outputs without a testbench are refused as before") {
+    EXPECT_ERROR(parse(kBenchPins + kBenchStrips), "case.stick: no 'function' statement for output pin Y");
+    EXPECT_ERROR(parse(kBenchPins + "function Y = \"!A\"\n" + kBenchStrips), "case.stick:10: output pin Z has no function");
+}
+
+TEST_CASE("a testbench refuses the logic statements beside it") {
+    EXPECT_ERROR(parse(kBenchPins + "bench dco\nfunction Y = \"!A\"\n" + kBenchStrips),
+                 "case.stick:11: 'function' and 'bench' exclude each other, because a cell judged by testbench dco has no "
+                 "Liberty function");
+    EXPECT_ERROR(parse(kBenchPins + "function Y = \"!A\"\nbench dco\n" + kBenchStrips), "case.stick:10: 'function' and 'bench'");
+    EXPECT_ERROR(parse(kBenchPins + "bench dco\nlegal \"A|B\"\n" + kBenchStrips),
+                 "case.stick:11: 'legal' needs a function, and a cell judged by testbench dco has none");
+    EXPECT_ERROR(parse(kBenchPins + "bench dco\nprecharge \"!C\"\n" + kBenchStrips),
+                 "case.stick:11: 'precharge' needs a function, and a cell judged by testbench dco has none");
+}
+
+TEST_CASE("a garbled or repeated bench statement fails") {
+    for (const std::string line : {"bench", "bench dco extra", "bench 1dco", "bench dco-4", "bench \"\""})
+        EXPECT_ERROR(parse(kBenchPins + line + "\n" + kBenchStrips), "case.stick:10: usage: bench NAME");
+    EXPECT_ERROR(parse(kBenchPins + "bench dco\nbench dco\n" + kBenchStrips), "case.stick:11: 'bench' given twice");
+}
+
 TEST_CASE("expressions name input pins only") {
     EXPECT_ERROR(parse(kPins + "function Y = \"!(A|C)\"\n" + kStrips), "case.stick:7: function names C, which is not an input pin");
     EXPECT_ERROR(parse(kPins + "function Y = \"!(A|Y)\"\n" + kStrips), "function names Y, which is not an input pin");

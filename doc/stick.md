@@ -41,7 +41,8 @@ Each statement takes one line, and `#` starts a comment that runs to the end of 
 | site | `site NAME` | no | site of the cell's template, CoreSite by default (AvdynDoubleSite for a double-height cell) |
 | ties | `ties` | no | in a cell without strips, draw the ties under every rail |
 | pin | `pin NAME input\|output\|inout\|power\|ground` | one power and one ground pin | one pin of the cell |
-| function | `function PIN = "EXPRESSION"` | with an output pin | logic function of the output pin |
+| function | `function PIN = "EXPRESSION"` | with an output pin, unless the cell has `bench` | logic function of the output pin |
+| bench | `bench NAME` | no | testbench that judges a cell without a function, such as `dco` |
 | legal | `legal "EXPRESSION"` | no | inputs under which the cell may be used |
 | precharge | `precharge "EXPRESSION"` | no | inputs under which the clocked device sets the output to its idle level |
 | stages | `stages COUNT` | no | stages on the longest path from an input to the output, from 1 (the default) to 64; the characteriser's settling window grows with it |
@@ -52,7 +53,31 @@ Each statement takes one line, and `#` starts a comment that runs to the end of 
 
 Expressions are written in the Liberty style with names, 0, 1, `!`, `&`, `^`, `|` and parentheses, where `!` binds tightest and `|` loosest. They may name input pins only. The generator checks them but draws nothing from them. Because `signoff` reads its own `legal` and `precharge` keys from signoff/avdyn.toml, write the same expressions there.
 
-A cell has one output pin, because only one `function` is allowed and every output pin needs one. A gate may be an input or inout pin, a supply pin (a device tied off) or a node of the cell, which lets a source describe several stages in a row.
+A cell has one output pin, because only one `function` is allowed and every output pin needs one, unless a testbench judges the cell (see below). A gate may be an input or inout pin, a supply pin (a device tied off) or a node of the cell, which lets a source describe several stages in a row.
+
+### Cells judged by a testbench
+
+Some cells have no function that Liberty can state, such as the control cells of the oscillator (avd_dcoctl, avd_dcoclk4 and avd_dcomode), which have several outputs each. Such a cell names the testbench that judges it with `bench` and has no `function`. It may then have any number of output pins. `legal` and `precharge` are refused beside `bench`, because both qualify the function that such a cell lacks. `stages` is accepted and lengthens the characteriser's settling window as for any other cell. Every strip, pin and node check applies as usual.
+
+tests/cases/bench/avd_bench_case.stick is two inverters side by side:
+
+```
+cell avd_bench_case
+
+pin A input
+pin B input
+pin Y output
+pin Z output
+pin VDD power
+pin VSS ground
+
+bench somebench
+
+pdiff Y A/0.74 VDD B/0.74 Z
+ndiff Y A/0.50 VSS B/0.50 Z
+```
+
+The layout and the LEF treat it like any other cell, and each output gets its own PIN with DIRECTION OUTPUT. `avdyn char` and `avdyn verilog` give it its pins without a logic model (see doc/characterisation.md). The generator runs no testbench, and `bench` only records which one judges the cell.
 
 ## Strip items
 
@@ -183,7 +208,10 @@ The two VSS rails of a double-height cell are never joined inside it. The upper 
 | strip ends properly | `FILE:LINE: a strip must end with a diffusion node` |
 | every gate is an input pin, a supply or a node | `FILE:LINE: gate 'NET' is no input pin, supply or node of the cell` |
 | power and ground pins exist | `FILE: the cell needs a power and a ground pin` |
-| output pin has a function | `FILE: no 'function' statement for output pin PIN` |
+| output pin has a function, unless the cell has `bench` | `FILE: no 'function' statement for output pin PIN` |
+| no function beside `bench` | `FILE:LINE: 'function' and 'bench' exclude each other, because a cell judged by testbench NAME has no Liberty function` |
+| no legal inputs or pre-charge beside `bench` | `FILE:LINE: 'legal' needs a function, and a cell judged by testbench NAME has none` (likewise `precharge`) |
+| `bench` names one testbench | `FILE:LINE: usage: bench NAME` |
 | function is of an output pin | `FILE:LINE: function of NAME, which is not an output pin` |
 | expression parses | `FILE:LINE: legal: expression "TEXT": PROBLEM at character N` |
 | expressions name input pins only | `FILE:LINE: function names NAME, which is not an input pin` (likewise `legal` and `precharge`) |
