@@ -8,17 +8,37 @@ namespace avdyn::characterise {
 const char* edgeName(Edge edge) { return edge == Edge::Rise ? "rise" : "fall"; }
 
 CellLogic CellLogic::fromStick(const StickCell& cell) {
+    CellLogic logic;
+    logic.name = cell.name;
+    logic.stages = cell.stages;
+    logic.bench = cell.bench;
+    for (const auto& port : cell.ports) {
+        if (port.use != PinUse::Signal) continue;
+        if (port.direction == PinDirection::Input) logic.inputs.push_back(port.name);
+        else if (port.direction == PinDirection::Output) logic.outputs.push_back(port.name);
+        else if (!cell.bench.empty())
+            throw Error(cell.file + ": pin " + port.name + " of cell " + cell.name +
+                        " is inout, and avdyn char can neither drive nor load it");
+    }
+    if (!cell.bench.empty()) return logic;
+
     if (cell.function.empty()) throw Error(cell.file + ": cell " + cell.name + " has no function to characterise");
     std::size_t equals = cell.function.find(" = ");
-    CellLogic logic{cell.name, cell.function.substr(0, equals), {}, Expression::parse(cell.function.substr(equals + 3)), {}};
-    for (const auto& port : cell.ports)
-        if (port.use == PinUse::Signal && port.direction == PinDirection::Input) logic.inputs.push_back(port.name);
+    logic.output = cell.function.substr(0, equals);
+    logic.function = Expression::parse(cell.function.substr(equals + 3));
     if (!cell.legal.empty()) logic.legal = Expression::parse(cell.legal);
-    logic.stages = cell.stages;
     return logic;
 }
 
 bool CellLogic::isLegal(const State& state) const { return !legal || legal->evaluate(state); }
+
+const Expression& CellLogic::requireFunction(const std::string& need) const {
+    if (!function) {
+        const std::string judge = bench.empty() ? "" : " is judged by testbench " + bench + " and";
+        throw Error("cell " + name + judge + " has no function, so it has no " + need);
+    }
+    return *function;
+}
 
 std::vector<State> legalStates(const CellLogic& logic) {
     std::vector<State> states;
@@ -29,6 +49,16 @@ std::vector<State> legalStates(const CellLogic& logic) {
         if (logic.isLegal(state)) states.push_back(state);
     }
     return states;
+}
+
+std::vector<State> benchStates(const CellLogic& logic) {
+    State low, high;
+    for (const auto& pin : logic.inputs) {
+        low[pin] = false;
+        high[pin] = true;
+    }
+    if (logic.inputs.empty()) return {low};
+    return {low, high};
 }
 
 std::string condition(const State& state, const std::vector<std::string>& order) {
@@ -43,6 +73,7 @@ std::string condition(const State& state, const std::vector<std::string>& order)
 }
 
 std::vector<Arc> enumerateArcs(const CellLogic& logic) {
+    logic.requireFunction("timing arcs");
     std::vector<Arc> arcs;
     for (const auto& pin : logic.inputs) {
         std::vector<std::string> side;

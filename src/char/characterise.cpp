@@ -78,12 +78,29 @@ struct DeckRun {
     std::size_t side = 0;    // index into the arc's side states
 };
 
+}  // namespace
+
 std::vector<std::pair<std::string, State>> capacitanceRuns(const CellLogic& logic) {
     std::vector<std::pair<std::string, State>> runs;
     for (const auto& pin : logic.inputs) {
         std::vector<std::string> side;
         for (const auto& other : logic.inputs)
             if (other != pin) side.push_back(other);
+
+        // Hold the other inputs of a cell judged by a testbench all low, then all high. No function tells which side
+        // states matter, and every one of them would take 2^(n-1) runs per pin, where the two extremes take two and
+        // still give the Liberty a range.
+        if (!logic.function) {
+            State low, high;
+            for (const auto& other : side) {
+                low[other] = false;
+                high[other] = true;
+            }
+            runs.push_back({pin, low});
+            if (!side.empty()) runs.push_back({pin, high});
+            continue;
+        }
+
         for (std::size_t code = 0; code < (std::size_t{1} << side.size()); ++code) {
             State state;
             for (std::size_t i = 0; i < side.size(); ++i) state[side[i]] = (code >> (side.size() - 1 - i)) & 1;
@@ -95,8 +112,6 @@ std::vector<std::pair<std::string, State>> capacitanceRuns(const CellLogic& logi
     }
     return runs;
 }
-
-}  // namespace
 
 KitLibrary KitLibrary::read(const liberty::Group& library, const Corner& corner, const std::string& source) {
     // Units that the tables are written in
@@ -185,24 +200,35 @@ std::vector<Leakage> leakageResults(const std::vector<State>& states, const std:
                                     const CellLogic& logic, double vdd, const std::string& where) {
     if (raw.size() != states.size()) throw Error(where + ": " + std::to_string(raw.size()) + " leakage results for " +
                                                  std::to_string(states.size()) + " states");
+    const std::size_t levels = logic.outputs.size();
     std::vector<Leakage> result;
     for (std::size_t k = 0; k < states.size(); ++k) {
         const std::string name = condition(states[k], logic.inputs);
-        if (raw[k].size() != 2 + logic.inputs.size())
+        if (raw[k].size() != levels + 1 + logic.inputs.size())
             throw Error(where + ": the leakage result of state " + name + " has " + std::to_string(raw[k].size()) + " numbers");
 
         // Power from every source: the supply and each input held high
-        const double output = raw[k][0];
-        const double supply = -raw[k][1] * vdd * 1e12;
+        const std::vector<double> outputs(raw[k].begin(), raw[k].begin() + static_cast<std::ptrdiff_t>(levels));
+        const double supply = -raw[k][levels] * vdd * 1e12;
         double power = supply;
         for (std::size_t i = 0; i < logic.inputs.size(); ++i)
-            if (states[k].at(logic.inputs[i])) power -= raw[k][2 + i] * vdd * 1e12;
+            if (states[k].at(logic.inputs[i])) power -= raw[k][levels + 1 + i] * vdd * 1e12;
         if (power < 0) throw Error(where + ": in state " + name + " the supply takes current in");
-        const double rail = logic.outputAt(states[k]) ? vdd : 0.0;
-        if (std::fabs(output - rail) > 0.1 * vdd)
-            throw Error(where + ": in state " + name + " " + logic.output + " settles at " + format(output) +
-                        " V, not within 10% of " + format(rail) + " V as the function gives");
-        result.push_back({states[k], power, supply, output});
+
+        // Check each output level against the function, or against both rails where the cell has none
+        for (std::size_t o = 0; o < levels; ++o) {
+            const std::string& pin = logic.outputs[o];
+            if (logic.function) {
+                const double rail = logic.outputAt(states[k]) ? vdd : 0.0;
+                if (std::fabs(outputs[o] - rail) > 0.1 * vdd)
+                    throw Error(where + ": in state " + name + " " + pin + " settles at " + format(outputs[o]) +
+                                " V, not within 10% of " + format(rail) + " V as the function gives");
+            } else if (std::fabs(outputs[o]) > 0.1 * vdd && std::fabs(outputs[o] - vdd) > 0.1 * vdd) {
+                throw Error(where + ": in state " + name + " " + pin + " settles at " + format(outputs[o]) +
+                            " V, within 10% of neither 0 V nor " + format(vdd) + " V");
+            }
+        }
+        result.push_back({states[k], power, supply, outputs});
     }
     return result;
 }
@@ -313,6 +339,8 @@ void writeLiberty(const std::vector<CellResult>& cells, const Corner& corner, co
 
     for (const auto& cell : cells) {
         lib << "  cell (" << cell.name << ") {\n";
+        if (!cell.logic.bench.empty())
+            lib << "    /* Judged by testbench " << cell.logic.bench << ", so it has no function and no timing arcs */\n";
         lib << "    area : " << format(cell.area) << ";\n";
         double total = 0;
         for (const auto& leak : cell.leakage) total += leak.power;
@@ -324,46 +352,55 @@ void writeLiberty(const std::vector<CellResult>& cells, const Corner& corner, co
             lib << "    }\n";
         }
 
-        // Output pin: one timing and one internal_power group for each related pin and condition
-        lib << "    pin (" << cell.logic.output << ") {\n";
-        lib << "      direction : output;\n";
-        lib << "      function : \"" << cell.logic.function.text() << "\";\n";
-        lib << "      min_capacitance : " << format(grid.loads.front()) << ";\n";
-        lib << "      max_capacitance : " << format(grid.loads.back()) << ";\n";
-        std::vector<std::pair<std::string, std::string>> groups;
-        std::vector<Arc> arcList;
-        for (const auto& result : cell.arcs) arcList.push_back(result.arc);
-        for (const auto& result : cell.arcs) {
-            std::pair<std::string, std::string> key{result.arc.pin, result.arc.when};
-            if (std::find(groups.begin(), groups.end(), key) == groups.end()) groups.push_back(key);
-        }
-        for (const auto& [pin, when] : groups) {
-            lib << "      timing () {\n";
-            lib << "        related_pin : \"" << pin << "\";\n";
-            lib << "        timing_sense : " << timingSense(arcList, pin) << ";\n";
-            lib << "        timing_type : combinational;\n";
-            lib << "        when : \"" << when << "\";\n";
-            lib << "        sdf_cond : \"" << when << "\";\n";
-            for (const auto& result : cell.arcs) {
-                if (result.arc.pin != pin || result.arc.when != when) continue;
-                const std::string edge = edgeName(result.arc.outputEdge);
-                table("        ", "cell_" + edge, "avdyn_delay", result.table, &Timing::delay);
-                table("        ", edge + "_transition", "avdyn_delay", result.table, &Timing::transition);
+        // Outputs: a cell judged by a testbench gets their directions alone, and any other cell one timing and
+        // one internal_power group for each related pin and condition
+        if (!cell.logic.function) {
+            for (const auto& output : cell.logic.outputs) {
+                lib << "    pin (" << output << ") {\n";
+                lib << "      direction : output;\n";
+                lib << "    }\n";
             }
-            lib << "      }\n";
-        }
-        for (const auto& [pin, when] : groups) {
-            lib << "      internal_power () {\n";
-            lib << "        related_pin : \"" << pin << "\";\n";
-            lib << "        when : \"" << when << "\";\n";
+        } else {
+            lib << "    pin (" << cell.logic.output << ") {\n";
+            lib << "      direction : output;\n";
+            lib << "      function : \"" << cell.logic.function->text() << "\";\n";
+            lib << "      min_capacitance : " << format(grid.loads.front()) << ";\n";
+            lib << "      max_capacitance : " << format(grid.loads.back()) << ";\n";
+            std::vector<std::pair<std::string, std::string>> groups;
+            std::vector<Arc> arcList;
+            for (const auto& result : cell.arcs) arcList.push_back(result.arc);
             for (const auto& result : cell.arcs) {
-                if (result.arc.pin != pin || result.arc.when != when) continue;
-                table("        ", std::string(edgeName(result.arc.outputEdge)) + "_power", "avdyn_energy", result.table,
-                      &Timing::energy);
+                std::pair<std::string, std::string> key{result.arc.pin, result.arc.when};
+                if (std::find(groups.begin(), groups.end(), key) == groups.end()) groups.push_back(key);
             }
-            lib << "      }\n";
+            for (const auto& [pin, when] : groups) {
+                lib << "      timing () {\n";
+                lib << "        related_pin : \"" << pin << "\";\n";
+                lib << "        timing_sense : " << timingSense(arcList, pin) << ";\n";
+                lib << "        timing_type : combinational;\n";
+                lib << "        when : \"" << when << "\";\n";
+                lib << "        sdf_cond : \"" << when << "\";\n";
+                for (const auto& result : cell.arcs) {
+                    if (result.arc.pin != pin || result.arc.when != when) continue;
+                    const std::string edge = edgeName(result.arc.outputEdge);
+                    table("        ", "cell_" + edge, "avdyn_delay", result.table, &Timing::delay);
+                    table("        ", edge + "_transition", "avdyn_delay", result.table, &Timing::transition);
+                }
+                lib << "      }\n";
+            }
+            for (const auto& [pin, when] : groups) {
+                lib << "      internal_power () {\n";
+                lib << "        related_pin : \"" << pin << "\";\n";
+                lib << "        when : \"" << when << "\";\n";
+                for (const auto& result : cell.arcs) {
+                    if (result.arc.pin != pin || result.arc.when != when) continue;
+                    table("        ", std::string(edgeName(result.arc.outputEdge)) + "_power", "avdyn_energy", result.table,
+                          &Timing::energy);
+                }
+                lib << "      }\n";
+            }
+            lib << "    }\n";
         }
-        lib << "    }\n";
 
         // Input pins; CLK is a plain input
         for (const auto& pin : cell.logic.inputs) {
@@ -402,8 +439,13 @@ void run(const std::vector<StickCell>& sticks, const Options& options, const std
         plan.logic = CellLogic::fromStick(stick);
         plan.netlist = Netlist::read(options.netlists + "/" + stick.name + ".spice", stick.name);
         plan.area = lefArea(options.lefs + "/" + stick.name + ".lef", stick.name);
-        plan.states = legalStates(plan.logic);
-        plan.arcs = enumerateArcs(plan.logic);
+        // A cell judged by a testbench gets no delay tables, and its leakage is taken in its two extreme states
+        if (plan.logic.function) {
+            plan.states = legalStates(plan.logic);
+            plan.arcs = enumerateArcs(plan.logic);
+        } else {
+            plan.states = benchStates(plan.logic);
+        }
         plan.capacitanceRuns = capacitanceRuns(plan.logic);
         for (const auto& pin : plan.logic.inputs) {
             bool found = false;
@@ -500,7 +542,7 @@ void run(const std::vector<StickCell>& sticks, const Options& options, const std
                 throw Error(where + ": no leakage for state " + condition(state, plan.logic.inputs));
             };
 
-            // Input capacitance: charge over swing on each edge, over every legal side state
+            // Input capacitance: charge over swing on each edge, over the side states of its runs
             const auto& cap = capRaw.at({c, k});
             for (const auto& pin : plan.logic.inputs) {
                 std::vector<double> rises, falls;

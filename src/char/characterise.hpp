@@ -26,9 +26,9 @@ struct Capacitance {
 
 struct Leakage {
     State state;
-    double power = 0;    // pW, every source
-    double supply = 0;   // pW, VDD alone
-    double output = 0;   // V
+    double power = 0;              // pW, every source
+    double supply = 0;             // pW, VDD alone
+    std::vector<double> outputs;   // V, in the order of the cell's outputs
 };
 
 struct CellResult {
@@ -56,10 +56,14 @@ Table slowest(const std::vector<Table>& tables);
 double lookup(const std::vector<double>& index1, const std::vector<double>& index2,
               const std::vector<std::vector<double>>& values, double x1, double x2, const std::string& where);
 
-// Leakage in pW and the output level in each state, from the output level, the supply current and each input
-// source's current; the level must sit at the rail that the function gives
+// Leakage in pW and the output levels in each state, from the output levels, the supply current and each input
+// source's current. The level must sit at the rail that the function gives, and in a cell judged by a testbench
+// every output must sit at one rail or the other.
 std::vector<Leakage> leakageResults(const std::vector<State>& states, const std::vector<std::vector<double>>& raw,
                                     const CellLogic& logic, double vdd, const std::string& where);
+
+// Each input pin with the side states in which it toggles for its capacitance
+std::vector<std::pair<std::string, State>> capacitanceRuns(const CellLogic& logic);
 
 // Mean and range of the charge-over-swing figures of one pin, in pF
 Capacitance summarise(const std::vector<double>& rises, const std::vector<double>& falls, const std::string& where);

@@ -40,9 +40,9 @@ std::string number(double value) {
 
 std::string levelName(const std::string& pin, int index) { return "lvl_" + lower(pin) + "_" + std::to_string(index); }
 
-// Title, models, the cell between its supplies, one PWL source per input and the load
+// Title, models, the cell between its supplies, one PWL source per input and a load on each output
 std::string header(const std::string& title, const Models& models, const Corner& corner, const Netlist& netlist,
-                   const CellLogic& logic, const std::string& output) {
+                   const CellLogic& logic) {
     std::ostringstream deck;
     deck << "* " << title << "\n";
     deck << ".lib " << models.cornerLib << " mos_" << corner.process << "\n";
@@ -65,7 +65,10 @@ std::string header(const std::string& title, const Models& models, const Corner&
              << "} {t0+ramp} {" << levelName(pin, 1) << "} {t1} {" << levelName(pin, 1) << "} {t1+ramp} {"
              << levelName(pin, 2) << "})\n";
     }
-    deck << "cload " << lower(output) << " 0 {load}\n";
+    for (const auto& output : logic.outputs) {
+        const std::string suffix = logic.outputs.size() > 1 ? "_" + lower(output) : "";
+        deck << "cload" << suffix << " " << lower(output) << " 0 {load}\n";
+    }
     deck << "xdut";
     for (const auto& port : netlist.ports) deck << " " << lower(port);
     deck << " " << netlist.cell << "\n\n";
@@ -88,7 +91,7 @@ void checkPorts(const Netlist& netlist, const CellLogic& logic) {
                            [&](const std::string& port) { return lower(port) == lower(name); });
     };
     std::vector<std::string> needed = logic.inputs;
-    needed.push_back(logic.output);
+    needed.insert(needed.end(), logic.outputs.begin(), logic.outputs.end());
     needed.push_back("VDD");
     needed.push_back("VSS");
     for (const auto& name : needed)
@@ -178,11 +181,12 @@ double inputCrossing(const Arc& arc, double slew, const Grid& grid) {
 
 Deck tableDeck(const std::string& name, const Models& models, const Corner& corner, const Netlist& netlist,
                const CellLogic& logic, const Arc& arc, const State& side, const Grid& grid) {
+    logic.requireFunction("delay table");
     checkPorts(netlist, logic);
     std::ostringstream deck;
     deck << header(netlist.cell + " " + arc.pin + " " + edgeName(arc.inputEdge) + " " + condition(side, logic.inputs) +
                        " at " + corner.name,
-                   models, corner, netlist, logic, logic.output);
+                   models, corner, netlist, logic);
 
     // The pin moves once, the side inputs hold
     Drive drive;
@@ -228,7 +232,7 @@ Deck capacitanceDeck(const std::string& name, const Models& models, const Corner
                      const CellLogic& logic, const std::vector<std::pair<std::string, State>>& runs, const Grid& grid) {
     checkPorts(netlist, logic);
     std::ostringstream deck;
-    deck << header(netlist.cell + " input capacitance at " + corner.name, models, corner, netlist, logic, logic.output);
+    deck << header(netlist.cell + " input capacitance at " + corner.name, models, corner, netlist, logic);
 
     // The pin rises, settles and falls at the second slew of the grid, into the least load
     const double slew = grid.slews.at(std::min<std::size_t>(1, grid.slews.size() - 1));
@@ -262,7 +266,7 @@ Deck leakageDeck(const std::string& name, const Models& models, const Corner& co
                  const CellLogic& logic, const std::vector<State>& states) {
     checkPorts(netlist, logic);
     std::ostringstream deck;
-    deck << header(netlist.cell + " leakage at " + corner.name, models, corner, netlist, logic, logic.output);
+    deck << header(netlist.cell + " leakage at " + corner.name, models, corner, netlist, logic);
     deck << "alterparam load=" << number(1e-15) << "\n";
     std::size_t run = 0;
     for (const auto& state : states) {
@@ -271,13 +275,15 @@ Deck leakageDeck(const std::string& name, const Models& models, const Corner& co
         setLevels(deck, logic, drive, corner.vdd);
         deck << "reset\n";
         deck << "op\n";
-        // The output level, then the current of the supply and of each input's source
-        deck << "echo \"avdyn_leak " << run++ << " $&v(" << lower(logic.output) << ") $&vvdd#branch";
+        // The output levels, then the current of the supply and of each input's source
+        deck << "echo \"avdyn_leak " << run++;
+        for (const auto& output : logic.outputs) deck << " $&v(" << lower(output) << ")";
+        deck << " $&vvdd#branch";
         for (const auto& pin : logic.inputs) deck << " $&v" << lower(pin) << "#branch";
         deck << "\"\n";
     }
     deck << ".endc\n.end\n";
-    return {name, deck.str(), "avdyn_leak", run, 2 + logic.inputs.size()};
+    return {name, deck.str(), "avdyn_leak", run, logic.outputs.size() + 1 + logic.inputs.size()};
 }
 
 namespace {

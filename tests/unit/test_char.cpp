@@ -370,6 +370,124 @@ TEST_CASE("capacitance keeps the least and greatest side state, whichever comes 
     EXPECT_ERROR(summarise({}, {0.0019}, "pin A"), "has no capacitance run");
 }
 
+namespace {
+
+const std::string kBenchCell = "cell judged\npin A input\npin B input\npin Y output\npin Z output\npin VDD power\n"
+                               "pin VSS ground\nbench dco\npdiff Y A/0.74 VDD B/0.74 Z\nndiff Y A/0.5 VSS B/0.5 Z\n";
+
+CellLogic benchLogic() { return CellLogic::fromStick(avdyn::parseStickText(kBenchCell, "judged.stick")); }
+
+}  // namespace
+
+TEST_CASE("a cell judged by a testbench has its pins and no function") {
+    const CellLogic logic = benchLogic();
+    EXPECT(logic.bench == "dco");
+    EXPECT(!logic.function && logic.output.empty());
+    EXPECT((logic.inputs == std::vector<std::string>{"A", "B"}));
+    EXPECT((logic.outputs == std::vector<std::string>{"Y", "Z"}));
+    EXPECT((logicOf("!((A|B)&CLK)", "").outputs == std::vector<std::string>{"Y"}));
+
+    // Refuse an inout signal pin, which no deck drives or loads
+    std::string inout = kBenchCell;
+    inout.replace(inout.find("pin B input"), 11, "pin B inout");
+    EXPECT_ERROR(CellLogic::fromStick(avdyn::parseStickText(inout, "judged.stick")),
+                 "judged.stick: pin B of cell judged is inout, and avdyn char can neither drive nor load it");
+}
+
+TEST_CASE("a cell judged by a testbench reaches no arc, table or output level") {
+    const CellLogic logic = benchLogic();
+    EXPECT_ERROR(enumerateArcs(logic), "cell judged is judged by testbench dco and has no function, so it has no timing arcs");
+    EXPECT_ERROR(logic.outputAt({{"A", false}, {"B", false}}), "so it has no output level");
+    const Netlist netlist{"judged.spice", "judged", {"A", "B", "Y", "Z", "VDD", "VSS"}};
+    EXPECT_ERROR(tableDeck("table", Models{}, kTypical, netlist, logic, risingArc(), {{"B", false}}, typicalKit().grid),
+                 "so it has no delay table");
+}
+
+TEST_CASE("a cell judged by a testbench toggles each input with the others all low, then all high") {
+    const auto runs = capacitanceRuns(benchLogic());
+    EXPECT(runs.size() == 4);
+    EXPECT(runs[0].first == "A" && runs[0].second == (State{{"B", false}}));
+    EXPECT(runs[1].first == "A" && runs[1].second == (State{{"B", true}}));
+    EXPECT(runs[3].first == "B" && runs[3].second == (State{{"A", true}}));
+    const auto states = benchStates(benchLogic());
+    EXPECT(states.size() == 2);
+    EXPECT(states[0] == (State{{"A", false}, {"B", false}}));
+    EXPECT(states[1] == (State{{"A", true}, {"B", true}}));
+
+    // Check that a single input toggles once, with no side state
+    const std::string single = "cell one\npin A input\npin Y output\npin VDD power\npin VSS ground\nbench dco\n"
+                               "pdiff Y A/0.74 VDD\nndiff Y A/0.5 VSS\n";
+    const CellLogic one = CellLogic::fromStick(avdyn::parseStickText(single, "one.stick"));
+    EXPECT(capacitanceRuns(one).size() == 1 && capacitanceRuns(one)[0].second.empty());
+    EXPECT(benchStates(one).size() == 2);
+}
+
+TEST_CASE("the decks of a cell judged by a testbench load and read every output") {
+    const char* root = std::getenv("PDK_ROOT");
+    const Models models = Models::fromKit(root ? root : "", "ihp-sg13g2");
+    const CellLogic logic = benchLogic();
+    const Netlist netlist{"judged.spice", "judged", {"A", "B", "Y", "Z", "VDD", "VSS"}};
+    const Deck leakage = leakageDeck("leakage", models, kTypical, netlist, logic, benchStates(logic));
+    EXPECT(leakage.runs == 2 && leakage.fields == 5);
+    EXPECT(leakage.text.find("cload_y y 0 {load}\ncload_z z 0 {load}\n") != std::string::npos);
+    EXPECT(leakage.text.find("echo \"avdyn_leak 1 $&v(y) $&v(z) $&vvdd#branch $&va#branch $&vb#branch\"") != std::string::npos);
+
+    // A netlist without one of the outputs is refused
+    const Netlist partial{"judged.spice", "judged", {"A", "B", "Y", "VDD", "VSS"}};
+    EXPECT_ERROR(capacitanceDeck("capacitance", models, kTypical, partial, logic, capacitanceRuns(logic), typicalKit().grid),
+                 "has no port Z");
+}
+
+TEST_CASE("every output of a cell judged by a testbench must sit within 10% of a rail") {
+    const CellLogic logic = benchLogic();
+    const auto states = benchStates(logic);
+    // Levels of Y and Z, the supply current, then the currents of A and B
+    auto result = leakageResults(states, {{1.2, 1.2, -40e-12, 0, 0}, {0.1199, 1.0801, -30e-12, -1e-12, -2e-12}}, logic, 1.2, "case");
+    EXPECT_NEAR(result[0].power, 48.0, 1e-9);
+    EXPECT_NEAR(result[1].power, 36.0 + 3.6, 1e-9);
+    EXPECT((result[1].outputs == std::vector<double>{0.1199, 1.0801}));
+    EXPECT_ERROR(leakageResults(states, {{1.2, 1.2, -40e-12, 0, 0}, {0.1201, 0, -30e-12, 0, 0}}, logic, 1.2, "case"),
+                 "case: in state A&B Y settles at 0.1201 V, within 10% of neither 0 V nor 1.2 V");
+    EXPECT_ERROR(leakageResults(states, {{1.2, 1.0799, -40e-12, 0, 0}, {0, 0, -30e-12, 0, 0}}, logic, 1.2, "case"),
+                 "in state !A&!B Z settles at 1.0799 V");
+    EXPECT_ERROR(leakageResults(states, {{1.2, -40e-12, 0, 0}, {0, 0, -30e-12, 0, 0}}, logic, 1.2, "case"), "has 4 numbers");
+}
+
+TEST_CASE("the Liberty of a cell judged by a testbench gives its pins, capacitance and leakage only") {
+    CellResult cell;
+    cell.name = "judged";
+    cell.area = 7.2576;
+    cell.logic = benchLogic();
+    cell.leakage = leakageResults(benchStates(cell.logic), {{1.2, 1.2, -40e-12, 0, 0}, {0, 0, -30e-12, 0, 0}}, cell.logic,
+                                  1.2, "case");
+    cell.capacitance["A"] = summarise({0.0025, 0.0027}, {0.0024, 0.0026}, "pin A");
+    cell.capacitance["B"] = summarise({0.0025, 0.0025}, {0.0024, 0.0024}, "pin B");
+    scratch::Folder folder("avdyn_bench_lib_");
+    const std::string path = scratch::file(folder, "bench.lib");
+    writeLiberty({cell}, kTypical, typicalKit(), path);
+
+    const std::string text = scratch::read(path);
+    EXPECT(text.find("    /* Judged by testbench dco, so it has no function and no timing arcs */\n") != std::string::npos);
+    for (const char* absent : {"function :", "timing (", "internal_power (", "max_capacitance :"})
+        if (text.find(absent) != std::string::npos) check::fail(std::string("the Liberty has '") + absent + "'");
+
+    const auto library = avdyn::liberty::read(path);
+    const auto* group = library.child("cell", "judged");
+    EXPECT(group != nullptr);
+    EXPECT_NEAR(group->number("area"), 7.2576, 1e-9);
+    EXPECT_NEAR(group->number("cell_leakage_power"), 42.0, 1e-9);
+    EXPECT(group->children("leakage_power").size() == 2);
+    EXPECT(group->children("pin").size() == 4);
+    for (const char* name : {"Y", "Z"}) {
+        const auto* pin = group->child("pin", name);
+        EXPECT(pin && pin->value("direction") == "output" && pin->attributes.size() == 1 && pin->groups.empty());
+    }
+    const auto* a = group->child("pin", "A");
+    EXPECT(a && a->value("direction") == "input");
+    EXPECT_NEAR(a->number("capacitance"), 0.00255, 1e-12);
+    EXPECT(a->attribute("rise_capacitance_range")->values == (std::vector<std::string>{"0.0025", "0.0027"}));
+}
+
 TEST_CASE("library names carry the corner, supply and temperature") {
     EXPECT(libraryName(kTypical) == "avdyn_tt_1p20V_25C");
     EXPECT(libraryName(Corner{"ss", "ss", 1.08, 125, ""}) == "avdyn_ss_1p08V_125C");
