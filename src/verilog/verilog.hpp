@@ -20,7 +20,11 @@ std::string middleEntry(const liberty::Group& table);
 
 std::vector<SpecifyPath> specifyPaths(const liberty::Group& cell);
 
-// Behavioural models: the function, X wherever the legal expression is false, and a specify block
+// The ports of a cell judged by a testbench, in the stick order, and no behaviour
+std::string benchModule(const StickCell& cell);
+
+// Behavioural models: the function, X wherever the legal expression is false, and a specify block. A cell judged
+// by a testbench gets its ports alone.
 std::string verilogModels(const std::vector<StickCell>& cells, const liberty::Group& library);
 
 }  // namespace avdyn

@@ -103,4 +103,21 @@ TEST_CASE("a cell missing from the Liberty fails") {
     EXPECT_ERROR(avdyn::verilogModels({cell}, avdyn::liberty::parse(kTable, "case")), "has no cell avd_nor2a_1");
 }
 
+TEST_CASE("a cell judged by a testbench gets its ports in the stick order and no behaviour") {
+    auto cell = avdyn::parseStick("tests/cases/bench/avd_bench_case.stick");
+    const auto library = avdyn::liberty::read("tests/cases/bench/avd_bench_case_tt.lib");
+    const std::string text = avdyn::verilogModels({cell}, library);
+    const std::string module = "module avd_bench_case (A, B, Y, Z);\n"
+                               "  // Judged by testbench somebench, so it has no logic model\n"
+                               "  input A;\n  input B;\n  output Y;\n  output Z;\nendmodule\n";
+    EXPECT(text.find("`celldefine\n" + module + "`endcelldefine\n") != std::string::npos);
+    EXPECT(text.find("assign") == std::string::npos && text.find("specify") == std::string::npos);
+
+    // Refuse a Liberty without the cell, or one that gives it a function
+    EXPECT_ERROR(avdyn::verilogModels({cell}, avdyn::liberty::read("views/avdyn_tt.lib")), "has no cell avd_bench_case");
+    EXPECT_ERROR(avdyn::verilogModels({cell}, avdyn::liberty::read("tests/cases/bench/with_function.lib")),
+                 "tests/cases/bench/avd_bench_case.stick: cell avd_bench_case is judged by testbench somebench, but pin Y of "
+                 "its Liberty cell has a function or timing");
+}
+
 TEST_MAIN("verilog")
