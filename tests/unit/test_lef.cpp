@@ -347,6 +347,18 @@ TEST_CASE("avd_nor2a_1 antenna figures match the hand calculation") {
     EXPECT(!contains(pinText(text, "avd_nor2a_1", "VDD"), "ANTENNA"));
 }
 
+TEST_CASE("each output of a cell judged by a testbench gets its own output PIN") {
+    std::string path = scratchFile("bench_case.lef");
+    avdyn::writeLef({builtCell("tests/cases/bench/avd_bench_case.stick")}, path, true, kit::rules());
+    std::string text = readText(path);
+    for (const char* name : {"Y", "Z"}) {
+        const std::string pin = pinText(text, "avd_bench_case", name);
+        EXPECT(contains(pin, "    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n"));
+        EXPECT(contains(pin, "ANTENNADIFFAREA"));
+    }
+    EXPECT(contains(pinText(text, "avd_bench_case", "A"), "    DIRECTION INPUT ;\n"));
+}
+
 TEST_CASE("gate area sums every gate of the net and follows the drawn Activ") {
     CellLayout cell = singleHeight();
     cell.shapes.push_back(shape(Layer::Activ, 300, 2500, 1200, 2800, ""));
