@@ -52,9 +52,25 @@ The unfooted and unheaded gates therefore have arcs from A and B only, and no CL
 
 avd_dcoseg8 has no legal expression either, because its first stage is headed and every later stage takes its input from inside the cell. IN and EN give arcs on both edges, each with the other data input and CLK high (`EN&CLK`, `IN&CLK`). The falling edge is the evaluating one through all eight stages, and the rising edge is the slow static one. CLK gives both arcs in the three side states in which IN & EN is low (`!IN&!EN|!IN&EN|IN&!EN`). CLK rising starts an evaluation, which waits for the slice's own clock inverter before the headed stage opens, and CLK falling pre-charges OUT through the last stage's own pre-charge pMOS. Every state is legal, so the leakage is the mean over all eight, and the input capacitance of CLK includes the clock inverter.
 
+## Cells judged by a testbench
+
+A cell with a `bench` statement (see doc/stick.md) has no function, so `avdyn char` enumerates no arcs for it and runs no delay table. It runs one capacitance deck and one leakage deck, and its Liberty cell contains the following:
+
+| item | Liberty | how it is measured |
+|---|---|---|
+| comment | `/* Judged by testbench NAME, ... */` | the name from the stick source |
+| area | `area` | SIZE of the cell's LEF |
+| leakage | `leakage_power` in two states, `cell_leakage_power` as their mean | an operating point with every input low and one with every input high |
+| output pins | `direction : output` alone | not measured |
+| input pins | the capacitance attributes of the other cells and `max_transition` | charge over swing as for the other cells, with every other input held low and then held high |
+
+No side state can be chosen from a function, and all of them would take 2^(n-1) runs for each of n inputs, so the two extremes are used. Their range is written as the capacitance range. There is no `function`, `timing`, `internal_power`, `min_capacitance` or `max_capacitance`. OpenSTA and Yosys read the cell as a black box with pins, and its timing is left to its testbench. Every output must settle within 10 % of one rail or the other in both leakage states. A level in between shows that the operating point has stopped on a fight or on the balance point of a latch, and `avdyn char` stops there. An inout signal pin is refused, because no deck drives or loads it.
+
+`avdyn verilog` writes a module with the cell's signal ports in the order of the stick source, each declared as input, output or inout, and no behaviour. The first line inside the module says that the testbench judges the cell and that it has no logic model. The writer refuses such a cell if the Liberty has no cell of its name, or if that cell has a function or a timing group.
+
 ## Verilog models
 
-Each model assigns the function to the output where the legal expression holds and X elsewhere. Its specify block has one path for each Liberty timing group, with the group's `when` as its condition and the tt `cell_rise` and `cell_fall` entries at the middle slew and load index (0.3294 ns, 64.8 fF) as its delays, copied as the Liberty writes them.
+Each model assigns the function to the output where the legal expression holds and X elsewhere. Its specify block has one path for each Liberty timing group, with the group's `when` as its condition and the tt `cell_rise` and `cell_fall` entries at the middle slew and load index (0.3294 ns, 64.8 fF) as its delays, copied as the Liberty writes them. A cell judged by a testbench gets its ports alone (see above).
 
 ## Checks
 
@@ -70,3 +86,5 @@ With `precharge` set, `signoff` lets the data inputs move only in the evaluating
 tests/char/second_method.py compares the characteriser with a second simulation of its own. It simulates one point of the avd_nor2a_1 A-to-Y rising arc with a separate deck and reads the waveform itself (delay, slew and internal energy), and it takes the capacitance of pin A from small-signal AC over the input's swing. Run on the views of commit e069ad5, its figures agreed with the Liberty within 0.2 %.
 
 The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a netlist that crawls until it reaches the time point bound, a transient one point under the bound and one at it, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.
+
+tests/bench/run.sh checks a cell judged by a testbench, two inverters with outputs Y and Z (tests/cases/bench/avd_bench_case.stick). It lays the cell out and checks the direction of every PIN of its LEF. The `built` test bench_cell_views then characterises it at tt from its schematic in tests/cases/bench/netlists, in about a second. It reads the Liberty in OpenSTA and Yosys, where a warning fails, checks that every input has capacitance and that the cell has no logic model, and compiles its Verilog module with Icarus Verilog. The failing cases give it a missing source, a garbled `bench` line, a LEF with Z as an input, a Liberty with a function on Y, a truncated Liberty, a missing netlist and a netlist without Z.
