@@ -131,6 +131,9 @@ case "$stage" in
         echo "bench cell: characterising $cell at tt from $netlists"
         "$avdyn" char --jobs 1 --corner "$corner" --netlists "$netlists" --lef "$work/lef" --work "$work/char" \
             --out "$work/views" "$stick" > "$work/char.log" 2>&1 || fail char "$(tail -3 "$work/char.log")"
+        decks=$(ls "$work/char/tt/$cell" | xargs)
+        [ "$decks" = "capacitance leakage" ] || fail char "ran the decks '$decks', not the capacitance and leakage alone"
+        echo "bench cell: capacitance and leakage decks alone ... ok"
         check_liberty "$stick" "$work/views/avdyn_tt.lib"
 
         # Write the model, which holds the ports in the stick order and no behaviour

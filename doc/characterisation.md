@@ -87,4 +87,4 @@ tests/char/second_method.py compares the characteriser with a second simulation 
 
 The characteriser's unit tests (tests/unit/test_char.cpp) and tests/char/run_failures.sh cover the arc enumeration, the slowest side state in either order, a slew just past the index range, a PDK Liberty of another corner, garbled, repeated and missing result lines, a deck that does not converge, a netlist that crawls until it reaches the time point bound, a transient one point under the bound and one at it, a missing netlist and a missing ngspice. tests/unit/test_verilog.cpp checks every specify delay of the committed models against the committed tt Liberty.
 
-tests/bench/run.sh checks a cell judged by a testbench, two inverters with outputs Y and Z (tests/cases/bench/avd_bench_case.stick). It lays the cell out and checks the direction of every PIN of its LEF. The `built` test bench_cell_views then characterises it at tt from its schematic in tests/cases/bench/netlists, in about a second. It reads the Liberty in OpenSTA and Yosys, where a warning fails, checks that every input has capacitance and that the cell has no logic model, and compiles its Verilog module with Icarus Verilog. The failing cases give it a missing source, a garbled `bench` line, a LEF with Z as an input, a Liberty with a function on Y, a truncated Liberty, a missing netlist and a netlist without Z.
+tests/bench/run.sh checks a cell judged by a testbench, two inverters with outputs Y and Z (tests/cases/bench/avd_bench_case.stick). It lays the cell out and checks the direction of every PIN of its LEF. The `built` test bench_cell_views then characterises it at tt from its schematic in tests/cases/bench/netlists, in about a second, and checks that only the capacitance and leakage decks ran. It reads the Liberty in OpenSTA and Yosys, where a warning fails, checks that every input has capacitance and that the cell has no logic model, and compiles its Verilog module with Icarus Verilog. The failing cases give it a missing source, a garbled `bench` line, a LEF with Z as an input, a Liberty with a function on Y, a truncated Liberty, a missing netlist and a netlist without Z.
