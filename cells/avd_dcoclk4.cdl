@@ -14,14 +14,14 @@ MN2 y0 PC VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * !D0 pull-down in two fingers of 150 nm, one on each side of the PC pair
 MN3 y0 dn0 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN4 y0 dn0 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MP5 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP6 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP7 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP8 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN5 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN6 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN7 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN8 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP6 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP7 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP8 CLK0 y0 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MN5 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN6 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN7 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN8 CLK0 y0 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 * segment clock 1: CLK1 = PC | !D1, a NOR2 of PC and !D1 into a driver with the devices of sg13g2_inv_4
 MP9 dn1 D1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN9 dn1 D1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -35,14 +35,14 @@ MN11 y1 PC VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * !D1 pull-down in two fingers of 150 nm, one on each side of the PC pair
 MN12 y1 dn1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN13 y1 dn1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MP14 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP15 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP16 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP17 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN14 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN15 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN16 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN17 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP14 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP15 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP16 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP17 CLK1 y1 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MN14 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN15 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN16 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN17 CLK1 y1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 * segment clock 2: CLK2 = PC | !D2, a NOR2 of PC and !D2 into a driver with the devices of sg13g2_inv_4
 MP18 dn2 D2 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN18 dn2 D2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -56,14 +56,14 @@ MN20 y2 PC VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * !D2 pull-down in two fingers of 150 nm, one on each side of the PC pair
 MN21 y2 dn2 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN22 y2 dn2 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MP23 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP24 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP25 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP26 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN23 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN24 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN25 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN26 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP23 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP24 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP25 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP26 CLK2 y2 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MN23 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN24 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN25 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN26 CLK2 y2 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 * segment clock 3: CLK3 = PC | !D3, a NOR2 of PC and !D3 into a driver with the devices of sg13g2_inv_4
 MP27 dn3 D3 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN27 dn3 D3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -77,12 +77,12 @@ MN29 y3 PC VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 * !D3 pull-down in two fingers of 150 nm, one on each side of the PC pair
 MN30 y3 dn3 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN31 y3 dn3 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MP32 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP33 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP34 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP35 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN32 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN33 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN34 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN35 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP32 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP33 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP34 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MP35 CLK3 y3 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
+MN32 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN33 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN34 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MN35 CLK3 y3 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 .ENDS
