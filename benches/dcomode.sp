@@ -61,6 +61,10 @@ Vm1 m1 0 pwl(0 0 {t_mode4} 0 {t_mode4+edge} {vdd} {t_close7+at_closing} {vdd} {t
 Vm2 m2 0 pwl(0 0 {t_close1-before} 0 {t_close1-before+edge} {vdd} {t_close2+after} {vdd} {t_close2+after+edge} 0
 + {t_close7+at_closing} 0 {t_close7+at_closing+edge} {vdd})
 
+* Start with EN_L low, as after power-up with EN low. The EN latch holds either level while PC is low, and the
+* operating point can otherwise settle between the two.
+.ic v(en_l)=0
+
 * Mode cell under test
 xdut d0 d1 d2 d3 en_l ck m0 m1 m2 en pc out1 vmode 0 avd_dcomode
 
