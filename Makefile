@@ -6,6 +6,7 @@ SUPPLY_CELLS := avd_tapdh_1 avd_filldh_1 avd_filldh_2 avd_filldh_4
 CONTROL_CELLS := avd_dcoclk4
 CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2 avd_dcoseg8 $(CONTROL_CELLS) $(SUPPLY_CELLS)
 GATES := $(filter-out $(SUPPLY_CELLS),$(CELLS))
+LOGIC_CELLS := $(filter-out $(CONTROL_CELLS),$(GATES))
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 # The main configuration, then the DML gates in static mode alone
@@ -16,11 +17,14 @@ AVDYN := $(BUILD)/cmake/bin/avdyn
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(GATES:%=$(BUILD)/extracted/%.spice)
 STICKS := $(CELLS:%=cells/%.stick)
-GATE_STICKS := $(GATES:%=cells/%.stick)
+LOGIC_STICKS := $(LOGIC_CELLS:%=cells/%.stick)
+CONTROL_STICKS := $(CONTROL_CELLS:%=cells/%.stick)
 
 # Corners of the specification: name, process, supply, temperature and the kit's Liberty of the same corner
 CORNERS := tt,tt,1.2,25,sg13g2_stdcell_typ_1p20V_25C ss,ss,1.08,125,sg13g2_stdcell_slow_1p08V_125C
-VIEWS := avdyn_tt.lib avdyn_ss.lib avdyn.v
+# The control cells have a Liberty and Verilog of their own, because the static-mode configuration, which judges the
+# gates, cannot judge cells that only a testbench can
+VIEWS := avdyn_tt.lib avdyn_ss.lib avdyn.v avdyn_dco_tt.lib avdyn_dco_ss.lib avdyn_dco.v
 
 # OpenROAD-flow-scripts run of the block
 BLOCK := $(BUILD)/block
@@ -54,11 +58,14 @@ extract: layouts
 # Characterise the extracted netlists at every corner, one ngspice process per table
 char: extract
 	rm -rf $(BUILD)/char
-	$(AVDYN) char --jobs $(JOBS) $(CORNERS:%=--corner %) --out $(BUILD)/views $(GATE_STICKS)
+	$(AVDYN) char --jobs $(JOBS) $(CORNERS:%=--corner %) --out $(BUILD)/views $(LOGIC_STICKS)
+	$(AVDYN) char --jobs $(JOBS) $(CORNERS:%=--corner %) --library avdyn_dco --work $(BUILD)/char/dco \
+	    --out $(BUILD)/views $(CONTROL_STICKS)
 
 # Verilog models whose delays come from the tt Liberty
 verilog: char
-	$(AVDYN) verilog --liberty $(BUILD)/views/avdyn_tt.lib --out $(BUILD)/views/avdyn.v $(GATE_STICKS)
+	$(AVDYN) verilog --liberty $(BUILD)/views/avdyn_tt.lib --out $(BUILD)/views/avdyn.v $(LOGIC_STICKS)
+	$(AVDYN) verilog --liberty $(BUILD)/views/avdyn_dco_tt.lib --out $(BUILD)/views/avdyn_dco.v $(CONTROL_STICKS)
 
 # Place and route the block with OpenROAD-flow-scripts, which writes under build/block/orfs
 block: char

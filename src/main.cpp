@@ -1,4 +1,6 @@
 // avdyn command line
+#include <algorithm>
+#include <cctype>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -29,8 +31,9 @@ const char* kUsage =
     "  The rule table defaults to the kit's under $PDK_ROOT, the templates to those installed with avdyn.\n"
     "  Give --template once for each site; a source without a site statement takes the first.\n"
     "usage: avdyn char --corner NAME,PROCESS,VDD,TEMP,KITLIB [--corner ...] [--netlists DIR] [--lef DIR]\n"
-    "                  [--work DIR] [--out DIR] [--jobs N] [--ngspice PATH] [--kit NAME] STICK...\n"
-    "  simulates build/extracted/CELL.spice in ngspice and writes OUT/avdyn_CORNER.lib (OUT defaults to build/views).\n"
+    "                  [--work DIR] [--out DIR] [--library NAME] [--jobs N] [--ngspice PATH] [--kit NAME] STICK...\n"
+    "  simulates build/extracted/CELL.spice in ngspice and writes OUT/NAME_CORNER.lib (OUT defaults to build/views,\n"
+    "  NAME to avdyn).\n"
     "  KITLIB is the kit's Liberty of the same corner, by path or by name under the kit's sg13g2_stdcell.\n"
     "usage: avdyn verilog --liberty FILE --out FILE STICK...\n"
     "  writes behavioural models whose specify delays are the Liberty's middle table entries.\n";
@@ -198,6 +201,13 @@ avdyn::characterise::Corner parseCorner(const std::string& text, const std::stri
     return corner;
 }
 
+// Liberty library names start with a letter and hold letters, digits and underscores
+bool isLibraryName(const std::string& text) {
+    if (text.empty() || !std::isalpha(static_cast<unsigned char>(text[0]))) return false;
+    return std::all_of(text.begin(), text.end(),
+                       [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
+}
+
 int charCommand(const std::vector<std::string>& args) {
     avdyn::characterise::Options options;
     const char* root = std::getenv("PDK_ROOT");
@@ -213,7 +223,12 @@ int charCommand(const std::vector<std::string>& args) {
         else if (args[i] == "--lef") options.lefs = value(args[i]);
         else if (args[i] == "--work") options.work = value(args[i]);
         else if (args[i] == "--out") options.out = value(args[i]);
-        else if (args[i] == "--ngspice") options.ngspice = value(args[i]);
+        else if (args[i] == "--library") {
+            options.library = value(args[i]);
+            if (!isLibraryName(options.library))
+                throw avdyn::Error("--library " + options.library + " is no name: use letters, digits and underscores, "
+                                   "starting with a letter");
+        } else if (args[i] == "--ngspice") options.ngspice = value(args[i]);
         else if (args[i] == "--kit") options.kit = value(args[i]);
         else if (args[i] == "--jobs") {
             const std::string text = value(args[i]);

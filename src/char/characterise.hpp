@@ -68,10 +68,10 @@ std::vector<std::pair<std::string, State>> capacitanceRuns(const CellLogic& logi
 // Mean and range of the charge-over-swing figures of one pin, in pF
 Capacitance summarise(const std::vector<double>& rises, const std::vector<double>& falls, const std::string& where);
 
-std::string libraryName(const Corner& corner);
+std::string libraryName(const Corner& corner, const std::string& library = "avdyn");
 
 void writeLiberty(const std::vector<CellResult>& cells, const Corner& corner, const KitLibrary& kit,
-                  const std::string& path);
+                  const std::string& path, const std::string& library = "avdyn");
 
 struct Options {
     std::vector<Corner> corners;
@@ -79,13 +79,14 @@ struct Options {
     std::string lefs = "build/lef";
     std::string work = "build/char";
     std::string out = "build/views";
+    std::string library = "avdyn";
     std::string ngspice = "ngspice";
     std::string pdkRoot;
     std::string kit = "ihp-sg13g2";
     unsigned jobs = 0;
 };
 
-// Writes, runs and reads every deck, then writes OUT/avdyn_CORNER.lib for each corner
+// Writes, runs and reads every deck, then writes OUT/LIBRARY_CORNER.lib for each corner
 void run(const std::vector<StickCell>& cells, const Options& options, const std::function<void(const std::string&)>& progress);
 
 // Cell area from SIZE in its LEF, in um2

@@ -41,6 +41,8 @@ expect_failure wrong_kit_corner "nom_voltage is 1.2 V, but corner low is at 1.08
     --corner low,tt,1.08,25,sg13g2_stdcell_typ_1p20V_25C
 
 expect_failure twice_named_corner "corner tt is given twice" --netlists "$cases/nonconverge" --corner "$corner"
+expect_failure library_name "--library 1x is no name" --library 1x
+expect_failure library_name_dash "--library avdyn-dco is no name" --library avdyn-dco
 
 echo "char: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -491,6 +491,7 @@ TEST_CASE("the Liberty of a cell judged by a testbench gives its pins, capacitan
 TEST_CASE("library names carry the corner, supply and temperature") {
     EXPECT(libraryName(kTypical) == "avdyn_tt_1p20V_25C");
     EXPECT(libraryName(Corner{"ss", "ss", 1.08, 125, ""}) == "avdyn_ss_1p08V_125C");
+    EXPECT(libraryName(kTypical, "avdyn_dco") == "avdyn_dco_tt_1p20V_25C");
 }
 
 TEST_MAIN("char")
