@@ -36,7 +36,7 @@ The tests of the built cells check the pins in the GDS and LEF of every cell and
 
 A pad that misses fails unless signoff/pending lists it as `plan:pins:CELL:PIN`, and a listed pad that passes fails until its row is removed.
 
-To rebuild only the generator and the layouts, run `make layouts`. To lay out a few cells, run `make cells CELLS_ONLY="avd_nor2a_1 avd_nor2af_1"`, which writes their GDS and LEF and leaves the library LEF alone. The faults of signoff/avdyn.toml do this, so that the copy that `signoff` makes routes only the cells that a fault changes. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib and views/avdyn.v, because `signoff` compares the committed views with the ones it has just built.
+To rebuild only the generator and the layouts, run `make layouts`. To lay out a few cells, run `make cells CELLS_ONLY="avd_nor2a_1 avd_nor2af_1"`, which writes their GDS and LEF and leaves the library LEF alone. The faults of signoff/avdyn.toml do this, so that the copy that `signoff` makes routes only the cells that a fault changes. The generator is build/cmake/bin/avdyn, and it finds its cell template in build/cmake/share/avdyn. `cmake --install build/cmake --prefix DIR` installs both, after which the tool runs from any folder. After a change that moves the layouts or the figures, run `make views` to copy the rebuilt library LEF, Liberty and Verilog over views/avdyn.lef, views/avdyn_tt.lib, views/avdyn_ss.lib, views/avdyn.v and the DCO control cells' views/avdyn_dco_*, because `signoff` compares the committed views with the ones it has just built.
 
 The stick source format and the checks that the generator makes on it are described in doc/stick.md.
 

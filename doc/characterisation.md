@@ -1,6 +1,6 @@
 # Characterisation
 
-The Liberty views views/avdyn_tt.lib and views/avdyn_ss.lib are written by `avdyn char` from the project's own ngspice runs on the netlists that `signoff extract` writes to build/extracted. The Verilog models in views/avdyn.v are written by `avdyn verilog` from the stick sources and the tt Liberty. `make` runs both, and `make views` copies the results over the committed files. `signoff` compares the committed views with the rebuilt ones.
+The Liberty views views/avdyn_tt.lib and views/avdyn_ss.lib are written by `avdyn char` from the project's own ngspice runs on the netlists that `signoff extract` writes to build/extracted. The Verilog models in views/avdyn.v are written by `avdyn verilog` from the stick sources and the tt Liberty. The DCO control cells, which a testbench judges, go into a library of their own, views/avdyn_dco_tt.lib, views/avdyn_dco_ss.lib and views/avdyn_dco.v, because the static-mode sign-off configuration reads the gates' Liberty and must find no cell in it that it cannot judge. `make` runs both, and `make views` copies the results over the committed files. `signoff` compares the committed views with the rebuilt ones.
 
 ## Running it
 
@@ -21,7 +21,8 @@ Each corner gives its name, the model section of cornerMOSlv.lib (mos_tt, mos_ss
 | `--netlists DIR` | build/extracted | extracted netlists, one CELL.spice each |
 | `--lef DIR` | build/lef | cell LEF, whose SIZE gives the Liberty area |
 | `--work DIR` | build/char | one folder for each deck |
-| `--out DIR` | build/views | written Liberty, avdyn_CORNER.lib |
+| `--out DIR` | build/views | written Liberty, LIBRARY_CORNER.lib |
+| `--library NAME` | avdyn | library name, the start of the file name and of the Liberty library's name |
 | `--jobs N` | number of cores | ngspice processes at once |
 | `--ngspice PATH` | ngspice | the simulator |
 

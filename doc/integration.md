@@ -10,6 +10,7 @@ Avdyn cells go into a design next to sg13g2_stdcell cells, on the same CoreSite 
 | views/avdyn_tt.lib | Liberty at tt, 1.20 V, 25 C |
 | views/avdyn_ss.lib | Liberty at ss, 1.08 V, 125 C |
 | views/avdyn.v | Verilog models for simulation |
+| views/avdyn_dco_tt.lib, views/avdyn_dco_ss.lib, views/avdyn_dco.v | the DCO control cells, which have pins and no logic model; they are members of the oscillator and are not placed on their own |
 | views/avdyn.sdc | lines for your SDC |
 | views/avdyn_tracks.tcl | routing tracks, named by MAKE_TRACKS |
 | views/avdyn_hide_double_rows.tcl | takes the double-height rows out before pdngen, named by PRE_PDN_TCL |
