@@ -624,6 +624,51 @@ private:
         }
     }
 
+    // Lengthen the Metal1 under a new via whose piece falls short of M1_d, with a strip of wire width from the
+    // via's centre that keeps its spacing from other nets. A via on a one-contact node strap needs it, because
+    // the strap and the landing together hold about 0.07 um2.
+    void growSmallLandings(const std::string& net, std::size_t before) {
+        const Coord step = 10, longest = 1000;
+        for (std::size_t i = before; i < layout_.shapes.size(); ++i) {
+            if (layout_.shapes[i].layer != Layer::Via1) continue;
+            const Box cut = layout_.shapes[i].box;
+            if (pieceArea(net, cut) >= leastArea1_) continue;
+            const Coord x = (cut.x0 + cut.x1) / 2, y = (cut.y0 + cut.y1) / 2, half = wire_ / 2;
+            const std::vector<Obstacle> others = obstacles(net, grow(cut, longest + reach1_)).metal1;
+            std::optional<Box> best;
+            for (Coord length = step; length <= longest && !best; length += step) {
+                for (const Box& strip : {Box{x - half, y - half, x + half, y + length}, Box{x - half, y - length, x + half, y + half},
+                                         Box{x - half, y - half, x + length, y + half}, Box{x - length, y - half, x + half, y + half}}) {
+                    if (!clear(strip, others) || strip.y0 < 0 || strip.y1 > layout_.height) continue;
+                    layout_.shapes.push_back(Shape{Layer::Metal1, strip, net});
+                    const bool enough = pieceArea(net, cut) >= leastArea1_;
+                    layout_.shapes.pop_back();
+                    if (enough) {
+                        best = strip;
+                        break;
+                    }
+                }
+            }
+            if (best) layout_.shapes.push_back(Shape{Layer::Metal1, *best, net});
+        }
+    }
+
+    // Area of the net's piece of Metal1 that holds the cut
+    Coord pieceArea(const std::string& net, const Box& cut) const {
+        PolygonSet metal;
+        for (const Box& b : boxesOf(netParts(net), Layer::Metal1)) metal.insert(Rectangle(b.x0, b.y0, b.x1, b.y1));
+        std::vector<PolygonWithHoles> parts;
+        metal.get(parts);
+        for (const PolygonWithHoles& part : parts) {
+            PolygonSet region, under;
+            region.insert(part);
+            under.insert(Rectangle(cut.x0, cut.y0, cut.x1, cut.y1));
+            under &= region;
+            if (gtl::area(under) > 0) return static_cast<Coord>(gtl::area(region));
+        }
+        return 0;
+    }
+
     // A flaw of the new metal that the graph cannot see: vias of one path too close together, or a piece
     // of Metal2, or of Metal1 under a via, smaller than its least area
     std::string flaw(const std::string& net, std::size_t before) const {
@@ -781,6 +826,7 @@ private:
             layout_.shapes.push_back(Shape{Layer::Metal2, upperLanding(x, y, higher.vertical), net});
         }
         if (!withMetal2) return Outcome::Found;
+        if (growLandings_) growSmallLandings(net, before);
         closeCuts_.clear();
         rejection_ = flaw(net, before);
         if (rejection_.empty()) return Outcome::Found;
@@ -814,20 +860,36 @@ private:
                         const std::optional<Shape>& wall = std::nullopt) {
         bool exhausted = false;
         std::string rejected;
-        avoidCuts_.clear();
-        for (Coord margin : {options_.margin, 4 * options_.margin, 16 * options_.margin}) {
-            Box window = grow(around, margin);
-            Outcome outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
+        auto windows = [&] {
+            avoidCuts_.clear();
+            for (Coord margin : {options_.margin, 4 * options_.margin, 16 * options_.margin}) {
+                Box window = grow(around, margin);
+                Outcome outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
 
-            // Search again without vias near a pair that stood too close, a fixed number of times
-            for (int retry = 0; retry < options_.viaRetries && outcome == Outcome::Rejected && !closeCuts_.empty(); ++retry) {
-                avoidCuts_.insert(avoidCuts_.end(), closeCuts_.begin(), closeCuts_.end());
-                outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
+                // Search again without vias near a pair that stood too close, a fixed number of times
+                for (int retry = 0; retry < options_.viaRetries && outcome == Outcome::Rejected && !closeCuts_.empty();
+                     ++retry) {
+                    avoidCuts_.insert(avoidCuts_.end(), closeCuts_.begin(), closeCuts_.end());
+                    outcome = search(window, sourceParts, goalParts, goalBox, net, withMetal2, wall);
+                }
+                if (outcome == Outcome::Found) return true;
+                exhausted |= outcome == Outcome::Exhausted;
+                if (outcome == Outcome::Rejected) rejected = rejection_;
+                if (window.x0 <= cell_.x0 && window.y0 <= cell_.y0 && window.x1 >= cell_.x1 && window.y1 >= cell_.y1) break;
             }
-            if (outcome == Outcome::Found) return true;
-            exhausted |= outcome == Outcome::Exhausted;
-            if (outcome == Outcome::Rejected) rejected = rejection_;
-            if (window.x0 <= cell_.x0 && window.y0 <= cell_.y0 && window.x1 >= cell_.x1 && window.y1 >= cell_.y1) break;
+            return false;
+        };
+        if (windows()) return true;
+
+        // Only where a path was refused for the Metal1 under a via, search again with the landings lengthened.
+        // Joins that found a path without it keep their shapes, so cells that route today route the same.
+        if (withMetal2 && rejected.find("than M1_d") != std::string::npos) {
+            growLandings_ = true;
+            exhausted = false;
+            rejected.clear();
+            const bool found = windows();
+            growLandings_ = false;
+            if (found) return true;
         }
         const std::string spacing = "M1_b (" + formatMicrons(rules_.nm("M1_b")) + " um) and M1_e (" +
                                     formatMicrons(rules_.nm("M1_e")) + " um)";
@@ -1051,6 +1113,7 @@ private:
     std::map<std::string, Room> chosen_;  // Via1 landing and way out given to each single-pad pin
     std::set<std::string> repaired_;  // pins whose room was won by routing other nets again
     std::size_t fixedCount_ = 0;  // shapes of the expansion, which come before every routed shape
+    bool growLandings_ = false;            // lengthen the Metal1 under new vias to M1_d in this search
     mutable std::vector<Box> closeCuts_;   // the pair of vias that the last rejected path set too close
     std::vector<Box> avoidCuts_;   // vias of rejected paths, which the searches of one join keep V1_b from
 };

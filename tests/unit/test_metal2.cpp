@@ -1,6 +1,7 @@
 // Via1 and Metal2 routing tests
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <functional>
 #include <iostream>
 #include <numeric>
@@ -456,22 +457,62 @@ TEST_CASE("a rule table without Mn_b fails naming Mn_b") {
     route(flat, table, kTracks);
 }
 
-TEST_CASE("a join is refused whose Metal2 or Metal1 under a via falls short of its least area") {
+TEST_CASE("a join is refused whose Metal2 falls short of its least area, and grows its Metal1 under a via to M1_d") {
     Expansion first = hop();
     route(first, rules(), kTracks, withMetal2());
     EXPECT(count(first.layout, Layer::Via1, "X") == 2);
     expectClean(first.layout);
 
-    // Raise Mn_d and M1_d to what the join has, then by one square nanometre
-    for (const auto& [rule, layer] : {std::pair{"Mn_d", Layer::Metal2}, std::pair{"M1_d", Layer::Metal1}}) {
-        const double area = static_cast<double>(leastArea(first.layout, "X", layer));
-        std::cout << "metal2: least " << layerName(layer) << " area of the join " << area / 1e6 << " um2" << std::endl;
-        Expansion equal = hop();
-        route(equal, tableWith(rule, microns(area / 1e6)), kTracks, withMetal2());
-        Expansion over = hop();
-        const std::string error = errorOf([&] { route(over, tableWith(rule, microns((area + 1) / 1e6)), kTracks, withMetal2()); });
-        EXPECT(error.find(std::string("its ") + layerName(layer) + " at (") != std::string::npos);
-        EXPECT(error.find(std::string("would be smaller than ") + rule) != std::string::npos);
+    // Raise Mn_d to what the join has, then by one square nanometre
+    const double area2 = static_cast<double>(leastArea(first.layout, "X", Layer::Metal2));
+    std::cout << "metal2: least Metal2 area of the join " << area2 / 1e6 << " um2" << std::endl;
+    Expansion equal = hop();
+    route(equal, tableWith("Mn_d", microns(area2 / 1e6)), kTracks, withMetal2());
+    Expansion over = hop();
+    const std::string error = errorOf([&] { route(over, tableWith("Mn_d", microns((area2 + 1) / 1e6)), kTracks, withMetal2()); });
+    EXPECT(error.find("its Metal2 at (") != std::string::npos);
+    EXPECT(error.find("would be smaller than Mn_d") != std::string::npos);
+
+    // M1_d one square nanometre over the join's Metal1 under a via lengthens a landing, and every piece meets it
+    const double area1 = static_cast<double>(leastArea(first.layout, "X", Layer::Metal1));
+    std::cout << "metal2: least Metal1 area under a via of the join " << area1 / 1e6 << " um2" << std::endl;
+    Expansion grown = hop();
+    route(grown, tableWith("M1_d", microns((area1 + 1) / 1e6)), kTracks, withMetal2());
+    EXPECT(connected(grown.layout, "X"));
+    EXPECT(static_cast<double>(leastArea(grown.layout, "X", Layer::Metal1)) >= area1 + 1);
+    EXPECT(count(grown.layout, Layer::Metal1, "X") > count(first.layout, Layer::Metal1, "X"));
+
+    // No strip of wire width and 1 um reaches an M1_d larger by 0.5 um2, so the join is refused
+    Expansion far = hop();
+    const std::string short1 = errorOf([&] { route(far, tableWith("M1_d", microns(area1 / 1e6 + 0.5)), kTracks, withMetal2()); });
+    EXPECT(short1.find("would be smaller than M1_d") != std::string::npos);
+}
+
+// X on one-contact straps on both sides of a full-width line of net B, each 0.26 um square, below M1_d
+Expansion smallStraps() {
+    Expansion e = doubleBlank(1920);
+    add(e, "B", {0, 1800, 1920, 1960});
+    add(e, "X", {830, 1000, 1090, 1260});
+    add(e, "X", {830, 2500, 1090, 2760});
+    return e;
+}
+
+TEST_CASE("a via on a strap below M1_d gets its Metal1 lengthened, clear of other nets on either side") {
+    const Coord least = static_cast<Coord>(std::llround(rules().um("M1_d") * 1e6));
+    Expansion open = smallStraps();
+    route(open, rules(), kTracks, withMetal2());
+    EXPECT(connected(open.layout, "X"));
+    EXPECT(leastArea(open.layout, "X", Layer::Metal1) >= least);
+    expectClean(open.layout);
+
+    // Another net close on the left, then on the right, of the lower strap: the landing grows the other way
+    for (const Box& wall : {Box{520, 900, 650, 1400}, Box{1270, 900, 1400, 1400}}) {
+        Expansion walled = smallStraps();
+        add(walled, "W", wall);
+        route(walled, rules(), kTracks, withMetal2());
+        EXPECT(connected(walled.layout, "X"));
+        EXPECT(leastArea(walled.layout, "X", Layer::Metal1) >= least);
+        expectClean(walled.layout);
     }
 }
 
