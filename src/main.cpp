@@ -9,6 +9,8 @@
 #include <string>
 #include <vector>
 
+#include <unistd.h>
+
 #include "char/characterise.hpp"
 #include "expand/expand.hpp"
 #include "gds/gds.hpp"
@@ -154,13 +156,28 @@ int layoutCommand(const std::vector<std::string>& args) {
     avdyn::SiteDefinition doubleSite{"AvdynDoubleSite", tmpl.siteWidth, 2 * tmpl.siteHeight};
     for (const auto& loaded : templates)
         if (loaded.siteName == doubleSite.name) doubleSite = {loaded.siteName, loaded.siteWidth, loaded.siteHeight};
+    auto ownSites = [&](const avdyn::CellLayout& cell) {
+        return cell.site == doubleSite.name ? std::vector<avdyn::SiteDefinition>{doubleSite} : std::vector<avdyn::SiteDefinition>{};
+    };
+
+    // Write every LEF to a scratch folder first, because the LEF writer can still refuse a pin, and a refused
+    // run must leave no view of any cell behind
+    const std::filesystem::path scratch =
+        std::filesystem::temp_directory_path() / ("avdyn_lef_" + std::to_string(::getpid()));
+    std::filesystem::create_directories(scratch);
+    try {
+        for (const auto& cell : cells) avdyn::writeLef({cell}, (scratch / (cell.name + ".lef")).string(), true, rules, ownSites(cell));
+    } catch (...) {
+        std::filesystem::remove_all(scratch);
+        throw;
+    }
+    std::filesystem::remove_all(scratch);
+
     std::filesystem::create_directories(outDir + "/gds");
     std::filesystem::create_directories(outDir + "/lef");
     for (const auto& cell : cells) {
-        std::vector<avdyn::SiteDefinition> ownSites;
-        if (cell.site == doubleSite.name) ownSites.push_back(doubleSite);
         avdyn::writeGds(cell, outDir + "/gds/" + cell.name + ".gds");
-        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true, rules, ownSites);
+        avdyn::writeLef({cell}, outDir + "/lef/" + cell.name + ".lef", true, rules, ownSites(cell));
         std::cout << "avdyn: " << cell.name << ": wrote " << outDir << "/gds/" << cell.name << ".gds and LEF" << std::endl;
     }
     if (!libraryLef.empty()) avdyn::writeLef(cells, libraryLef, true, rules, {doubleSite});
