@@ -15,13 +15,14 @@ Avdyn dcomode: mode and enable latches, decoder and CK driver, with M and EN cha
 * t_close1, cycle 2 back to 1 after the closing at t_close2, and cycle 3 takes 1 while open. In cycle 4 EN
 * falls before the closing, so EN_L falls and the latches stay open, and M changes to 2 while PC is low. EN
 * rises again while PC is low, and in cycle 6 it falls after the closing. In cycle 7 M changes from 2 to 5
-* right at the closing.
+* right at the closing. D is read 0.8 ns after the change of cycle 4, because the decoder has at least 16 stage
+* delays, about 0.69 ns at ss, from the latches closing to the next PC fall.
 .param before=50p after=250p at_closing=60p
 .param t_en_on=1n
 .param t_open1=2n t_close1=3n t_pre1=3.5n t_check1=4.4n
 .param t_open2=4.5n t_close2=5.5n t_pre2=6n t_check2=6.9n
 .param t_open3=7n t_close3=8n t_pre3=8.5n t_check3=9.4n
-.param t_open4=9.5n t_close4=10.5n t_pre4=11n t_mode4=11.5n t_check4=11.9n
+.param t_open4=9.5n t_close4=10.5n t_pre4=11n t_mode4=11.1n t_check4=11.9n
 .param t_en_again=12n t_check5=12.5n
 .param t_open6=13n t_close6=14n t_pre6=14.5n t_check6=14.9n t_en_back=15n
 .param t_open7=15.5n t_close7=16.5n t_pre7=17n t_check7=17.8n t_end=18n
