@@ -4,9 +4,13 @@
 * OUT3 read by one inverter for both the reset and the ready term
 MP0 o3b OUT3 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
 MP1 o3b OUT3 VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
-MN0 o3b OUT3 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* OUT3 pull-down in two fingers, so that o3b lies inside the ndiff strip
+MN0A o3b OUT3 VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
+MN0B o3b OUT3 VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
 * segment outputs 0 to 2 idle
-MP2 n2 OUT0 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+* OUT0 pull-up in two fingers, so that n2 lies inside the pdiff strip
+MP2A n2 OUT0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP2B n2 OUT0 VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1
 MP3 n2 OUT1 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP4 n2 OUT2 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN1 n2 OUT0 a1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
@@ -15,8 +19,11 @@ MN3 a2 OUT2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * enabled and replica timed out
 MP5 n1 EN_L VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP6 n1 rep VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN4 n1 rep b1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN5 b1 EN_L VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* pull-down stack in two fingers that share b1, so that n1 lies inside the ndiff strip
+MN4A n1 rep b1 VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
+MN4B n1 rep b1 VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
+MN5A b1 EN_L VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
+MN5B b1 EN_L VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
 * ready
 MP7 c1 o3b VDD VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
 MP8 c2 n2 c1 VDD sg13_lv_pmos m=1 w=1.2u l=130.00n ng=1
@@ -42,13 +49,21 @@ MN12 PC o3b VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 MN30 PC o3b VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 MN13 PC pcb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * chain input
-MP20 R PC VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN14 R PC VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* chain input in two fingers on each side of R
+MP20A R PC VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
+MP20B R PC VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
+MN14A R PC VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
+MN14B R PC VSS VSS sg13_lv_nmos m=1 w=370.00n l=130.00n ng=1
 * replica: six stages, NAND stages take !PC (pcr) and NOR stages its complement (pcd), cleared while PC is high or EN_L low
-MP21 pcr PC VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN15 pcr PC VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP40 pcd pcr VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MN40 pcd pcr VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+* replica inverters in two fingers each, on each side of their outputs
+MP21A pcr PC VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP21B pcr PC VDD VDD sg13_lv_pmos m=1 w=200.00n l=130.00n ng=1
+MN15A pcr PC VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN15B pcr PC VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MP40A pcd pcr VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP40B pcd pcr VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MN40A pcd pcr VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN40B pcd pcr VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP22 x1 EN_L VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP23 x1 pcr VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN16 x1 pcr f1 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
@@ -59,10 +74,17 @@ MN18 x2 x1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN19 x2 pcd VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP26 x3 x2 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP27 x3 pcr VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MN20 x3 pcr f3 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MN21 f3 x2 VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MP28 g4 pcd VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
-MP29 x4 x3 g4 VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+* stage 3 pull-down stack in two fingers that share f3, a wide and a narrow one in each
+MN20A x3 pcr f3 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN20B x3 pcr f3 VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=1
+MN21A f3 x2 VSS VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=1
+MN21B f3 x2 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+* stage 4 pull-up stack in two fingers that share g4, a wide and a narrow one in each, so that every node
+* of the stack is tall enough for a via
+MP28A g4 pcd VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP28B g4 pcd VDD VDD sg13_lv_pmos m=1 w=590.00n l=130.00n ng=1
+MP29A x4 x3 g4 VDD sg13_lv_pmos m=1 w=590.00n l=130.00n ng=1
+MP29B x4 x3 g4 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MN22 x4 x3 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN23 x4 pcd VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP30 x5 x4 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
