@@ -3,7 +3,7 @@
 # Tap and fill cells have no logic, so they are laid out but neither extracted nor characterised
 SUPPLY_CELLS := avd_tapdh_1 avd_filldh_1 avd_filldh_2 avd_filldh_4
 # The DCO control cells have no logic function and are characterised for their pin capacitance and leakage alone
-CONTROL_CELLS := avd_dcoclk4 avd_dcomode
+CONTROL_CELLS := avd_dcoctl avd_dcoclk4 avd_dcomode
 CELLS := avd_nor2a_1 avd_nand2b_1 avd_nor2af_1 avd_nand2bh_1 avd_nor2a_2 avd_nand2b_2 avd_dcoseg8 $(CONTROL_CELLS) $(SUPPLY_CELLS)
 GATES := $(filter-out $(SUPPLY_CELLS),$(CELLS))
 LOGIC_CELLS := $(filter-out $(CONTROL_CELLS),$(GATES))

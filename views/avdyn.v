@@ -113,9 +113,9 @@ module avd_dcoseg8 (OUT, IN, EN, CLK);
   assign OUT = !CLK | (IN & EN);
 
   specify
-    if (EN&CLK) (IN => OUT) = (2.94892, 0.427549);
-    if (IN&CLK) (EN => OUT) = (2.94367, 0.432167);
-    if (!IN&!EN|!IN&EN|IN&!EN) (CLK => OUT) = (0.412141, 0.53818);
+    if (EN&CLK) (IN => OUT) = (2.9784, 0.430878);
+    if (IN&CLK) (EN => OUT) = (2.97304, 0.435472);
+    if (!IN&!EN|!IN&EN|IN&!EN) (CLK => OUT) = (0.414117, 0.5472);
   endspecify
 endmodule
 `endcelldefine

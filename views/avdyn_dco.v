@@ -2,6 +2,19 @@
 `timescale 1ns/1ps
 
 `celldefine
+module avd_dcoctl (PC, R, EN_L, OUT0, OUT1, OUT2, OUT3);
+  // Judged by testbench dco, so it has no logic model
+  output PC;
+  output R;
+  input EN_L;
+  input OUT0;
+  input OUT1;
+  input OUT2;
+  input OUT3;
+endmodule
+`endcelldefine
+
+`celldefine
 module avd_dcoclk4 (CLK0, CLK1, CLK2, CLK3, PC, D0, D1, D2, D3);
   // Judged by testbench dco, so it has no logic model
   output CLK0;
@@ -13,5 +26,23 @@ module avd_dcoclk4 (CLK0, CLK1, CLK2, CLK3, PC, D0, D1, D2, D3);
   input D1;
   input D2;
   input D3;
+endmodule
+`endcelldefine
+
+`celldefine
+module avd_dcomode (D0, D1, D2, D3, EN_L, CK, M0, M1, M2, EN, PC, OUT1);
+  // Judged by testbench dco, so it has no logic model
+  output D0;
+  output D1;
+  output D2;
+  output D3;
+  output EN_L;
+  output CK;
+  input M0;
+  input M1;
+  input M2;
+  input EN;
+  input PC;
+  input OUT1;
 endmodule
 `endcelldefine

@@ -881,9 +881,8 @@ private:
         };
         if (windows()) return true;
 
-        // Only where a path was refused for the Metal1 under a via, search again with the landings lengthened.
-        // Joins that found a path without it keep their shapes, so cells that route today route the same.
-        if (withMetal2 && rejected.find("than M1_d") != std::string::npos) {
+        // Only where a path was refused for the Metal1 under a via, search again with the landings lengthened
+        if (withMetal2 && options_.growLandings && rejected.find("than M1_d") != std::string::npos) {
             growLandings_ = true;
             exhausted = false;
             rejected.clear();
@@ -1121,8 +1120,18 @@ private:
 }  // namespace
 
 RouteResult route(Expansion& expansion, const RuleTable& rules, const TrackGrid& tracks, const RouteOptions& options) {
-    Router router(expansion, rules, tracks, options);
-    return router.run();
+    // Route without lengthened landings first, so that a cell that routes without them keeps its shapes
+    RouteOptions plain = options;
+    plain.growLandings = false;
+    try {
+        Router router(expansion, rules, tracks, plain);
+        return router.run();
+    } catch (const Error& e) {
+        if (!options.metal2 || !options.growLandings) throw;
+        if (options.progress) options.progress(std::string("routing again with landings lengthened to M1_d, after ") + e.what());
+    }
+    Router again(expansion, rules, tracks, options);
+    return again.run();
 }
 
 void finishPins(CellLayout& layout, const RouteResult& routed) {

@@ -23,6 +23,7 @@ struct RouteOptions {
     Coord metal2Step = 40;    // Metal2 grid step, nm
     Coord viaCost = 2000;     // cost of one Via1, nm of wire
     int viaRetries = 8;       // searches of one join again, each without vias near a pair set too close
+    bool growLandings = true;  // if the cell does not route as it is, route it again lengthening short landings
     Coord metal2Weight = 2;   // cost of Metal2 for each nm of its length
     std::function<void(const std::string&)> progress;  // one line for each net routed, if set
 };

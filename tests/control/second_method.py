@@ -313,16 +313,16 @@ RESET = [
     ("PC", False, "o3b", "sg13g2_nor2_1", "A", [["MN11", "MN12", "MN30"]], [["XN0"]]),
 ]
 REPLICA = [
-    ("pcr", True, "PC", "sg13g2_inv_1", "A", [["MP21"]], [["XP0"]]),
-    ("x1", False, "pcr", "sg13g2_nand2_1", "A", [["MN16"], ["MN17"]], NAND_FALL),
-    ("x2", True, "x1", "sg13g2_nor2_1", "B", [["MP24"], ["MP25"]], NOR_RISE),
-    ("x3", False, "x2", "sg13g2_nand2_1", "B", [["MN20"], ["MN21"]], NAND_FALL),
-    ("x4", True, "x3", "sg13g2_nor2_1", "B", [["MP28"], ["MP29"]], NOR_RISE),
-    ("x5", False, "x4", "sg13g2_nand2_1", "B", [["MN24"], ["MN25"]], NAND_FALL),
-    ("rep", True, "x5", "sg13g2_nor2_1", "B", [["MP32"], ["MP33"]], NOR_RISE),
+    ("pcr", True, "PC", "sg13g2_inv_1", "A", [["MP21A", "MP21B"]], [["XP0"]]),
+    ("x1", False, "pcr", "sg13g2_nand2_1", "A", [["MN16A", "MN16B"], ["MN17A", "MN17B"]], NAND_FALL),
+    ("x2", True, "x1", "sg13g2_nor2_1", "B", [["MP24A", "MP24B"], ["MP25A", "MP25B"]], NOR_RISE),
+    ("x3", False, "x2", "sg13g2_nand2_1", "B", [["MN20A", "MN20B"], ["MN21A", "MN21B"]], NAND_FALL),
+    ("x4", True, "x3", "sg13g2_nor2_1", "B", [["MP28A", "MP28B"], ["MP29A", "MP29B"]], NOR_RISE),
+    ("x5", False, "x4", "sg13g2_nand2_1", "B", [["MN24A", "MN24B"], ["MN25A", "MN25B"]], NAND_FALL),
+    ("rep", True, "x5", "sg13g2_nor2_1", "B", [["MP32A", "MP32B"], ["MP33A", "MP33B"]], NOR_RISE),
 ]
 SET = [
-    ("n1", False, "rep", "sg13g2_nand2_1", "A", [["MN4"], ["MN5"]], NAND_FALL),
+    ("n1", False, "rep", "sg13g2_nand2_1", "A", [["MN4A", "MN4B"], ["MN5A", "MN5B"]], NAND_FALL),
     ("ready", True, "n1", "sg13g2_nor3_1", "A", [["MP7"], ["MP8"], ["MP9"]], [["XP0"], ["XP1"], ["XP2"]]),
     ("pcb", False, "ready", "sg13g2_nor2_1", "B", [["MN9"]], [["XN1"]]),
     ("PC", True, "pcb", "sg13g2_nor2_1", "B", [["MP12", "MP15", "MP16", "MP19"], ["MP13", "MP14", "MP17", "MP18"]],

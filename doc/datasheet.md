@@ -229,29 +229,29 @@ The slice is 21 sites wide, 10.08 by 7.56 um (76.2 um2). Nets that join the two 
 
 ### Timing
 
-benches/dcoseg8.sp places the slice between a driver slice and a load slice. The measured slice's CLK comes from an sg13g2_inv_4, and the other slices' CLK from an sg13g2_inv_2. The figures below were printed by `signoff sim signoff/avdyn.toml dcoseg8` on the extracted slice of commit 62e7c26, whose router lengthens the Metal1 under a via to M1_d where a join was otherwise refused.
+benches/dcoseg8.sp places the slice between a driver slice and a load slice. The measured slice's CLK comes from an sg13g2_inv_4, and the other slices' CLK from an sg13g2_inv_2. The figures below were printed by `signoff sim signoff/avdyn.toml dcoseg8` on the extracted slice of commit af5d6b4.
 
 | figure | tt | ss |
 |---|---|---|
-| IN falling to OUT, eight stages on their evaluating networks, 8 s_f (ps) | 213.8 | 346.2 |
-| IN rising to OUT, eight stages on their minimum-width networks, 8 s_w (ps) | 1229 | 2328 |
-| slow over fast | 5.75 | 6.73 |
-| headed first stage, IN falling to y1 rising (ps) | 35.3 | 56.3 |
-| unheaded NAND stage, mean of three (ps) | 25.1 | 40.4 |
-| pre-charge time, CLK falling to OUT and y1 to y7 within 10 % of their idle level (ps) | 96.6 | 151.2 |
-| CLK falling to clkb rising, at 50 % (ps) | 26.3 | 42.0 |
-| the same, over one inner stage delay | 1.013 | 0.997 |
-| CLK rising to clkb falling, at 50 % (ps) | 45.8 | 74.3 |
+| IN falling to OUT, eight stages on their evaluating networks, 8 s_f (ps) | 216.6 | 350.9 |
+| IN rising to OUT, eight stages on their minimum-width networks, 8 s_w (ps) | 1257 | 2383 |
+| slow over fast | 5.80 | 6.79 |
+| headed first stage, IN falling to y1 rising (ps) | 35.4 | 56.3 |
+| unheaded NAND stage, mean of three (ps) | 25.3 | 40.8 |
+| pre-charge time, CLK falling to OUT and y1 to y7 within 10 % of their idle level (ps) | 103.7 | 162.0 |
+| CLK falling to clkb rising, at 50 % (ps) | 27.4 | 43.8 |
+| the same, over one inner stage delay | 1.037 | 1.018 |
+| CLK rising to clkb falling, at 50 % (ps) | 48.3 | 78.5 |
 
-The header makes the first stage 1.4 times slower than an unheaded stage at both corners. The pre-charge time counts from the slice's CLK pin, so the replica of avd_dcoctl must cover the clock path to the slice as well. The Type-B stages must start to pre-discharge within one stage delay of the Type-A stages. With CLK from an sg13g2_inv_4 the inverter takes 1.013 stage delays at tt, a miss listed in signoff/pending, and 0.997 at ss. The layout of commit af5d6b4, routed before the router lengthened small landings, took 1.037 and 1.018. From an sg13g2_inv_2 the inverter took 1.21 at tt on that layout, so avd_dcoclk4 drives each segment clock at least as hard as an sg13g2_inv_4.
+The header makes the first stage 1.4 times slower than an unheaded stage at both corners. The pre-charge time counts from the slice's CLK pin, so the replica of avd_dcoctl must cover the clock path to the slice as well. The Type-B stages must start to pre-discharge within one stage delay of the Type-A stages. With CLK from an sg13g2_inv_4 the inverter takes 1.037 stage delays at tt and 1.018 at ss, misses listed in signoff/pending. The layout of commit f20dde6, whose CLK ran over the pads of IN and EN on Metal2, took 1.007 and 0.990, so the Metal2 that CLK now takes around their landings costs about 0.03 stage delays. From an sg13g2_inv_2 the inverter takes 1.21 at tt (the same bench with that driver, on the same slice), so avd_dcoctl must drive each segment clock at least as hard as an sg13g2_inv_4.
 
-tests/dcoseg8/second_method.py compares the bench's 8 s_f with the sum of the eight stage delays read from the Liberty of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1, each at its input slew and the next stage's input capacitance. On commit 62e7c26 the bench is 11.8 % slower at tt and 12.8 % at ss, inside the 15 % bound of that test, which takes the slice's own wiring into account.
+tests/dcoseg8/second_method.py compares the bench's 8 s_f with the sum of the eight stage delays read from the Liberty of avd_nand2bh_1, avd_nor2a_1 and avd_nand2b_1, each at its input slew and the next stage's input capacitance. On commit af5d6b4 the bench is 11.8 % slower at tt and 12.7 % at ss, inside the 15 % bound of that test, which takes the slice's own wiring into account.
 
-The Liberty of commit 62e7c26 gives these delays at the middle of the table (input slew 0.3294 ns, load 64.8 fF), and these input capacitances and mean leakage over all eight states:
+The Liberty of commit af5d6b4 gives these delays at the middle of the table (input slew 0.3294 ns, load 64.8 fF), and these input capacitances and mean leakage over all eight states:
 
 | corner | IN to OUT, OUT falls (ns) | IN to OUT, OUT rises (ns) | CLK to OUT, OUT falls (ns) | CLK to OUT, OUT rises (ns) | IN (fF) | EN (fF) | CLK (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.428 | 2.949 | 0.538 | 0.412 | 1.69 | 1.75 | 14.2 | 685 |
-| ss | 0.675 | 5.463 | 0.823 | 0.579 | 1.64 | 1.71 | 13.8 | 4267 |
+| tt | 0.431 | 2.978 | 0.547 | 0.414 | 1.69 | 1.75 | 13.2 | 685 |
+| ss | 0.681 | 5.520 | 0.835 | 0.581 | 1.64 | 1.71 | 12.9 | 4267 |
 
 CLK takes about eight times the capacitance of IN, because it drives four pre-charge pMOS and the clock inverter. The characteriser's settling window grows with the stage count of the slice's stick source (doc/characterisation.md), so that the slow edge of eight stages settles at ss.

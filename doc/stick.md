@@ -18,7 +18,7 @@ The poly contacts sit in one row between the strips (y = 1.68 um with the commit
 
 The cell width is the diffusion span plus 0.11 um on each side (for Act_b to the next cell and pSD_c within the cell), rounded up to whole 0.48 um sites. A `sites` statement fixes the width instead. The router (src/route) then joins each net's Metal1 and brings every signal pin onto a crossing of the 0.48 um and 0.42 um routing tracks. The power and ground pins are the rails.
 
-In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it. A full pad row leaves Metal1 no way across, so most nets that join the two strips of a half take a Metal2 hop over it. While a net is routed, Metal2 keeps clear of the poly contacts and of the inner ends of the node straps of every net not routed yet, so that each keeps room for its own via. The long nets, which cross the VDD rail, are routed first, and a net that cannot be completed starts the next of up to 30 rip-up rounds. A join whose two vias would stand closer than V1_b is searched again, up to 8 times, away from them. A join whose every path is refused because the Metal1 under one of its vias falls short of M1_d, as on a node strap with one contact, is searched again with that Metal1 lengthened: a strip of wire width runs from the via's centre, up, down, right or left, whichever first keeps its spacing from other nets, and grows in 10 nm steps up to 1 um until the piece reaches M1_d. Joins that route without it keep their shapes. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell. The LEF lists a net's Via1 and Metal2 in the port of its pin, beside the pin's Metal1, and every other net's under OBS. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
+In a cell on a double-height site the shared VDD rail parts the two halves, so a net that joins them cannot be routed on Metal1 alone. There the router may also place Via1 and Metal2, with the spacing, enclosure and area rules of the rule table (Mn_b, Mn_e, V1_b, V1_c, V1_c1, Mn_c, Mn_d). Every join is tried on Metal1 first, and vias are placed only where Metal1 cannot complete it. A full pad row leaves Metal1 no way across, so most nets that join the two strips of a half take a Metal2 hop over it. While a net is routed, Metal2 keeps clear of the poly contacts and of the inner ends of the node straps of every net not routed yet, so that each keeps room for its own via. The long nets, which cross the VDD rail, are routed first, and a net that cannot be completed starts the next of up to 30 rip-up rounds. A join whose two vias would stand closer than V1_b is searched again, up to 8 times, away from them. If the cell still does not route after 30 rounds, it is routed once more from the start, and in that pass a join whose every path is refused because the Metal1 under one of its vias falls short of M1_d, as on a node strap with one contact, is searched again with that Metal1 lengthened. A strip of wire width then runs from the via's centre, up, down, right or left, whichever first keeps its spacing from other nets, and grows in 10 nm steps up to 1 um until the piece reaches M1_d. A cell that routes in the first pass keeps the shapes it had without this step, and avd_dcomode is the one committed cell that needs the second pass. Metal2 is kept 0.105 um (half of Mn_b) inside every edge of the cell. The LEF lists a net's Via1 and Metal2 in the port of its pin, beside the pin's Metal1, and every other net's under OBS. The two VSS rails are not joined inside the cell, because the neighbouring cells and the supply grid of the block join them. Single-height cells are routed on Metal1 only.
 
 ### Pin landings
 
