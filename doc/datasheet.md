@@ -255,3 +255,108 @@ The Liberty of commit af5d6b4 gives these delays at the middle of the table (inp
 | ss | 0.681 | 5.520 | 0.835 | 0.581 | 1.64 | 1.71 | 12.9 | 4267 |
 
 CLK takes about eight times the capacitance of IN, because it drives four pre-charge pMOS and the clock inverter. The characteriser's settling window grows with the stage count of the slice's stick source (doc/characterisation.md), so that the slow edge of eight stages settles at ss.
+
+## DCO control cells
+
+The oscillator's control is three double-height cells that stand together between the two pairs of slices of avd_dco4 (doc/oscillator.md). Each has several outputs and no Liberty function, so its Liberty (views/avdyn_dco_tt.lib and views/avdyn_dco_ss.lib) gives pins, input capacitance, area and leakage but no arc, and its Verilog module in views/avdyn_dco.v has ports only. The DCO testbench judges them in place of logic and arcs once it exists. Until then each cell has a testbench of its own, and tests/control judges its figures. The cells are members of avd_dco4 and are not placed on their own.
+
+| cell | pins in | pins out | devices | sites | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| avd_dcoctl | EN_L, OUT0 to OUT3 | PC, R | 88 | 34 | 16.32 x 7.56 | 123.4 |
+| avd_dcoclk4 | PC, D0 to D3 | CLK0 to CLK3 | 72 | 21 | 10.08 x 7.56 | 76.2 |
+| avd_dcomode | M0 to M2, EN, PC, OUT1 | D0 to D3, EN_L, CK | 95 | 32 | 15.36 x 7.56 | 116.1 |
+
+The device counts are those of the schematics in cells/, where a device is often drawn as two fingers or as two parallel stacks, because the generator draws each strip as one unbroken diffusion and a node with an odd number of devices in a strip must stand at one of its ends. The three cells take 87 sites, 41.8 um, so avd_dco4 needs a tap column among them as well as at their ends to keep every Activ within 20 um of a tie.
+
+### Pin capacitance and leakage
+
+From the Liberty of commit cc5c328. Each input is toggled with every other input low and with every other input high, and the leakage is the mean of those two states.
+
+| cell | pin | tt (fF) | ss (fF) |
+|---|---|---|---|
+| avd_dcoctl | EN_L | 4.75 | 4.62 |
+| avd_dcoctl | OUT0, OUT1, OUT2 | 1.90 to 2.00 | 1.83 to 1.92 |
+| avd_dcoctl | OUT3 | 5.28 | 5.10 |
+| avd_dcoclk4 | PC | 20.77 | 20.14 |
+| avd_dcoclk4 | D0 to D3 | 1.66 to 1.75 | 1.62 to 1.70 |
+| avd_dcomode | M0 to M2, EN | 2.33 to 2.51 | 2.23 to 2.40 |
+| avd_dcomode | PC | 5.06 | 4.91 |
+| avd_dcomode | OUT1 | 2.08 | 2.03 |
+
+| cell | leakage at tt (pW) | leakage at ss (pW) |
+|---|---|---|
+| avd_dcoctl | 775 | 3801 |
+| avd_dcoclk4 | 1282 | 7348 |
+| avd_dcomode | 980 | 4599 |
+
+### avd_dcoctl
+
+benches/dcoctl.sp drives EN_L and OUT0 to OUT3 from ideal sources and loads PC with avd_dcoclk4, avd_dcomode and 10 fF of wire. Each segment clock drives one slice through 14 fF of wire, and each slice evaluates from R. Three cycles end with OUT3 falling, and in each a different ready input arrives last: the replica, OUT2 or OUT3. EN_L then falls while PC is high, and PC must stay low after the next OUT3 fall. The figures below were printed by `signoff sim signoff/avdyn.toml dcoctl` on the extracted cells of commit cc5c328.
+
+| figure | tt | ss |
+|---|---|---|
+| OUT3 falling to PC falling, the reset (ps) | 88.6 | 133.3 |
+| PC falling to the slowest CLK falling at the slice pin (ps) | 119.2 | 190.4 |
+| CLK falling to every node of the slice within 10 % of idle (ps) | 110.4 | 175.2 |
+| PC falling to the replica's output rising (ps) | 511.3 | 862.4 |
+| replica over clock path plus pre-charge | 2.23 | 2.36 |
+| replica's output to PC rising, the set (ps) | 291.6 | 470.1 |
+| OUT2 rising last to PC rising (ps) | 311.0 | 492.3 |
+| OUT3 rising last to PC rising (ps) | 302.4 | 476.4 |
+| PC low time with the replica last, the CK low time of mode 4 (ps) | 804.3 | 1333.6 |
+| PC rising to the replica cleared (ps) | 261.6 | 447.5 |
+
+The design requires the replica to outlast the clock path and the pre-charge by at least 20 %, and the extracted cell does so by 123 % at tt and 136 % at ss. On the schematic the same replica gave 1.38 at both corners, so the wiring of the replica's split stacks, which spread over 34 sites, added about 60 % to its delay. The excess costs about 280 ps of every mode 4 cycle at tt. The PC low time is far above the 0.22 ns that the specification asks of CK low.
+
+### avd_dcoclk4
+
+benches/dcoclk4.sp drives PC with an ideal 100 ps ramp and loads each clock with 14 fF of wire and one slice's CLK pin (about 14 fF), which stands for 25 um of Metal2 beside other wires. An sg13g2_inv_4 beside it takes a copy of the voltage of the NOR2 output that drives CLK0, through an ideal source, and drives the same load. The figures were printed by `signoff sim signoff/avdyn.toml dcoclk4` on commit cc5c328. Edges are 20 to 80 %.
+
+| figure | tt | ss |
+|---|---|---|
+| CLK falling, slowest clock (ps) | 39.3 | 61.8 |
+| the same from the sg13g2_inv_4 (ps) | 40.7 | 64.0 |
+| CLK rising, slowest clock (ps) | 35.9 | 55.6 |
+| the same from the sg13g2_inv_4 (ps) | 37.3 | 57.7 |
+| PC falling to CLK falling (ps) | 116.1 | 172.3 |
+| PC rising to CLK rising (ps) | 97.7 | 143.2 |
+| CLK falling to the slice's clkb rising (ps) | 38.3 | 61.8 |
+| the same behind the sg13g2_inv_4 (ps) | 39.0 | 63.0 |
+| CLK rising to the slice's clkb falling (ps) | 56.5 | 92.1 |
+
+Each driver has four pMOS fingers of 1.20 um and four nMOS fingers of 0.80 um, 7 % and 8 % wider than those of sg13g2_inv_4, so its edges are 3 to 4 % faster than the kit inverter's after extraction. With the 14 fF of wire, the slice's clkb lags CLK by 1.45 of its inner stage delays at tt and 1.44 at ss, against the bound of one stage delay; the sg13g2_inv_4 gives the same lag, so the slice's own inverter sets it. These misses are listed in signoff/pending.
+
+### avd_dcomode
+
+benches/dcomode.sp drives M0 to M2, EN, PC and OUT1 from ideal sources, loads D0 to D3 with avd_dcoclk4 and 5 fF each, EN_L with 20 fF and CK with the clock pin of one sg13g2_dfrbp_1 and 20 fF. The latches close when OUT1 falls while PC is high. M changes from 1 to 4 before one closing and back to 1 after the next, EN falls before one closing and after another, and in a seventh cycle M changes from 2 to 5 at the closing. Every captured code decoded to a thermometer code, and every check found the mode and the latched enable that it expected, at tt and at ss. The figures were printed by `signoff sim signoff/avdyn.toml dcomode` on commit cc5c328.
+
+| figure | tt | ss |
+|---|---|---|
+| OUT1 falling to the latch enable G falling (ps) | 147.8 | 230.0 |
+| M2 changing before G falls, captured (ps) | 197.8 | 280.0 |
+| M2 changing after G falls, not captured (ps) | 104.1 | 21.8 |
+| M1 to D2 while the latches are open (ps) | 175.8 | 299.2 |
+| PC rising to CK rising (ps) | 97.1 | 150.6 |
+| PC falling to CK falling (ps) | 103.6 | 159.2 |
+| CK rising (ps) | 59.6 | 93.0 |
+| CK falling (ps) | 51.0 | 82.9 |
+
+The decoder has at least 16 stage delays, about 0.43 ns at tt and 0.69 ns at ss, from the latches closing to the next PC fall, so D settles well before any segment clock can change.
+
+### Second method
+
+tests/control/second_method.py compares each kind of figure with the kit's Liberty of the gate of the same form, with the load scaled by the ratio of the kit gate's device width to the cell's own. On commit cc5c328:
+
+| figure | tt | ss | bound |
+|---|---|---|---|
+| reset, against sg13g2_inv_1 and sg13g2_nor2_1 | +4.5 % | +4.2 % | 40 % |
+| replica, against sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 | -27.0 % | -29.4 % | 40 % |
+| set from the replica, against sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_nor2_1 | +6.6 % | +5.1 % | 40 % |
+| CLK falling and rising, against sg13g2_inv_4 | -16.0 %, +1.8 % | -16.6 %, -0.9 % | 25 % |
+| driver delay falling and rising, against sg13g2_inv_4 | -9.2 %, -5.5 % | -9.6 %, -8.9 % | 25 % |
+| clkb lag behind CLK falling and rising, against sg13g2_inv_2 and sg13g2_inv_1 | -21.6 %, -32.2 % | -21.4 %, -32.6 % | 40 % |
+| CK delay rising and falling, against sg13g2_inv_2 | -1.0 %, -3.4 % | -4.0 %, -5.1 % | 25 % |
+| CK rising and falling, against sg13g2_inv_2 | -6.8 %, -13.6 % | -9.0 %, -15.2 % | 25 % |
+| captured modes, against D_k = (M >= 4 - k) | exact | exact | exact |
+
+A negative figure means that the Liberty estimate is faster than the bench. The replica's estimate leaves out its wiring, which the extraction shows to be large. A doubled figure and a swapped edge each fail in the recorded cases of that test. The two edges of CLK differ by only about 10 %, so a swap of those two alone is not caught, and the rise over fall ratios of the driver delay and of the lag stand in for it.

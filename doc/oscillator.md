@@ -2,7 +2,7 @@
 
 avd_dco4 is a digitally controlled ring oscillator of 32 DML stages split into four clock segments. The mode input M sets how many segments run in dynamic mode, and each added dynamic segment raises the frequency. The pre-charge control closes the ring and times the dynamic segments with a static replica, as in the benchmark ring of "Multimode Dual Mode Logic for run-time PVT compensation (brief)", Section III.
 
-The cell is a double-height array (7.56 um) of four avd_dcoseg8 slices and one avd_dcoctl, with avd_tapdh_1 columns placed between them so that no Activ lies more than 20 um from a tie. The nets between the members run on Metal2.
+The cell is a double-height array (7.56 um) of four avd_dcoseg8 slices and the three control cells avd_dcoctl, avd_dcoclk4 and avd_dcomode, with avd_tapdh_1 columns placed between them so that no Activ lies more than 20 um from a tie. The nets between the members run on Metal2.
 
 ## Pins
 
@@ -45,40 +45,42 @@ R_rep is the delay of the static replica. The frequency rises with M as long as 
 
 ## Pre-charge control
 
-In mode 0, avd_dcoctl feeds the inverted chain output back to R, as in a plain ring oscillator. In modes 1 to 4 it drives R and the clock PC of the dynamic segments in two steps:
+The control is three double-height cells, each with several outputs and no Liberty function. They stand together between the two pairs of slices.
 
-1. When the chain output shows the evaluated level, PC falls and R returns to its idle level.
-2. PC rises and R launches the next evaluating edge only when the replica shows that the pre-charge time has passed, the output of every static segment shows the idle level, and the chain output shows the idle level.
+| cell | holds | inputs | outputs |
+|---|---|---|---|
+| avd_dcoctl | the PC latch, `ready`, the chain input driver and the replica | EN_L, OUT0 to OUT3 | PC, R |
+| avd_dcoclk4 | four segment clock gates and drivers | PC, D0 to D3 | CLK0 to CLK3 |
+| avd_dcomode | the latch enable, the mode and enable latches, the decoder and the CK driver | M0 to M2, EN, PC, OUT1 | D0 to D3, EN_L, CK |
 
-The static replica is a short chain of static gates with balanced sizing, fed by PC. Its delay R_rep must exceed the pre-charge time of a segment, which was about 95 ps at tt and 144 ps at ss in the design review's runs. Its recovery must end within 32 s_f at ss, so that it is ready for the next cycle. A replica of DML-sized stages must not be used, because it recovers through its slow direction.
+One state machine serves every mode, mode 0 included. Its state is PC, held in a latch of two NOR2 gates:
+
+1. PC falls when the chain output OUT3 shows the evaluated level (low).
+2. PC rises when `ready` holds: the latched enable EN_L is high, the replica shows that PC has been low long enough, and every segment output OUT0 to OUT3 shows the idle level (high).
+
+One inverter reads OUT3 for both, so the reset and the OUT3 term of `ready` switch at one threshold and never act together, even while OUT3 rises slowly in mode 0. The chain input R is the complement of PC, so R returns to idle when PC falls and launches the evaluating edge when PC rises. EN_L never clears the latch.
+
+Segment k is clocked by CLK_k = PC | !D_k, where D_k is high when segment k runs dynamic. A static segment's clock therefore stays high, and every dynamic segment pre-charges while PC is low. Each clock is a NOR2 of PC and !D_k followed by a driver with four pMOS fingers of 1.20 um and four nMOS fingers of 0.80 um, slightly wider than those of sg13g2_inv_4, so that the clock stays at least as strong as an sg13g2_inv_4 at the slice's CLK pin after extraction. Each gate takes PC itself, so no shared !PC net is needed, and the output stage is an inverter instead of a NAND2 whose series nMOS would need twice the width.
+
+The replica is six static stages, NAND2 and NOR2 in turn, and each takes PC or its complement besides the stage before. A PC rise clears every stage within two gate delays, and a PC fall travels the whole chain. Its first NAND2 takes EN_L, so the replica stays cleared while EN_L is low and starts timing only at the first PC low after EN_L rises. The replica must outlast the clock path from the PC fall to the slowest segment's CLK plus that segment's pre-charge time, counted from its CLK falling, to every node within 10 % of its idle level. The design keeps it at least 20 % longer at tt and ss, and tests/control checks this on the extracted cells. The replica also sets the shortest CK low time, which must meet the min_pulse_width of the kit's flip-flops.
 
 ### Mode capture
 
-The mode is captured when the chain output reaches its evaluated level. This happens once per cycle in every mode, mode 0 included. The level of PC must not be used to capture M, because PC has no defined level in mode 0. If it rests high there, M is never captured again, and if it rests low, M passes straight through and can drop a segment into pre-charge while the evaluating edge is still inside it.
+The mode M[2:0] is held in three latches and decoded after them into D0 to D3 (D_k = M >= 4 - k, codes 5 to 7 acting as 4). Any code the latches capture, a mixture of old and new bits included, decodes to a thermometer code, so static segments precede dynamic ones in every cycle. Each latch is an AOI22 multiplexer whose enable G and its complement GN each drive one pMOS and one nMOS.
 
-The captured mode must be stable before PC falls, and it is held until the next evaluation ends. A change of M therefore takes effect at the next evaluation end, and a segment that turns dynamic always gets the full replica time of pre-charge. If the mode could change during pre-charge, PC could rise at once on a segment that has hardly been pre-charged. For example, with s_w = 5 s_f and R_rep = 10 s_f, if M changed from 1 to 4 at 12 s_f after PC falls, the cycle would end about 20 s_f after the fall, against a shortest legal period of about 42 s_f.
-
-While EN is low, the control captures M continuously, so the oscillator starts in the mode that is applied when EN rises.
+The latches are transparent while PC is high and OUT1 shows the idle level, and while EN_L is low (G = PC & OUT1 | !EN_L). They close when the evaluating edge passes OUT1, 16 stage delays before PC can fall, and stay closed through the whole pre-charge. While PC is high every CLK_k is high whatever D_k says, so a new mode changes no segment clock until the next PC fall. A mode change therefore never cuts an evaluation short and never shortens a pre-charge. A change of M that arrives while the latches are closed takes effect one cycle later.
 
 ### Enable
 
-With EN low, R is held at its idle level, PC is low and the clock of every static segment is high. All nodes of the ring then settle to a known level before EN rises.
+EN is captured as EN_L by a fourth latch beside the mode latches, with the same enable. `ready`, the replica's clear and the enable input of every slice take EN_L, never EN. When EN falls during a run, EN_L falls in the next evaluation, the enable-forced first stage of every slice brings OUT3 to the evaluated level, PC falls as at the end of any evaluation and then stays low. The last CK high time is therefore at least eight stage delays plus the control delay. While EN_L is low, R is idle, the replica is cleared and the mode latches are transparent, so every dynamic segment sits pre-charged and every static segment settles to a known level.
+
+EN must be low through power-up. With EN low and PC unknown, the EN latch is either transparent or holds a level that the first PC fall resolves.
 
 ## Output CK
 
-CK is the chain output (OUT of segment 3), driven out of avd_dcoctl by a non-inverting buffer. CK falls when an evaluating edge reaches the end of the chain.
+CK is PC buffered by a driver in avd_dcomode, an inverter and an output stage with the devices of sg13g2_inv_2, sized for one kit flip-flop's clock pin and a block wire. CK is high while the chain evaluates and low while the dynamic segments pre-charge and `ready` waits.
 
-The duty cycle depends on the mode. In modes 1 to 4 the low phase lasts only the control delay plus the pre-charge time. In mode 0 the high phase is the shorter one, at about 32 s_f plus the control delay. CK is specified by the figures below, which are measured on the extracted avd_dco4 at a stated CK load in every mode.
-
-| figure | condition | limit |
-|---|---|---|
-| period in mode 4 | each corner | measured, written into the SDC |
-| shortest high time | all modes, each corner | at least the min_pulse_width (rise) of the flip-flops on CK |
-| shortest low time | all modes, each corner | at least the min_pulse_width (fall) of the flip-flops on CK |
-
-The CK load for these figures is fixed with the R2 testbench and published with them.
-
-For sg13g2_dfrbp_1 the PDK Liberty gives a minimum high time of 0.112 ns at tt and 0.176 ns at ss, and a minimum low time of 0.131 ns at tt and 0.214 ns at ss, at an input slew of 18.6 ps. Take the limits at the slew that CK has at the stated load. Note that the pre-charge time alone is shorter than these low times, so the low phase of CK meets them only through the control delay. The bench must measure it rather than assume it.
+The high time is the evaluation plus part of the control's time, and the low time is the longer of the replica time and the wait for the slowest static segment. The DCO testbench measures both in every mode and across mode changes, at the clock pin load of one sg13g2_dfrbp_1. The specification bounds them by that flip-flop's min_pulse_width at ss (0.18 ns high, 0.22 ns low).
 
 ## Timing your logic on CK
 
@@ -108,4 +110,4 @@ A bench that starts each mode from EN low passes even with a broken mode capture
 
 ## Status
 
-The oscillator is built in release R2. Until then avd_dco4, its members, its testbench and the rules on this page stand on signoff/pending.
+The three control cells are drawn and pass the drawn checks, and each has a testbench of its own (see the datasheet, DCO control cells). avd_dco4, the DCO testbench and the rules on this page that only the running oscillator can show stand on signoff/pending until the array is built.
