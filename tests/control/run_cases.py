@@ -68,7 +68,7 @@ def main():
         tally.check(f"{bench}_{name}", ok, f"exit status {status}, {len(figures)} figures:\n{output}")
         return (figures, output) if ok else (None, output)
 
-    # Read the recorded tt runs of the schematics
+    # Read the recorded tt runs of the extracted cells
     good = {}
     for bench in FIGURES:
         good[bench], _ = passes(bench, "good")
@@ -137,7 +137,7 @@ def main():
 
     # Just past each check of the mode script, and captures that miss
     folder = CASES / "dcomode"
-    fails("dcomode", "change_before_closing", "close2_t_m2 at 5.6309 ns is not after close2_t_g",
+    fails("dcomode", "change_before_closing", "close2_t_m2 at 5.6699 ns is not after close2_t_g",
           folder / "change_before_closing.meas")
     fails("dcomode", "level_off_rail", "check5_d2 is 1.07 V, within 10 % of neither rail", folder / "level_off_rail.meas")
     passes("dcomode", "level_near_rail")
