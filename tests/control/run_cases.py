@@ -74,9 +74,17 @@ def main():
         good[bench], _ = passes(bench, "good")
     if good["dcoctl"]:
         figures = good["dcoctl"]
-        tally.check("dcoctl_good_margin", abs(figures["replica_ps"] / figures["replica_needed_ps"] -
-                                              figures["replica_margin"]) < 1e-5,
-                    "replica_margin is not replica_ps over replica_needed_ps")
+        base = measures(CASES / "dcoctl" / "good.meas")
+
+        # Take the margin cycle by cycle, because the shortest replica and the longest need can fall in different cycles
+        margins = []
+        for cycle in ("a", "b", "c"):
+            start = base[f"{cycle}_t_pc_fall"]
+            settled = max(value for name, value in base.items() if name.startswith(f"{cycle}_pre_s"))
+            margins.append((base[f"{cycle}_t_rep"] - start) / (settled - start))
+        tally.check("dcoctl_good_margin", abs(min(margins) - figures["replica_margin"]) < 1e-5,
+                    f"replica_margin is {figures['replica_margin']}, not the least replica over need of a cycle, "
+                    f"{min(margins):.6g}")
         tally.check("dcoctl_good_clear_faster", figures["replica_clear_ps"] < figures["replica_ps"] / 2,
                     f"the replica clears in {figures['replica_clear_ps']} ps, not far faster than it times out")
     if good["dcomode"]:
