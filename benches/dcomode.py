@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # DCO mode cell testbench figures
 
-import argparse
-import os
 import sys
 
-from gates import FigureError, read_measures
+from dco_run import Run, main
+from gates import FigureError
 
 SETTLED = 0.1
 
@@ -26,19 +25,7 @@ def report(text):
     print(f"dcomode: {text}", flush=True)
 
 
-class Run:
-    def __init__(self, measures, path):
-        self.measures = measures
-        self.path = path
-        self.supply = self.get("supply")
-        if not 0.5 < self.supply < 2.0:
-            raise FigureError(f"{path}: the supply is {self.supply} V")
-
-    def get(self, name):
-        if name not in self.measures:
-            raise FigureError(f"{self.path}: the measure {name} is missing, so ngspice failed it or never ran it")
-        return self.measures[name]
-
+class ModeRun(Run):
     def level(self, name):
         value = self.get(name)
         if value > (1 - SETTLED) * self.supply:
@@ -46,13 +33,6 @@ class Run:
         if value < SETTLED * self.supply:
             return False
         raise FigureError(f"{name} is {value:.3g} V, within 10 % of neither rail")
-
-    def span(self, later, earlier, what):
-        value = self.get(later) - self.get(earlier)
-        if value <= 0:
-            raise FigureError(f"{what}: {later} at {self.get(later) * 1e9:.4f} ns is not after {earlier} at "
-                              f"{self.get(earlier) * 1e9:.4f} ns")
-        return value
 
 
 def decoded(bits):
@@ -95,29 +75,5 @@ def figures(run):
     return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Print the figures of the DCO mode cell testbench")
-    parser.add_argument("measures", nargs="?", help="the deck's measure file (default: $SIGNOFF_DIR/dcomode.meas)")
-    options = parser.parse_args()
-
-    path = options.measures
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: give the measure file, or run under signoff, which sets SIGNOFF_DIR", flush=True)
-            return 1
-        path = os.path.join(folder, "dcomode.meas")
-
-    try:
-        report(f"reading {path}")
-        found = figures(Run(read_measures(path), path))
-    except FigureError as error:
-        print(f"error: {error}", flush=True)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("dcomode", "Print the figures of the DCO mode cell testbench", figures, report, ModeRun))

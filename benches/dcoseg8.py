@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # DCO slice testbench figures
 
-import argparse
-import os
 import sys
 
-from gates import FigureError, read_measures
+from dco_run import main
+from gates import FigureError
 
 STAGES = 8
 
@@ -28,20 +27,6 @@ def node_name(node):
 
 def idle_high(node):
     return node == "_out" or int(node) % 2 == 0
-
-
-class Run:
-    def __init__(self, measures, path):
-        self.measures = measures
-        self.path = path
-        self.supply = self.get("supply")
-        if not 0.5 < self.supply < 2.0:
-            raise FigureError(f"{path}: the supply is {self.supply} V")
-
-    def get(self, name):
-        if name not in self.measures:
-            raise FigureError(f"{self.path}: the measure {name} is missing, so ngspice failed it or never ran it")
-        return self.measures[name]
 
 
 def check_levels(run):
@@ -138,32 +123,11 @@ def figures(run):
     return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Print the figures of the DCO slice testbench")
-    parser.add_argument("measures", nargs="?", help="the deck's measure file (default: $SIGNOFF_DIR/dcoseg8.meas)")
-    options = parser.parse_args()
-
-    path = options.measures
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: give the measure file, or run under signoff, which sets SIGNOFF_DIR", flush=True)
-            return 1
-        path = os.path.join(folder, "dcoseg8.meas")
-
-    try:
-        report(f"reading {path}")
-        run = Run(read_measures(path), path)
-        report(f"supply {run.supply:g} V")
-        check_levels(run)
-        found = figures(run)
-    except FigureError as error:
-        print(f"error: {error}", flush=True)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def checked_figures(run):
+    report(f"supply {run.supply:g} V")
+    check_levels(run)
+    return figures(run)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("dcoseg8", "Print the figures of the DCO slice testbench", checked_figures, report))
