@@ -224,3 +224,18 @@ This issue put each pin's own Via1 and Metal2 into its LEF port, gave the single
 | total | | 569.2 | 1041.5 |
 
 The unit tests dropped from 356 s to 180 s on 2 cores, because the pins test no longer routes every cell. The faults no longer route the slice in the copy that `signoff` makes: the router fault compiles the tool and lays out avd_nor2a_1 alone, and the foot contact fault lays out avd_nor2af_1 alone. The block with the slices took 82 s on 2 cores. The slice is still routed once, in `make layouts`, in about 100 s on one core. Characterisation took 382 s on 2 cores against 514 s in the previous table, and the cause was not looked into. At about 17 minutes on 2 cores, CI stays within the limit of 60 minutes.
+
+## Release R2, the DCO control cells
+
+This issue added avd_dcoctl, avd_dcoclk4 and avd_dcomode, their own Liberty and Verilog, a testbench for each, and the control tests. A whole CI run (`CI=true HOME=$(mktemp -d) bash .ci/run` in a fresh clone of commit dae14bc, held to 6 cores with `taskset -c 0-5`) passed in 1407 s. The new steps were timed one by one on commit dae14bc with the other work of the machine on other cores: the layouts on one core (`taskset -c 6`), because `avdyn layout` routes one cell at a time, and the rest on 2 cores (`taskset -c 6,7`).
+
+| step | command | time (s) |
+|---|---|---|
+| avd_dcoctl, routed in the first pass | `avdyn layout cells/avd_dcoctl.stick`, one core | 96.8 |
+| avd_dcoclk4 | `avdyn layout cells/avd_dcoclk4.stick`, one core | 10.5 |
+| avd_dcomode, 30 failed rounds, then routed in the second pass with lengthened landings | `avdyn layout cells/avd_dcomode.stick`, one core | 379.1 |
+| characterisation of the control cells, tt and ss | `avdyn char --jobs 1 --library avdyn_dco`, one core | 61.6 |
+| the control testbenches, checked and compared by a second method | `ctest -R "^control_check$\|^control_second_method$"`, 2 cores | 158.1 |
+| whole sign-off run, with the three cells in every drawn check | `signoff run signoff/avdyn.toml`, 2 cores | 273.5 |
+
+Added to the 2-core table of the pin access issue (1041.5 s), the new layouts (486.4 s), characterisation (61.6 s, one core), control tests (158.1 s) and the longer sign-off run (104.2 s more than its 169.3 s) give about 1852 s, or 31 minutes, within the limit of 60 minutes. avd_dcomode's layout is the largest single step, because the router spends 30 rounds before it lengthens the short landings that the cell needs.
