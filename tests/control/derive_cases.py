@@ -92,7 +92,9 @@ def record_good(runs):
             target = GOOD / "spec" / bench / corner
             report(f"recording {source}")
             target.mkdir(parents=True, exist_ok=True)
-            (target / "post.txt").write_text(f"{RECORDED}; as run\n" + (source / "post.log").read_text())
+            # Write the run folder as $SIGNOFF_DIR, so that no path of the recording machine stays in the case
+            text = (source / "post.log").read_text().replace(f"{source.resolve()}/", "$SIGNOFF_DIR/")
+            (target / "post.txt").write_text(f"{RECORDED}; as run, with the run folder written as $SIGNOFF_DIR\n" + text)
             shutil.copy(source / f"{bench}.meas", target / f"{bench}.meas")
     (GOOD / "pending").write_text(GOOD_PENDING)
 
