@@ -4,23 +4,12 @@
 import argparse
 import os
 
+import gates
 from gates import FigureError, read_measures
 
 
-class Run:
-    """The measures of one run by name, with its supply."""
-
-    def __init__(self, measures, path):
-        self.measures = measures
-        self.path = path
-        self.supply = self.get("supply")
-        if not 0.5 < self.supply < 2.0:
-            raise FigureError(f"{path}: the supply is {self.supply} V")
-
-    def get(self, name):
-        if name not in self.measures:
-            raise FigureError(f"{self.path}: the measure {name} is missing, so ngspice failed it or never ran it")
-        return self.measures[name]
+class Run(gates.Run):
+    """The measures of one run by name, with its supply and the time between two crossings."""
 
     def span(self, later, earlier, what):
         """Time from one measured crossing to a later one, which must come after it."""

@@ -52,8 +52,8 @@ def read_measures(path):
     return measures
 
 
-class Chain:
-    """The measures of one run, by name and stage. Its length is the number of stages with a static level."""
+class Run:
+    """The measures of one run by name, with its supply."""
 
     def __init__(self, measures, path):
         self.measures = measures
@@ -61,16 +61,23 @@ class Chain:
         self.supply = self.get("supply")
         if not 0.5 < self.supply < 2.0:
             raise FigureError(f"{path}: the supply is {self.supply} V")
-        self.stages = 0
-        while f"dml_rise_v{self.stages + 1}" in measures:
-            self.stages += 1
-        if self.stages < 4:
-            raise FigureError(f"{path}: the chain has {self.stages} stages")
 
     def get(self, name):
         if name not in self.measures:
             raise FigureError(f"{self.path}: the measure {name} is missing, so ngspice failed it or never ran it")
         return self.measures[name]
+
+
+class Chain(Run):
+    """The measures of one run, by name and stage. Its length is the number of stages with a static level."""
+
+    def __init__(self, measures, path):
+        super().__init__(measures, path)
+        self.stages = 0
+        while f"dml_rise_v{self.stages + 1}" in measures:
+            self.stages += 1
+        if self.stages < 4:
+            raise FigureError(f"{path}: the chain has {self.stages} stages")
 
     def stage(self, prefix, index):
         return self.get(f"{prefix}{index}")
