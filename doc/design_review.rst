@@ -122,7 +122,7 @@ A second review of the plan read only the plan and the specification and ran no 
      - CK constrained at the slowest mode
      - high
      - The SDC gave CK the period of mode 0 at ss, 192 s_f, while mode 4 runs at about 42 s_f. A counter path of 100 s_f closes with a large slack and misses setup in mode 4 by more than a factor of two. The testbench only counts edges, so every row passes while the block miscounts.
-     - CK is constrained at the period of mode 4, the shortest of any mode, taken from the extracted avd_dco4 at the corner of each timing analysis. This holds in the block's SDC and in views/avdyn.sdc.
+     - CK is constrained at the shortest period across mode changes, which on the built cells is the first period after a change into mode 4, taken from the extracted avd_dco4 at the corner of each timing analysis. This holds in the block's SDC and in views/avdyn.sdc.
      - Not built yet (plan:review2:ck_constraint_fastest_mode)
    * - 2
      - Mode sampled by the level of PC

@@ -87,7 +87,7 @@ The high time is the evaluation plus part of the control's time, and the low tim
 avd_dco4 is a leaf cell, so OpenSTA sees no loop and no generated clock is needed. Follow these rules in the block's SDC and in the SDC snippet for users (views/avdyn.sdc):
 
 1. Put create_clock on the CK pin of the avd_dco4 instance.
-2. Use the mode 4 period of the extracted avd_dco4 at the same corner as the analysis, for example the ss period for an analysis at ss. Never use the period of a slower mode. With s_w = 5 s_f and R_rep = 10 s_f, mode 0 runs at 192 s_f and mode 4 at about 42 s_f, so a counter path of 100 s_f passes with a large slack at the mode 0 period and misses setup in mode 4 by more than a factor of two.
+2. Take the period from the extracted avd_dco4 at the same corner as the analysis, for example the ss period for an analysis at ss. Never use the period of a slower mode. With s_w = 5 s_f and R_rep = 10 s_f, mode 0 runs at 192 s_f and mode 4 at about 42 s_f, so a counter path of 100 s_f passes with a large slack at the mode 0 period and misses setup in mode 4 by more than a factor of two. The first period after a change into mode 4 is shorter than the steady mode 4 period, because it joins the high time of the old mode to the low time of mode 4. Use the shortest period that the DCO testbench measures across mode changes.
 3. Give create_clock the high and low times measured in mode 4 with -waveform, not the default 50% duty cycle.
 4. Clock only cells whose min_pulse_width fits the shortest high and low times of CK in the table above. One create_clock cannot show the narrower phases of the other modes to the timer.
 
@@ -100,13 +100,13 @@ The DCO testbench (benches/dco.sp) runs the extracted avd_dco4 at tt and ss. It 
 | check | stimulus | pass when |
 |---|---|---|
 | mode order | each mode, started from EN low | each mode's frequency is at least 1.1 times the previous mode's |
-| running mode changes | M changed while running, into and out of mode 0 (including 0 to 2 with the evaluating edge inside segment 2) and between dynamic modes (including 1 to 4 just after the replica time) | CK never stops, and no CK period is shorter than the steady mode 4 period at that corner |
+| running mode changes | M changed while running, into and out of mode 0 (including 0 to 2 with the evaluating edge inside segment 2) and between dynamic modes (including 1 to 4 just after the replica time) | CK never stops, and no CK period is shorter than the steady mode 4 period at that corner. The built slices and control cells fail this check, because the first period after a change into mode 4 is shorter than the steady one. |
 | pulse width | every mode at the stated CK load | the shortest high and low times meet their limits |
 | crossed segment clocks (planted fault) | the clocks of segments 2 and 3 crossed in the array source and its CDL | exactly one ratio fails, because mode 1 runs S S D S and matches the clean mode 2 |
 
 A bench that starts each mode from EN low passes even with a broken mode capture, which is why the running mode changes are required.
 
-`make sweep-temp` runs the same bench at tt from -40 to 125 C, at 1.2 V and at a reduced supply. At 1.2 V the period moves by only about 2% over that range, which is less than one mode step. The sweep writes a table of frequency against mode and temperature and the mode that comes closest, at each temperature, to the 50% mode at 26 C, as in the temperature study of "Multimode Dual Mode Logic for run-time PVT compensation (brief)", Section IV.
+`make sweep-temp` runs the same bench at tt from -40 to 125 C, at 1.2 V and at a reduced supply. At 1.2 V the period moves by less than one mode step over that range. The sweep writes a table of frequency against mode and temperature and the mode that comes closest, at each temperature, to the 50% mode at 26 C, as in the temperature study of "Multimode Dual Mode Logic for run-time PVT compensation (brief)", Section IV.
 
 ## Status
 
